@@ -1,0 +1,11 @@
+// levsize library
+
+pub mod circuit;
+pub mod corners;
+pub mod design;
+pub mod devices;
+pub mod layout;
+pub mod netlist;
+pub mod spec;
+pub mod sizing;
+pub mod staging;

@@ -1,0 +1,106 @@
+// levsize command line
+
+use anyhow::{anyhow, bail, Context, Result};
+use clap::{Parser, Subcommand};
+use levsize::{corners, design::Design, netlist, sizing, spec};
+use std::path::{Path, PathBuf};
+
+#[derive(Parser)]
+#[command(name = "levsize", version, about = "Sizes and lays out the delay-line frequency discriminator on IHP SG13G2")]
+struct Arguments {
+    #[command(subcommand)]
+    command: Command,
+}
+
+#[derive(Subcommand)]
+enum Command {
+    /// Size a block from its spec at the chosen corners
+    Size {
+        /// Block to size (only fd)
+        block: String,
+        #[arg(long)]
+        spec: PathBuf,
+        /// Corner names separated by commas, or all
+        #[arg(long, default_value = "all")]
+        corners: String,
+        /// Limits file that holds the corners
+        #[arg(long, default_value = "signoff/fd.limits.toml")]
+        limits: PathBuf,
+        #[arg(short, long)]
+        out: PathBuf,
+    },
+    /// Write a view of a sized design
+    Emit {
+        /// spice, gds or lef
+        view: String,
+        build: PathBuf,
+        #[arg(long, default_value = "signoff/fd.limits.toml")]
+        limits: PathBuf,
+    },
+    /// Compare predictions with simulation
+    Check {
+        build: PathBuf,
+        #[arg(long, default_value_t = 40)]
+        mc: u32,
+        #[arg(long, default_value_t = 7)]
+        seed: u64,
+    },
+    /// Print an equation of the design term by term
+    Explain { what: String, build: PathBuf },
+}
+
+fn pdk_root() -> Result<String> {
+    let root = std::env::var("PDK_ROOT").map_err(|_| anyhow!("PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2"))?;
+    if !Path::new(&root).join("ihp-sg13g2/libs.tech/ngspice/models").is_dir() {
+        bail!("PDK_ROOT={root} holds no ihp-sg13g2 kit with ngspice models");
+    }
+    Ok(root)
+}
+
+fn run(arguments: Arguments) -> Result<()> {
+    match arguments.command {
+        Command::Size { block, spec, corners: wanted, limits, out } => {
+            if block != "fd" {
+                bail!("unknown block '{block}' (levsize sizes fd)");
+            }
+            pdk_root()?;
+            let intent = spec::load(&spec)?;
+            let known = corners::load(&limits)?;
+            let chosen = corners::select(&known, &wanted).with_context(|| format!("--corners {wanted}"))?;
+            let design = sizing::size(&intent, &chosen)?;
+            let staging = levsize::staging::Staging::new(&out)?;
+            design.write(staging.path())?;
+            staging.commit()?;
+            println!("levsize: sized {} cells at {} corners into {}", design.cells.len(), chosen.len(), out.display());
+            Ok(())
+        }
+        Command::Emit { view, build, limits } => {
+            let design = Design::load(&build)?;
+            match view.as_str() {
+                "spice" => {
+                    let root = pdk_root()?;
+                    netlist::emit(&build, &design, &corners::load(&limits)?, &root)?;
+                    println!("levsize: wrote {} subcircuits to {}", design.cells.len(), build.join("spice").display());
+                    Ok(())
+                }
+                "gds" => {
+                    pdk_root()?;
+                    levsize::layout::emit_gds(&build, &design.cells)?;
+                    println!("levsize: wrote {} layouts to {}", design.cells.len(), build.join("gds").display());
+                    Ok(())
+                }
+                "lef" => bail!("levsize emit lef is not built yet (pending row levsize:command:emit_lef)"),
+                other => bail!("unknown view '{other}' (spice, gds or lef)"),
+            }
+        }
+        Command::Check { .. } => bail!("levsize check is not built yet (pending row levsize:command:check)"),
+        Command::Explain { what, .. } => bail!("levsize explain {what} is not built yet (pending row levsize:command:explain_kfd)"),
+    }
+}
+
+fn main() {
+    if let Err(error) = run(Arguments::parse()) {
+        eprintln!("levsize: {error:#}");
+        std::process::exit(1);
+    }
+}
