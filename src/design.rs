@@ -68,10 +68,13 @@ impl Design {
         out
     }
 
+    /// Write design.toml through a temporary file, so a failed write leaves the old one whole.
     pub fn write(&self, folder: &Path) -> Result<()> {
-        std::fs::create_dir_all(folder)?;
+        std::fs::create_dir_all(folder).with_context(|| format!("{}: cannot be made", folder.display()))?;
         let path = folder.join("design.toml");
-        std::fs::write(&path, self.to_toml()).with_context(|| format!("{}: cannot be written", path.display()))
+        let partial = folder.join(format!(".design.toml.partial.{}", std::process::id()));
+        std::fs::write(&partial, self.to_toml()).with_context(|| format!("{}: cannot be written", partial.display()))?;
+        std::fs::rename(&partial, &path).with_context(|| format!("{}: cannot be written", path.display()))
     }
 
     pub fn load(folder: &Path) -> Result<Self> {

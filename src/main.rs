@@ -68,9 +68,7 @@ fn run(arguments: Arguments) -> Result<()> {
             let known = corners::load(&limits)?;
             let chosen = corners::select(&known, &wanted).with_context(|| format!("--corners {wanted}"))?;
             let design = sizing::size(&intent, &chosen)?;
-            let staging = levsize::staging::Staging::new(&out)?;
-            design.write(staging.path())?;
-            staging.commit()?;
+            design.write(&out)?;
             println!("levsize: sized {} cells at {} corners into {}", design.cells.len(), chosen.len(), out.display());
             Ok(())
         }

@@ -1,0 +1,61 @@
+# levsize
+
+levsize sizes the delay-line frequency discriminator of the paper "A 10 GHz Delay Line Frequency Discriminator and PD/CP based CMOS Phase Noise Measurement Circuit with -138.6 dBc/Hz Sensitivity at 1 MHz Offset" (Hao, Hu, Gu), rebuilt on IHP SG13G2 at the 1.25 GHz post-divider frequency. It sizes each cell from its design equations, writes the SPICE netlists and the GDS of that size, and proves the equations against ngspice at the corners of the specification.
+
+## Two commands on a fresh machine
+
+Run these from the root of a clone:
+
+```
+make          # set-up, build levsize, size fd from specs/fd.toml at every corner, write every view
+make test     # cargo test, the same build, then signoff run signoff/fd.toml; prints signoff/pending
+```
+
+`make` checks the tools (see below), builds levsize with cargo and runs:
+
+```
+levsize size fd --spec specs/fd.toml --corners all -o build/fd
+levsize emit spice build/fd
+levsize emit gds build/fd
+```
+
+CI runs `.ci/run`, which calls `make test` and prints the time of each step.
+
+## Tools you need
+
+| tool | use |
+|---|---|
+| Rust (cargo) | builds levsize |
+| ngspice 45 with the kit's OSDI models | the proof tests and the benches |
+| KLayout with the SG13_dev PCell library | draws every device as a kit PCell |
+| Magic and Netgen | extraction and LVS inside signoff |
+| `signoff` | the project's sign-off |
+| the ihp-sg13g2 kit in `$PDK_ROOT` | models, PCells and rule decks |
+
+`signoff` is the sign-off of this project. It runs the kit's DRC and LVS, extracts parasitics and holds every figure against the locked specification in `signoff/fd.limits.toml`. Only its last line `SIGNOFF PASS` means that the design is signed off. While a row of `signoff/pending` stands, the verdict is `SIGNOFF OPEN` at best, and no release is cut.
+
+The crate writes GDS with `gds21` 3.0.0-pre.2, the version that crates.io serves.
+
+## Commands
+
+| command | state | what it does |
+|---|---|---|
+| `levsize size fd --spec FILE --corners all -o build/fd` | built | sizes every built cell and writes `build/fd/design.toml` |
+| `levsize emit spice build/fd` | built | one subcircuit a file and one corner include a corner in `build/fd/spice` |
+| `levsize emit gds build/fd` | built | each cell drawn from kit PCells and assembled in `build/fd/gds` |
+| `levsize emit lef build/fd` | not built | stops with an error naming its pending row |
+| `levsize check build/fd --mc 40 --seed 7` | not built | stops with an error naming its pending row |
+| `levsize explain kfd build/fd` | not built | stops with an error naming its pending row |
+
+A bad spec stops with the file, the line and the key, for example `specs/fd.toml:10: key cml.swing_v: 0.5 lies outside 0.1 to 0.45 V`. An illegal device size names the device and the parameter. A missing `PDK_ROOT` or a failed klayout or ngspice run stops the command. Every view is written into a temporary folder and renamed when it is complete, so `build/fd` never holds a half-written view.
+
+## Design intent
+
+`specs/fd.toml` holds the design intent: the input frequency and lock range, the CML tail current and swing, the CP1 current and the integrator. The corners and limits are read from `signoff/fd.limits.toml`, which is locked and is never edited here.
+
+## Documents
+
+| document | content |
+|---|---|
+| `doc/design_review.rst` | each finding of the design review, its fix and the test or run that covers it |
+| `signoff/pending` | every row, cell, bench, fault and command that is not built or not met yet |
