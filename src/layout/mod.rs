@@ -1,10 +1,106 @@
 // Layout views
 
+mod canvas;
+mod cml_stage;
+pub mod geometry;
+pub mod pcells;
+pub mod rules;
+
 use crate::circuit::Cell;
-use anyhow::{bail, Result};
+use crate::staging::Staging;
+use anyhow::{bail, Context, Result};
+use canvas::Canvas;
+use pcells::Views;
+use std::collections::BTreeMap;
 use std::path::Path;
 
-/// Draw every cell into build/gds.
-pub fn emit_gds(_build: &Path, _cells: &[Cell]) -> Result<()> {
-    bail!("levsize emit gds is not built yet")
+fn floorplan(cell: &Cell, views: &Views) -> Result<Canvas> {
+    match cell.name.as_str() {
+        "cml_stage" => cml_stage::draw(cell, views),
+        _ => bail!("no floorplan for this cell yet"),
+    }
+}
+
+/// Draw every cell's devices with KLayout, then place, route and write each cell to build/gds.
+pub fn emit_gds(build: &Path, cells: &[Cell]) -> Result<()> {
+    let kit = pcells::kit_klayout()?;
+
+    // Collect each sized device once
+    let mut devices = BTreeMap::new();
+    for cell in cells {
+        for instance in &cell.instances {
+            devices.insert(pcells::device_name(&instance.device), instance.device);
+        }
+    }
+
+    // Draw the PCells
+    let drawn = Staging::new(&build.join("pcells"))?;
+    let views = pcells::draw(&kit, drawn.path(), &devices)?;
+
+    // Assemble each cell
+    let written = Staging::new(&build.join("gds"))?;
+    for cell in cells {
+        let canvas = floorplan(cell, &views).with_context(|| format!("laying out {}", cell.name))?;
+        let path = written.path().join(format!("{}.gds", cell.name));
+        canvas.write_gds(&views, &path)?;
+        let outline = canvas.bbox(&views)?;
+        println!(
+            "layout: {} is {:.3} x {:.3} um with {} devices and {} shapes",
+            cell.name,
+            outline.width() as f64 / 1000.0,
+            outline.height() as f64 / 1000.0,
+            canvas.placed.len(),
+            canvas.shapes.len()
+        );
+    }
+    drawn.commit()?;
+    written.commit()
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::devices::{Device, Mos, Npn13G2, Rppd};
+    use gds21::{GdsElement, GdsLibrary};
+
+    #[test]
+    fn cml_stage_is_drawn_with_the_kit() {
+        let mut cell = Cell::new("cml_stage", &["inp", "inn", "outp", "outn", "vbn", "vcc", "vss"]);
+        let npn = Device::Npn(Npn13G2::new(1).unwrap());
+        let load = Device::Res(Rppd::new(1_000, 7_400).unwrap());
+        cell.add("XQ1", npn, &["outn", "inp", "tail", "vss"]).unwrap();
+        cell.add("XQ2", npn, &["outp", "inn", "tail", "vss"]).unwrap();
+        cell.add("XR1", load, &["vcc", "outn", "vss"]).unwrap();
+        cell.add("XR2", load, &["vcc", "outp", "vss"]).unwrap();
+        cell.add("XM1", Device::Mos(Mos::hv_nmos(4_000, 1_000, 2).unwrap()), &["tail", "vbn", "deg", "vss"]).unwrap();
+        cell.add("XR3", Device::Res(Rppd::new(1_000, 3_600).unwrap()), &["deg", "vss", "vss"]).unwrap();
+
+        // Draw it into a scratch build folder
+        let build = std::env::temp_dir().join(format!("levsize-layout-{}", std::process::id()));
+        println!("drawing cml_stage into {}", build.display());
+        emit_gds(&build, &[cell]).unwrap();
+        let library = GdsLibrary::open(build.join("gds/cml_stage.gds")).unwrap();
+        let leftovers = std::fs::read_dir(&build)
+            .unwrap()
+            .filter(|entry| entry.as_ref().unwrap().file_name().to_string_lossy().starts_with('.'))
+            .count();
+        std::fs::remove_dir_all(&build).unwrap();
+
+        // Check the top cell, its labels and its devices
+        let top = library.structs.iter().find(|structure| structure.name == "cml_stage").expect("no cml_stage cell");
+        let mut labels: Vec<&str> = top
+            .elems
+            .iter()
+            .filter_map(|elem| match elem {
+                GdsElement::GdsTextElem(text) => Some(text.string.as_str()),
+                _ => None,
+            })
+            .collect();
+        labels.sort();
+        assert_eq!(labels, ["inn", "inp", "outn", "outp", "vbn", "vcc", "vss"]);
+        let references = top.elems.iter().filter(|elem| matches!(elem, GdsElement::GdsStructRef(_))).count();
+        assert_eq!(references, 6);
+        assert_eq!(library.structs.len(), 5);
+        assert_eq!(leftovers, 0, "a temporary folder was left behind");
+    }
 }
