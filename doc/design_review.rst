@@ -85,3 +85,38 @@ First review
      - serious
      - The plan states about -80 dBc/Hz at 1 MHz, nearly 60 dB from the paper.
      - Open, issue to come (``pn`` bench against levsize's prediction).
+
+Second review
+-------------
+
+A second reading of the plan and the specification gave five more cases. Nothing was simulated for them at the time. Each case was then run in the shortest simulation that shows it, where the part exists, and otherwise its rule was written into the part's description and its pending row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S2
+     - ``en`` released between the reference and the delayed edge at ``ff_cold_high`` lets the PFD see the delayed edge first. ``vctrl`` then runs to the rail while the PFD seeks two periods.
+     - fatal
+     - The PFD's reset release is synchronised to the falling edge of the reference, and the ``dll`` bench releases ``en`` at several phases of the period, one of them between the two edges.
+     - Open, not built yet (PFD and ``dll`` bench). The rule stands in the pending row ``fd:spec:dll_lock``.
+   * - S3
+     - An offset loop of reversed sense passes the two-run solve, because a linear solve finds an unstable balance as readily as a stable one.
+     - serious
+     - The ``offset`` run is void unless the first two runs show a restoring slope (a higher ``vint`` gives a lower mean ``cpout``), and a swapped-sense case must fail.
+     - Open, not built yet (``offset`` bench). The rule stands in the pending row ``fd:spec:offset``.
+   * - S4
+     - ``op.power_mw`` taken at DC misses the switching power of the converters, the PFD and the charge pumps, about 1.8 mW for 1 pF at 1.2 V and 1.25 GHz.
+     - serious
+     - At ``tt`` the ``op`` bench adds a clocked run from the predicted ``vctrl`` and prints the average power of both supplies over whole cycles in lock.
+     - Open, not built yet (``op`` bench). The rule stands in the pending row ``fd:spec:power``.
+   * - S5
+     - The integrator resistor's distributed capacitance to substrate (RC/pi^2 of 0.25 to 2 us) outlasts the 32 ns confirming run on the extracted netlist, so the capacitor current does not show the loop at rest.
+     - serious
+     - The offset solve uses the mean of ``cpout`` minus the OTA summing node against the OTA's input current times R, not the capacitor current, and is checked once against a long run of a reduced model.
+     - Open, not built yet (``integ`` and ``offset`` bench). The rule stands in the pending row ``fd:spec:offset_corners``.

@@ -61,7 +61,7 @@ impl Design {
                 prediction.corner, prediction.figure, prediction.value
             ));
             if !prediction.terms.is_empty() {
-                let terms = prediction.terms.iter().map(|(name, value)| format!("{name} = {value:e}")).collect::<Vec<_>>().join(", ");
+                let terms = prediction.terms.iter().map(|(name, value)| format!("\"{name}\" = {value:e}")).collect::<Vec<_>>().join(", ");
                 out.push_str(&format!("terms = {{ {terms} }}\n"));
             }
         }

@@ -83,8 +83,12 @@ fn run(arguments: Arguments) -> Result<()> {
                 }
                 "gds" => {
                     pdk_root()?;
-                    levsize::layout::emit_gds(&build, &design.cells)?;
-                    println!("levsize: wrote {} layouts to {}", design.cells.len(), build.join("gds").display());
+                    let (drawn, waiting): (Vec<_>, Vec<_>) = design.cells.iter().cloned().partition(|cell| levsize::layout::DRAWN.contains(&cell.name.as_str()));
+                    levsize::layout::emit_gds(&build, &drawn)?;
+                    println!("levsize: wrote {} layouts to {}", drawn.len(), build.join("gds").display());
+                    for cell in waiting {
+                        println!("levsize: {} has no layout yet (pending row levsize:cell:{})", cell.name, cell.name);
+                    }
                     Ok(())
                 }
                 "lef" => bail!("levsize emit lef is not built yet (pending row levsize:command:emit_lef)"),

@@ -32,7 +32,7 @@ struct RawCml {
     pair_nx: Spanned<i64>,
     tail_length_um: Spanned<f64>,
     tail_fingers: Spanned<i64>,
-    tail_overdrive_v: Spanned<f64>,
+    tail_width_um: Spanned<f64>,
 }
 
 #[derive(Debug, Deserialize)]
@@ -59,7 +59,7 @@ pub struct CmlIntent {
     pub pair_nx: u32,
     pub tail_length_um: f64,
     pub tail_fingers: u32,
-    pub tail_overdrive_v: f64,
+    pub tail_width_um: f64,
 }
 
 /// The whole design intent, checked for range.
@@ -132,7 +132,7 @@ pub fn parse(path: &Path, text: &str) -> Result<Spec> {
             pair_nx: reader.count("cml.pair_nx", &raw.cml.pair_nx, 1, 10)?,
             tail_length_um: reader.range("cml.tail_length_um", &raw.cml.tail_length_um, 0.45, 10.0, "um")?,
             tail_fingers: reader.count("cml.tail_fingers", &raw.cml.tail_fingers, 1, 100)?,
-            tail_overdrive_v: reader.range("cml.tail_overdrive_v", &raw.cml.tail_overdrive_v, 0.05, 1.0, "V")?,
+            tail_width_um: reader.range("cml.tail_width_um", &raw.cml.tail_width_um, 0.3, 1000.0, "um")?,
         },
         cp1_ua: reader.range("charge_pump.cp1_ua", &raw.charge_pump.cp1_ua, 1.0, 5000.0, "uA")?,
         integrator_r_mohm: reader.range("integrator.r_mohm", &raw.integrator.r_mohm, 0.01, 100.0, "MOhm")?,
@@ -176,10 +176,10 @@ mod tests {
     fn out_of_range_names_line_and_key() {
         let text = default_text();
         let swing = text.lines().position(|line| line.starts_with("swing_v")).unwrap() + 1;
-        let error = error_of(&text.replace("swing_v = 0.4", "swing_v = 0.46"));
+        let error = error_of(&text.replace("swing_v = 0.38", "swing_v = 0.46"));
         assert!(error.contains(&format!("specs/fd.toml:{swing}:")), "{error}");
         assert!(error.contains("cml.swing_v"), "{error}");
-        assert!(parse(Path::new("x"), &text.replace("swing_v = 0.4", "swing_v = 0.45")).is_ok());
+        assert!(parse(Path::new("x"), &text.replace("swing_v = 0.38", "swing_v = 0.45")).is_ok());
     }
 
     #[test]

@@ -108,6 +108,12 @@ impl Canvas {
 
     /// Write the cell and the devices it places into one GDS file.
     pub fn write_gds(&self, views: &Views, path: &Path) -> Result<()> {
+        let library = self.library(views)?;
+        library.save(path).map_err(|error| anyhow!("{}: {error:?}", path.display())).with_context(|| format!("writing {}", self.name))
+    }
+
+    /// The GDS library of the cell and the devices it places, as write_gds saves it.
+    pub fn library(&self, views: &Views) -> Result<GdsLibrary> {
         let mut library = GdsLibrary::new(&self.name);
         library.units = GdsUnits::new(1e-3, 1e-9);
 
@@ -159,7 +165,7 @@ impl Canvas {
 
         // Stamp every date with the Unix epoch, so a rebuild from the same design gives the same bytes
         library.set_all_dates(GdsDateTime { year: 70, month: 1, day: 1, hour: 0, minute: 0, second: 0 });
-        library.save(path).map_err(|error| anyhow!("{}: {error:?}", path.display())).with_context(|| format!("writing {}", self.name))
+        Ok(library)
     }
 }
 

@@ -14,6 +14,9 @@ use pcells::Views;
 use std::collections::BTreeMap;
 use std::path::Path;
 
+/// Cells that have a floorplan, and so a layout.
+pub const DRAWN: [&str; 1] = ["cml_stage"];
+
 fn floorplan(cell: &Cell, views: &Views) -> Result<Canvas> {
     match cell.name.as_str() {
         "cml_stage" => cml_stage::draw(cell, views),

@@ -116,15 +116,20 @@ pub fn draw(kit: &Path, folder: &Path, devices: &BTreeMap<String, Device>) -> Re
     }
     println!("layout: klayout drew {} devices in {:.1} s", devices.len(), started.elapsed().as_secs_f64());
 
-    let result = folder.join("pcells.toml");
-    let text = std::fs::read_to_string(&result).with_context(|| format!("{}: klayout wrote no views", result.display()))?;
-    let views = parse(&text, folder).with_context(|| format!("{}", result.display()))?;
+    let views = load(folder).context("klayout wrote no views")?;
     for name in devices.keys() {
         if !views.contains_key(name) {
-            bail!("{}: no view of {name}", result.display());
+            bail!("{}: no view of {name}", folder.join("pcells.toml").display());
         }
     }
     Ok(views)
+}
+
+/// Read the views that a drawing run left in `folder`.
+pub fn load(folder: &Path) -> Result<Views> {
+    let result = folder.join("pcells.toml");
+    let text = std::fs::read_to_string(&result).with_context(|| format!("{}: cannot be read", result.display()))?;
+    parse(&text, folder).with_context(|| format!("{}", result.display()))
 }
 
 #[derive(Deserialize)]
