@@ -1,9 +1,9 @@
 // levsize command line
 
-use anyhow::{anyhow, bail, Context, Result};
+use anyhow::{bail, Context, Result};
 use clap::{Parser, Subcommand};
 use levsize::{corners, design::Design, netlist, sizing, spec};
-use std::path::{Path, PathBuf};
+use std::path::PathBuf;
 
 #[derive(Parser)]
 #[command(name = "levsize", version, about = "Sizes and lays out the delay-line frequency discriminator on IHP SG13G2")]
@@ -50,11 +50,7 @@ enum Command {
 }
 
 fn pdk_root() -> Result<String> {
-    let root = std::env::var("PDK_ROOT").map_err(|_| anyhow!("PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2"))?;
-    if !Path::new(&root).join("ihp-sg13g2/libs.tech/ngspice/models").is_dir() {
-        bail!("PDK_ROOT={root} holds no ihp-sg13g2 kit with ngspice models");
-    }
-    Ok(root)
+    levsize::sim::pdk_root()
 }
 
 fn run(arguments: Arguments) -> Result<()> {

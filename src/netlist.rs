@@ -21,13 +21,7 @@ pub fn subcircuit(cell: &Cell) -> String {
 
 /// Models, temperature and supplies of one corner, for `.include` in a deck.
 pub fn corner_include(corner: &Corner, pdk_root: &str) -> String {
-    let mut out = format!("* corner {}: {} {} V {} V {} C\n", corner.name, corner.process, corner.vdd, corner.vcc, corner.temp);
-    for line in corner.model_lines(pdk_root) {
-        out.push_str(&line);
-        out.push('\n');
-    }
-    out.push_str(&format!(".temp {}\n.param vdd={} vcc={}\n", corner.temp, corner.vdd, corner.vcc));
-    out
+    crate::sim::corner_header(corner, pdk_root)
 }
 
 /// Write build/fd/spice: one file a subcircuit and one include a corner.
