@@ -1,6 +1,6 @@
 // Sized design file
 
-use crate::circuit::{Cell, Instance};
+use crate::circuit::{Cell, Instance, Subcell};
 use crate::devices;
 use anyhow::{anyhow, bail, Context, Result};
 use std::collections::BTreeMap;
@@ -54,6 +54,14 @@ impl Design {
                     quoted(&instance.nets)
                 ));
             }
+            for subcell in &cell.subcells {
+                out.push_str(&format!(
+                    "\n[[cell.subcell]]\nname = \"{}\"\ncell = \"{}\"\nnets = [{}]\n",
+                    subcell.name,
+                    subcell.cell,
+                    quoted(&subcell.nets)
+                ));
+            }
         }
         for prediction in &self.predictions {
             out.push_str(&format!(
@@ -103,7 +111,7 @@ impl Design {
         };
         for entry in table.get("cell").and_then(|value| value.as_array()).ok_or_else(|| anyhow!("no [[cell]] entries"))? {
             let name = text_of(entry.get("name"), "a cell's name")?;
-            let mut cell = Cell { name: name.clone(), ports: words(entry.get("ports"), &format!("cell {name}: ports"))?, instances: vec![] };
+            let mut cell = Cell { name: name.clone(), ports: words(entry.get("ports"), &format!("cell {name}: ports"))?, instances: vec![], subcells: vec![] };
             for device in entry.get("device").and_then(|value| value.as_array()).map(Vec::as_slice).unwrap_or(&[]) {
                 let label = text_of(device.get("name"), &format!("cell {name}: a device's name"))?;
                 let model = text_of(device.get("model"), &format!("cell {name}: {label}: model"))?;
@@ -125,6 +133,16 @@ impl Design {
                     bail!("cell {name}: {label}: {} nets for {} terminals", nets.len(), sized.terminals().len());
                 }
                 cell.instances.push(Instance { name: label, nets, device: sized });
+            }
+            for subcell in entry.get("subcell").and_then(|value| value.as_array()).map(Vec::as_slice).unwrap_or(&[]) {
+                let label = text_of(subcell.get("name"), &format!("cell {name}: a subcell's name"))?;
+                let placed = text_of(subcell.get("cell"), &format!("cell {name}: {label}: cell"))?;
+                let nets = words(subcell.get("nets"), &format!("cell {name}: {label}: nets"))?;
+                let known = design.cells.iter().find(|cell| cell.name == placed).ok_or_else(|| anyhow!("cell {name}: {label} places {placed}, which no earlier [[cell]] defines"))?;
+                if nets.len() != known.ports.len() {
+                    bail!("cell {name}: {label}: {} nets for the {} ports of {placed}", nets.len(), known.ports.len());
+                }
+                cell.subcells.push(Subcell { name: label, cell: placed, nets });
             }
             cell.check_wiring()?;
             design.cells.push(cell);
@@ -163,10 +181,12 @@ mod tests {
         cell.add("XQ1", Device::Npn(Npn13G2::new(2).unwrap()), &["a", "b", "t", "vss"]).unwrap();
         cell.add("XM1", Device::Mos(Mos::hv_nmos(4_000, 1_000, 2).unwrap()), &["t", "b", "vss", "vss"]).unwrap();
         cell.add("XR1", Device::Res(Rppd::new(1_000, 7_400).unwrap()), &["a", "b", "vss"]).unwrap();
+        let mut top = Cell::new("top", &["a", "b", "vss"]);
+        top.place("X1", &cell, &["a", "b", "vss"]).unwrap();
         Design {
             spec: "specs/fd.toml".into(),
             corners: vec!["tt".into()],
-            cells: vec![cell],
+            cells: vec![cell, top],
             predictions: vec![Prediction { corner: "tt".into(), figure: "cml.swing_v".into(), value: 0.4, terms: vec![("tail_ua".into(), 200.0)] }],
         }
     }
@@ -182,6 +202,14 @@ mod tests {
         let text = sample().to_toml().replace("Nx = \"2\"", "Nx = \"12\"");
         let error = format!("{:#}", Design::parse(&text).unwrap_err());
         assert!(error.contains("XQ1") && error.contains("Nx"), "{error}");
+    }
+
+    #[test]
+    fn subcell_of_unknown_cell_fails() {
+        let text = sample().to_toml().replace("cell = \"pair\"", "cell = \"nokit_pair\"");
+        assert!(format!("{:#}", Design::parse(&text).unwrap_err()).contains("nokit_pair"));
+        let short = sample().to_toml().replace("nets = [\"a\", \"b\", \"vss\"]\n\n[[prediction]]", "nets = [\"a\", \"b\"]\n\n[[prediction]]");
+        assert!(Design::parse(&short).is_err());
     }
 
     #[test]

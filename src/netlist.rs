@@ -15,6 +15,10 @@ pub fn subcircuit(cell: &Cell) -> String {
         let parameters = instance.device.spice_parameters().iter().map(|(key, value)| format!("{key}={value}")).collect::<Vec<_>>().join(" ");
         out.push_str(&format!("{name} {} {} {parameters}\n", instance.nets.join(" "), instance.device.model()));
     }
+    for subcell in &cell.subcells {
+        let name = if subcell.name.starts_with(['X', 'x']) { subcell.name.clone() } else { format!("X{}", subcell.name) };
+        out.push_str(&format!("{name} {} {}\n", subcell.nets.join(" "), subcell.cell));
+    }
     out.push_str(&format!(".ends {}\n", cell.name));
     out
 }
