@@ -60,6 +60,13 @@ def npn_terminals(layout, cell):
         for layer, box in pins:
             if box.contains(point):
                 found.append((shape.text_string.lower(), PIN_TO_DRAWING[layer], box))
+
+    # Report the substrate ring by its outer edge and the edge of its hole
+    activ = pya.Region([shape.polygon for shape in shapes(layout, cell, ACTIV) if not shape.is_text()]).merged()
+    rings = [polygon for polygon in activ.each() if polygon.holes() == 1]
+    if len(rings) == 1:
+        hole = pya.Polygon(list(rings[0].each_point_hole(0))).bbox()
+        found += [("ring", ACTIV, rings[0].bbox()), ("ring_hole", ACTIV, hole)]
     return found
 
 

@@ -87,7 +87,11 @@ fn run(arguments: Arguments) -> Result<()> {
                     }
                     Ok(())
                 }
-                "lef" => bail!("levsize emit lef is not built yet (pending row levsize:command:emit_lef)"),
+                "lef" => {
+                    levsize::layout::emit_lef(&build, &design.cells)?;
+                    println!("levsize: wrote the abstracts to {}", build.join("lef").display());
+                    Ok(())
+                }
                 other => bail!("unknown view '{other}' (spice, gds or lef)"),
             }
         }

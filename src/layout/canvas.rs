@@ -90,6 +90,15 @@ impl Canvas {
         Ok(centres.len())
     }
 
+    /// A column of contacts along the middle of `area`, between `low` and `high` along y.
+    pub fn contact_column(&mut self, area: Rect, low: Nm, high: Nm) -> Result<usize> {
+        let centres = row_centres(low, high, rules::CONT_SIZE, rules::CONT_SIZE + rules::CONT_SPACE);
+        for y in &centres {
+            self.rect(rules::CONT, Rect::centred(area.centre_x(), *y, rules::CONT_SIZE, rules::CONT_SIZE)?);
+        }
+        Ok(centres.len())
+    }
+
     pub fn label(&mut self, text: &str, level: u8, rect: Rect) -> Result<()> {
         rules::metal(level)?;
         self.labels.push(Label { text: text.to_string(), level, rect });
@@ -227,6 +236,14 @@ mod tests {
         let count = canvas.contact_row(bar, 70, 930).unwrap();
         assert_eq!(count, 3);
         assert!(canvas.shapes.iter().all(|(layer, rect)| *layer == rules::CONT && bar.contains(rect)));
+    }
+
+    #[test]
+    fn contact_column_stays_inside() {
+        let mut canvas = Canvas::new("column");
+        let bar = Rect::new(0, 0, 300, 1_000).unwrap();
+        assert_eq!(canvas.contact_column(bar, 70, 930).unwrap(), 3);
+        assert!(canvas.shapes.iter().all(|(layer, rect)| *layer == rules::CONT && bar.contains(rect) && rect.centre_x() == 150));
     }
 
     #[test]

@@ -6,7 +6,7 @@ use super::pcells::{device_name, DeviceView, Views};
 use super::rules;
 use crate::circuit::{Cell, Instance};
 use crate::devices::Device;
-use anyhow::{anyhow, bail, Result};
+use anyhow::{anyhow, bail, Context, Result};
 use std::collections::BTreeMap;
 
 // Spacings and widths
@@ -20,6 +20,9 @@ const TAIL_WIRE: Nm = 400;
 const TIE: Nm = 700;
 const TIE_INSET: Nm = 300;
 const PIN: Nm = 500;
+const RING_METAL: Nm = 300;
+const DROP: Nm = 400;
+const LONE_PAD: Nm = 400;
 const BAR: Nm = rules::CONT_SIZE + 2 * rules::GATPOLY_OVER_CONT;
 
 /// The devices of a CML stage by the part they play.
@@ -291,6 +294,18 @@ pub fn draw(cell: &Cell, views: &Views) -> Result<Canvas> {
     spots.insert(roles.left.nets[1].clone(), (1, input));
     spots.insert(roles.right.nets[1].clone(), (1, input.mirrored()));
 
+    // Contact the substrate rings of the pair and drop them to the ground rail
+    if !npn.shapes("ring").is_empty() {
+        let ring = npn.span("ring")?.transformed(&left);
+        let hole = npn.span("ring_hole")?.transformed(&left);
+        let strap = Rect::new(strap_x0, collector.y0, strap_x1, head_low.y1)?;
+        let mut tie = Canvas::new("ring");
+        tie_ring(&mut tie, ring, hole, &base, &strap, &ground_rail).with_context(|| format!("{}: substrate ring", npn.name))?;
+        for (layer, rect) in tie.shapes {
+            canvas.rect_pair(layer, rect);
+        }
+    }
+
     // Run the gate bus across in Metal2
     canvas.rect(metal2, Rect::new(left_edge, bar.y0, right_edge, bar.y1)?);
     spots.insert(roles.tail.nets[1].clone(), (2, Rect::new(left_edge, bar.y0, left_edge + PIN, bar.y1)?));
@@ -301,6 +316,50 @@ pub fn draw(cell: &Cell, views: &Views) -> Result<Canvas> {
         canvas.label(port, *level, *rect)?;
     }
     Ok(canvas)
+}
+
+/// Metal1 and contacts over the substrate ring of the left transistor, open where its base wire and collector strap cross,
+/// with a Metal3 drop from both outer corners to the ground rail.
+fn tie_ring(canvas: &mut Canvas, ring: Rect, hole: Rect, base: &Rect, strap: &Rect, ground_rail: &Rect) -> Result<()> {
+    let narrowest = (hole.x0 - ring.x0).min(ring.x1 - hole.x1).min(hole.y0 - ring.y0).min(ring.y1 - hole.y1);
+    if narrowest < RING_METAL.max(rules::CONT_SIZE + 2 * rules::ACTIV_OVER_CONT) {
+        bail!("the ring is {narrowest} nm wide, too narrow for contacts");
+    }
+    let metal1 = rules::metal(1)?;
+    let half = RING_METAL / 2;
+    let space = rules::METAL1_WIDE_SPACE;
+    let (outer_x, inner_x) = (middle(ring.x0, hole.x0), middle(hole.x1, ring.x1));
+    let (low_y, high_y) = (middle(ring.y0, hole.y0), middle(hole.y1, ring.y1));
+
+    // Cover the ring in two pieces, split by the base wire and the collector strap
+    let bottom = Rect::new(outer_x - half, low_y - half, inner_x + half, low_y + half)?;
+    let outer_low = Rect::new(outer_x - half, low_y - half, outer_x + half, base.y0 - space)?;
+    let inner = Rect::new(inner_x - half, low_y - half, inner_x + half, high_y + half)?;
+    let top_inner = Rect::new(strap.x1 + space, high_y - half, inner_x + half, high_y + half)?;
+    let outer_high = Rect::new(outer_x - half, base.y1 + space, outer_x + half, high_y + half)?;
+    let top_outer = Rect::new(outer_x - half, high_y - half, strap.x0 - space, high_y + half)?;
+    for side in [bottom, outer_low, inner, top_inner, outer_high, top_outer] {
+        canvas.rect(metal1, side);
+    }
+
+    // Contact each side, clear of the contacts at the corners
+    let end = rules::METAL1_END_OVER_CONT;
+    let clear = rules::CONT_SIZE / 2 + rules::CONT_SPACE;
+    canvas.contact_row(bottom, bottom.x0 + end, bottom.x1 - end)?;
+    canvas.contact_column(outer_low, low_y + clear, outer_low.y1 - end)?;
+    canvas.contact_column(inner, low_y + clear, inner.y1 - end)?;
+    canvas.contact_row(top_inner, top_inner.x0 + end, inner_x - clear)?;
+    canvas.contact_column(outer_high, outer_high.y0 + end, outer_high.y1 - end)?;
+    canvas.contact_row(top_outer, outer_x + clear, top_outer.x1 - end)?;
+
+    // Join both outer corners to the rail in Metal3
+    // Each Metal2 pad stands alone and must meet the Metal2 minimum area (Mn.d), which a VIA_PAD square misses.
+    for y in [low_y, high_y, ground_rail.centre_y()] {
+        canvas.rect(rules::via_above(1)?, Rect::centred(outer_x, y, rules::VIA_SIZE, rules::VIA_SIZE)?);
+        canvas.metal(2, Rect::centred(outer_x, y, LONE_PAD, LONE_PAD)?)?;
+        canvas.rect(rules::via_above(2)?, Rect::centred(outer_x, y, rules::VIA_SIZE, rules::VIA_SIZE)?);
+    }
+    canvas.metal(3, Rect::new(outer_x - DROP / 2, ground_rail.centre_y() - DROP / 2, outer_x + DROP / 2, high_y + DROP / 2)?)
 }
 
 #[cfg(test)]
@@ -354,6 +413,8 @@ mod tests {
                         ("c", [8, 0], [-925, 1_010, 925, 1_250]),
                         ("b", [8, 0], [-975, -1_260, 975, -1_020]),
                         ("e", [10, 0], [-745, -785, 745, 770]),
+                        ("ring", [1, 0], [-3_150, -3_130, 3_150, 3_580]),
+                        ("ring_hole", [1, 0], [-2_650, -2_630, 2_650, 3_080]),
                     ],
                 ),
                 Device::Res(resistor) => {
@@ -453,5 +514,51 @@ mod tests {
                 }
             }
         }
+    }
+
+    #[test]
+    fn substrate_rings_are_contacted_and_grounded() {
+        let cell = stage(true);
+        let views = views(&cell);
+        let canvas = draw(&cell, &views).unwrap();
+
+        // Find the rings as placed
+        let npn = views.values().find(|view| view.pcell == "npn13G2").unwrap();
+        let rings: Vec<(Rect, Rect)> = canvas
+            .placed
+            .iter()
+            .filter(|placed| placed.device == npn.name)
+            .map(|placed| {
+                (npn.span("ring").unwrap().transformed(&placed.transform), npn.span("ring_hole").unwrap().transformed(&placed.transform))
+            })
+            .collect();
+        assert_eq!(rings.len(), 2);
+
+        // Check that every contact inside a ring sits on the ring, clear of its hole
+        let contacts: Vec<Rect> = canvas.shapes.iter().filter(|(layer, _)| *layer == rules::CONT).map(|(_, rect)| *rect).collect();
+        for (ring, hole) in &rings {
+            let on_ring: Vec<&Rect> = contacts.iter().filter(|contact| ring.contains(contact)).collect();
+            println!("ring at x = {}: {} contacts", ring.centre_x(), on_ring.len());
+            assert!(on_ring.len() > 40, "only {} contacts on the ring", on_ring.len());
+            assert!(on_ring.iter().all(|contact| !contact.overlaps(hole)));
+        }
+
+        // Check that the ring metal is on the ground net
+        let (pins, _) = crate::layout::lef::sort_metal(&canvas.shapes, &canvas.labels, &cell.ports).unwrap();
+        let ground = &pins.iter().find(|(port, _)| port == "vss").unwrap().1;
+        for (ring, hole) in &rings {
+            assert!(ground.iter().any(|piece| piece.level == 0 && ring.contains(&piece.rect) && !piece.rect.overlaps(hole)));
+        }
+    }
+
+    #[test]
+    fn narrow_ring_fails() {
+        let ring = Rect::new(-3_150, -3_130, 3_150, 3_580).unwrap();
+        let hole = Rect::new(-2_900, -2_880, 2_900, 3_330).unwrap();
+        let wire = Rect::new(-975, -1_260, 975, -1_020).unwrap();
+        let strap = Rect::new(-300, 1_010, 300, 5_000).unwrap();
+        let rail = Rect::new(-7_000, -9_000, 7_000, -8_000).unwrap();
+        let error = tie_ring(&mut Canvas::new("ring"), ring, hole, &wire, &strap, &rail).unwrap_err();
+        assert!(error.to_string().contains("too narrow"), "{error}");
     }
 }

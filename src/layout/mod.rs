@@ -3,6 +3,7 @@
 mod canvas;
 mod cml_stage;
 pub mod geometry;
+mod lef;
 pub mod pcells;
 pub mod rules;
 
@@ -60,6 +61,33 @@ pub fn emit_gds(build: &Path, cells: &[Cell]) -> Result<()> {
     written.commit()
 }
 
+/// Write a LEF abstract of every drawn cell to build/lef, from the PCells and layouts that emit_gds left in build.
+pub fn emit_lef(build: &Path, cells: &[Cell]) -> Result<()> {
+    let views = pcells::load(&build.join("pcells")).context("the PCells are not drawn; run levsize emit gds first")?;
+    let written = Staging::new(&build.join("lef"))?;
+    for cell in cells {
+        if !DRAWN.contains(&cell.name.as_str()) {
+            println!("lef: {} has no layout yet (pending row levsize:cell:{})", cell.name, cell.name);
+            continue;
+        }
+        let canvas = floorplan(cell, &views).with_context(|| format!("laying out {}", cell.name))?;
+        let library = canvas.library(&views)?;
+        lef::check_layout(&library, &build.join("gds").join(format!("{}.gds", cell.name)))?;
+        let outline = canvas.bbox(&views)?;
+        let block = lef::abstract_of(&canvas, &library, outline, &cell.ports)?;
+        lef::save(&block, &written.path().join(format!("{}.lef", cell.name)))?;
+        let pin_shapes: usize = block.pins.iter().map(|(_, pieces)| pieces.len()).sum();
+        println!(
+            "lef: {} has {} pins of {} shapes and {} obstruction shapes",
+            cell.name,
+            block.pins.len(),
+            pin_shapes,
+            block.obstructions.len()
+        );
+    }
+    written.commit()
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -81,8 +109,10 @@ mod tests {
         // Draw it into a scratch build folder
         let build = std::env::temp_dir().join(format!("levsize-layout-{}", std::process::id()));
         println!("drawing cml_stage into {}", build.display());
-        emit_gds(&build, &[cell]).unwrap();
+        emit_gds(&build, &[cell.clone()]).unwrap();
+        emit_lef(&build, &[cell]).unwrap();
         let library = GdsLibrary::open(build.join("gds/cml_stage.gds")).unwrap();
+        let abstracts = lef21::LefLibrary::open(build.join("lef/cml_stage.lef")).unwrap();
         let leftovers = std::fs::read_dir(&build)
             .unwrap()
             .filter(|entry| entry.as_ref().unwrap().file_name().to_string_lossy().starts_with('.'))
@@ -105,5 +135,23 @@ mod tests {
         assert_eq!(references, 6);
         assert_eq!(library.structs.len(), 5);
         assert_eq!(leftovers, 0, "a temporary folder was left behind");
+
+        // Check that each label lies on a pin of its own name and level
+        let block = &abstracts.macros[0];
+        assert_eq!(block.name, "cml_stage");
+        for elem in &top.elems {
+            let GdsElement::GdsTextElem(text) = elem else { continue };
+            let layer = ["Metal1", "Metal2"][usize::from(text.layer == 10)];
+            let (x, y) = (lef21::LefDecimal::new(text.xy.x as i64, 3), lef21::LefDecimal::new(text.xy.y as i64, 3));
+            let pin = block.pins.iter().find(|pin| pin.name == text.string).expect("a port has no pin");
+            let covered = pin.ports.iter().flat_map(|port| &port.layers).filter(|layers| layers.layer_name == layer).any(|layers| {
+                layers.geometries.iter().any(|geometry| match geometry {
+                    lef21::LefGeometry::Shape(lef21::LefShape::Rect(low, high)) => low.x <= x && x <= high.x && low.y <= y && y <= high.y,
+                    _ => false,
+                })
+            });
+            println!("label {} on {layer}: {}", text.string, if covered { "on its pin" } else { "off its pin" });
+            assert!(covered, "label {} is not on its own pin", text.string);
+        }
     }
 }

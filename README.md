@@ -17,6 +17,7 @@ make test     # cargo test, the same build, then signoff run signoff/fd.toml; pr
 levsize size fd --spec specs/fd.toml --corners all -o build/fd
 levsize emit spice build/fd
 levsize emit gds build/fd
+levsize emit lef build/fd
 ```
 
 CI runs `.ci/run`, which calls `make test` and prints the time of each step.
@@ -34,7 +35,7 @@ CI runs `.ci/run`, which calls `make test` and prints the time of each step.
 
 `signoff` is the sign-off of this project. It runs the kit's DRC and LVS, extracts parasitics and holds every figure against the locked specification in `signoff/fd.limits.toml`. Only its last line `SIGNOFF PASS` means that the design is signed off. While a row of `signoff/pending` stands, the verdict is `SIGNOFF OPEN` at best, and no release is cut.
 
-The crate writes GDS with `gds21` 3.0.0-pre.2, the version that crates.io serves.
+The crate writes GDS with `gds21` 3.0.0-pre.2 and LEF with `lef21` 3.0.0-pre.2, the versions that crates.io serves.
 
 ## Commands
 
@@ -43,7 +44,7 @@ The crate writes GDS with `gds21` 3.0.0-pre.2, the version that crates.io serves
 | `levsize size fd --spec FILE --corners all -o build/fd` | built | sizes every built cell and writes `build/fd/design.toml` |
 | `levsize emit spice build/fd` | built | one subcircuit a file and one corner include a corner in `build/fd/spice` |
 | `levsize emit gds build/fd` | built | each cell drawn from kit PCells and assembled in `build/fd/gds` |
-| `levsize emit lef build/fd` | not built | stops with an error naming its pending row |
+| `levsize emit lef build/fd` | built | a LEF abstract of each drawn cell in `build/fd/lef`, from the PCells and layouts of `emit gds` |
 | `levsize check build/fd --mc 40 --seed 7` | not built | stops with an error naming its pending row |
 | `levsize explain kfd build/fd` | not built | stops with an error naming its pending row |
 
