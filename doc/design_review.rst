@@ -89,7 +89,7 @@ First review
 Second review
 -------------
 
-A second reading of the plan and the specification gave five more cases. Nothing was simulated for them at the time. Each case was then run in the shortest simulation that shows it, where the part exists, and otherwise its rule was written into the part's description and its pending row.
+A second reading of the plan and the specification gave five more cases, found without simulation. Each case was then run in the shortest simulation that shows it where the part exists. Otherwise its rule was written into the part's description and its pending row.
 
 .. list-table::
    :header-rows: 1
@@ -100,6 +100,11 @@ A second reading of the plan and the specification gave five more cases. Nothing
      - Severity
      - Fix
      - Covered by
+   * - S1
+     - Four single-pole CML stages can't delay 1.25 GHz by one period, because a stage lags at most a quarter period. With the sized ``cml_stage``, four stages reach 662 ps at tt with 225 fF on each output, where the swing is down to 0.30 of an unloaded chain.
+     - fatal
+     - ``cml_stage`` is sized at 0.2 mA and 0.38 V so that two cells make each VCDL stage. The VCDL is planned anew in ``doc/vcdl_plan.md``.
+     - ``tests/review_cases.rs`` runs five chains of four stages at tt (0 to 225 fF, 10 cycles, about 6 CPU-s) and fails if any reaches 800 ps. The VCDL itself is open, not built yet.
    * - S2
      - ``en`` released between the reference and the delayed edge at ``ff_cold_high`` lets the PFD see the delayed edge first. ``vctrl`` then runs to the rail while the PFD seeks two periods.
      - fatal
