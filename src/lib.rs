@@ -6,6 +6,7 @@ pub mod design;
 pub mod devices;
 pub mod equations;
 pub mod layout;
+pub mod measure;
 pub mod netlist;
 pub mod sim;
 pub mod spec;

@@ -47,6 +47,16 @@ enum Command {
     },
     /// Print an equation of the design term by term
     Explain { what: String, build: PathBuf },
+    /// Work out a bench's figures from its ngspice log (run as a signoff post step)
+    Measure {
+        /// vcdl
+        bench: String,
+        /// ngspice log of the bench
+        log: PathBuf,
+        /// Input period in ps
+        #[arg(long, default_value_t = 800.0)]
+        period_ps: f64,
+    },
 }
 
 fn pdk_root() -> Result<String> {
@@ -94,6 +104,15 @@ fn run(arguments: Arguments) -> Result<()> {
                 }
                 other => bail!("unknown view '{other}' (spice, gds or lef)"),
             }
+        }
+        Command::Measure { bench, log, period_ps } => {
+            if bench != "vcdl" {
+                bail!("unknown bench '{bench}' (levsize measures vcdl)");
+            }
+            let text = std::fs::read_to_string(&log).with_context(|| format!("{}: cannot be read", log.display()))?;
+            let delays = levsize::measure::parse(&text).with_context(|| format!("{}", log.display()))?;
+            print!("{}", levsize::measure::figures(&delays, period_ps)?.lines());
+            Ok(())
         }
         Command::Check { .. } => bail!("levsize check is not built yet (pending row levsize:command:check)"),
         Command::Explain { what, .. } => bail!("levsize explain {what} is not built yet (pending row levsize:command:explain_kfd)"),

@@ -1,0 +1,280 @@
+// VCDL figures from a bench log
+
+use anyhow::{anyhow, bail, Result};
+use std::collections::BTreeMap;
+
+/// Number of coarse codes of the 4-bit cap bank.
+pub const CODES: u32 = 16;
+
+/// Delays of one code with `vctrl` at the bottom and the top of its window, and inside each end.
+#[derive(Debug, Clone, Copy, PartialEq, Default)]
+pub struct CodeDelays {
+    pub bottom: f64,
+    pub top: f64,
+    pub bottom_inner: Option<f64>,
+    pub top_inner: Option<f64>,
+}
+
+/// Every delay that the vcdl bench printed, in ps, and the `vctrl` step of its Kv runs, in V.
+#[derive(Debug, Clone, PartialEq)]
+pub struct VcdlDelays {
+    pub codes: BTreeMap<u32, CodeDelays>,
+    pub kv_step_v: f64,
+}
+
+/// What the line does at one corner.
+#[derive(Debug, Clone, PartialEq)]
+pub struct VcdlFigures {
+    pub f_low_ghz: f64,
+    pub f_high_ghz: f64,
+    pub overlap_ps: f64,
+    pub step_over_range: f64,
+    pub reach_margin_ps: f64,
+    pub kv_bottom_ps_per_v: f64,
+    pub kv_top_ps_per_v: f64,
+    pub kv_ratio: f64,
+}
+
+impl VcdlFigures {
+    /// The figures as `name = number` lines, as the benches print them.
+    pub fn lines(&self) -> String {
+        [
+            ("f_low_ghz", self.f_low_ghz),
+            ("f_high_ghz", self.f_high_ghz),
+            ("overlap_ps", self.overlap_ps),
+            ("step_over_range", self.step_over_range),
+            ("reach_margin_ps", self.reach_margin_ps),
+            ("kv_bottom_ps_per_v", self.kv_bottom_ps_per_v),
+            ("kv_top_ps_per_v", self.kv_top_ps_per_v),
+            ("kv_ratio", self.kv_ratio),
+        ]
+        .iter()
+        .map(|(name, value)| format!("{name} = {value:.6e}\n"))
+        .collect()
+    }
+}
+
+/// Read lines such as `delay_c07_bottom_ps = 8.123e+02` and `kv_step_v = 5.0e-02` from a log.
+pub fn parse(log: &str) -> Result<VcdlDelays> {
+    let mut codes: BTreeMap<u32, CodeDelays> = BTreeMap::new();
+    let mut seen: BTreeMap<String, usize> = BTreeMap::new();
+    let mut kv_step_v = None;
+    for (index, line) in log.lines().enumerate() {
+        let Some((name, value)) = line.split_once('=') else { continue };
+        let name = name.trim();
+        let wanted = name == "kv_step_v" || (name.starts_with("delay_c") && name.ends_with("_ps"));
+        if !wanted {
+            continue;
+        }
+        if let Some(first) = seen.insert(name.to_string(), index + 1) {
+            bail!("line {}: {name} was printed before, on line {first}", index + 1);
+        }
+        let word = value.split_whitespace().next().unwrap_or("");
+        let number: f64 = word.parse().map_err(|_| anyhow!("line {}: {name} = '{}' is no number", index + 1, value.trim()))?;
+        if !number.is_finite() {
+            bail!("line {}: {name} is {number}", index + 1);
+        }
+        if name == "kv_step_v" {
+            kv_step_v = Some(number);
+            continue;
+        }
+
+        // Split delay_cKK_END_ps into the code and the end of the window
+        let middle = &name["delay_c".len()..name.len() - "_ps".len()];
+        let (code, end) = middle.split_once('_').ok_or_else(|| anyhow!("line {}: {name} names no window end", index + 1))?;
+        let code: u32 = code.parse().map_err(|_| anyhow!("line {}: {name} names no code", index + 1))?;
+        if code >= CODES {
+            bail!("line {}: {name} names code {code}, past the last code {}", index + 1, CODES - 1);
+        }
+        if number <= 0.0 {
+            bail!("line {}: {name} is {number} ps, not a delay", index + 1);
+        }
+        let entry = codes.entry(code).or_default();
+        match end {
+            "bottom" => entry.bottom = number,
+            "top" => entry.top = number,
+            "bottom2" => entry.bottom_inner = Some(number),
+            "top2" => entry.top_inner = Some(number),
+            other => bail!("line {}: {name} names the window end '{other}', not bottom, top, bottom2 or top2", index + 1),
+        }
+    }
+
+    // Every code needs both ends of the window
+    for code in 0..CODES {
+        let entry = codes.get(&code).ok_or_else(|| anyhow!("no delay of code {code} was printed"))?;
+        if entry.bottom == 0.0 || entry.top == 0.0 {
+            bail!("code {code} lacks its delay at the {} of the window", if entry.bottom == 0.0 { "bottom" } else { "top" });
+        }
+    }
+    let kv_step_v = kv_step_v.ok_or_else(|| anyhow!("kv_step_v was not printed"))?;
+    if kv_step_v <= 0.0 {
+        bail!("kv_step_v is {kv_step_v}, not a positive step");
+    }
+    Ok(VcdlDelays { codes, kv_step_v })
+}
+
+/// Work out the lock range, the overlap of neighbouring codes, the reach around one period and Kv.
+pub fn figures(delays: &VcdlDelays, period_ps: f64) -> Result<VcdlFigures> {
+    let entries: Vec<(u32, CodeDelays)> = delays.codes.iter().map(|(code, entry)| (*code, *entry)).collect();
+
+    // Each code must span a range that falls as vctrl rises
+    for (code, entry) in &entries {
+        if entry.bottom <= entry.top {
+            bail!("code {code}: the delay is {:.2} ps at the bottom of the window and {:.2} ps at the top, so it does not fall as vctrl rises", entry.bottom, entry.top);
+        }
+    }
+    let shortest = entries.iter().map(|(_, entry)| entry.top).fold(f64::INFINITY, f64::min);
+    let longest = entries.iter().map(|(_, entry)| entry.bottom).fold(f64::NEG_INFINITY, f64::max);
+
+    // Order the codes by delay and take each neighbour pair; a step is the shift of the range's middle
+    let mut ordered = entries.clone();
+    ordered.sort_by(|first, second| first.1.top.total_cmp(&second.1.top));
+    let mut overlap = f64::INFINITY;
+    let mut step: f64 = 0.0;
+    for pair in ordered.windows(2) {
+        let (low, high) = (pair[0].1, pair[1].1);
+        overlap = overlap.min(low.bottom.min(high.bottom) - low.top.max(high.top));
+        step = step.max((high.top + high.bottom - low.top - low.bottom) / 2.0);
+    }
+    let range = entries.iter().map(|(_, entry)| entry.bottom - entry.top).fold(f64::INFINITY, f64::min);
+
+    // Reach one period with a code step to spare on both sides
+    let reach = ((period_ps - step) - shortest).min(longest - (period_ps + step));
+
+    // Take Kv at each end from the codes that have inner points
+    let mut bottom_slopes = Vec::new();
+    let mut top_slopes = Vec::new();
+    for (code, entry) in &entries {
+        match (entry.bottom_inner, entry.top_inner) {
+            (Some(bottom_inner), Some(top_inner)) => {
+                bottom_slopes.push((entry.bottom - bottom_inner) / delays.kv_step_v);
+                top_slopes.push((top_inner - entry.top) / delays.kv_step_v);
+            }
+            (None, None) => {}
+            _ => bail!("code {code} has an inner point at one end of the window only"),
+        }
+    }
+    if bottom_slopes.is_empty() {
+        bail!("no code has the inner points that Kv needs");
+    }
+    let all: Vec<f64> = bottom_slopes.iter().chain(&top_slopes).copied().collect();
+    let weakest = all.iter().copied().fold(f64::INFINITY, f64::min);
+    let strongest = all.iter().copied().fold(f64::NEG_INFINITY, f64::max);
+    if weakest <= 0.0 {
+        bail!("Kv is {weakest:.2} ps/V at one end of the window, so vctrl does not tune there in the right sense");
+    }
+    Ok(VcdlFigures {
+        f_low_ghz: 1e3 / longest,
+        f_high_ghz: 1e3 / shortest,
+        overlap_ps: overlap,
+        step_over_range: step / range,
+        reach_margin_ps: reach,
+        kv_bottom_ps_per_v: bottom_slopes.iter().copied().fold(f64::INFINITY, f64::min),
+        kv_top_ps_per_v: top_slopes.iter().copied().fold(f64::INFINITY, f64::min),
+        kv_ratio: strongest / weakest,
+    })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    /// A line whose codes step by `step` ps, each spanning `range` ps, with Kv points at codes 0 and 15.
+    fn log(step: f64, range: f64) -> String {
+        let mut text = String::from("kv_step_v = 5.0e-02\n");
+        for code in 0..CODES {
+            let top = 650.0 + step * code as f64;
+            text.push_str(&format!("delay_c{code:02}_top_ps = {top:.4}\ndelay_c{code:02}_bottom_ps = {:.4}\n", top + range));
+            if code == 0 || code == 15 {
+                text.push_str(&format!("delay_c{code:02}_top2_ps = {:.4}\ndelay_c{code:02}_bottom2_ps = {:.4}\n", top + 10.0, top + range - 8.0));
+            }
+        }
+        text
+    }
+
+    #[test]
+    fn reads_a_good_line() {
+        let found = figures(&parse(&log(25.0, 60.0)).unwrap(), 800.0).unwrap();
+        assert!((found.overlap_ps - 35.0).abs() < 1e-6);
+        assert!((found.step_over_range - 25.0 / 60.0).abs() < 1e-9);
+        assert!((found.f_high_ghz - 1e3 / 650.0).abs() < 1e-9);
+        assert!((found.f_low_ghz - 1e3 / (650.0 + 375.0 + 60.0)).abs() < 1e-9);
+        assert!((found.kv_top_ps_per_v - 200.0).abs() < 1e-6);
+        assert!((found.kv_bottom_ps_per_v - 160.0).abs() < 1e-6);
+        assert!((found.kv_ratio - 1.25).abs() < 1e-9);
+        assert!((found.reach_margin_ps - ((800.0 - 25.0) - 650.0)).abs() < 1e-6);
+    }
+
+    #[test]
+    fn overlap_just_past_zero() {
+        let touching = figures(&parse(&log(60.0, 60.0)).unwrap(), 800.0).unwrap();
+        assert!(touching.overlap_ps.abs() < 1e-6);
+        let gap = figures(&parse(&log(60.1, 60.0)).unwrap(), 800.0).unwrap();
+        assert!(gap.overlap_ps < 0.0 && gap.overlap_ps > -0.2, "{}", gap.overlap_ps);
+        assert!(gap.step_over_range > 1.0);
+    }
+
+    #[test]
+    fn picks_the_least_overlap_in_either_order() {
+        // Narrow code 3 in one case and code 12 in the other
+        for narrow in [3u32, 12] {
+            let mut delays = parse(&log(25.0, 60.0)).unwrap();
+            delays.codes.get_mut(&narrow).unwrap().bottom -= 20.0;
+            let found = figures(&delays, 800.0).unwrap();
+            assert!((found.overlap_ps - 15.0).abs() < 1e-6, "narrow code {narrow}: {}", found.overlap_ps);
+            assert!((found.step_over_range - 35.0 / 40.0).abs() < 1e-9, "narrow code {narrow}: {}", found.step_over_range);
+        }
+    }
+
+    #[test]
+    fn picks_the_weakest_kv_in_either_order() {
+        for weak in [0u32, 15] {
+            let mut delays = parse(&log(25.0, 60.0)).unwrap();
+            let entry = delays.codes.get_mut(&weak).unwrap();
+            entry.top_inner = Some(entry.top + 2.0);
+            let found = figures(&delays, 800.0).unwrap();
+            assert!((found.kv_top_ps_per_v - 40.0).abs() < 1e-6, "weak code {weak}");
+            assert!((found.kv_ratio - 5.0).abs() < 1e-9);
+        }
+    }
+
+    #[test]
+    fn reach_just_past_its_limit() {
+        // The shortest delay is 650 ps and a step is 25 ps, so a period of 675 ps leaves no margin below
+        let at = |period: f64| figures(&parse(&log(25.0, 60.0)).unwrap(), period).unwrap().reach_margin_ps;
+        assert!(at(675.0).abs() < 1e-6);
+        assert!(at(674.9) < 0.0);
+        let longest = 650.0 + 375.0 + 60.0;
+        assert!(at(longest - 25.0).abs() < 1e-6);
+        assert!(at(longest - 24.9) < 0.0);
+    }
+
+    #[test]
+    fn swapped_sense_fails() {
+        let swapped = log(25.0, 60.0).replace("_top_ps", "_swap_ps").replace("_bottom_ps", "_top_ps").replace("_swap_ps", "_bottom_ps");
+        let error = figures(&parse(&swapped).unwrap(), 800.0).unwrap_err();
+        assert!(error.to_string().contains("does not fall as vctrl rises"), "{error}");
+    }
+
+    #[test]
+    fn missing_line_fails() {
+        let text = log(25.0, 60.0);
+        let without: String = text.lines().filter(|line| !line.starts_with("delay_c07_top_ps")).map(|line| format!("{line}\n")).collect();
+        assert!(parse(&without).unwrap_err().to_string().contains("code 7"));
+        let no_step: String = text.lines().filter(|line| !line.starts_with("kv_step_v")).map(|line| format!("{line}\n")).collect();
+        assert!(parse(&no_step).is_err());
+        let no_kv: String = text.lines().filter(|line| !line.contains("2_ps")).map(|line| format!("{line}\n")).collect();
+        assert!(figures(&parse(&no_kv).unwrap(), 800.0).is_err());
+    }
+
+    #[test]
+    fn garbled_line_fails() {
+        let text = log(25.0, 60.0);
+        assert!(parse(&text.replace("delay_c07_top_ps = 8", "delay_c07_top_ps = x8")).is_err());
+        assert!(parse(&text.replace("delay_c07_top_ps", "delay_c7x_top_ps")).is_err());
+        assert!(parse(&text.replace("delay_c07_top_ps", "delay_c16_top_ps")).is_err());
+        assert!(parse(&text.replace("delay_c07_top_ps", "delay_c07_middle_ps")).is_err());
+        assert!(parse(&format!("{text}delay_c07_top_ps = 700\n")).unwrap_err().to_string().contains("before"));
+        assert!(parse(&text.replace("delay_c07_top_ps = ", "delay_c07_top_ps = -")).is_err());
+    }
+}
