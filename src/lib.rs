@@ -1,5 +1,6 @@
 // levsize library
 
+pub mod bench;
 pub mod circuit;
 pub mod corners;
 pub mod design;

@@ -85,6 +85,8 @@ fn run(arguments: Arguments) -> Result<()> {
                     let root = pdk_root()?;
                     netlist::emit(&build, &design, &corners::load(&limits)?, &root)?;
                     println!("levsize: wrote {} subcircuits to {}", design.cells.len(), build.join("spice").display());
+                    let count = levsize::bench::emit(&build, std::path::Path::new("benches"), &design)?;
+                    println!("levsize: rendered {count} testbenches into {}", build.join("benches").display());
                     Ok(())
                 }
                 "gds" => {

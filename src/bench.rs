@@ -1,0 +1,163 @@
+// Testbench rendering
+
+use crate::design::Design;
+use crate::devices::Device;
+use crate::staging::Staging;
+use anyhow::{anyhow, bail, Context, Result};
+use std::collections::BTreeMap;
+use std::path::Path;
+
+/// The line of a template that levsize replaces with the V_CE probes of every npn13G2 under one instance.
+pub const VCE_MARKER: &str = "* levsize: vce_now";
+
+/// One npn13G2 with its collector and emitter nodes as the bench sees them.
+#[derive(Debug, Clone, PartialEq)]
+pub struct NpnNodes {
+    pub path: String,
+    pub collector: String,
+    pub emitter: String,
+}
+
+/// Walk a cell placed as `instance` with `nets` on its ports and list every npn13G2 below it.
+pub fn npn_nodes(design: &Design, cell: &str, instance: &str, nets: &[String]) -> Result<Vec<NpnNodes>> {
+    let found = design.cell(cell).ok_or_else(|| anyhow!("the design holds no cell {cell}"))?;
+    if found.ports.len() != nets.len() {
+        bail!("{instance} ({cell}) has {} ports but {} nets", found.ports.len(), nets.len());
+    }
+    let outside: BTreeMap<&str, &str> = found.ports.iter().map(String::as_str).zip(nets.iter().map(String::as_str)).collect();
+    let node = |net: &str| -> String {
+        match outside.get(net) {
+            Some(outer) => outer.to_lowercase(),
+            None => format!("{instance}.{net}").to_lowercase(),
+        }
+    };
+
+    let mut listed = Vec::new();
+    for device in &found.instances {
+        if let Device::Npn(_) = device.device {
+            listed.push(NpnNodes { path: format!("{instance}.{}", device.name).to_lowercase(), collector: node(&device.nets[0]), emitter: node(&device.nets[2]) });
+        }
+    }
+    for subcell in &found.subcells {
+        let inner: Vec<String> = subcell.nets.iter().map(|net| node(net)).collect();
+        listed.extend(npn_nodes(design, &subcell.cell, &format!("{instance}.{}", subcell.name).to_lowercase(), &inner)?);
+    }
+    Ok(listed)
+}
+
+/// Control lines that leave the largest V_CE of the listed devices over the current plot in `vce_now`.
+pub fn vce_lines(devices: &[NpnNodes]) -> Result<String> {
+    let (first, rest) = devices.split_first().ok_or_else(|| anyhow!("no npn13G2 to probe"))?;
+    let mut text = format!("* V_CE of {} npn13G2, written by levsize\n", devices.len());
+    text.push_str(&format!("let vce_now = vecmax(v({})-v({}))\n", first.collector, first.emitter));
+    for device in rest {
+        text.push_str(&format!("let vce_next = vecmax(v({})-v({}))\n", device.collector, device.emitter));
+        text.push_str("if vce_next > vce_now\n  let vce_now = vce_next\nend\n");
+    }
+    Ok(text)
+}
+
+/// Replace every V_CE marker of a template, such as `* levsize: vce_now xdut vcdl`, with its probes.
+///
+/// The marker names the bench's instance and its cell; the instance line of the template gives the nets.
+pub fn render(template: &str, design: &Design) -> Result<String> {
+    let mut out = String::new();
+    for (index, line) in template.lines().enumerate() {
+        let Some(rest) = line.strip_prefix(VCE_MARKER) else {
+            out.push_str(line);
+            out.push('\n');
+            continue;
+        };
+        let words: Vec<&str> = rest.split_whitespace().collect();
+        let [instance, cell] = words[..] else { bail!("line {}: '{line}' must name an instance and its cell", index + 1) };
+        let placed = template
+            .lines()
+            .find(|other| other.split_whitespace().next().is_some_and(|name| name.eq_ignore_ascii_case(instance)))
+            .ok_or_else(|| anyhow!("line {}: the template places no {instance}", index + 1))?;
+        let words: Vec<&str> = placed.split_whitespace().collect();
+        if words.last() != Some(&cell) {
+            bail!("line {}: {instance} is placed as '{placed}', not as a {cell}", index + 1);
+        }
+        let nets: Vec<String> = words[1..words.len() - 1].iter().map(|net| net.to_string()).collect();
+        let probes = npn_nodes(design, cell, &instance.to_lowercase(), &nets).with_context(|| format!("line {}", index + 1))?;
+        out.push_str(&vce_lines(&probes)?);
+    }
+    Ok(out)
+}
+
+/// Render every template of `benches` into build/fd/benches.
+pub fn emit(build: &Path, templates: &Path, design: &Design) -> Result<usize> {
+    let staging = Staging::new(&build.join("benches"))?;
+    let mut count = 0;
+    let mut entries: Vec<_> = std::fs::read_dir(templates)
+        .with_context(|| format!("{}: cannot be read", templates.display()))?
+        .filter_map(|entry| entry.ok().map(|entry| entry.path()))
+        .filter(|path| path.extension().is_some_and(|extension| extension == "sp"))
+        .collect();
+    entries.sort();
+    for path in entries {
+        let text = std::fs::read_to_string(&path).with_context(|| format!("{}: cannot be read", path.display()))?;
+        let rendered = render(&text, design).with_context(|| format!("{}", path.display()))?;
+        std::fs::write(staging.path().join(path.file_name().unwrap_or_default()), rendered)?;
+        count += 1;
+    }
+    staging.commit()?;
+    Ok(count)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::circuit::Cell;
+    use crate::devices::{Npn13G2, Rppd};
+
+    fn design() -> Design {
+        let npn = Device::Npn(Npn13G2::new(1).unwrap());
+        let load = Device::Res(Rppd::new(1_000, 7_000).unwrap());
+        let mut pair = Cell::new("pair", &["inp", "inn", "outp", "outn", "vcc", "vss"]);
+        pair.add("XQ1", npn, &["outn", "inp", "tail", "vss"]).unwrap();
+        pair.add("XQ2", npn, &["outp", "inn", "tail", "vss"]).unwrap();
+        pair.add("XR1", load, &["vcc", "outn", "vss"]).unwrap();
+        pair.add("XR2", load, &["vcc", "outp", "vss"]).unwrap();
+        pair.add("XR3", load, &["tail", "vss", "vss"]).unwrap();
+        let mut line = Cell::new("line", &["inp", "inn", "outp", "outn", "vcc", "vss"]);
+        line.place("XA", &pair, &["inp", "inn", "midp", "midn", "vcc", "vss"]).unwrap();
+        line.place("XB", &pair, &["midp", "midn", "outp", "outn", "vcc", "vss"]).unwrap();
+        Design { spec: "specs/fd.toml".into(), corners: vec!["tt".into()], cells: vec![pair, line], predictions: vec![] }
+    }
+
+    const TEMPLATE: &str = "* line bench\nXdut a b c d vcc 0 line\n.control\n* levsize: vce_now xdut line\nprint vce_now\n.endc\n";
+
+    #[test]
+    fn probes_reach_through_the_hierarchy() {
+        let nodes = npn_nodes(&design(), "line", "xdut", &["a", "b", "c", "d", "vcc", "0"].map(String::from)).unwrap();
+        assert_eq!(nodes.len(), 4);
+        assert_eq!(nodes[0], NpnNodes { path: "xdut.xa.xq1".into(), collector: "xdut.midn".into(), emitter: "xdut.xa.tail".into() });
+        assert_eq!(nodes[3].collector, "c");
+        assert_eq!(nodes[3].emitter, "xdut.xb.tail");
+    }
+
+    #[test]
+    fn marker_becomes_probes() {
+        let text = render(TEMPLATE, &design()).unwrap();
+        assert!(!text.contains(VCE_MARKER));
+        assert!(text.contains("let vce_now = vecmax(v(xdut.midn)-v(xdut.xa.tail))"), "{text}");
+        assert_eq!(text.matches("if vce_next > vce_now").count(), 3);
+        assert!(text.ends_with("print vce_now\n.endc\n"));
+    }
+
+    #[test]
+    fn template_without_marker_is_unchanged() {
+        let plain = "* plain\nV1 a 0 1\n";
+        assert_eq!(render(plain, &design()).unwrap(), plain);
+    }
+
+    #[test]
+    fn broken_marker_fails() {
+        assert!(render(&TEMPLATE.replace("vce_now xdut line", "vce_now xdut"), &design()).is_err());
+        assert!(render(&TEMPLATE.replace("vce_now xdut line", "vce_now xother line"), &design()).unwrap_err().to_string().contains("xother"));
+        assert!(render(&TEMPLATE.replace("vce_now xdut line", "vce_now xdut pair"), &design()).is_err());
+        assert!(render(&TEMPLATE.replace("vcc 0 line", "0 line"), &design()).is_err());
+        assert!(render(&TEMPLATE.replace("Xdut a b c d vcc 0 line", "Xdut a b c d vcc 0 nokit_line").replace("xdut line", "xdut nokit_line"), &design()).is_err());
+    }
+}
