@@ -5,7 +5,7 @@ use super::pcells::Views;
 use super::rules::{self, Layer};
 use anyhow::{anyhow, bail, Context, Result};
 use gds21::{GdsBoundary, GdsDateTime, GdsElement, GdsLibrary, GdsPoint, GdsStrans, GdsStruct, GdsStructRef, GdsTextElem, GdsUnits};
-use std::collections::BTreeSet;
+use std::collections::{BTreeMap, BTreeSet};
 use std::path::Path;
 
 /// A port label: pin shape and text on one metal level.
@@ -23,12 +23,22 @@ pub struct Placed {
     pub transform: Transform,
 }
 
+/// Another drawn cell placed in this one by reference.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Reference {
+    pub name: String,
+    pub cell: String,
+    pub transform: Transform,
+}
+
 #[derive(Debug, Clone, Default)]
 pub struct Canvas {
     pub name: String,
     pub shapes: Vec<(Layer, Rect)>,
     pub labels: Vec<Label>,
     pub placed: Vec<Placed>,
+    pub references: Vec<Reference>,
+    pub cells: BTreeMap<String, Canvas>,
 }
 
 impl Canvas {
@@ -55,12 +65,50 @@ impl Canvas {
         self.placed.push(Placed { device: device.to_string(), transform });
     }
 
+    /// Place a drawn cell by reference under an instance name.
+    pub fn place_cell(&mut self, name: &str, cell: &Canvas, transform: Transform) -> Result<()> {
+        if self.references.iter().any(|reference| reference.name == name) {
+            bail!("{}: {name} is placed twice", self.name);
+        }
+        if cell.name == self.name || cell.cells.contains_key(&self.name) {
+            bail!("{}: {name} places the cell in itself", self.name);
+        }
+        for (inner, canvas) in &cell.cells {
+            self.cells.entry(inner.clone()).or_insert_with(|| canvas.clone());
+        }
+        self.cells.entry(cell.name.clone()).or_insert_with(|| cell.clone());
+        self.references.push(Reference { name: name.to_string(), cell: cell.name.clone(), transform });
+        Ok(())
+    }
+
+    /// The drawn cell that an instance places.
+    pub fn subcell(&self, name: &str) -> Result<(&Reference, &Canvas)> {
+        let reference = self.references.iter().find(|reference| reference.name == name).ok_or_else(|| anyhow!("{}: no subcell {name} is placed", self.name))?;
+        let cell = self.cells.get(&reference.cell).ok_or_else(|| anyhow!("{}: {name} places {}, which is not drawn", self.name, reference.cell))?;
+        Ok((reference, cell))
+    }
+
+    /// Level and shape of a subcell's port label, in this cell's coordinates.
+    pub fn pin(&self, name: &str, port: &str) -> Result<(u8, Rect)> {
+        let (reference, cell) = self.subcell(name)?;
+        let label = cell.labels.iter().find(|label| label.text == port).ok_or_else(|| anyhow!("{}: {name} ({}) has no pin {port}", self.name, cell.name))?;
+        Ok((label.level, label.rect.transformed(&reference.transform)))
+    }
+
+    /// Outline of a placed subcell in this cell's coordinates.
+    pub fn outline_of(&self, name: &str, views: &Views) -> Result<Rect> {
+        let (reference, cell) = self.subcell(name)?;
+        Ok(cell.bbox(views)?.transformed(&reference.transform))
+    }
+
     /// Vias from one metal level to another at a grid point, with a landing pad on every level between.
+    /// A pad between the ends stands alone, so it is drawn large enough for the minimum metal area (Mn.d).
     pub fn via_stack(&mut self, from: u8, to: u8, x: Nm, y: Nm) -> Result<()> {
         let (low, high) = (from.min(to), from.max(to));
         let pad = Rect::centred(x, y, rules::VIA_PAD, rules::VIA_PAD)?;
+        let lone = Rect::centred(x, y, rules::LONE_PAD, rules::LONE_PAD)?;
         for level in low..=high {
-            self.metal(level, pad)?;
+            self.metal(level, if level == low || level == high { pad } else { lone })?;
         }
         for level in low..high {
             self.rect(rules::via_above(level)?, Rect::centred(x, y, rules::VIA_SIZE, rules::VIA_SIZE)?);
@@ -112,6 +160,9 @@ impl Canvas {
             let view = views.get(&placed.device).ok_or_else(|| anyhow!("{}: no view of {}", self.name, placed.device))?;
             boxes.push(view.bbox.transformed(&placed.transform));
         }
+        for reference in &self.references {
+            boxes.push(self.outline_of(&reference.name, views)?);
+        }
         boxes.into_iter().reduce(|a, b| a.union(&b)).ok_or_else(|| anyhow!("{}: nothing is drawn", self.name))
     }
 
@@ -121,13 +172,17 @@ impl Canvas {
         library.save(path).map_err(|error| anyhow!("{}: {error:?}", path.display())).with_context(|| format!("writing {}", self.name))
     }
 
-    /// The GDS library of the cell and the devices it places, as write_gds saves it.
+    /// The GDS library of the cell, the cells it places and their devices, as write_gds saves it.
     pub fn library(&self, views: &Views) -> Result<GdsLibrary> {
         let mut library = GdsLibrary::new(&self.name);
         library.units = GdsUnits::new(1e-3, 1e-9);
 
         // Copy each placed device's cell from its PCell GDS
-        let used: BTreeSet<&str> = self.placed.iter().map(|placed| placed.device.as_str()).collect();
+        let mut used: BTreeSet<&str> = self.placed.iter().map(|placed| placed.device.as_str()).collect();
+        for cell in self.cells.values() {
+            used.extend(cell.placed.iter().map(|placed| placed.device.as_str()));
+        }
+        let mut copied = BTreeSet::new();
         for name in used {
             let view = views.get(name).ok_or_else(|| anyhow!("{}: no view of {name}", self.name))?;
             let drawn = GdsLibrary::open(&view.gds).map_err(|error| anyhow!("{}: {error:?}", view.gds.display()))?;
@@ -137,14 +192,31 @@ impl Canvas {
             let mut found = false;
             for structure in drawn.structs {
                 found |= structure.name == name;
-                library.structs.push(structure);
+                if copied.insert(structure.name.clone()) {
+                    library.structs.push(structure);
+                }
             }
             if !found {
                 bail!("{}: holds no cell {name}", view.gds.display());
             }
         }
 
-        // Add the cell's own shapes, labels and device references
+        // Add the placed cells, then this one
+        for cell in self.cells.values() {
+            if !copied.insert(cell.name.clone()) {
+                bail!("{}: cell name {} is taken by a device", self.name, cell.name);
+            }
+            library.structs.push(cell.structure()?);
+        }
+        library.structs.push(self.structure()?);
+
+        // Stamp every date with the Unix epoch, so a rebuild from the same design gives the same bytes
+        library.set_all_dates(GdsDateTime { year: 70, month: 1, day: 1, hour: 0, minute: 0, second: 0 });
+        Ok(library)
+    }
+
+    /// The cell's own shapes, labels and references, without the cells they point to.
+    fn structure(&self) -> Result<GdsStruct> {
         let mut cell = GdsStruct::new(&self.name);
         for (layer, rect) in &self.shapes {
             cell.elems.push(boundary(*layer, rect));
@@ -161,20 +233,21 @@ impl Canvas {
                 ..Default::default()
             }));
         }
-        for placed in &self.placed {
-            let strans = placed.transform.mirror.then(|| GdsStrans { reflected: true, angle: Some(180.0), ..Default::default() });
+        let placements = self
+            .placed
+            .iter()
+            .map(|placed| (&placed.device, &placed.transform))
+            .chain(self.references.iter().map(|reference| (&reference.cell, &reference.transform)));
+        for (name, transform) in placements {
+            let strans = transform.mirror.then(|| GdsStrans { reflected: true, angle: Some(180.0), ..Default::default() });
             cell.elems.push(GdsElement::GdsStructRef(GdsStructRef {
-                name: placed.device.clone(),
-                xy: point(placed.transform.dx, placed.transform.dy)?,
+                name: name.clone(),
+                xy: point(transform.dx, transform.dy)?,
                 strans,
                 ..Default::default()
             }));
         }
-        library.structs.push(cell);
-
-        // Stamp every date with the Unix epoch, so a rebuild from the same design gives the same bytes
-        library.set_all_dates(GdsDateTime { year: 70, month: 1, day: 1, hour: 0, minute: 0, second: 0 });
-        Ok(library)
+        Ok(cell)
     }
 }
 
@@ -244,6 +317,58 @@ mod tests {
         let bar = Rect::new(0, 0, 300, 1_000).unwrap();
         assert_eq!(canvas.contact_column(bar, 70, 930).unwrap(), 3);
         assert!(canvas.shapes.iter().all(|(layer, rect)| *layer == rules::CONT && bar.contains(rect) && rect.centre_x() == 150));
+    }
+
+    fn shifter() -> Canvas {
+        let mut cell = Canvas::new("shifter");
+        cell.metal(2, Rect::new(100, 0, 400, 300).unwrap()).unwrap();
+        cell.label("in", 2, Rect::new(100, 0, 400, 300).unwrap()).unwrap();
+        cell
+    }
+
+    #[test]
+    fn pin_is_found_through_a_mirrored_reference() {
+        let mut top = Canvas::new("top");
+        let placement = Transform::new(-1_000, 500, false).unwrap();
+        top.place_cell("XL", &shifter(), placement).unwrap();
+        top.place_cell("XR", &shifter(), placement.mirrored()).unwrap();
+        let (level, left) = top.pin("XL", "in").unwrap();
+        let (_, right) = top.pin("XR", "in").unwrap();
+        println!("in at {left:?} and, mirrored, at {right:?}");
+        assert_eq!(level, 2);
+        assert_eq!(left, Rect::new(-900, 500, -600, 800).unwrap());
+        assert_eq!(right, left.mirrored());
+        assert_eq!(top.outline_of("XR", &Views::new()).unwrap(), Rect::new(600, 500, 900, 800).unwrap());
+        assert_eq!(top.cells.len(), 1);
+    }
+
+    #[test]
+    fn missing_subcell_or_pin_is_named() {
+        let mut top = Canvas::new("top");
+        top.place_cell("XL", &shifter(), Transform::new(0, 0, false).unwrap()).unwrap();
+        let error = top.pin("XM", "in").unwrap_err().to_string();
+        assert!(error.contains("no subcell XM"), "{error}");
+        let error = top.pin("XL", "out").unwrap_err().to_string();
+        assert!(error.contains("XL (shifter) has no pin out"), "{error}");
+        assert!(top.place_cell("XL", &shifter(), Transform::new(0, 0, false).unwrap()).is_err());
+        let error = top.clone().place_cell("XT", &top, Transform::new(0, 0, false).unwrap()).unwrap_err().to_string();
+        assert!(error.contains("in itself"), "{error}");
+    }
+
+    #[test]
+    fn nested_cells_are_written_once_by_reference() {
+        let mut middle = Canvas::new("middle");
+        middle.place_cell("X1", &shifter(), Transform::new(0, 0, false).unwrap()).unwrap();
+        let mut top = Canvas::new("top");
+        top.place_cell("XA", &middle, Transform::new(0, 0, false).unwrap()).unwrap();
+        top.place_cell("XB", &middle, Transform::new(2_000, 0, true).unwrap()).unwrap();
+        let library = top.library(&Views::new()).unwrap();
+        let names: Vec<&str> = library.structs.iter().map(|structure| structure.name.as_str()).collect();
+        println!("written cells: {names:?}");
+        assert_eq!(names, ["middle", "shifter", "top"]);
+        let cell = library.structs.iter().find(|structure| structure.name == "top").unwrap();
+        let mirrored = cell.elems.iter().filter(|elem| matches!(elem, GdsElement::GdsStructRef(reference) if reference.strans.as_ref().is_some_and(|strans| strans.reflected))).count();
+        assert_eq!(mirrored, 1);
     }
 
     #[test]

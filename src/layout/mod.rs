@@ -1,11 +1,16 @@
 // Layout views
 
 mod canvas;
+mod cap_bank;
 mod cml_stage;
+mod code_shift;
 pub mod geometry;
 mod lef;
+mod level_shift;
+mod mos;
 pub mod pcells;
 pub mod rules;
+mod vcdl_stage;
 
 use crate::circuit::Cell;
 use crate::staging::Staging;
@@ -16,11 +21,23 @@ use std::collections::BTreeMap;
 use std::path::Path;
 
 /// Cells that have a floorplan, and so a layout.
-pub const DRAWN: [&str; 1] = ["cml_stage"];
+pub const DRAWN: [&str; 5] = ["cml_stage", "level_shift", "code_shift", "cap_bank", "vcdl_stage"];
 
-fn floorplan(cell: &Cell, views: &Views) -> Result<Canvas> {
+/// Drawn cells by name, for the cells that place them.
+type Drawn = BTreeMap<String, Canvas>;
+
+fn floorplan(cell: &Cell, views: &Views, drawn: &Drawn) -> Result<Canvas> {
+    for subcell in &cell.subcells {
+        if !drawn.contains_key(&subcell.cell) {
+            bail!("subcell {} places {}, which has no layout", subcell.name, subcell.cell);
+        }
+    }
     match cell.name.as_str() {
         "cml_stage" => cml_stage::draw(cell, views),
+        "level_shift" => level_shift::draw(cell, views),
+        "code_shift" => code_shift::draw(cell, views, drawn),
+        "cap_bank" => cap_bank::draw(cell, views),
+        "vcdl_stage" => vcdl_stage::draw(cell, views, drawn),
         _ => bail!("no floorplan for this cell yet"),
     }
 }
@@ -43,19 +60,22 @@ pub fn emit_gds(build: &Path, cells: &[Cell]) -> Result<()> {
 
     // Assemble each cell
     let written = Staging::new(&build.join("gds"))?;
+    let mut finished = Drawn::new();
     for cell in cells {
-        let canvas = floorplan(cell, &views).with_context(|| format!("laying out {}", cell.name))?;
+        let canvas = floorplan(cell, &views, &finished).with_context(|| format!("laying out {}", cell.name))?;
         let path = written.path().join(format!("{}.gds", cell.name));
         canvas.write_gds(&views, &path)?;
         let outline = canvas.bbox(&views)?;
         println!(
-            "layout: {} is {:.3} x {:.3} um with {} devices and {} shapes",
+            "layout: {} is {:.3} x {:.3} um with {} devices, {} subcells and {} shapes",
             cell.name,
             outline.width() as f64 / 1000.0,
             outline.height() as f64 / 1000.0,
             canvas.placed.len(),
+            canvas.references.len(),
             canvas.shapes.len()
         );
+        finished.insert(cell.name.clone(), canvas);
     }
     drawn.commit()?;
     written.commit()
@@ -65,12 +85,13 @@ pub fn emit_gds(build: &Path, cells: &[Cell]) -> Result<()> {
 pub fn emit_lef(build: &Path, cells: &[Cell]) -> Result<()> {
     let views = pcells::load(&build.join("pcells")).context("the PCells are not drawn; run levsize emit gds first")?;
     let written = Staging::new(&build.join("lef"))?;
+    let mut finished = Drawn::new();
     for cell in cells {
         if !DRAWN.contains(&cell.name.as_str()) {
             println!("lef: {} has no layout yet (pending row levsize:cell:{})", cell.name, cell.name);
             continue;
         }
-        let canvas = floorplan(cell, &views).with_context(|| format!("laying out {}", cell.name))?;
+        let canvas = floorplan(cell, &views, &finished).with_context(|| format!("laying out {}", cell.name))?;
         let library = canvas.library(&views)?;
         lef::check_layout(&library, &build.join("gds").join(format!("{}.gds", cell.name)))?;
         let outline = canvas.bbox(&views)?;
@@ -84,6 +105,7 @@ pub fn emit_lef(build: &Path, cells: &[Cell]) -> Result<()> {
             pin_shapes,
             block.obstructions.len()
         );
+        finished.insert(cell.name.clone(), canvas);
     }
     written.commit()
 }
@@ -93,6 +115,53 @@ mod tests {
     use super::*;
     use crate::devices::{Device, Mos, Npn13G2, Rppd};
     use gds21::{GdsElement, GdsLibrary};
+
+    #[test]
+    fn undrawn_subcell_is_named() {
+        let load = Cell::new("load", &["a", "vss"]);
+        let mut top = Cell::new("code_shift", &["a", "vss"]);
+        top.place("XL0", &load, &["a", "vss"]).unwrap();
+        let error = floorplan(&top, &Views::new(), &Drawn::new()).unwrap_err().to_string();
+        println!("undrawn subcell: {error}");
+        assert!(error.contains("XL0") && error.contains("load"), "{error}");
+    }
+
+    #[test]
+    fn code_shift_places_its_shifters_by_reference() {
+        let mut shifter = Cell::new("level_shift", &["in", "out", "vdd", "vcc", "vss"]);
+        shifter.add("XMP1", Device::Mos(Mos::lv_pmos(1_000, 130, 1).unwrap()), &["inb", "in", "vdd", "vdd"]).unwrap();
+        shifter.add("XMN1", Device::Mos(Mos::lv_nmos(500, 130, 1).unwrap()), &["inb", "in", "vss", "vss"]).unwrap();
+        shifter.add("XM1", Device::Mos(Mos::hv_nmos(2_000, 450, 1).unwrap()), &["nb", "in", "vss", "vss"]).unwrap();
+        shifter.add("XM2", Device::Mos(Mos::hv_nmos(2_000, 450, 1).unwrap()), &["out", "inb", "vss", "vss"]).unwrap();
+        shifter.add("XM3", Device::Mos(Mos::hv_pmos(500, 400, 1).unwrap()), &["nb", "out", "vcc", "vcc"]).unwrap();
+        shifter.add("XM4", Device::Mos(Mos::hv_pmos(500, 400, 1).unwrap()), &["out", "nb", "vcc", "vcc"]).unwrap();
+        let ports = ["code0", "code1", "code2", "code3", "hv0", "hv1", "hv2", "hv3", "vdd", "vcc", "vss"];
+        let mut code = Cell::new("code_shift", &ports);
+        for bit in 0..4 {
+            code.place(&format!("XL{bit}"), &shifter, &[&format!("code{bit}"), &format!("hv{bit}"), "vdd", "vcc", "vss"]).unwrap();
+        }
+
+        // Draw both into a scratch build folder
+        let build = std::env::temp_dir().join(format!("levsize-hierarchy-{}", std::process::id()));
+        println!("drawing code_shift into {}", build.display());
+        emit_gds(&build, &[shifter.clone(), code.clone()]).unwrap();
+        emit_lef(&build, &[shifter, code]).unwrap();
+        let library = GdsLibrary::open(build.join("gds/code_shift.gds")).unwrap();
+        let abstracts = lef21::LefLibrary::open(build.join("lef/code_shift.lef")).unwrap();
+        std::fs::remove_dir_all(&build).unwrap();
+
+        // Check that the shifter is written once and placed four times
+        let names: Vec<&str> = library.structs.iter().map(|structure| structure.name.as_str()).collect();
+        println!("cells in code_shift.gds: {names:?}");
+        assert_eq!(names.iter().filter(|name| **name == "level_shift").count(), 1);
+        let top = library.structs.iter().find(|structure| structure.name == "code_shift").unwrap();
+        let placed = top.elems.iter().filter(|elem| matches!(elem, GdsElement::GdsStructRef(reference) if reference.name == "level_shift")).count();
+        assert_eq!(placed, 4);
+        let labels = top.elems.iter().filter(|elem| matches!(elem, GdsElement::GdsTextElem(_))).count();
+        assert_eq!(labels, ports.len());
+        let pins: Vec<&str> = abstracts.macros[0].pins.iter().map(|pin| pin.name.as_str()).collect();
+        assert_eq!(pins, ports);
+    }
 
     #[test]
     fn cml_stage_is_drawn_with_the_kit() {

@@ -18,6 +18,10 @@ pub const ACTIV: Layer = drawing(1);
 pub const GATPOLY: Layer = drawing(5);
 pub const CONT: Layer = drawing(6);
 pub const PSD: Layer = drawing(14);
+pub const NWELL: Layer = drawing(31);
+pub const THICK_GATE_OX: Layer = drawing(44);
+pub const TOP_VIA1: Layer = drawing(125);
+pub const TOP_METAL1: Layer = drawing(126);
 
 const METALS: [Layer; 5] = [drawing(8), drawing(10), drawing(30), drawing(50), drawing(67)];
 const VIAS: [Layer; 4] = [drawing(19), drawing(29), drawing(49), drawing(66)];
@@ -73,6 +77,22 @@ pub const METAL_WIDE_SPACE: Nm = 240;
 pub const VIA_SIZE: Nm = 190;
 pub const VIA_SPACE: Nm = 220;
 pub const METAL_END_OVER_VIA: Nm = 50;
+
+// NWell enclosure of an N+ tie, thin (NW.e) and in ThickGateOx (NW.e1), space between wells of different nets (NW.b1)
+pub const NWELL_OVER_TIE: Nm = 400;
+pub const NWELL_OVER_THICK_TIE: Nm = 620;
+pub const NWELL_SPACE: Nm = 1_800;
+
+// ThickGateOx extension over Activ (TGO.a)
+pub const THICK_OX_OVER_ACTIV: Nm = 270;
+
+// TopVia1 (TV1.a, TV1.d) and TopMetal1 (TM1.a)
+pub const TOP_VIA1_SIZE: Nm = 420;
+pub const TOP_METAL1_OVER_TOP_VIA1: Nm = 420;
+pub const TOP_METAL1_WIDTH: Nm = 1_640;
+
+/// Side of a square pad that stands alone on Metal2 to Metal5 and still meets the minimum area (Mn.d).
+pub const LONE_PAD: Nm = 400;
 
 /// Side of a square landing pad that holds one via on every metal.
 pub const VIA_PAD: Nm = 300;
