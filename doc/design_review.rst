@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the discriminator was reviewed before any design work by reviewers who had only the requirements and the plan. Each row below is one finding, its severity, what was changed, and the test or run that covers it now. A row that reads "open" names the part that is not built yet. That part stands on ``signoff/pending`` until it is built.
+The first table holds each finding of the design review of the plan, made before any design work by reviewers who had only the requirements and the plan. Each row gives the finding, its severity, what was changed, and the test or run that covers it now. A row that reads "open" names the part that is not built yet. That part stands on ``signoff/pending`` until it is built.
 
 First review
 ------------

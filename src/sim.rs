@@ -175,10 +175,13 @@ pub fn run(template: &str, corner: &Corner, cells: &[String], wanted: &[&str]) -
         .env("OMP_NUM_THREADS", "1")
         .status()
         .map_err(|error| anyhow!("bash cannot be started to run ngspice: {error}"))?;
-    let log = std::fs::read_to_string(folder.join("ngspice.log")).unwrap_or_default();
-    let times = std::fs::read_to_string(folder.join("times.txt")).unwrap_or_default();
+    let outputs = std::fs::read_to_string(folder.join("ngspice.log")).and_then(|log| Ok((log, std::fs::read_to_string(folder.join("times.txt"))?)));
+    let parsed = match outputs {
+        Ok((log, times)) => parse(&log, &times, status.code(), wanted),
+        Err(error) => Err(anyhow!("ngspice left no log or no CPU time: {error}")),
+    };
 
-    match parse(&log, &times, status.code(), wanted) {
+    match parsed {
         Ok(outcome) => {
             std::fs::remove_dir_all(&folder).ok();
             Ok(outcome)
