@@ -43,6 +43,12 @@ XKa ka 0 cap_cmim w=7u l=7u
 Vkb kb 0 dc 0 ac 1
 XKb kb 0 cap_cmim w=14u l=14u
 
+* drive the drains of off hv NMOS switches with 1 and 8 fingers of 1 um, gate and source at 0 V
+Vsa sa 0 dc 0 ac 1
+XSa sa 0 0 0 sg13_hv_nmos w=1u l=0.45u ng=1
+Vsb sb 0 dc 0 ac 1
+XSb sb 0 0 0 sg13_hv_nmos w=8u l=0.45u ng=8
+
 .control
 * read the DC figures
 op
@@ -64,7 +70,9 @@ let npn_cbc_f = imag(i(vbout))/omega
 let npn_ccc_f = -imag(i(vcout))/omega
 let cmim_7u_f = -imag(i(vka))/omega
 let cmim_14u_f = -imag(i(vkb))/omega
-print npn_cbb_f npn_cbc_f npn_ccc_f cmim_7u_f cmim_14u_f
+let hv_cdd_1u_f = -imag(i(vsa))/omega
+let hv_cdd_8u_f = -imag(i(vsb))/omega
+print npn_cbb_f npn_cbc_f npn_ccc_f cmim_7u_f cmim_14u_f hv_cdd_1u_f hv_cdd_8u_f
 
 * print the analysis time
 rusage time

@@ -3,9 +3,10 @@
 use crate::circuit::Cell;
 use crate::corners::Corner;
 use crate::design::{Design, Prediction};
-use crate::devices::{limits, Device, Mos, Npn13G2, Rppd, GRID_NM};
+use crate::devices::{limits, Cmim, Device, Mos, Npn13G2, Rppd, GRID_NM};
 use crate::equations::cml::{self, Follower, Reference, Stage};
-use crate::equations::{Figure, KitCorner, KitTable, PerCorner};
+use crate::equations::vcdl::{self, Bank, Line, LineFigures, Steering, Window};
+use crate::equations::{CurrentTable, Figure, KitCorner, KitTable, PerCorner};
 use crate::spec::Spec;
 use anyhow::{anyhow, bail, Context, Result};
 
@@ -14,6 +15,22 @@ pub const SWING_MAX_V: f64 = 0.45;
 
 /// Largest V_CE that any npn13G2 may see.
 pub const VCE_MAX_V: f64 = 1.5;
+
+/// Largest code step over the continuous range at any corner (R6).
+pub const STEP_OVER_RANGE_MAX: f64 = 0.5;
+
+/// Largest Kv over the smallest at any corner (R7).
+pub const KV_RATIO_MAX: f64 = 3.0;
+
+/// Input frequency of the line.
+const FREQUENCY_HZ: f64 = 1.25e9;
+
+/// Largest sides of the bank's caps that the fits try; a unit past 4 um puts stage 4 near half a period.
+const FIXED_SIDE_MAX_NM: i64 = 30_000;
+const UNIT_SIDE_MAX_NM: i64 = 4_000;
+
+/// Width of every rppd that the line sizes by length.
+const LINE_RPPD_WIDTH_NM: i64 = 1_000;
 
 /// The CML stage and the reference that biases its tail.
 #[derive(Debug, Clone, Copy, PartialEq)]
@@ -131,6 +148,315 @@ pub fn cml_from_design(design: &Design) -> Result<CmlSizing> {
     })
 }
 
+/// The line's sized devices beside the CML stage.
+#[derive(Debug, Clone, PartialEq)]
+pub struct VcdlSizing {
+    pub line: Line,
+    pub shift_bias: Reference,
+    pub shift_resistor: Rppd,
+    pub source: Mos,
+    pub follower: Mos,
+    pub inverter_nmos: Mos,
+    pub inverter_pmos: Mos,
+    pub pulldown: Mos,
+    pub latch: Mos,
+}
+
+/// The largest square cap_cmim on the grid whose figure stays at or below the target, for a figure that grows with the side.
+fn fit_square(target: f64, largest_nm: i64, figure: impl Fn(&Cmim) -> Result<f64>) -> Result<Cmim> {
+    let mut low = limits::CMIM_SIDE_MIN_NM / GRID_NM;
+    let mut high = largest_nm / GRID_NM;
+    let at = |steps: i64| -> Result<f64> { figure(&Cmim::new(steps * GRID_NM, steps * GRID_NM)?) };
+    if at(low)? > target {
+        bail!("the smallest cap_cmim already gives {:.4}, above the target {target}", at(low)?);
+    }
+    if at(high)? <= target {
+        bail!("a cap_cmim of {} um still gives {:.4}, below the target {target}", high * GRID_NM / 1000, at(high)?);
+    }
+    while high - low > 1 {
+        let middle = (low + high) / 2;
+        if at(middle)? <= target {
+            low = middle;
+        } else {
+            high = middle;
+        }
+    }
+    Ok(Cmim::new(low * GRID_NM, low * GRID_NM)?)
+}
+
+/// The line's figures at every corner.
+pub fn line_at_every_corner(line: &Line, corners: &[Corner], table: &KitTable) -> Result<Vec<(String, LineFigures)>> {
+    vcdl::at_every_corner(corners, table, line, FREQUENCY_HZ)
+}
+
+fn worst_step(line: &Line, corners: &[Corner], table: &KitTable) -> Result<f64> {
+    Ok(line_at_every_corner(line, corners, table)?.iter().map(|(_, figures)| figures.measured.step_over_range).fold(f64::NEG_INFINITY, f64::max))
+}
+
+/// Size the line: fixed cap from the cell delay at code 0, unit cap from the code step, steering from the window at the highest vdd.
+pub fn size_vcdl(spec: &Spec, cml_sizing: &CmlSizing, corners: &[Corner], table: &KitTable) -> Result<VcdlSizing> {
+    let intent = &spec.vcdl;
+    let typical_corner = corners.iter().find(|corner| corner.name == "tt").ok_or_else(|| anyhow!("the corners hold no tt, where the line is sized"))?;
+    let typical = table.corner(typical_corner)?;
+    let window = Window { bottom: intent.window_bottom_v, top_below_vdd: intent.window_top_below_vdd_v };
+    let highest = corners.iter().map(|corner| corner.vdd).fold(f64::NEG_INFINITY, f64::max);
+
+    // Start from first cuts, which the fits below replace
+    let first_unit = Cmim::new(1_500, 1_500)?;
+    let mut line = Line {
+        stage: cml_sizing.stage,
+        reference: cml_sizing.reference,
+        bank: Bank { fixed: Cmim::new(5_000, 5_000)?, unit: first_unit, switch_width_nm: nanometres(intent.switch_width_um), switch_length_nm: nanometres(intent.switch_length_um) },
+        steering: Steering {
+            device: Mos::hv_nmos(nanometres(intent.steering_width_um), nanometres(intent.steering_length_um), intent.steering_fingers)?,
+            degeneration: Rppd::new(LINE_RPPD_WIDTH_NM, 3_000)?,
+        },
+        divider_top: Rppd::new(LINE_RPPD_WIDTH_NM, 50_000)?,
+        divider_bottom: Rppd::new(LINE_RPPD_WIDTH_NM, 50_000)?,
+        window,
+    };
+
+    // Split the divider for vref
+    let total = typical_corner.vdd / (intent.divider_ua * 1e-6);
+    let ratio = intent.vref_fraction;
+    line.divider_bottom = fit_length(LINE_RPPD_WIDTH_NM, ratio * total, |resistor| cml::rppd_resistance(typical, resistor))?;
+    line.divider_top = fit_length(LINE_RPPD_WIDTH_NM, (1.0 - ratio) * total, |resistor| cml::rppd_resistance(typical, resistor))?;
+
+    // Degenerate the steering until the late weight at the top of the window reaches its floor at the highest vdd
+    let top_corners: Vec<&Corner> = corners.iter().filter(|corner| corner.vdd == highest).collect();
+    line.steering.degeneration = fit_length(LINE_RPPD_WIDTH_NM, intent.weight_low, |resistor| {
+        let trial = Line { steering: Steering { degeneration: *resistor, ..line.steering }, ..line };
+        let mut least = f64::INFINITY;
+        for corner in &top_corners {
+            let (_, top) = window.ends(corner.vdd)?;
+            least = least.min(vcdl::weight(table.corner(corner)?, &trial, corner.vdd, top)?.value);
+        }
+        Ok(least)
+    })
+    .context("sizing the steering degeneration")?;
+
+    // Fit the fixed cap, then the unit, twice, because the off units load code 0
+    for _ in 0..2 {
+        line.bank.fixed = fit_square(intent.cell_delay_ps * 1e-12, FIXED_SIDE_MAX_NM, |fixed| {
+            let trial = Line { bank: Bank { fixed: *fixed, ..line.bank }, ..line };
+            Ok(vcdl::cell_delay(typical, &trial, 1, 0, FREQUENCY_HZ)?.value)
+        })
+        .context("sizing the fixed cap from the cell delay at code 0")?;
+        line.bank.unit = fit_square(intent.step_over_range, UNIT_SIDE_MAX_NM, |unit| worst_step(&Line { bank: Bank { unit: *unit, ..line.bank }, ..line }, corners, table))
+            .context("sizing the unit cap from the code step")?;
+    }
+
+    // Copy the tail mirror at a fraction of its current for the shift bias
+    let fraction = intent.shift_bias_ua / spec.cml.tail_ua;
+    let tail = &cml_sizing.stage.tail;
+    let bias_device = Mos::hv_nmos(nanometres(tail.width_nm() as f64 / 1000.0 * fraction), tail.length_nm(), 1)?;
+    let tail_degeneration = cml::rppd_resistance(typical, &cml_sizing.stage.degeneration)?;
+    let bias_degeneration = fit_length(LINE_RPPD_WIDTH_NM, tail_degeneration / fraction, |resistor| cml::rppd_resistance(typical, resistor))?;
+
+    Ok(VcdlSizing {
+        line,
+        shift_bias: Reference { resistor: cml_sizing.reference.resistor, device: bias_device, degeneration: bias_degeneration },
+        shift_resistor: Rppd::new(LINE_RPPD_WIDTH_NM, nanometres(intent.shift_length_um))?,
+        source: Mos::hv_pmos(nanometres(intent.source_width_um), nanometres(intent.source_length_um), intent.source_fingers)?,
+        follower: Mos::hv_pmos(nanometres(intent.follower_width_um), nanometres(intent.follower_length_um), 1)?,
+        inverter_nmos: Mos::lv_nmos(nanometres(intent.inverter_nmos_width_um), limits::LV_L_MIN_NM, 1)?,
+        inverter_pmos: Mos::lv_pmos(nanometres(intent.inverter_pmos_width_um), limits::LV_L_MIN_NM, 1)?,
+        pulldown: Mos::hv_nmos(nanometres(intent.pulldown_width_um), limits::HV_NMOS_L_MIN_NM, 1)?,
+        latch: Mos::hv_pmos(nanometres(intent.latch_width_um), nanometres(intent.latch_length_um), 1)?,
+    })
+}
+
+/// One bit of the code shifter: an lv inverter on vdd and a cross-coupled hv PMOS latch with hv NMOS pull-downs.
+pub fn level_shift(sizing: &VcdlSizing) -> Result<Cell> {
+    let mut cell = Cell::new("level_shift", &["in", "out", "vdd", "vcc", "vss"]);
+    cell.add("XMP1", Device::Mos(sizing.inverter_pmos), &["inb", "in", "vdd", "vdd"])?;
+    cell.add("XMN1", Device::Mos(sizing.inverter_nmos), &["inb", "in", "vss", "vss"])?;
+    cell.add("XM1", Device::Mos(sizing.pulldown), &["nb", "in", "vss", "vss"])?;
+    cell.add("XM2", Device::Mos(sizing.pulldown), &["out", "inb", "vss", "vss"])?;
+    cell.add("XM3", Device::Mos(sizing.latch), &["nb", "out", "vcc", "vcc"])?;
+    cell.add("XM4", Device::Mos(sizing.latch), &["out", "nb", "vcc", "vcc"])?;
+    cell.check_wiring()?;
+    Ok(cell)
+}
+
+/// The four code bits moved to vcc levels.
+pub fn code_shift(shifter: &Cell) -> Result<Cell> {
+    let mut cell = Cell::new("code_shift", &["code0", "code1", "code2", "code3", "hv0", "hv1", "hv2", "hv3", "vdd", "vcc", "vss"]);
+    for bit in 0..4 {
+        cell.place(&format!("XB{bit}"), shifter, &[&format!("code{bit}"), &format!("hv{bit}"), "vdd", "vcc", "vss"])?;
+    }
+    cell.check_wiring()?;
+    Ok(cell)
+}
+
+/// The bank: a fixed unit and 15 equal units behind binary-weighted hv NMOS switches.
+pub fn cap_bank(sizing: &VcdlSizing) -> Result<Cell> {
+    let bank = &sizing.line.bank;
+    let mut cell = Cell::new("cap_bank", &["out", "g0", "g1", "g2", "g3", "vss"]);
+    cell.add("XCF", Device::Cap(bank.fixed), &["out", "vss"])?;
+    for (bit, units) in vcdl::BIT_UNITS.iter().enumerate() {
+        let plate = format!("s{bit}");
+        for unit in 0..*units {
+            let name = if *units == 1 { format!("XC{bit}") } else { format!("XC{bit}{}", (b'A' + unit as u8) as char) };
+            cell.add(&name, Device::Cap(bank.unit), &["out", &plate])?;
+        }
+    }
+    for bit in 0..vcdl::BIT_UNITS.len() {
+        cell.add(&format!("XM{bit}"), Device::Mos(bank.switch(bit)?), &[&format!("s{bit}"), &format!("g{bit}"), "vss", "vss"])?;
+    }
+    cell.check_wiring()?;
+    Ok(cell)
+}
+
+/// One delay stage: two cml_stage cells in cascade with a bank on each output.
+pub fn vcdl_stage(stage: &Cell, bank: &Cell) -> Result<Cell> {
+    let mut cell = Cell::new("vcdl_stage", &["inp", "inn", "outp", "outn", "g0", "g1", "g2", "g3", "vbn", "vcc", "vss"]);
+    cell.place("XA", stage, &["inp", "inn", "midp", "midn", "vbn", "vcc", "vss"])?;
+    cell.place("XB", stage, &["midp", "midn", "outp", "outn", "vbn", "vcc", "vss"])?;
+    for (name, net) in [("XKMP", "midp"), ("XKMN", "midn"), ("XKOP", "outp"), ("XKON", "outn")] {
+        cell.place(name, bank, &[net, "g0", "g1", "g2", "g3", "vss"])?;
+    }
+    cell.check_wiring()?;
+    Ok(cell)
+}
+
+/// The interpolator: early and late pairs on shared loads, their tail split by a degenerated hv NMOS pair.
+pub fn vcdl_mix(sizing: &VcdlSizing, bank: &Cell) -> Result<Cell> {
+    let line = &sizing.line;
+    let mut cell = Cell::new("vcdl_mix", &["earlyp", "earlyn", "latep", "laten", "outp", "outn", "sctrl", "sref", "g0", "g1", "g2", "g3", "vbn", "vcc", "vss"]);
+    cell.add("XR1", Device::Res(line.stage.load), &["vcc", "outn", "vss"])?;
+    cell.add("XR2", Device::Res(line.stage.load), &["vcc", "outp", "vss"])?;
+    cell.add("XQ1", Device::Npn(line.stage.pair), &["outn", "earlyp", "ee", "vss"])?;
+    cell.add("XQ2", Device::Npn(line.stage.pair), &["outp", "earlyn", "ee", "vss"])?;
+    cell.add("XQ3", Device::Npn(line.stage.pair), &["outn", "latep", "el", "vss"])?;
+    cell.add("XQ4", Device::Npn(line.stage.pair), &["outp", "laten", "el", "vss"])?;
+    cell.add("XM1", Device::Mos(line.steering.device), &["ee", "sctrl", "se", "vss"])?;
+    cell.add("XM2", Device::Mos(line.steering.device), &["el", "sref", "sl", "vss"])?;
+    cell.add("XR3", Device::Res(line.steering.degeneration), &["se", "cs", "vss"])?;
+    cell.add("XR4", Device::Res(line.steering.degeneration), &["sl", "cs", "vss"])?;
+    cell.add("XM3", Device::Mos(line.stage.tail), &["cs", "vbn", "dt", "vss"])?;
+    cell.add("XR5", Device::Res(line.stage.degeneration), &["dt", "vss", "vss"])?;
+    cell.place("XKP", bank, &["outp", "g0", "g1", "g2", "g3", "vss"])?;
+    cell.place("XKN", bank, &["outn", "g0", "g1", "g2", "g3", "vss"])?;
+    cell.check_wiring()?;
+    Ok(cell)
+}
+
+/// The tuning shift: vctrl and vref moved up by the same PMOS follower and rppd drop.
+pub fn vctrl_shift(sizing: &VcdlSizing) -> Result<Cell> {
+    let line = &sizing.line;
+    let mut cell = Cell::new("vctrl_shift", &["vctrl", "sctrl", "sref", "vbn", "vdd", "vcc", "vss"]);
+    cell.add("XR1", Device::Res(line.divider_top), &["vdd", "vref", "vss"])?;
+    cell.add("XR2", Device::Res(line.divider_bottom), &["vref", "vss", "vss"])?;
+    cell.add("XM1", Device::Mos(sizing.shift_bias.device), &["pbias", "vbn", "pdeg", "vss"])?;
+    cell.add("XR3", Device::Res(sizing.shift_bias.degeneration), &["pdeg", "vss", "vss"])?;
+    cell.add("XP1", Device::Mos(sizing.source), &["pbias", "pbias", "vcc", "vcc"])?;
+    cell.add("XP2", Device::Mos(sizing.source), &["sctrl", "pbias", "vcc", "vcc"])?;
+    cell.add("XP3", Device::Mos(sizing.source), &["sref", "pbias", "vcc", "vcc"])?;
+    cell.add("XR4", Device::Res(sizing.shift_resistor), &["sctrl", "fctrl", "vss"])?;
+    cell.add("XR5", Device::Res(sizing.shift_resistor), &["sref", "fref", "vss"])?;
+    cell.add("XP4", Device::Mos(sizing.follower), &["vss", "vctrl", "fctrl", "fctrl"])?;
+    cell.add("XP5", Device::Mos(sizing.follower), &["vss", "vref", "fref", "fref"])?;
+    cell.check_wiring()?;
+    Ok(cell)
+}
+
+/// The line: the code shifter, four stages, the tuning shift, the interpolator and a restoring cml_stage.
+pub fn vcdl_line(cells: &[&Cell]) -> Result<Cell> {
+    let find = |name: &str| cells.iter().find(|cell| cell.name == name).copied().ok_or_else(|| anyhow!("vcdl needs {name}, which is not sized"));
+    let mut cell = Cell::new("vcdl", &["inp", "inn", "outp", "outn", "code0", "code1", "code2", "code3", "vctrl", "vbn", "vdd", "vcc", "vss"]);
+    cell.place("XCS", find("code_shift")?, &["code0", "code1", "code2", "code3", "g0", "g1", "g2", "g3", "vdd", "vcc", "vss"])?;
+    let nets = [("inp", "inn"), ("n1p", "n1n"), ("n2p", "n2n"), ("n3p", "n3n"), ("n4p", "n4n")];
+    for index in 0..4 {
+        let ((inp, inn), (outp, outn)) = (nets[index], nets[index + 1]);
+        cell.place(&format!("XS{}", index + 1), find("vcdl_stage")?, &[inp, inn, outp, outn, "g0", "g1", "g2", "g3", "vbn", "vcc", "vss"])?;
+    }
+    cell.place("XSH", find("vctrl_shift")?, &["vctrl", "sctrl", "sref", "vbn", "vdd", "vcc", "vss"])?;
+    cell.place("XMIX", find("vcdl_mix")?, &["n3p", "n3n", "n4p", "n4n", "mixp", "mixn", "sctrl", "sref", "g0", "g1", "g2", "g3", "vbn", "vcc", "vss"])?;
+    cell.place("XBUF", find("cml_stage")?, &["mixp", "mixn", "outp", "outn", "vbn", "vcc", "vss"])?;
+    cell.check_wiring()?;
+    Ok(cell)
+}
+
+/// Read the line back from the cells of a sized design.
+pub fn line_from_design(design: &Design, spec: &Spec) -> Result<Line> {
+    let cml_sizing = cml_from_design(design)?;
+    let cell = |name: &str| design.cell(name).ok_or_else(|| anyhow!("the design holds no {name}"));
+    let device = |cell: &Cell, name: &str| -> Result<Device> { cell.instance(name).map(|instance| instance.device).ok_or_else(|| anyhow!("{} holds no {name}", cell.name)) };
+    let (bank, mix, shift) = (cell("cap_bank")?, cell("vcdl_mix")?, cell("vctrl_shift")?);
+    let cap = |name: &str| match device(bank, name)? {
+        Device::Cap(cap) => Ok(cap),
+        other => Err(anyhow!("cap_bank {name} is a {}, not a cap_cmim", other.model())),
+    };
+    let resistor = |cell: &Cell, name: &str| match device(cell, name)? {
+        Device::Res(resistor) => Ok(resistor),
+        other => Err(anyhow!("{} {name} is a {}, not an rppd", cell.name, other.model())),
+    };
+    let switch = match device(bank, "XM0")? {
+        Device::Mos(mos) => mos,
+        other => bail!("cap_bank XM0 is a {}, not a MOSFET", other.model()),
+    };
+    let steering = match device(mix, "XM1")? {
+        Device::Mos(mos) => mos,
+        other => bail!("vcdl_mix XM1 is a {}, not a MOSFET", other.model()),
+    };
+    Ok(Line {
+        stage: cml_sizing.stage,
+        reference: cml_sizing.reference,
+        bank: Bank { fixed: cap("XCF")?, unit: cap("XC0")?, switch_width_nm: switch.width_nm(), switch_length_nm: switch.length_nm() },
+        steering: Steering { device: steering, degeneration: resistor(mix, "XR3")? },
+        divider_top: resistor(shift, "XR1")?,
+        divider_bottom: resistor(shift, "XR2")?,
+        window: Window { bottom: spec.vcdl.window_bottom_v, top_below_vdd: spec.vcdl.window_top_below_vdd_v },
+    })
+}
+
+/// Fail when a figure breaks its limit at any corner, naming the corner and the rule.
+fn check_line(rule: &str, figures: &PerCorner, low: Option<f64>, high: Option<f64>) -> Result<()> {
+    if let (Some(limit), Some((corner, figure))) = (low, figures.least()) {
+        if figure.value < limit {
+            bail!("{rule}: {} is {:.4} at corner {corner}, below its limit of {limit}", figures.name, figure.value);
+        }
+    }
+    if let (Some(limit), Some((corner, figure))) = (high, figures.greatest()) {
+        if figure.value > limit {
+            bail!("{rule}: {} is {:.4} at corner {corner}, above its limit of {limit}", figures.name, figure.value);
+        }
+    }
+    if figures.figures.is_empty() {
+        bail!("{rule}: {} has no corner to check", figures.name);
+    }
+    Ok(())
+}
+
+/// The line's predicted figures at every corner, held against R1, R6 and R7.
+pub fn vcdl_predictions(sizing: &VcdlSizing, corners: &[Corner], table: &KitTable) -> Result<Vec<Prediction>> {
+    let found = line_at_every_corner(&sizing.line, corners, table)?;
+    let scaled = |name: &str, value: fn(&LineFigures) -> f64| vcdl::per_corner(name, &found, |figures| Figure::new(name, value(figures), ""));
+    let reach = vcdl::per_corner("vcdl reach margin", &found, |figures| figures.reach.clone());
+    let step = vcdl::per_corner("vcdl code step over continuous range", &found, |figures| figures.step.clone());
+    let kv = vcdl::per_corner("vcdl Kv ratio", &found, |figures| figures.kv.clone());
+    check_line("R1, 0.8 ns with a code step to spare", &reach, Some(0.0), None)?;
+    check_line("R6, code step at most half the continuous range", &step, None, Some(STEP_OVER_RANGE_MAX))?;
+    check_line("R7, largest Kv at most three times the smallest", &kv, None, Some(KV_RATIO_MAX))?;
+
+    let mut currents = CurrentTable::new();
+    vcdl::add_line_currents(&mut currents, corners, table, &sizing.line, &sizing.shift_bias)?;
+    let power = currents.power_at_every_corner(corners)?;
+
+    let mut predicted = predictions("vcdl.reach_margin_ps", 1e12, &reach);
+    predicted.extend(predictions("vcdl.step_over_range", 1.0, &step));
+    predicted.extend(predictions("vcdl.kv_ratio", 1.0, &kv));
+    predicted.extend(predictions("vcdl.span_ps", 1e12, &vcdl::per_corner("vcdl span", &found, |figures| figures.span.clone())));
+    predicted.extend(predictions("vcdl.overlap_ps", 1e12, &vcdl::per_corner("vcdl overlap", &found, |figures| figures.overlap.clone())));
+    predicted.extend(predictions("vcdl.f_low_ghz", 1.0, &scaled("vcdl.f_low_ghz", |figures| figures.measured.f_low_ghz)));
+    predicted.extend(predictions("vcdl.f_high_ghz", 1.0, &scaled("vcdl.f_high_ghz", |figures| figures.measured.f_high_ghz)));
+    predicted.extend(predictions("vcdl.kv_bottom_ps_per_v", 1.0, &scaled("vcdl.kv_bottom_ps_per_v", |figures| figures.measured.kv_bottom_ps_per_v)));
+    predicted.extend(predictions("vcdl.kv_top_ps_per_v", 1.0, &scaled("vcdl.kv_top_ps_per_v", |figures| figures.measured.kv_top_ps_per_v)));
+    predicted.extend(predictions("vcdl.power_w", 1.0, &power));
+    Ok(predicted)
+}
+
 fn predictions(name: &str, scale: f64, figures: &PerCorner) -> Vec<Prediction> {
     figures
         .figures
@@ -167,11 +493,24 @@ pub fn size(spec: &Spec, corners: &[Corner]) -> Result<Design> {
     let table = KitTable::committed()?;
     let typical = corners.iter().find(|corner| corner.name == "tt").ok_or_else(|| anyhow!("the corners hold no tt, where the design is sized"))?;
     let sizing = size_cml(spec, table.corner(typical)?).context("sizing cml_stage")?;
+    let line = size_vcdl(spec, &sizing, corners, &table).context("sizing vcdl")?;
+    let mut predictions = cml_predictions(&sizing, corners, &table).context("predicting cml_stage")?;
+    predictions.extend(vcdl_predictions(&line, corners, &table).context("predicting vcdl")?);
+
+    // Define every cell before the cells that place it
+    let stage = cml_stage(&sizing)?;
+    let shifter = level_shift(&line)?;
+    let codes = code_shift(&shifter)?;
+    let bank = cap_bank(&line)?;
+    let delay_stage = vcdl_stage(&stage, &bank)?;
+    let mixer = vcdl_mix(&line, &bank)?;
+    let shift = vctrl_shift(&line)?;
+    let whole = vcdl_line(&[&stage, &codes, &delay_stage, &mixer, &shift])?;
     Ok(Design {
         spec: spec.path.display().to_string(),
         corners: corners.iter().map(|corner| corner.name.clone()).collect(),
-        cells: vec![cml_stage(&sizing)?, bias(&sizing)?],
-        predictions: cml_predictions(&sizing, corners, &table).context("predicting cml_stage")?,
+        cells: vec![stage, bias(&sizing)?, shifter, codes, bank, delay_stage, mixer, shift, whole],
+        predictions,
     })
 }
 
@@ -207,7 +546,7 @@ mod tests {
         let tail = cml::tail_current(typical, &sizing.stage, &sizing.reference).unwrap().value;
         assert!((swing - 0.38).abs() < 0.005, "swing {swing}");
         assert!((tail - 200e-6).abs() < 3e-6, "tail {tail}");
-        assert_eq!(design.predicted("ff_cold_high").len(), 4);
+        assert_eq!(design.predicted("ff_cold_high").keys().filter(|name| name.starts_with("cml_stage.")).count(), 4);
         assert!(design.predicted("ff_cold_high")["cml_stage.swing_v"] <= SWING_MAX_V);
     }
 
@@ -224,6 +563,79 @@ mod tests {
         let mut design = size(&spec(), &all_corners()).unwrap();
         design.cells.retain(|cell| cell.name != "bias");
         assert!(cml_from_design(&design).unwrap_err().to_string().contains("bias"));
+    }
+
+    #[test]
+    fn line_cells_follow_the_contract() {
+        let design = size(&spec(), &all_corners()).unwrap();
+        let names: Vec<&str> = design.cells.iter().map(|cell| cell.name.as_str()).collect();
+        assert_eq!(names, ["cml_stage", "bias", "level_shift", "code_shift", "cap_bank", "vcdl_stage", "vcdl_mix", "vctrl_shift", "vcdl"]);
+
+        // Every placed cell is defined earlier
+        for (index, cell) in design.cells.iter().enumerate() {
+            for subcell in &cell.subcells {
+                assert!(names[..index].contains(&subcell.cell.as_str()), "{} places {} before it is defined", cell.name, subcell.cell);
+            }
+        }
+        let vcdl = design.cell("vcdl").unwrap();
+        assert_eq!(vcdl.ports, ["inp", "inn", "outp", "outn", "code0", "code1", "code2", "code3", "vctrl", "vbn", "vdd", "vcc", "vss"]);
+        let placed: Vec<&str> = vcdl.subcells.iter().map(|subcell| subcell.name.as_str()).collect();
+        assert_eq!(placed, ["XCS", "XS1", "XS2", "XS3", "XS4", "XSH", "XMIX", "XBUF"]);
+        let bank = design.cell("cap_bank").unwrap();
+        assert_eq!(bank.instances.len(), 20);
+        assert!(bank.instance("XC3H").is_some() && bank.instance("XC2D").is_some() && bank.instance("XC0").is_some());
+        assert_eq!(design.cell("vcdl_mix").unwrap().ports[6..8], ["sctrl".to_string(), "sref".to_string()]);
+    }
+
+    #[test]
+    fn line_sizes_follow_the_targets() {
+        let intent = spec();
+        let corners = all_corners();
+        let design = size(&intent, &corners).unwrap();
+        let line = line_from_design(&design, &intent).unwrap();
+        let table = KitTable::committed().unwrap();
+        let typical = table.corner(&corners[0]).unwrap();
+        let cell = vcdl::cell_delay(typical, &line, 1, 0, FREQUENCY_HZ).unwrap().value * 1e12;
+        assert!(cell <= intent.vcdl.cell_delay_ps && cell > intent.vcdl.cell_delay_ps - 1.0, "{cell}");
+        let vref = vcdl::reference_voltage(typical, &line, 1.2).unwrap();
+        assert!((vref / 1.2 - intent.vcdl.vref_fraction).abs() < 0.002, "{vref}");
+        let step = worst_step(&line, &corners, &table).unwrap();
+        assert!(step <= intent.vcdl.step_over_range && step > intent.vcdl.step_over_range - 0.02, "{step}");
+        for name in ["vcdl.reach_margin_ps", "vcdl.step_over_range", "vcdl.kv_ratio", "vcdl.span_ps", "vcdl.power_w"] {
+            assert!(design.predicted("ss_hot_low").contains_key(name), "{name}");
+        }
+    }
+
+    #[test]
+    fn slow_cells_break_the_reach() {
+        let mut intent = spec();
+        intent.vcdl.cell_delay_ps = 100.0;
+        let error = format!("{:#}", size(&intent, &all_corners()).unwrap_err());
+        assert!(error.contains("R1") && error.contains("ss_hot_low"), "{error}");
+    }
+
+    #[test]
+    fn line_checks_just_past_their_limits() {
+        let figures = |first: f64, second: f64| PerCorner {
+            name: "x".into(),
+            figures: vec![("tt".into(), Figure::new("x", first, "")), ("sf_cold_split".into(), Figure::new("x", second, ""))],
+        };
+        assert!(check_line("R6", &figures(0.3, 0.5), None, Some(0.5)).is_ok());
+        assert!(check_line("R6", &figures(0.3, 0.5001), None, Some(0.5)).unwrap_err().to_string().contains("sf_cold_split"));
+        assert!(check_line("R6", &figures(0.5001, 0.3), None, Some(0.5)).unwrap_err().to_string().contains("at corner tt"));
+        assert!(check_line("R1", &figures(0.0, 10.0), Some(0.0), None).is_ok());
+        assert!(check_line("R1", &figures(10.0, -0.001), Some(0.0), None).unwrap_err().to_string().contains("sf_cold_split"));
+        assert!(check_line("R1", &figures(-0.001, 10.0), Some(0.0), None).unwrap_err().to_string().contains("at corner tt"));
+        assert!(check_line("R7", &figures(3.0001, 1.0), None, Some(KV_RATIO_MAX)).unwrap_err().to_string().starts_with("R7"));
+        let empty = PerCorner { name: "x".into(), figures: Vec::new() };
+        assert!(check_line("R7", &empty, None, Some(3.0)).is_err());
+    }
+
+    #[test]
+    fn design_without_the_mixer_fails() {
+        let mut design = size(&spec(), &all_corners()).unwrap();
+        design.cells.retain(|cell| cell.name != "vcdl_mix");
+        assert!(line_from_design(&design, &spec()).unwrap_err().to_string().contains("vcdl_mix"));
     }
 
     #[test]

@@ -10,6 +10,7 @@ use toml::Spanned;
 struct Raw {
     input: RawInput,
     cml: RawCml,
+    vcdl: RawVcdl,
     charge_pump: RawChargePump,
     integrator: RawIntegrator,
 }
@@ -33,6 +34,35 @@ struct RawCml {
     tail_length_um: Spanned<f64>,
     tail_fingers: Spanned<i64>,
     tail_width_um: Spanned<f64>,
+}
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct RawVcdl {
+    window_bottom_v: Spanned<f64>,
+    window_top_below_vdd_v: Spanned<f64>,
+    cell_delay_ps: Spanned<f64>,
+    step_over_range: Spanned<f64>,
+    switch_width_um: Spanned<f64>,
+    switch_length_um: Spanned<f64>,
+    weight_low: Spanned<f64>,
+    steering_width_um: Spanned<f64>,
+    steering_length_um: Spanned<f64>,
+    steering_fingers: Spanned<i64>,
+    divider_ua: Spanned<f64>,
+    vref_fraction: Spanned<f64>,
+    shift_bias_ua: Spanned<f64>,
+    shift_length_um: Spanned<f64>,
+    source_width_um: Spanned<f64>,
+    source_length_um: Spanned<f64>,
+    source_fingers: Spanned<i64>,
+    follower_width_um: Spanned<f64>,
+    follower_length_um: Spanned<f64>,
+    inverter_nmos_width_um: Spanned<f64>,
+    inverter_pmos_width_um: Spanned<f64>,
+    pulldown_width_um: Spanned<f64>,
+    latch_width_um: Spanned<f64>,
+    latch_length_um: Spanned<f64>,
 }
 
 #[derive(Debug, Deserialize)]
@@ -62,6 +92,35 @@ pub struct CmlIntent {
     pub tail_width_um: f64,
 }
 
+/// Intent of the delay line: the tuning window, the targets that size the banks and steering, and device choices.
+#[derive(Debug, Clone, PartialEq)]
+pub struct VcdlIntent {
+    pub window_bottom_v: f64,
+    pub window_top_below_vdd_v: f64,
+    pub cell_delay_ps: f64,
+    pub step_over_range: f64,
+    pub switch_width_um: f64,
+    pub switch_length_um: f64,
+    pub weight_low: f64,
+    pub steering_width_um: f64,
+    pub steering_length_um: f64,
+    pub steering_fingers: u32,
+    pub divider_ua: f64,
+    pub vref_fraction: f64,
+    pub shift_bias_ua: f64,
+    pub shift_length_um: f64,
+    pub source_width_um: f64,
+    pub source_length_um: f64,
+    pub source_fingers: u32,
+    pub follower_width_um: f64,
+    pub follower_length_um: f64,
+    pub inverter_nmos_width_um: f64,
+    pub inverter_pmos_width_um: f64,
+    pub pulldown_width_um: f64,
+    pub latch_width_um: f64,
+    pub latch_length_um: f64,
+}
+
 /// The whole design intent, checked for range.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Spec {
@@ -70,11 +129,18 @@ pub struct Spec {
     pub lock_low_ghz: f64,
     pub lock_high_ghz: f64,
     pub cml: CmlIntent,
+    pub vcdl: VcdlIntent,
     pub cp1_ua: f64,
     pub integrator_r_mohm: f64,
     pub integrator_c_pf: f64,
     pub vcm_v: f64,
 }
+
+/// Lowest core supply of the corners, where the tuning window is narrowest.
+const VDD_LOWEST_V: f64 = 1.08;
+
+/// Narrowest tuning window that the spec may ask for.
+const WINDOW_NARROWEST_V: f64 = 0.2;
 
 fn line_of(text: &str, offset: usize) -> usize {
     text[..offset.min(text.len())].matches('\n').count() + 1
@@ -134,11 +200,46 @@ pub fn parse(path: &Path, text: &str) -> Result<Spec> {
             tail_fingers: reader.count("cml.tail_fingers", &raw.cml.tail_fingers, 1, 100)?,
             tail_width_um: reader.range("cml.tail_width_um", &raw.cml.tail_width_um, 0.3, 1000.0, "um")?,
         },
+        vcdl: VcdlIntent {
+            window_bottom_v: reader.range("vcdl.window_bottom_v", &raw.vcdl.window_bottom_v, 0.0, 0.6, "V")?,
+            window_top_below_vdd_v: reader.range("vcdl.window_top_below_vdd_v", &raw.vcdl.window_top_below_vdd_v, 0.0, 0.6, "V")?,
+            cell_delay_ps: reader.range("vcdl.cell_delay_ps", &raw.vcdl.cell_delay_ps, 20.0, 190.0, "ps")?,
+            step_over_range: reader.range("vcdl.step_over_range", &raw.vcdl.step_over_range, 0.05, 0.5, "")?,
+            switch_width_um: reader.range("vcdl.switch_width_um", &raw.vcdl.switch_width_um, 0.3, 10.0, "um")?,
+            switch_length_um: reader.range("vcdl.switch_length_um", &raw.vcdl.switch_length_um, 0.45, 10.0, "um")?,
+            weight_low: reader.range("vcdl.weight_low", &raw.vcdl.weight_low, 0.02, 0.4, "")?,
+            steering_width_um: reader.range("vcdl.steering_width_um", &raw.vcdl.steering_width_um, 0.3, 1000.0, "um")?,
+            steering_length_um: reader.range("vcdl.steering_length_um", &raw.vcdl.steering_length_um, 0.45, 10.0, "um")?,
+            steering_fingers: reader.count("vcdl.steering_fingers", &raw.vcdl.steering_fingers, 1, 100)?,
+            divider_ua: reader.range("vcdl.divider_ua", &raw.vcdl.divider_ua, 1.0, 500.0, "uA")?,
+            vref_fraction: reader.range("vcdl.vref_fraction", &raw.vcdl.vref_fraction, 0.2, 0.7, "")?,
+            shift_bias_ua: reader.range("vcdl.shift_bias_ua", &raw.vcdl.shift_bias_ua, 1.0, 200.0, "uA")?,
+            shift_length_um: reader.range("vcdl.shift_length_um", &raw.vcdl.shift_length_um, 0.5, 200.0, "um")?,
+            source_width_um: reader.range("vcdl.source_width_um", &raw.vcdl.source_width_um, 0.3, 1000.0, "um")?,
+            source_length_um: reader.range("vcdl.source_length_um", &raw.vcdl.source_length_um, 0.4, 10.0, "um")?,
+            source_fingers: reader.count("vcdl.source_fingers", &raw.vcdl.source_fingers, 1, 100)?,
+            follower_width_um: reader.range("vcdl.follower_width_um", &raw.vcdl.follower_width_um, 0.3, 1000.0, "um")?,
+            follower_length_um: reader.range("vcdl.follower_length_um", &raw.vcdl.follower_length_um, 0.4, 10.0, "um")?,
+            inverter_nmos_width_um: reader.range("vcdl.inverter_nmos_width_um", &raw.vcdl.inverter_nmos_width_um, 0.15, 10.0, "um")?,
+            inverter_pmos_width_um: reader.range("vcdl.inverter_pmos_width_um", &raw.vcdl.inverter_pmos_width_um, 0.15, 10.0, "um")?,
+            pulldown_width_um: reader.range("vcdl.pulldown_width_um", &raw.vcdl.pulldown_width_um, 0.3, 10.0, "um")?,
+            latch_width_um: reader.range("vcdl.latch_width_um", &raw.vcdl.latch_width_um, 0.3, 10.0, "um")?,
+            latch_length_um: reader.range("vcdl.latch_length_um", &raw.vcdl.latch_length_um, 0.4, 10.0, "um")?,
+        },
         cp1_ua: reader.range("charge_pump.cp1_ua", &raw.charge_pump.cp1_ua, 1.0, 5000.0, "uA")?,
         integrator_r_mohm: reader.range("integrator.r_mohm", &raw.integrator.r_mohm, 0.01, 100.0, "MOhm")?,
         integrator_c_pf: reader.range("integrator.c_pf", &raw.integrator.c_pf, 0.1, 500.0, "pF")?,
         vcm_v: reader.range("integrator.vcm_v", &raw.integrator.vcm_v, 0.2, 1.0, "V")?,
     };
+    if spec.vcdl.window_bottom_v + spec.vcdl.window_top_below_vdd_v >= VDD_LOWEST_V - WINDOW_NARROWEST_V {
+        return Err(anyhow!(
+            "{}:{}: key vcdl.window_bottom_v: the window {} V to vdd - {} V is narrower than {WINDOW_NARROWEST_V} V at vdd = {VDD_LOWEST_V} V",
+            path.display(),
+            line_of(text, raw.vcdl.window_bottom_v.span().start),
+            spec.vcdl.window_bottom_v,
+            spec.vcdl.window_top_below_vdd_v
+        ));
+    }
     if spec.lock_low_ghz >= spec.frequency_ghz || spec.lock_high_ghz <= spec.frequency_ghz {
         return Err(anyhow!(
             "{}:{}: key input.lock_low_ghz: the lock range {} to {} GHz must hold {} GHz",
@@ -195,6 +296,34 @@ mod tests {
         assert!(error.starts_with("specs/fd.toml:"), "{error}");
         let unknown = error_of(&default_text().replace("tail_ua = 200", "tail_ua = 200\ntail_ma = 0.2"));
         assert!(unknown.contains("tail_ma"), "{unknown}");
+    }
+
+    #[test]
+    fn vcdl_keys_read_and_hold_their_ranges() {
+        let text = default_text();
+        let spec = parse(Path::new("specs/fd.toml"), &text).unwrap();
+        assert_eq!(spec.vcdl.window_bottom_v, 0.3);
+        assert_eq!(spec.vcdl.steering_fingers, 2);
+        let line = text.lines().position(|line| line.starts_with("step_over_range")).unwrap() + 1;
+        let error = error_of(&text.replace("step_over_range = 0.26", "step_over_range = 0.51"));
+        assert!(error.contains(&format!("specs/fd.toml:{line}:")) && error.contains("vcdl.step_over_range"), "{error}");
+        assert!(parse(Path::new("x"), &text.replace("step_over_range = 0.26", "step_over_range = 0.5")).is_ok());
+        assert!(error_of(&text.replace("steering_fingers = 2", "steering_fingers = 0")).contains("vcdl.steering_fingers"));
+        assert!(error_of(&text.replace("weight_low = 0.04", "weight_low = 0.401")).contains("vcdl.weight_low"));
+        assert!(error_of(&text.replace("weight_low = 0.04", "weight_low = 0.019")).contains("vcdl.weight_low"));
+        assert!(error_of(&text.replace("vref_fraction = 0.45", "vref_fraction = 0.71")).contains("vcdl.vref_fraction"));
+        assert!(error_of(&text.replace("divider_ua = 46", "divider_ua = 0.9")).contains("vcdl.divider_ua"));
+        assert!(error_of(&text.replace("vref_fraction = 0.45", "vref_fraction = 0.19")).contains("vcdl.vref_fraction"));
+    }
+
+    #[test]
+    fn vcdl_window_must_stay_open() {
+        let text = default_text();
+        let error = error_of(&text.replace("window_bottom_v = 0.3", "window_bottom_v = 0.54"));
+        assert!(error.contains("vcdl.window_bottom_v") && error.contains("narrower"), "{error}");
+        assert!(parse(Path::new("x"), &text.replace("window_bottom_v = 0.3", "window_bottom_v = 0.52")).is_ok());
+        assert!(error_of(&text.replace("[vcdl]", "[vcdl]\nweight_high = 0.9")).contains("weight_high"));
+        assert!(error_of(&text.replace("cell_delay_ps = 80", "")).contains("cell_delay_ps"));
     }
 
     #[test]

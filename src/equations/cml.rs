@@ -67,7 +67,7 @@ pub struct StageFigures {
 
 // Read the kit's figures
 
-fn positive(kit: &KitCorner, name: &str) -> Result<f64> {
+pub(crate) fn positive(kit: &KitCorner, name: &str) -> Result<f64> {
     let value = kit.value(name);
     if !(value.is_finite() && value > 0.0) {
         bail!("kit table [{}]: {name} is {value}, not a positive number", kit.corner);
@@ -138,7 +138,7 @@ fn npn_caps(kit: &KitCorner, npn: &Npn13G2) -> Result<(f64, f64, f64)> {
 }
 
 /// Square-law fit of an hv NMOS at the corner: threshold, gain factor and channel-length modulation.
-fn mos_fit(kit: &KitCorner, device: &Mos) -> Result<(f64, f64, f64)> {
+pub fn mos_fit(kit: &KitCorner, device: &Mos) -> Result<(f64, f64, f64)> {
     let low = positive(kit, "hv_vgs_100u_v")?;
     let high = positive(kit, "hv_vgs_200u_v")?;
     let out = positive(kit, "hv_out_200u_a")?;

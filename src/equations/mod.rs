@@ -1,6 +1,7 @@
 // Sizing equations
 
 pub mod cml;
+pub mod vcdl;
 
 use crate::corners::Corner;
 use anyhow::{anyhow, bail, Result};
@@ -10,7 +11,7 @@ use std::fmt;
 pub const KIT_TABLE: &str = include_str!("kit_table.toml");
 
 /// The figures that `scripts/kit_table.sp` prints, in its order.
-pub const KIT_FIGURES: [&str; 13] = [
+pub const KIT_FIGURES: [&str; 15] = [
     "rppd_4u_ohm",
     "rppd_8u_ohm",
     "npn_vbe_100u_v",
@@ -24,6 +25,8 @@ pub const KIT_FIGURES: [&str; 13] = [
     "npn_ccc_f",
     "cmim_7u_f",
     "cmim_14u_f",
+    "hv_cdd_1u_f",
+    "hv_cdd_8u_f",
 ];
 
 /// One named term of an equation, in SI units.

@@ -239,7 +239,10 @@ impl Canvas {
             .map(|placed| (&placed.device, &placed.transform))
             .chain(self.references.iter().map(|reference| (&reference.cell, &reference.transform)));
         for (name, transform) in placements {
-            let strans = transform.mirror.then(|| GdsStrans { reflected: true, angle: Some(180.0), ..Default::default() });
+            // GDS reflects about the x axis before it turns, and a mirror about the y axis is that reflection and half a turn
+            let turns = transform.turns as u32 + if transform.mirror { 2 } else { 0 };
+            let strans = (transform.mirror || transform.turns != 0)
+                .then(|| GdsStrans { reflected: transform.mirror, angle: Some((turns % 4 * 90) as f64), ..Default::default() });
             cell.elems.push(GdsElement::GdsStructRef(GdsStructRef {
                 name: name.clone(),
                 xy: point(transform.dx, transform.dy)?,
@@ -324,6 +327,23 @@ mod tests {
         cell.metal(2, Rect::new(100, 0, 400, 300).unwrap()).unwrap();
         cell.label("in", 2, Rect::new(100, 0, 400, 300).unwrap()).unwrap();
         cell
+    }
+
+    #[test]
+    fn turned_references_are_written_as_placed() {
+        let mut top = Canvas::new("top");
+        let turned = Transform::new(2_000, 500, true).unwrap().turned(3);
+        top.place_cell("XT", &shifter(), turned).unwrap();
+        top.place_cell("XU", &shifter(), turned.mirrored()).unwrap();
+        top.place_cell("XV", &shifter(), Transform::new(0, -4_000, false).unwrap().turned(1)).unwrap();
+        let library = top.library(&Views::new()).unwrap();
+        let flat = crate::layout::lef::flatten(&library, "top").unwrap();
+        let metal2 = rules::metal(2).unwrap();
+        for name in ["XT", "XU", "XV"] {
+            let (_, pin) = top.pin(name, "in").unwrap();
+            println!("{name}: in at {pin:?}");
+            assert!(flat.iter().any(|(layer, rect)| *layer == metal2 && *rect == pin), "{name} is written elsewhere");
+        }
     }
 
     #[test]

@@ -320,7 +320,7 @@ pub fn draw(cell: &Cell, views: &Views) -> Result<Canvas> {
 
 /// Metal1 and contacts over the substrate ring of the left transistor, open where its base wire and collector strap cross,
 /// with a Metal3 drop from both outer corners to the ground rail.
-fn tie_ring(canvas: &mut Canvas, ring: Rect, hole: Rect, base: &Rect, strap: &Rect, ground_rail: &Rect) -> Result<()> {
+pub(super) fn tie_ring(canvas: &mut Canvas, ring: Rect, hole: Rect, base: &Rect, strap: &Rect, ground_rail: &Rect) -> Result<()> {
     let narrowest = (hole.x0 - ring.x0).min(ring.x1 - hole.x1).min(hole.y0 - ring.y0).min(ring.y1 - hole.y1);
     if narrowest < RING_METAL.max(rules::CONT_SIZE + 2 * rules::ACTIV_OVER_CONT) {
         bail!("the ring is {narrowest} nm wide, too narrow for contacts");

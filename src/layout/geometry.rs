@@ -108,12 +108,13 @@ impl Rect {
     }
 }
 
-/// Optional mirror about the y axis, then a shift on the grid.
+/// Optional mirror about the y axis, then quarter turns counter-clockwise, then a shift on the grid.
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub struct Transform {
     pub dx: Nm,
     pub dy: Nm,
     pub mirror: bool,
+    pub turns: u8,
 }
 
 impl Transform {
@@ -121,17 +122,28 @@ impl Transform {
         if !on_grid(dx) || !on_grid(dy) {
             bail!("placement ({dx}, {dy}) nm is off the {GRID_NM} nm grid");
         }
-        Ok(Self { dx, dy, mirror })
+        Ok(Self { dx, dy, mirror, turns: 0 })
+    }
+
+    /// The same placement, turned counter-clockwise by `turns` quarters before the shift.
+    pub fn turned(&self, turns: u8) -> Transform {
+        Transform { turns: (self.turns + turns) % 4, ..*self }
     }
 
     pub fn apply(&self, x: Nm, y: Nm) -> (Nm, Nm) {
         let x = if self.mirror { -x } else { x };
+        let (x, y) = match self.turns {
+            0 => (x, y),
+            1 => (-y, x),
+            2 => (-x, -y),
+            _ => (y, -x),
+        };
         (x + self.dx, y + self.dy)
     }
 
     /// The same placement seen in the mirror about the y axis.
     pub fn mirrored(&self) -> Transform {
-        Transform { dx: -self.dx, dy: self.dy, mirror: !self.mirror }
+        Transform { dx: -self.dx, dy: self.dy, mirror: !self.mirror, turns: (4 - self.turns) % 4 }
     }
 }
 
@@ -215,6 +227,17 @@ mod tests {
         assert_eq!(rect.transformed(&left), Rect::new(-4_480, 4_370, -3_520, 4_670).unwrap());
         assert_eq!(rect.transformed(&right), rect.transformed(&left).mirrored());
         assert!(Transform::new(2, 0, false).is_err());
+    }
+
+    #[test]
+    fn turns_and_mirrors_commute_as_placed() {
+        let rect = Rect::new(0, 0, 3_000, 1_000).unwrap();
+        let turned = Transform::new(500, 0, false).unwrap().turned(3);
+        assert_eq!(rect.transformed(&turned), Rect::new(500, -3_000, 1_500, 0).unwrap());
+        assert_eq!(rect.transformed(&turned.mirrored()), rect.transformed(&turned).mirrored());
+        let both = Transform::new(0, 200, true).unwrap().turned(1);
+        assert_eq!(rect.transformed(&both.mirrored()), rect.transformed(&both).mirrored());
+        assert_eq!(both.turned(3).turns, 0);
     }
 
     #[test]

@@ -7,10 +7,15 @@ mod code_shift;
 pub mod geometry;
 mod lef;
 mod level_shift;
+#[cfg(test)]
+mod mock;
 mod mos;
 pub mod pcells;
 pub mod rules;
+mod vcdl;
+mod vcdl_mix;
 mod vcdl_stage;
+mod vctrl_shift;
 
 use crate::circuit::Cell;
 use crate::staging::Staging;
@@ -21,7 +26,7 @@ use std::collections::BTreeMap;
 use std::path::Path;
 
 /// Cells that have a floorplan, and so a layout.
-pub const DRAWN: [&str; 5] = ["cml_stage", "level_shift", "code_shift", "cap_bank", "vcdl_stage"];
+pub const DRAWN: [&str; 8] = ["cml_stage", "level_shift", "code_shift", "cap_bank", "vcdl_stage", "vcdl_mix", "vctrl_shift", "vcdl"];
 
 /// Drawn cells by name, for the cells that place them.
 type Drawn = BTreeMap<String, Canvas>;
@@ -38,6 +43,9 @@ fn floorplan(cell: &Cell, views: &Views, drawn: &Drawn) -> Result<Canvas> {
         "code_shift" => code_shift::draw(cell, views, drawn),
         "cap_bank" => cap_bank::draw(cell, views),
         "vcdl_stage" => vcdl_stage::draw(cell, views, drawn),
+        "vcdl_mix" => vcdl_mix::draw(cell, views, drawn),
+        "vctrl_shift" => vctrl_shift::draw(cell, views),
+        "vcdl" => vcdl::draw(cell, views, drawn),
         _ => bail!("no floorplan for this cell yet"),
     }
 }
@@ -222,5 +230,77 @@ mod tests {
             println!("label {} on {layer}: {}", text.string, if covered { "on its pin" } else { "off its pin" });
             assert!(covered, "label {} is not on its own pin", text.string);
         }
+    }
+
+    #[test]
+    fn line_is_floorplanned_from_kit_outlines() {
+        let mut shifter = Cell::new("level_shift", &["in", "out", "vdd", "vcc", "vss"]);
+        shifter.add("XMP1", Device::Mos(Mos::lv_pmos(2_000, 130, 1).unwrap()), &["inb", "in", "vdd", "vdd"]).unwrap();
+        shifter.add("XMN1", Device::Mos(Mos::lv_nmos(1_000, 130, 1).unwrap()), &["inb", "in", "vss", "vss"]).unwrap();
+        shifter.add("XM1", Device::Mos(Mos::hv_nmos(4_000, 450, 1).unwrap()), &["nb", "in", "vss", "vss"]).unwrap();
+        shifter.add("XM2", Device::Mos(Mos::hv_nmos(4_000, 450, 1).unwrap()), &["out", "inb", "vss", "vss"]).unwrap();
+        shifter.add("XM3", Device::Mos(Mos::hv_pmos(500, 1_000, 1).unwrap()), &["nb", "out", "vcc", "vcc"]).unwrap();
+        shifter.add("XM4", Device::Mos(Mos::hv_pmos(500, 1_000, 1).unwrap()), &["out", "nb", "vcc", "vcc"]).unwrap();
+        let mut code = Cell::new("code_shift", &["code0", "code1", "code2", "code3", "hv0", "hv1", "hv2", "hv3", "vdd", "vcc", "vss"]);
+        for bit in 0..4 {
+            code.place(&format!("XB{bit}"), &shifter, &[&format!("code{bit}"), &format!("hv{bit}"), "vdd", "vcc", "vss"]).unwrap();
+        }
+        let mut stage = Cell::new("cml_stage", &["inp", "inn", "outp", "outn", "vbn", "vcc", "vss"]);
+        stage.add("XQ1", Device::Npn(Npn13G2::new(1).unwrap()), &["outn", "inp", "tail", "vss"]).unwrap();
+        stage.add("XQ2", Device::Npn(Npn13G2::new(1).unwrap()), &["outp", "inn", "tail", "vss"]).unwrap();
+        stage.add("XR1", Device::Res(Rppd::new(1_000, 7_400).unwrap()), &["vcc", "outn", "vss"]).unwrap();
+        stage.add("XR2", Device::Res(Rppd::new(1_000, 7_400).unwrap()), &["vcc", "outp", "vss"]).unwrap();
+        stage.add("XM1", Device::Mos(Mos::hv_nmos(4_000, 1_000, 2).unwrap()), &["tail", "vbn", "deg", "vss"]).unwrap();
+        stage.add("XR3", Device::Res(Rppd::new(1_000, 3_600).unwrap()), &["deg", "vss", "vss"]).unwrap();
+        let bank = vcdl_mix::tests::bank();
+        let codes = ["g0", "g1", "g2", "g3"];
+        let mut delay = Cell::new("vcdl_stage", &["inp", "inn", "outp", "outn", "g0", "g1", "g2", "g3", "vbn", "vcc", "vss"]);
+        delay.place("XA", &stage, &["inp", "inn", "midp", "midn", "vbn", "vcc", "vss"]).unwrap();
+        delay.place("XB", &stage, &["midp", "midn", "outp", "outn", "vbn", "vcc", "vss"]).unwrap();
+        for (name, on) in [("XKMP", "midp"), ("XKMN", "midn"), ("XKOP", "outp"), ("XKON", "outn")] {
+            delay.place(name, &bank, &[on, "g0", "g1", "g2", "g3", "vss"]).unwrap();
+        }
+        let mixer = vcdl_mix::tests::mixer(&bank);
+        let control = vctrl_shift::tests::shifter();
+
+        // Wire the line as the contract does
+        let ports = ["inp", "inn", "outp", "outn", "code0", "code1", "code2", "code3", "vctrl", "vbn", "vdd", "vcc", "vss"];
+        let mut line = Cell::new("vcdl", &ports);
+        line.place("XCS", &code, &["code0", "code1", "code2", "code3", codes[0], codes[1], codes[2], codes[3], "vdd", "vcc", "vss"]).unwrap();
+        let mut previous = ("inp".to_string(), "inn".to_string());
+        for index in 1..=4 {
+            let next = (format!("n{index}p"), format!("n{index}n"));
+            let nets = [previous.0.as_str(), &previous.1, &next.0, &next.1, codes[0], codes[1], codes[2], codes[3], "vbn", "vcc", "vss"];
+            line.place(&format!("XS{index}"), &delay, &nets).unwrap();
+            previous = next;
+        }
+        line.place("XSH", &control, &["vctrl", "sctrl", "sref", "vbn", "vdd", "vcc", "vss"]).unwrap();
+        let mixer_nets = ["n3p", "n3n", "n4p", "n4n", "mixp", "mixn", "sctrl", "sref", "g0", "g1", "g2", "g3", "vbn", "vcc", "vss"];
+        line.place("XMIX", &mixer, &mixer_nets).unwrap();
+        line.place("XBUF", &stage, &["mixp", "mixn", "outp", "outn", "vbn", "vcc", "vss"]).unwrap();
+
+        // Floorplan every cell in order from the kit's outlines
+        let cells = [&shifter, &code, &stage, &bank, &delay, &mixer, &control, &line];
+        let views = mock::views(&cells);
+        let mut drawn = Drawn::new();
+        for cell in cells {
+            println!("floorplanning {}", cell.name);
+            let canvas = floorplan(cell, &views, &drawn).unwrap();
+            drawn.insert(cell.name.clone(), canvas);
+        }
+        let top = &drawn["vcdl"];
+        let outline = top.bbox(&views).unwrap();
+        println!("vcdl is {} x {} nm", outline.width(), outline.height());
+
+        // Check the labels and that the line's inputs and outputs are mirror images
+        let mut labelled: Vec<&str> = top.labels.iter().map(|label| label.text.as_str()).collect();
+        labelled.sort();
+        let mut expected = ports.to_vec();
+        expected.sort();
+        assert_eq!(labelled, expected);
+        let at = |port: &str| top.labels.iter().find(|label| label.text == port).unwrap().rect;
+        assert_eq!(at("inp"), at("inn").mirrored());
+        assert_eq!(at("outp"), at("outn").mirrored());
+        assert_eq!(top.references.len(), 8);
     }
 }

@@ -91,6 +91,10 @@ pub fn draw(kit: &Path, folder: &Path, devices: &BTreeMap<String, Device>) -> Re
     std::fs::write(&script, SCRIPT).with_context(|| format!("{}: cannot be written", script.display()))?;
     std::fs::write(&request_path, request(devices)).with_context(|| format!("{}: cannot be written", request_path.display()))?;
 
+    // Give the kit's PCell library a temporary folder of its own, because it writes preprocessed modules under fixed names there and two klayout runs at once would race
+    let scratch = folder.join("tmp");
+    std::fs::create_dir_all(&scratch).with_context(|| format!("{}: cannot be made", scratch.display()))?;
+
     // Run klayout, passing its progress through and keeping its errors
     let started = Instant::now();
     let mut child = Command::new("klayout")
@@ -102,6 +106,7 @@ pub fn draw(kit: &Path, folder: &Path, devices: &BTreeMap<String, Device>) -> Re
         .arg("-rd")
         .arg(format!("out={}", folder.display()))
         .env("KLAYOUT_PATH", kit)
+        .env("TMPDIR", &scratch)
         .stdout(Stdio::inherit())
         .stderr(Stdio::piped())
         .spawn()

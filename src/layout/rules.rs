@@ -86,6 +86,9 @@ pub const NWELL_SPACE: Nm = 1_800;
 // ThickGateOx extension over Activ (TGO.a)
 pub const THICK_OX_OVER_ACTIV: Nm = 270;
 
+// Metal5 enclosure of MIM (MIM.c)
+pub const MIM_ENCLOSURE: Nm = 600;
+
 // TopVia1 (TV1.a, TV1.d) and TopMetal1 (TM1.a)
 pub const TOP_VIA1_SIZE: Nm = 420;
 pub const TOP_METAL1_OVER_TOP_VIA1: Nm = 420;
