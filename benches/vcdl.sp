@@ -88,7 +88,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     set end = $ends[$point]
     alterparam tune = $&level
     reset
-    tran 1p $&tstop 0 5p
+    tran 1p $&tstop 0 10p
 
     * follow one edge through the line stage by stage, each step shorter than a period
     let din = v(inp)-v(inn)

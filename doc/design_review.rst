@@ -19,7 +19,7 @@ First review
      - The VCDL span was sized at typical only. At ``ss_hot_low`` the fastest line was 0.876 ns, so the DLL can't lock.
      - fatal
      - The span is sized over every corner, with 0.8 ns reachable and a code step of margin on both sides.
-     - Open, issue to come (``vcdl`` bench). The stage delay that the span is built from is compared with ngspice at ``tt`` and ``ss_hot_low`` by ``tests/proof_cml.rs``.
+     - Row ``vcdl_reach`` (``vcdl.reach_margin_ps`` at least 0) of the ``vcdl`` bench at every corner on the extracted line, and ``tests/proof_vcdl.rs``, which holds the predicted span at ``tt``, ``ss_hot_low`` and ``ff_cold_high`` against ngspice within 15 %.
    * - R2
      - The converter pair's off transistor reaches V_CE of 1.55 to 1.59 V at the cold corners with unbiased diode loads.
      - fatal
@@ -44,12 +44,12 @@ First review
      - A code step of 69 ps exceeded the 66 ps of continuous range, so codes left gaps.
      - serious
      - An LSB of about 8 fF, and a code step of at most half the continuous range at every corner.
-     - Open, issue to come (``vcdl`` bench, smallest overlap).
+     - Row ``vcdl_code_step`` (``vcdl.step_over_range`` at most 0.5) of the ``vcdl`` bench at every corner, which also prints the smallest overlap of neighbouring codes.
    * - R7
      - An hv NMOS gate driven by ``vctrl`` barely conducts below 0.65 to 0.8 V, so the lower half of the window does not tune.
      - serious
      - The tuning element must have gain across the whole window, with the largest ``Kv`` at most three times the smallest.
-     - Open, issue to come (``vcdl`` bench, ``Kv`` at both window ends).
+     - Row ``vcdl_kv_ratio`` (``vcdl.kv_ratio`` at most 3) of the ``vcdl`` bench at every corner, with Kv taken 50 mV inside both window ends at codes 0, 8 and 15. The tuning element is the steered interpolator of ``doc/vcdl_plan.md``, driven through hv PMOS followers.
    * - R8
      - The DLL high-passed ``cpout`` at 4.4 MHz, 13 dB low at 1 MHz.
      - serious
@@ -125,3 +125,68 @@ A second reading of the plan and the specification gave five more cases, found w
      - serious
      - The offset solve uses the mean of ``cpout`` minus the OTA summing node against the OTA's input current times R, not the capacitor current, and is checked once against a long run of a reduced model.
      - Open, not built yet (``integ`` and ``offset`` bench). The rule stands in the pending row ``fd:spec:offset_corners``.
+
+VCDL plan review
+----------------
+
+Second-review case S1 changed the architecture of the delay line, so the new plan (``doc/vcdl_plan.md``) got the same review before it was built. A reviewer who had only the requirements and the plans ran small decks of the built ``cml_stage`` against it, and an ngspice exploration of the plan ran beside it. Both sets of failing cases are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The hard-switched interpolator does not follow the atan law. Its Kv ratio over the window reached 3.2 to 3.4 at ``ff_cold_high`` without degeneration, and 4.3 to 5.2 across codes 0 and 15.
+     - fatal
+     - The steering pair is degenerated (rppd, sized from the window at 1.32 V) and ``vref`` sits at 0.45 ``vdd``, below the middle of the window, where the interpolator is most linear. The predicted Kv ratio is 1.6 to 2.4 at every corner over codes 0, 8 and 15.
+     - Row ``vcdl_kv_ratio`` (``vcdl.kv_ratio`` at most 3) at every corner on the extracted ``vcdl``, and ``tests/proof_vcdl.rs``.
+   * - V2
+     - The ``vctrl`` window is 0.43 V wide at 1.08 V and 0.67 V at 1.32 V, so one steering gain can't span the same weights at every ``vdd``.
+     - serious
+     - The steering degeneration is fitted so that the weight stays above 0.04 at the top of the window at 1.32 V, and the unit cap is fitted so that the largest code step is at most 0.26 of the smallest continuous range at every corner, which holds R6 at 1.08 V with margin.
+     - Row ``vcdl_code_step`` (``vcdl.step_over_range`` at most 0.5) at every corner.
+   * - V3
+     - The mixer's swing falls with the code, to 0.079 V at ``ss_hot_low`` code 15.
+     - minor
+     - A ``cml_stage`` (``XBUF``) ends the line and restores the swing before the converter, as ``cml_rx`` does on the reference path.
+     - The ``vcdl`` bench measures every code through ``XBUF`` into a ``cml_stage`` load.
+   * - V4
+     - The line draws about 2.1 mA (7 mW), not the 1.9 mA of the plan.
+     - minor
+     - The plan states the measured figure, and the current table carries the line's tails.
+     - The current table in the sizing. The ``op`` bench is open, issue to come.
+   * - V5
+     - With CP2 at 200 uA and C2 at 1 pF, the acquisition gain ``a`` reaches 0.063 to 0.069, above 0.05.
+     - minor
+     - C2's first cut is raised to about 1.4 pF when the DLL is sized.
+     - Open, not built yet (the DLL). The rule stands in the pending row ``fd:spec:dll_lock``.
+   * - E1
+     - A bank of 5 to 8 fF units can't give 80 ps at code 0, because the bare cell runs 22 ps.
+     - serious
+     - A fixed cap_cmim of 5.5 by 5.5 um on each output, inside ``cap_bank``.
+     - The ``vcdl`` bench and ``tests/proof_vcdl.rs``.
+   * - E2
+     - A shift of 1.3 V leaves the mixer tail nearly out of saturation at ``ss_hot_low``, because the steering NMOS needs 1.1 to 1.2 V of V_GS.
+     - serious
+     - The shift resistor is 30 um of rppd, which gives a shift of 1.43 to 1.57 V, and every device keeps at least 0.22 V of saturation margin.
+     - The ``vcdl`` bench at ``ss_hot_low`` and ``sf_cold_split``, where a tail out of saturation would break the span.
+   * - E3
+     - At the cold corners with ``vctrl`` at 0.3 V, ngspice's operating point fails and its fallback leaves the off bank switches' drains near ``vcc``, which runs the line about 12 ps fast.
+     - serious (for the measurement)
+     - The bench holds the input for the operating point, starts the solver near the switching point, and sets a nodeset on each level-shifter latch in its own state. The code and ``vctrl`` are parameters changed with ``alterparam`` and ``reset``. The off drains then sit at 0.14 to 0.20 V at code 0.
+     - The ``vcdl`` bench prints ``drain_off_*_v`` at code 0 in every run.
+   * - E4
+     - When the code changes, an hv PMOS of ``code_shift`` sees up to 4.1 V for a moment at the 3.63 V corners. Its static levels stay within 3.63 V.
+     - minor
+     - None yet. The code is static and changes only while the DLL is set up. A slower pull-down or a clamp is the fix if the kit's transient limit is found to be lower.
+     - Open. No test holds it yet.
+   * - E5
+     - The extracted line ran about 100 ps (18 %) slower than its schematic at ``tt`` (665 against 565 ps at code 0, top of the window), because each cell output carries 9 to 31 fF of wiring. At ``ss_hot_low`` that would leave no code step of margin below 800 ps.
+     - serious
+     - The equations carry 18 fF of wiring on each cell output (``wiring_ff`` in the spec), so the fixed cap of each bank is sized smaller (4.19 um in place of 5.4 um). The proof test predicts the schematic with no wiring.
+     - Row ``vcdl_reach`` on the extracted line at every corner.

@@ -213,6 +213,7 @@ pub fn size_vcdl(spec: &Spec, cml_sizing: &CmlSizing, corners: &[Corner], table:
         },
         divider_top: Rppd::new(LINE_RPPD_WIDTH_NM, 50_000)?,
         divider_bottom: Rppd::new(LINE_RPPD_WIDTH_NM, 50_000)?,
+        wiring: intent.wiring_ff * 1e-15,
         window,
     };
 
@@ -408,6 +409,7 @@ pub fn line_from_design(design: &Design, spec: &Spec) -> Result<Line> {
         divider_top: resistor(shift, "XR1")?,
         divider_bottom: resistor(shift, "XR2")?,
         window: Window { bottom: spec.vcdl.window_bottom_v, top_below_vdd: spec.vcdl.window_top_below_vdd_v },
+        wiring: spec.vcdl.wiring_ff * 1e-15,
     })
 }
 

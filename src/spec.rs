@@ -41,6 +41,7 @@ struct RawCml {
 struct RawVcdl {
     window_bottom_v: Spanned<f64>,
     window_top_below_vdd_v: Spanned<f64>,
+    wiring_ff: Spanned<f64>,
     cell_delay_ps: Spanned<f64>,
     step_over_range: Spanned<f64>,
     switch_width_um: Spanned<f64>,
@@ -97,6 +98,7 @@ pub struct CmlIntent {
 pub struct VcdlIntent {
     pub window_bottom_v: f64,
     pub window_top_below_vdd_v: f64,
+    pub wiring_ff: f64,
     pub cell_delay_ps: f64,
     pub step_over_range: f64,
     pub switch_width_um: f64,
@@ -203,6 +205,7 @@ pub fn parse(path: &Path, text: &str) -> Result<Spec> {
         vcdl: VcdlIntent {
             window_bottom_v: reader.range("vcdl.window_bottom_v", &raw.vcdl.window_bottom_v, 0.0, 0.6, "V")?,
             window_top_below_vdd_v: reader.range("vcdl.window_top_below_vdd_v", &raw.vcdl.window_top_below_vdd_v, 0.0, 0.6, "V")?,
+            wiring_ff: reader.range("vcdl.wiring_ff", &raw.vcdl.wiring_ff, 0.0, 100.0, "fF")?,
             cell_delay_ps: reader.range("vcdl.cell_delay_ps", &raw.vcdl.cell_delay_ps, 20.0, 190.0, "ps")?,
             step_over_range: reader.range("vcdl.step_over_range", &raw.vcdl.step_over_range, 0.05, 0.5, "")?,
             switch_width_um: reader.range("vcdl.switch_width_um", &raw.vcdl.switch_width_um, 0.3, 10.0, "um")?,

@@ -34,7 +34,10 @@ fn sized() -> Result<(Design, Line)> {
     let intent = spec::load(&root("specs/fd.toml"))?;
     let all = corners::load(&root("signoff/fd.limits.toml"))?;
     let design = sizing::size(&intent, &all)?;
-    let line = sizing::line_from_design(&design, &intent)?;
+    let mut line = sizing::line_from_design(&design, &intent)?;
+
+    // Predict the schematic, which has no wiring
+    line.wiring = 0.0;
     Ok((design, line))
 }
 

@@ -291,7 +291,8 @@ pub fn node_capacitance(kit: &KitCorner, stage: &Stage, load: &Load) -> Result<F
     let (_, junction, substrate) = npn_caps(kit, &stage.pair)?;
     let own = substrate + 2.0 * junction;
     let (base_emitter, _, _) = npn_caps(kit, &stage.pair)?;
-    let next = load.next_stages as f64 * (base_emitter + 2.0 * junction);
+    // Count half of each next base's Cbe, because the next pair's common emitter follows half its input swing
+    let next = load.next_stages as f64 * (0.5 * base_emitter + 2.0 * junction);
     let mut followers = 0.0;
     for npn in &load.followers {
         followers += npn_caps(kit, npn)?.1;
@@ -299,7 +300,7 @@ pub fn node_capacitance(kit: &KitCorner, stage: &Stage, load: &Load) -> Result<F
     Ok(Figure::new("node capacitance", explicit + own + next + followers, "F")
         .term("cap_cmim load", explicit, "F")
         .term("own collector (Ccs + 2 Cbc)", own, "F")
-        .term("next stage bases (Cbe + 2 Cbc)", next, "F")
+        .term("next stage bases (Cbe/2 + 2 Cbc)", next, "F")
         .term("follower bases (Cbc)", followers, "F"))
 }
 

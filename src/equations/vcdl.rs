@@ -75,6 +75,7 @@ pub struct Line {
     pub divider_top: Rppd,
     pub divider_bottom: Rppd,
     pub window: Window,
+    pub wiring: f64,
 }
 
 // Load the outputs
@@ -129,13 +130,14 @@ fn node_delay(kit: &KitCorner, line: &Line, bases: u32, collectors: u32, extra: 
     let period = 1.0 / frequency;
     let node = cml::node_capacitance(kit, &line.stage, &Load { caps: Vec::new(), next_stages: bases, followers: Vec::new() })?;
     let own = node.get("own collector (Ccs + 2 Cbc)").unwrap_or(f64::NAN);
-    let capacitance = node.value + (collectors as f64 - 1.0) * own + extra;
+    let capacitance = node.value + (collectors as f64 - 1.0) * own + extra + line.wiring;
     let resistance = cml::rppd_resistance(kit, &line.stage.load)?;
     let tau = resistance * capacitance;
     Ok(Figure::new("cell delay", cml::rc_delay(tau, period)?, "s")
         .term("load resistance", resistance, "ohm")
         .term("node capacitance", capacitance, "F")
         .term("collectors and next bases", node.value + (collectors as f64 - 1.0) * own, "F")
+        .term("wiring", line.wiring, "F")
         .term("time constant", tau, "s"))
 }
 
@@ -400,6 +402,7 @@ mod tests {
             divider_top: Rppd::new(1_000, 52_100).unwrap(),
             divider_bottom: Rppd::new(1_000, 47_900).unwrap(),
             window: Window { bottom: 0.3, top_below_vdd: 0.35 },
+            wiring: 0.0,
         }
     }
 
