@@ -44,20 +44,26 @@ def sweep(bench):
     return text.replace("echo \"delay_c{$code}_{$end}_ps = $&delay\"", "echo \"sweep_c{$code}_{$end}_ps = $&delay\"")
 
 
-def deck(build, corner, cells):
+def flat_nodes(text):
+    """Name the nodes inside xdut as the flat extracted vcdl names them: xdut.xs1.xa.tail becomes xdut.xs1_xa_tail."""
+    return re.sub(r"(?i)(?<![\w.])(xdut\.)((?:x[\w\[\]]*\.)+)", lambda match: match[1] + match[2].replace(".", "_"), text)
+
+
+def deck(build, corner, cells, extracted):
     """The swept bench with the corner's models and the cells under its title line."""
-    title, body = sweep((build / "benches/vcdl.sp").read_text()).split("\n", 1)
+    text = sweep((build / "benches/vcdl.sp").read_text())
+    title, body = (flat_nodes(text) if extracted else text).split("\n", 1)
     header = (build / f"spice/corner_{corner}.inc").read_text()
     return f"{title}\n{header}\n{cells}\n{body}"
 
 
-def run(build, corner, cells):
+def run(build, corner, cells, extracted):
     """Run one corner in a folder of its own and return {(code, point): (vctrl, delay_ps)} and its CPU time."""
     print(f"vcdl_datasheet: running {corner}", flush=True)
     with tempfile.TemporaryDirectory(prefix=f"vcdl-sheet-{corner}-") as folder:
         path = pathlib.Path(folder)
         (path / ".spiceinit").write_text(spiceinit())
-        (path / "deck.sp").write_text(deck(build, corner, cells))
+        (path / "deck.sp").write_text(deck(build, corner, cells, extracted))
         script = "ngspice -b deck.sp > ngspice.log 2>&1; status=$?; times > times.txt; exit $status"
         done = subprocess.run(["bash", "-c", script], cwd=path, env=os.environ | {"SPICE_USERINIT_DIR": folder})
         log = (path / "ngspice.log").read_text(errors="replace")
@@ -175,7 +181,7 @@ def main():
 
     # Run the three corners side by side, one ngspice thread each
     with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
-        futures = {corner: pool.submit(run, arguments.build, corner, cells) for corner in COLOURS}
+        futures = {corner: pool.submit(run, arguments.build, corner, cells, bool(arguments.extracted)) for corner in COLOURS}
         results = {corner: future.result() for corner, future in futures.items()}
 
     arguments.out.mkdir(parents=True, exist_ok=True)
