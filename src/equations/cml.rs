@@ -600,7 +600,7 @@ mod tests {
     fn delay_lists_its_terms() {
         let kit = kit("tt");
         let figure = stage_delay(&kit, &stage(), &load(), 1.25e9).unwrap();
-        let capacitance: f64 = ["cap_cmim load", "own collector (Ccs + 2 Cbc)", "next stage bases (Cbe + 2 Cbc)", "follower bases (Cbc)"].iter().map(|name| figure.get(name).unwrap()).sum();
+        let capacitance: f64 = ["cap_cmim load", "own collector (Ccs + 2 Cbc)", "next stage bases (Cbe/2 + 2 Cbc)", "follower bases (Cbc)"].iter().map(|name| figure.get(name).unwrap()).sum();
         let tau = figure.get("load resistance").unwrap() * capacitance;
         assert!((figure.get("time constant").unwrap() - tau).abs() < 1e-18);
         assert!((figure.value - rc_delay(tau, 800e-12).unwrap()).abs() < 1e-18);

@@ -2,12 +2,13 @@
 
 use super::canvas::Canvas;
 use super::geometry::{free_spans, middle, snap_down, snap_up, Nm, Rect, Transform};
-use super::pcells::{device_name, DeviceView, Views};
+use super::pcells::{DeviceView, Views};
 use super::rules;
 use crate::circuit::{Cell, Instance};
 use crate::devices::Device;
 use anyhow::{anyhow, bail, Context, Result};
 use std::collections::BTreeMap;
+use super::parts::{other_end, view, matched, heads};
 
 // Spacings and widths
 const GAP: Nm = 600;
@@ -41,14 +42,6 @@ pub struct Roles<'a> {
 
 fn bulk(instance: &Instance) -> &str {
     instance.nets.last().map(String::as_str).unwrap_or("")
-}
-
-fn other_end<'a>(resistor: &'a Instance, net: &str) -> Option<&'a str> {
-    match (resistor.nets[0].as_str(), resistor.nets[1].as_str()) {
-        (a, b) if a == net => Some(b),
-        (a, b) if b == net => Some(a),
-        _ => None,
-    }
 }
 
 /// Find the pair, loads, tail and degeneration from the nets alone.
@@ -103,27 +96,6 @@ pub fn roles(cell: &Cell) -> Result<Roles<'_>> {
         bail!("{} has no place in the CML stage floorplan", stray.name);
     }
     Ok(roles)
-}
-
-fn view<'a>(views: &'a Views, instance: &Instance) -> Result<&'a DeviceView> {
-    let name = device_name(&instance.device);
-    views.get(&name).ok_or_else(|| anyhow!("{}: no PCell view {name}", instance.name))
-}
-
-fn matched<'a>(views: &'a Views, left: &Instance, right: &Instance) -> Result<&'a DeviceView> {
-    if device_name(&left.device) != device_name(&right.device) {
-        bail!("{} and {} differ in size, so one can't mirror the other", left.name, right.name);
-    }
-    view(views, left)
-}
-
-/// Lower and upper head of a resistor whose heads sit at opposite ends.
-fn heads(resistor: &DeviceView) -> Result<(Rect, Rect)> {
-    let (low, high) = (resistor.span("a")?, resistor.span("b")?);
-    if high.y0 <= low.y1 {
-        bail!("{}: the heads must sit at opposite ends, so give it an even number of bends", resistor.name);
-    }
-    Ok((low, high))
 }
 
 fn shapes(view: &DeviceView, terminal: &str, transform: &Transform) -> Vec<Rect> {
@@ -366,7 +338,7 @@ pub(super) fn tie_ring(canvas: &mut Canvas, ring: Rect, hole: Rect, base: &Rect,
 mod tests {
     use super::*;
     use crate::devices::{Mos, Npn13G2, Rppd};
-    use crate::layout::pcells::{DeviceView, Terminal};
+    use crate::layout::pcells::{device_name, DeviceView, Terminal};
     use std::path::PathBuf;
 
     fn stage(degenerated: bool) -> Cell {

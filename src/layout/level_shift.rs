@@ -3,12 +3,13 @@
 use super::canvas::Canvas;
 use super::geometry::{middle, snap_down, snap_up, Nm, Rect, Transform};
 use super::mos::{self, BAR_DEPTH};
-use super::pcells::{device_name, DeviceView, Views};
+use super::pcells::{DeviceView, Views};
 use super::rules;
 use crate::circuit::{Cell, Instance};
-use crate::devices::{Device, MosKind};
+use crate::devices::MosKind;
 use anyhow::{anyhow, bail, Result};
 use std::collections::BTreeMap;
+use super::parts::{view, matched, kind};
 
 // Spacings and widths
 const RAIL: Nm = 1_000;
@@ -33,13 +34,6 @@ pub struct Roles<'a> {
     pub right_n: &'a Instance,
     pub left_p: &'a Instance,
     pub right_p: &'a Instance,
-}
-
-fn kind(instance: &Instance) -> Option<MosKind> {
-    match instance.device {
-        Device::Mos(mos) => Some(mos.kind()),
-        _ => None,
-    }
 }
 
 /// Find the inverter, the pull-downs and the latch from the nets alone.
@@ -72,18 +66,6 @@ pub fn roles(cell: &Cell) -> Result<Roles<'_>> {
         bail!("{} and {} are not cross-coupled", left_p.name, right_p.name);
     }
     Ok(Roles { inverter_p, inverter_n, left_n, right_n, left_p, right_p })
-}
-
-fn view<'a>(views: &'a Views, instance: &Instance) -> Result<&'a DeviceView> {
-    let name = device_name(&instance.device);
-    views.get(&name).ok_or_else(|| anyhow!("{}: no PCell view {name}", instance.name))
-}
-
-fn matched<'a>(views: &'a Views, left: &Instance, right: &Instance) -> Result<&'a DeviceView> {
-    if device_name(&left.device) != device_name(&right.device) {
-        bail!("{} and {} differ in size, so one can't mirror the other", left.name, right.name);
-    }
-    view(views, left)
 }
 
 fn first_gate(view: &DeviceView) -> Result<Rect> {
@@ -283,8 +265,8 @@ pub fn draw(cell: &Cell, views: &Views) -> Result<Canvas> {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::devices::Mos;
-    use crate::layout::pcells::Terminal;
+    use crate::devices::{Device, Mos};
+    use crate::layout::pcells::{device_name, Terminal};
     use std::path::PathBuf;
 
     fn shifter() -> Cell {

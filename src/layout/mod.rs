@@ -3,6 +3,7 @@
 mod canvas;
 mod cap_bank;
 mod cml_stage;
+mod parts;
 mod code_shift;
 pub mod geometry;
 mod lef;

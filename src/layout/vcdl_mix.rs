@@ -4,7 +4,7 @@ use super::canvas::Canvas;
 use super::cml_stage::tie_ring;
 use super::geometry::{snap_down, snap_up, Nm, Rect, Transform};
 use super::mos;
-use super::pcells::{device_name, DeviceView, Views};
+use super::pcells::{DeviceView, Views};
 use super::rules;
 use super::vcdl_stage::{apart, bank_beside, code_lines, collector_to_bank, ground_banks};
 use super::Drawn;
@@ -12,6 +12,7 @@ use crate::circuit::{Cell, Instance, Subcell};
 use crate::devices::Device;
 use anyhow::{anyhow, bail, Context, Result};
 use std::collections::BTreeMap;
+use super::parts::{other_end, view, matched, heads};
 
 // Spacings and widths
 const RAIL: Nm = 1_000;
@@ -50,14 +51,6 @@ pub struct Roles<'a> {
     pub banks: [&'a Subcell; 2],
     pub supply: String,
     pub ground: String,
-}
-
-fn other_end<'a>(resistor: &'a Instance, net: &str) -> Option<&'a str> {
-    match (resistor.nets[0].as_str(), resistor.nets[1].as_str()) {
-        (a, b) if a == net => Some(b),
-        (a, b) if b == net => Some(a),
-        _ => None,
-    }
 }
 
 /// Find the pairs, loads, steering devices, tail and banks from the nets alone; the pair of the first npn13G2 sits lower.
@@ -118,27 +111,6 @@ pub fn roles(cell: &Cell) -> Result<Roles<'_>> {
         bail!("an interpolator holds two banks, not {}", cell.subcells.len());
     }
     Ok(Roles { pairs: [low, high], left_load, right_load, tail, tail_degeneration, banks: [left_bank, right_bank], supply, ground })
-}
-
-fn view<'a>(views: &'a Views, instance: &Instance) -> Result<&'a DeviceView> {
-    let name = device_name(&instance.device);
-    views.get(&name).ok_or_else(|| anyhow!("{}: no PCell view {name}", instance.name))
-}
-
-fn matched<'a>(views: &'a Views, left: &Instance, right: &Instance) -> Result<&'a DeviceView> {
-    if device_name(&left.device) != device_name(&right.device) {
-        bail!("{} and {} differ in size, so one can't mirror the other", left.name, right.name);
-    }
-    view(views, left)
-}
-
-/// Lower and upper head of a resistor whose heads sit at opposite ends.
-fn heads(resistor: &DeviceView) -> Result<(Rect, Rect)> {
-    let (low, high) = (resistor.span("a")?, resistor.span("b")?);
-    if high.y0 <= low.y1 {
-        bail!("{}: the heads must sit at opposite ends, so give it an even number of bends", resistor.name);
-    }
-    Ok((low, high))
 }
 
 /// Place a MOSFET at `x` with its gate bar below the fingers, contacted under the last drain, and its sources joined on a bus a gap above `floor`.

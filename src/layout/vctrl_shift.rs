@@ -9,6 +9,7 @@ use crate::circuit::{Cell, Instance};
 use crate::devices::{Device, MosKind};
 use anyhow::{anyhow, bail, Result};
 use std::collections::BTreeMap;
+use super::parts::{other_end, view, matched, heads, kind};
 
 // Spacings and widths
 const RAIL: Nm = 1_000;
@@ -33,21 +34,6 @@ pub struct Roles<'a> {
     pub sources: [&'a Instance; 2],
     pub shifts: [&'a Instance; 2],
     pub followers: [&'a Instance; 2],
-}
-
-fn kind(instance: &Instance) -> Option<MosKind> {
-    match instance.device {
-        Device::Mos(mos) => Some(mos.kind()),
-        _ => None,
-    }
-}
-
-fn other_end<'a>(resistor: &'a Instance, net: &str) -> Option<&'a str> {
-    match (resistor.nets[0].as_str(), resistor.nets[1].as_str()) {
-        (a, b) if a == net => Some(b),
-        (a, b) if b == net => Some(a),
-        _ => None,
-    }
 }
 
 /// Find the divider, the bias mirror, the current sources, the shift resistors and the followers from the nets alone.
@@ -103,26 +89,6 @@ pub fn roles(cell: &Cell) -> Result<Roles<'_>> {
         shifts: [shifts[0], shifts[1]],
         followers: [followers[0], followers[1]],
     })
-}
-
-fn view<'a>(views: &'a Views, instance: &Instance) -> Result<&'a DeviceView> {
-    let name = device_name(&instance.device);
-    views.get(&name).ok_or_else(|| anyhow!("{}: no PCell view {name}", instance.name))
-}
-
-fn matched<'a>(views: &'a Views, left: &Instance, right: &Instance) -> Result<&'a DeviceView> {
-    if device_name(&left.device) != device_name(&right.device) {
-        bail!("{} and {} differ in size, so one can't mirror the other", left.name, right.name);
-    }
-    view(views, left)
-}
-
-fn heads(resistor: &DeviceView) -> Result<(Rect, Rect)> {
-    let (low, high) = (resistor.span("a")?, resistor.span("b")?);
-    if high.y0 <= low.y1 {
-        bail!("{}: the heads must sit at opposite ends, so give it an even number of bends", resistor.name);
-    }
-    Ok((low, high))
 }
 
 fn strip(view: &DeviceView, terminal: &str) -> Result<Rect> {
