@@ -1,5 +1,6 @@
 // Layout views
 
+mod bias;
 mod canvas;
 mod cap_bank;
 mod cml_stage;
@@ -27,7 +28,7 @@ use std::collections::BTreeMap;
 use std::path::Path;
 
 /// Cells that have a floorplan, and so a layout.
-pub const DRAWN: [&str; 8] = ["cml_stage", "level_shift", "code_shift", "cap_bank", "vcdl_stage", "vcdl_mix", "vctrl_shift", "vcdl"];
+pub const DRAWN: [&str; 9] = ["bias", "cml_stage", "level_shift", "code_shift", "cap_bank", "vcdl_stage", "vcdl_mix", "vctrl_shift", "vcdl"];
 
 /// Drawn cells by name, for the cells that place them.
 type Drawn = BTreeMap<String, Canvas>;
@@ -39,6 +40,7 @@ fn floorplan(cell: &Cell, views: &Views, drawn: &Drawn) -> Result<Canvas> {
         }
     }
     match cell.name.as_str() {
+        "bias" => bias::draw(cell, views),
         "cml_stage" => cml_stage::draw(cell, views),
         "level_shift" => level_shift::draw(cell, views),
         "code_shift" => code_shift::draw(cell, views, drawn),

@@ -51,6 +51,22 @@ The crate writes GDS with `gds21` 3.0.0-pre.2 and LEF with `lef21` 3.0.0-pre.2, 
 
 A bad spec stops with the file, the line and the key, for example `specs/fd.toml:10: key cml.swing_v: 0.5 lies outside 0.1 to 0.45 V`. An illegal device size names the device and the parameter. A missing `PDK_ROOT` or a failed klayout or ngspice run stops the command. Every view is written into a temporary folder and renamed when it is complete, so `build/fd` never holds a half-written view.
 
+## Cells
+
+Every cell below is a subcircuit of its own in `build/fd/spice` and, where it is drawn, a GDS cell and a LEF abstract of its own. Each drawn cell passes the kit's DRC, LVS and extraction in `signoff run` by itself.
+
+| cell | domain | state |
+|---|---|---|
+| `cml_stage` | vcc | drawn |
+| `bias` | vcc | drawn |
+| `level_shift`, `code_shift` | both | drawn |
+| `cap_bank` | vcc | drawn |
+| `vcdl_stage` | vcc | drawn |
+| `vcdl_mix`, `vctrl_shift` | vcc, both | drawn |
+| `vcdl` | both | drawn |
+
+The rest of the discriminator (`cml_rx`, `cml2cmos`, `pfd`, `cp1`, `cp2`, `integ`, `fd_pdcp`, `fd`) is not built yet and stands in `signoff/pending`.
+
 ## Testbenches
 
 Each template in `benches/` is an ngspice deck with a title line. `levsize emit spice` renders it into `build/fd/benches`, where levsize replaces a line `* levsize: vce_now INSTANCE CELL` with V_CE probes of every npn13G2 below that instance. The same deck runs in levsize's own tests and in `signoff run`, which supplies the models, the corner and the cells.
