@@ -19,7 +19,7 @@ First review
      - The VCDL span was sized at typical only. At ``ss_hot_low`` the fastest line was 0.876 ns, so the DLL can't lock.
      - fatal
      - The span is sized over every corner, with 0.8 ns reachable and a code step of margin on both sides.
-     - ``levsize size`` fails unless the predicted reach margin is positive at every corner. ``tests/proof_vcdl.rs`` holds the predicted span at ``tt``, ``ss_hot_low`` and ``ff_cold_high`` against ngspice on the schematic within 15 %. The ``vcdl`` bench on the extracted line is not yet in the sign-off run (pending row ``fd:spec:vce_vcdl``).
+     - ``levsize size`` fails unless the predicted reach margin is positive at every corner. ``tests/proof_vcdl.rs`` holds the predicted span at ``tt``, ``ss_hot_low`` and ``ff_cold_high`` against ngspice on the schematic within 15 %. Row ``vcdl_reach`` (``vcdl.reach_margin_ps`` at least 0) of the ``vcdl`` bench holds it at every corner on the extracted line.
    * - R2
      - The converter pair's off transistor reaches V_CE of 1.55 to 1.59 V at the cold corners with unbiased diode loads.
      - fatal
@@ -44,12 +44,12 @@ First review
      - A code step of 69 ps exceeded the 66 ps of continuous range, so codes left gaps.
      - serious
      - An LSB of about 8 fF, and a code step of at most half the continuous range at every corner.
-     - ``levsize size`` fails unless the predicted code step is at most 0.26 of the continuous range at every corner. The ``vcdl`` bench prints the measured figure and the smallest overlap, and ``src/measure.rs`` is tested on its own. The bench is not yet in the sign-off run (pending row ``fd:spec:vce_vcdl``).
+     - ``levsize size`` fails unless the predicted code step is at most 0.26 of the continuous range at every corner. Row ``vcdl_code_step`` (``vcdl.step_over_range`` at most 0.5) of the ``vcdl`` bench holds it at every corner on the extracted line, and the bench prints the smallest overlap. ``src/measure.rs`` is tested on its own.
    * - R7
      - An hv NMOS gate driven by ``vctrl`` barely conducts below 0.65 to 0.8 V, so the lower half of the window does not tune.
      - serious
      - The tuning element must have gain across the whole window, with the largest ``Kv`` at most three times the smallest.
-     - The tuning element is the steered interpolator of ``doc/vcdl_plan.md``, driven through hv PMOS followers. ``levsize size`` fails unless the predicted Kv ratio is at most 3 at every corner. The ``vcdl`` bench takes Kv 50 mV inside both window ends at codes 0, 8 and 15, and is not yet in the sign-off run (pending row ``fd:spec:vce_vcdl``).
+     - The tuning element is the steered interpolator of ``doc/vcdl_plan.md``, driven through hv PMOS followers. ``levsize size`` fails unless the predicted Kv ratio is at most 3 at every corner. Row ``vcdl_kv_ratio`` (``vcdl.kv_ratio`` at most 3) of the ``vcdl`` bench holds it at every corner on the extracted line, with Kv taken 50 mV inside both window ends at codes 0, 8 and 15.
    * - R8
      - The DLL high-passed ``cpout`` at 4.4 MHz, 13 dB low at 1 MHz.
      - serious
@@ -144,12 +144,12 @@ Second-review case S1 changed the architecture of the delay line, so the new pla
      - The hard-switched interpolator does not follow the atan law. Its Kv ratio over the window reached 3.2 to 3.4 at ``ff_cold_high`` without degeneration, and 4.3 to 5.2 across codes 0 and 15.
      - fatal
      - The steering pair is degenerated (rppd, sized from the window at 1.32 V) and ``vref`` sits at 0.45 ``vdd``, below the middle of the window, where the interpolator is most linear. The predicted Kv ratio is 1.6 to 2.4 at every corner over codes 0, 8 and 15.
-     - The sizing's check of the predicted Kv ratio at every corner. The ``vcdl`` bench is not yet in the sign-off run (pending row ``fd:spec:vce_vcdl``).
+     - Row ``vcdl_kv_ratio`` at every corner on the extracted line, and the sizing's check of the predicted ratio.
    * - V2
      - The ``vctrl`` window is 0.43 V wide at 1.08 V and 0.67 V at 1.32 V, so one steering gain can't span the same weights at every ``vdd``.
      - serious
      - The steering degeneration is fitted so that the weight stays above 0.04 at the top of the window at 1.32 V, and the unit cap is fitted so that the largest code step is at most 0.26 of the smallest continuous range at every corner, which holds R6 at 1.08 V with margin.
-     - The sizing's check of the predicted code step at every corner. The ``vcdl`` bench is not yet in the sign-off run.
+     - Row ``vcdl_code_step`` at every corner on the extracted line, and the sizing's check of the predicted step.
    * - V3
      - The mixer's swing falls with the code, to 0.079 V at ``ss_hot_low`` code 15.
      - minor
@@ -189,4 +189,4 @@ Second-review case S1 changed the architecture of the delay line, so the new pla
      - The extracted line ran about 100 ps (18 %) slower than its schematic at ``tt`` (665 against 565 ps at code 0, top of the window), because each cell output carries 9 to 31 fF of wiring. At ``ss_hot_low`` that would leave no code step of margin below 800 ps.
      - serious
      - The equations carry 18 fF of wiring on each cell output (``wiring_ff`` in the spec), so the fixed cap of each bank is sized smaller (4.19 um in place of 5.4 um). The proof test predicts the schematic with no wiring.
-     - Not covered on the extracted line yet, because the ``vcdl`` bench is not in the sign-off run (pending row ``fd:spec:vce_vcdl``). The 18 fF is taken from the extracted wiring of ``vcdl_stage`` and ``vcdl``.
+     - Row ``vcdl_reach`` on the extracted line at every corner. The 18 fF is taken from the extracted wiring of ``vcdl_stage`` and ``vcdl``.
