@@ -39,7 +39,7 @@ First review
      - The CI time budget did not close once the extracted block runs four times slower than its schematic.
      - fatal
      - Two-run offset solve, ``pn`` at typical only, predicted start code, CPU time printed by every bench, budget re-planned from the first extracted ``fd``.
-     - ``.ci/run`` prints the time of each step, and each bench prints its run time. The first full run with the ``vcdl`` bench on the extracted line took 35 min of wall time and 94 CPU-min on 8 cores, about 50 to 55 min on 2 cores, so the table must be re-planned before the ``dll`` and ``am`` benches land. Open.
+     - ``.ci/run`` prints the time of each step, and each bench prints its run time. The full runs with the ``vcdl`` bench on the extracted line took 35 to 46 min of wall time on 8 cores (94 CPU-min in one of them), an estimated 52 to 58 min of .ci/run on 2 cores, so the table must be re-planned before the ``dll`` and ``am`` benches land. Open.
    * - R6
      - A code step of 69 ps exceeded the 66 ps of continuous range, so codes left gaps.
      - serious
