@@ -79,7 +79,9 @@ meas tran vce_peak max vce_both
 let vce_max_v = vce_peak
 print delay_ps vce_max_v
 
-* print the analysis time, which this ngspice build counts in wall-clock seconds
+* print the equation count and the CPU time of the whole run, which this ngspice build can't report itself
 rusage time
+rusage equations
+shell sh $ROOT/scripts/ngspice_cpu
 .endc
 .end

@@ -132,6 +132,10 @@ meas tran bottom4 min dout4 from=$&tstart to=$&tstop
 let delay_225f_ps = (out4-in4)*1e12
 let amplitude_225f = (top4-bottom4)/(top0-bottom0)
 print delay_225f_ps amplitude_225f
+
+* print the equation count and the CPU time of the whole run, which this ngspice build can't report itself
 rusage time
+rusage equations
+shell sh $ROOT/scripts/ngspice_cpu
 .endc
 .end

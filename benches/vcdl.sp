@@ -8,9 +8,9 @@ Vss vss 0 0
 * bias every tail from the reference cell
 Xbias vbn vcc vss bias
 
-* shape ideal 1.25 GHz pulses into CML edges
-Vinp a0p 0 pulse({vcc-0.38} {vcc} 0 40p 40p 360p 800p)
-Vinn a0n 0 pulse({vcc} {vcc-0.38} 0 40p 40p 360p 800p)
+* shape ideal 1.25 GHz pulses into CML edges, starting at their midpoint so that every pair starts balanced
+Vinp a0p 0 pwl(0 {vcc-0.19} 20p {vcc} 380p {vcc} 420p {vcc-0.38} 780p {vcc-0.38} 800p {vcc-0.19}) r=0
+Vinn a0n 0 pwl(0 {vcc-0.19} 20p {vcc-0.38} 380p {vcc-0.38} 420p {vcc} 780p {vcc} 800p {vcc-0.19}) r=0
 Xshape a0p a0n inp inn vbn vcc vss cml_stage
 
 * set the code bits and vctrl from parameters, which the control section alters for each run
@@ -25,29 +25,28 @@ Vctrl vctrl 0 {tune}
 Xdut inp inn outp outn code0 code1 code2 code3 vctrl vbn vdd vcc vss vcdl
 Xload outp outn loadp loadn vbn vcc vss cml_stage
 
-* hold the input for the operating point, and start the solver near the switching point
+* hold every differential node at its balance point for the operating point
 * A sine input makes the operating point fail at -40 C, and the pseudo-transient fallback leaves the off switch drains near vcc.
-.nodeset v(vbn)=1.2 v(inp)={vcc-0.19} v(inn)={vcc-0.19} v(outp)={vcc-0.19} v(outn)={vcc-0.19} v(loadp)={vcc-0.19} v(loadn)={vcc-0.19}
-.nodeset v(xdut.n1p)={vcc-0.19} v(xdut.n1n)={vcc-0.19} v(xdut.n2p)={vcc-0.19} v(xdut.n2n)={vcc-0.19}
-.nodeset v(xdut.n3p)={vcc-0.19} v(xdut.n3n)={vcc-0.19} v(xdut.n4p)={vcc-0.19} v(xdut.n4n)={vcc-0.19}
-.nodeset v(xdut.xs1.midp)={vcc-0.19} v(xdut.xs1.midn)={vcc-0.19} v(xdut.xs2.midp)={vcc-0.19} v(xdut.xs2.midn)={vcc-0.19}
-.nodeset v(xdut.xs3.midp)={vcc-0.19} v(xdut.xs3.midn)={vcc-0.19} v(xdut.xs4.midp)={vcc-0.19} v(xdut.xs4.midn)={vcc-0.19}
-.nodeset v(xdut.mixp)={vcc-0.19} v(xdut.mixn)={vcc-0.19} v(xdut.xmix.ee)={vcc-0.85} v(xdut.xmix.el)={vcc-0.85} v(xdut.xmix.cs)=0.9
+.ic v(inp)={vcc-0.19} v(inn)={vcc-0.19} v(outp)={vcc-0.19} v(outn)={vcc-0.19} v(loadp)={vcc-0.19} v(loadn)={vcc-0.19}
+.ic v(xdut.n1p)={vcc-0.19} v(xdut.n1n)={vcc-0.19} v(xdut.n2p)={vcc-0.19} v(xdut.n2n)={vcc-0.19}
+.ic v(xdut.n3p)={vcc-0.19} v(xdut.n3n)={vcc-0.19} v(xdut.n4p)={vcc-0.19} v(xdut.n4n)={vcc-0.19}
+.ic v(xdut.xs1.midp)={vcc-0.19} v(xdut.xs1.midn)={vcc-0.19} v(xdut.xs2.midp)={vcc-0.19} v(xdut.xs2.midn)={vcc-0.19}
+.ic v(xdut.xs3.midp)={vcc-0.19} v(xdut.xs3.midn)={vcc-0.19} v(xdut.xs4.midp)={vcc-0.19} v(xdut.xs4.midn)={vcc-0.19}
+.ic v(xdut.mixp)={vcc-0.19} v(xdut.mixn)={vcc-0.19}
+
+* guide the bias nodes with nodesets only
+* An .ic on them holds a guessed value through the operating point, and the line then drifts by 6 ps over 12 cycles at tt.
+.nodeset v(vbn)=1.2 v(xdut.xmix.ee)={vcc-0.85} v(xdut.xmix.el)={vcc-0.85} v(xdut.xmix.cs)=0.9
 .nodeset v(xdut.sctrl)=2.0 v(xdut.sref)=2.0 v(xdut.xsh.pbias)={vcc-1.5}
 
 * start each bit's latch in its own state, without which the operating point fails at sf_cold_split
-.nodeset v(xdut.g0)={bit0*vcc} v(xdut.xcs.xb0.nb)={(1-bit0)*vcc} v(xdut.g1)={bit1*vcc} v(xdut.xcs.xb1.nb)={(1-bit1)*vcc}
-.nodeset v(xdut.g2)={bit2*vcc} v(xdut.xcs.xb2.nb)={(1-bit2)*vcc} v(xdut.g3)={bit3*vcc} v(xdut.xcs.xb3.nb)={(1-bit3)*vcc}
+.ic v(xdut.g0)={bit0*vcc} v(xdut.xcs.xb0.nb)={(1-bit0)*vcc} v(xdut.g1)={bit1*vcc} v(xdut.xcs.xb1.nb)={(1-bit1)*vcc}
+.ic v(xdut.g2)={bit2*vcc} v(xdut.xcs.xb2.nb)={(1-bit2)*vcc} v(xdut.g3)={bit3*vcc} v(xdut.xcs.xb3.nb)={(1-bit3)*vcc}
 
 .control
 * count every run in input cycles, kept in the const plot so that every analysis sees them
 setplot const
 let period = 800p
-* settle 12 cycles, because the held start leaves a thermal offset that moves ss_hot_low code 15 for that long
-let settle = 12
-let cycles = settle+3
-let tstop = period*cycles
-let tstart = period*settle
 let kv_step_v = 0.05
 print kv_step_v
 set vce_worst = 0
@@ -68,6 +67,15 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam bit1 = $&level1
   alterparam bit2 = $&level2
   alterparam bit3 = $&level3
+
+  * settle from the balanced start, then measure over 3 cycles
+  * Codes 11 to 15 take 10 cycles at ss_hot_low, where the line runs past 1.35 periods, to come within 0.5 ps of their 12-cycle delay; the others take 6.
+  let settle = 6
+  if $code > 10
+    let settle = 10
+  end
+  let tstop = period*(settle+3)
+  let tstart = period*settle
 
   * take both window ends, and the Kv points inside them at codes 0, 8 and 15
   set points = ( 1 2 )
@@ -107,7 +115,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     meas tran fall_3 when d3=0 fall=1 td=$&fall_2
     meas tran fall_out when dout=0 fall=1 td=$&fall_3
 
-    * average the rising and falling edges, because the held start leaves a slow thermal offset
+    * average the rising and falling edges
     let delay = (rise_out-rise_in+fall_out-fall_in)/2*1e12
     echo "delay_c{$code}_{$end}_ps = $&delay"
 
@@ -130,7 +138,9 @@ end
 let vce_max_v = $vce_worst
 print vce_max_v
 
-* print the run's statistics, whose elapsed time stands in for the CPU time that this ngspice build can't report
-rusage all
+* print the equation count and the CPU time of the whole run, which this ngspice build can't report itself
+rusage time
+rusage equations
+shell sh $ROOT/scripts/ngspice_cpu
 .endc
 .end

@@ -74,7 +74,9 @@ let hv_cdd_1u_f = -imag(i(vsa))/omega
 let hv_cdd_8u_f = -imag(i(vsb))/omega
 print npn_cbb_f npn_cbc_f npn_ccc_f cmim_7u_f cmim_14u_f hv_cdd_1u_f hv_cdd_8u_f
 
-* print the analysis time
+* print the equation count and the CPU time of the whole run, which this ngspice build can't report itself
 rusage time
+rusage equations
+shell sh $ROOT/scripts/ngspice_cpu
 .endc
 .end

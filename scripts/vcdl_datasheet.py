@@ -51,7 +51,7 @@ def flat_nodes(text):
 
 def deck(build, corner, cells, extracted):
     """The swept bench with the corner's models and the cells under its title line."""
-    text = sweep((build / "benches/vcdl.sp").read_text())
+    text = sweep((build / "benches/vcdl.sp").read_text()).replace("$ROOT", str(pathlib.Path.cwd()))
     title, body = (flat_nodes(text) if extracted else text).split("\n", 1)
     header = (build / f"spice/corner_{corner}.inc").read_text()
     return f"{title}\n{header}\n{cells}\n{body}"

@@ -113,7 +113,8 @@ fn run(arguments: Arguments) -> Result<()> {
             }
             let text = std::fs::read_to_string(&log).with_context(|| format!("{}: cannot be read", log.display()))?;
             let delays = levsize::measure::parse(&text).with_context(|| format!("{}", log.display()))?;
-            print!("{}", levsize::measure::figures(&delays, period_ps)?.lines());
+            let cost = levsize::measure::cost(&text).with_context(|| format!("{}", log.display()))?;
+            print!("{}{}", levsize::measure::figures(&delays, period_ps)?.lines(), cost.lines());
             Ok(())
         }
         Command::Check { .. } => bail!("levsize check is not built yet (pending row levsize:command:check)"),

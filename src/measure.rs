@@ -54,6 +54,54 @@ impl VcdlFigures {
     }
 }
 
+/// What one bench run cost: the size of its circuit matrix and the CPU time of its ngspice.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct RunCost {
+    pub equations: usize,
+    pub cpu_s: f64,
+}
+
+impl RunCost {
+    /// The equation count as a figure line; the deck prints `cpu_s` itself.
+    pub fn lines(&self) -> String {
+        format!("equations = {}\n", self.equations)
+    }
+}
+
+/// Read the `Circuit Equations = N` line of `rusage equations` and the `cpu_s = X` line of scripts/ngspice_cpu.
+pub fn cost(log: &str) -> Result<RunCost> {
+    let mut equations = None;
+    let mut cpu_s = None;
+    for (index, line) in log.lines().enumerate() {
+        let Some((name, value)) = line.split_once('=') else { continue };
+        let value = value.trim();
+        match name.trim() {
+            "Circuit Equations" => {
+                let count: usize = value.parse().map_err(|_| anyhow!("line {}: the equation count '{value}' is no whole number", index + 1))?;
+                if let Some(first) = equations.replace(count).filter(|first| *first != count) {
+                    bail!("line {}: the equation count changed from {first} to {count} within one run", index + 1);
+                }
+            }
+            "cpu_s" => {
+                let seconds: f64 = value.parse().map_err(|_| anyhow!("line {}: cpu_s = '{value}' is no number", index + 1))?;
+                if !(seconds.is_finite() && seconds > 0.0) {
+                    bail!("line {}: cpu_s is {seconds}, not a CPU time", index + 1);
+                }
+                if cpu_s.replace(seconds).is_some() {
+                    bail!("line {}: cpu_s was printed twice", index + 1);
+                }
+            }
+            _ => {}
+        }
+    }
+    let equations = equations.ok_or_else(|| anyhow!("no 'Circuit Equations' line; the deck must run 'rusage equations'"))?;
+    if equations == 0 {
+        bail!("the equation count is 0");
+    }
+    let cpu_s = cpu_s.ok_or_else(|| anyhow!("no cpu_s line; the deck must run scripts/ngspice_cpu"))?;
+    Ok(RunCost { equations, cpu_s })
+}
+
 /// Read lines such as `delay_c07_bottom_ps = 8.123e+02` and `kv_step_v = 5.0e-02` from a log.
 pub fn parse(log: &str) -> Result<VcdlDelays> {
     let mut codes: BTreeMap<u32, CodeDelays> = BTreeMap::new();
@@ -265,6 +313,31 @@ mod tests {
         assert!(parse(&no_step).is_err());
         let no_kv: String = text.lines().filter(|line| !line.contains("2_ps")).map(|line| format!("{line}\n")).collect();
         assert!(figures(&parse(&no_kv).unwrap(), 800.0).is_err());
+    }
+
+    const COST: &str = "Circuit Equations = 3439\ncpu_s = 812.40\n";
+
+    #[test]
+    fn reads_the_run_cost() {
+        let found = cost(&format!("{}{COST}", log(25.0, 60.0))).unwrap();
+        assert_eq!(found, RunCost { equations: 3439, cpu_s: 812.4 });
+        assert_eq!(found.lines(), "equations = 3439\n");
+
+        // Every reset run prints the same count again
+        assert_eq!(cost(&format!("Circuit Equations = 3439\n{COST}")).unwrap().equations, 3439);
+    }
+
+    #[test]
+    fn missing_or_garbled_cost_fails() {
+        assert!(cost("cpu_s = 812.40\n").unwrap_err().to_string().contains("rusage equations"));
+        assert!(cost("Circuit Equations = 3439\n").unwrap_err().to_string().contains("ngspice_cpu"));
+        for bad in ["Circuit Equations = 3439.5\n", "Circuit Equations = many\n", "Circuit Equations = 0\n"] {
+            assert!(cost(&format!("{bad}cpu_s = 1.0\n")).is_err(), "{bad}");
+        }
+        for bad in ["cpu_s = fast\n", "cpu_s = 0\n", "cpu_s = -3\n", "cpu_s = nan\n", "cpu_s = 1.0\ncpu_s = 2.0\n"] {
+            assert!(cost(&format!("Circuit Equations = 3439\n{bad}")).is_err(), "{bad}");
+        }
+        assert!(cost("Circuit Equations = 3439\nCircuit Equations = 1547\ncpu_s = 1.0\n").unwrap_err().to_string().contains("changed"));
     }
 
     #[test]

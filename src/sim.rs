@@ -10,6 +10,9 @@ use std::sync::atomic::{AtomicUsize, Ordering};
 /// The line that `rusage time` prints: ngspice's analysis time, which this build counts in wall-clock seconds.
 const ANALYSIS_LINE: &str = "Total analysis time (seconds)";
 
+/// The line that `rusage equations` prints: the size of the circuit matrix.
+const EQUATIONS_LINE: &str = "Circuit Equations";
+
 /// Run ngspice under bash, whose `times` reports the CPU time that this ngspice build can't.
 const SCRIPT: &str = "ngspice -b deck.sp > ngspice.log 2>&1; status=$?; times > times.txt; exit $status";
 
@@ -19,6 +22,7 @@ pub struct Outcome {
     pub figures: BTreeMap<String, f64>,
     pub cpu_s: f64,
     pub analysis_s: Option<f64>,
+    pub equations: usize,
     pub log: String,
 }
 
@@ -69,6 +73,9 @@ pub fn corner_header(corner: &Corner, pdk_root: &str) -> String {
         text.push('\n');
     }
     text.push_str(&format!(".param vdd={} vcc={}\n.temp {}\n", corner.vdd, corner.vcc, corner.temp));
+
+    // Solve with KLU, as sign-off does
+    text.push_str(".options klu\n");
     text
 }
 
@@ -89,7 +96,7 @@ pub fn render(template: &str, corner: &Corner, pdk_root: &str, cells: &[String])
     Ok(deck)
 }
 
-/// Read the wanted `name = number` figures from ngspice's output and the CPU time from bash's `times`.
+/// Read the wanted `name = number` figures and the equation count from ngspice's output, and the CPU time from bash's `times`.
 pub fn parse(log: &str, times: &str, exit_code: Option<i32>, wanted: &[&str]) -> Result<Outcome> {
     let errors: Vec<&str> = log.lines().map(str::trim).filter(|line| line.to_ascii_lowercase().starts_with("error")).collect();
     if !errors.is_empty() {
@@ -103,11 +110,14 @@ pub fn parse(log: &str, times: &str, exit_code: Option<i32>, wanted: &[&str]) ->
 
     let mut figures = BTreeMap::new();
     let mut analysis_s = None;
+    let mut equations = None;
     for line in log.lines() {
         let Some((name, value)) = line.split_once('=') else { continue };
         let name = name.trim();
         if name == ANALYSIS_LINE {
             analysis_s = Some(number(name, value)?);
+        } else if name == EQUATIONS_LINE {
+            equations = Some(value.trim().parse::<usize>().map_err(|_| anyhow!("ngspice printed '{}', which is no equation count", line.trim()))?);
         } else if wanted.contains(&name) {
             figures.insert(name.to_string(), number(name, value)?);
         }
@@ -117,7 +127,11 @@ pub fn parse(log: &str, times: &str, exit_code: Option<i32>, wanted: &[&str]) ->
             bail!("ngspice printed no figure '{name}'");
         }
     }
-    Ok(Outcome { figures, cpu_s: child_cpu(times)?, analysis_s, log: log.to_string() })
+    let equations = equations.ok_or_else(|| anyhow!("ngspice printed no '{EQUATIONS_LINE}' line; the deck must end with 'rusage equations'"))?;
+    if equations == 0 {
+        bail!("ngspice printed an equation count of 0");
+    }
+    Ok(Outcome { figures, cpu_s: child_cpu(times)?, analysis_s, equations, log: log.to_string() })
 }
 
 /// User plus system time of the children, the second line of `times` (such as `0m6.852s 0m0.048s`).
@@ -159,10 +173,12 @@ fn run_folder() -> Result<PathBuf> {
 
 /// Render a template at one corner, run `ngspice -b` on one thread and read the wanted figures.
 ///
+/// `$ROOT` in the template names the project's root, the current folder, as sign-off does.
 /// The run folder is removed after a good run and kept after a failed one, so its deck and log can be read.
 pub fn run(template: &str, corner: &Corner, cells: &[String], wanted: &[&str]) -> Result<Outcome> {
     let pdk_root = pdk_root()?;
-    let deck = render(template, corner, &pdk_root, cells)?;
+    let project = std::env::current_dir().context("the current folder can't be read")?;
+    let deck = render(&template.replace("$ROOT", &project.to_string_lossy()), corner, &pdk_root, cells)?;
     let folder = run_folder()?;
     std::fs::write(folder.join(".spiceinit"), spiceinit(&pdk_root)?)?;
     std::fs::write(folder.join("deck.sp"), &deck)?;
@@ -212,10 +228,11 @@ mod tests {
     #[test]
     fn reads_a_good_run() {
         let outcome = good(&case("cml_stage_good.log")).unwrap();
-        assert_eq!(outcome.figure("swing_v").unwrap(), 0.3758703);
-        assert_eq!(outcome.figure("delay_ps").unwrap(), 97.773);
-        assert!((outcome.cpu_s - 0.46).abs() < 1e-9);
-        assert_eq!(outcome.analysis_s, Some(0.373051));
+        assert_eq!(outcome.figure("swing_v").unwrap(), 0.3746445);
+        assert_eq!(outcome.figure("delay_ps").unwrap(), 98.9965);
+        assert!((outcome.cpu_s - 0.482).abs() < 1e-9);
+        assert_eq!(outcome.analysis_s, Some(0.40754));
+        assert_eq!(outcome.equations, 264);
         assert!(outcome.figure("gain").is_err());
     }
 
@@ -224,7 +241,7 @@ mod tests {
         let times = case("times_good.txt");
         let outcome = parse(&case("cml_stage_good.log"), &times, Some(0), &["swing_v"]).unwrap();
         assert_eq!(outcome.figures.len(), 1);
-        assert_eq!(parse(&case("cml_stage_good.log"), &times, Some(0), &["rise_in"]).unwrap().figure("rise_in").unwrap(), 5.006163e-09);
+        assert_eq!(parse(&case("cml_stage_good.log"), &times, Some(0), &["rise_in"]).unwrap().figure("rise_in").unwrap(), 5.008461e-09);
         let error = parse(&case("cml_stage_good.log"), &times, Some(0), &["vce_peak"]).unwrap_err();
         assert!(error.to_string().contains("no number"), "{error}");
     }
@@ -259,7 +276,7 @@ mod tests {
     #[test]
     fn garbled_value_fails() {
         for bad in ["delay_ps = 9.7.7e+01", "delay_ps = nan", "delay_ps = inf", "delay_ps = "] {
-            let error = good(&case("cml_stage_good.log").replace("delay_ps = 9.777300e+01", bad)).unwrap_err();
+            let error = good(&case("cml_stage_good.log").replace("delay_ps = 9.899650e+01", bad)).unwrap_err();
             assert!(error.to_string().contains("delay_ps"), "{bad}: {error}");
         }
     }
@@ -273,8 +290,23 @@ mod tests {
     }
 
     #[test]
+    fn missing_or_garbled_equation_count_fails() {
+        let log = case("cml_stage_good.log");
+        let error = good(&log.replace("Circuit Equations = 264", "")).unwrap_err();
+        assert!(error.to_string().contains("rusage equations"), "{error}");
+        for bad in ["Circuit Equations = 26.4", "Circuit Equations = many", "Circuit Equations = ", "Circuit Equations = 0"] {
+            assert!(good(&log.replace("Circuit Equations = 264", bad)).is_err(), "{bad}");
+        }
+    }
+
+    #[test]
+    fn header_asks_for_klu() {
+        assert!(corner_header(&tt(), "/kit").lines().any(|line| line == ".options klu"));
+    }
+
+    #[test]
     fn child_cpu_adds_user_and_system() {
-        assert!((child_cpu(&case("times_good.txt")).unwrap() - 0.46).abs() < 1e-9);
+        assert!((child_cpu(&case("times_good.txt")).unwrap() - 0.482).abs() < 1e-9);
         assert!((child_cpu("0m0.000s 0m0.000s\n2m1.500s 0m0.250s\n").unwrap() - 121.75).abs() < 1e-9);
     }
 

@@ -127,7 +127,7 @@ fn prove_at(name: &str) -> Result<()> {
 
     progress(&format!("{name}: running ngspice on benches/cml_stage.sp"));
     let outcome = sim::run(&bench, &corner, &cells, &BENCH_FIGURES)?;
-    progress(&format!("{name}: ngspice used {:.2} CPU-s", outcome.cpu_s));
+    progress(&format!("{name}: ngspice used {:.2} CPU-s on {} equations", outcome.cpu_s, outcome.equations));
 
     let rows = [
         ("swing_v", figures.swing.value, outcome.figure("swing_v")?),
@@ -171,7 +171,7 @@ fn kit_table() {
     for corner in &corners {
         progress(&format!("kit table: running ngspice at {}", corner.name));
         let outcome = sim::run(&deck, corner, &[], &KIT_FIGURES).unwrap();
-        progress(&format!("kit table: {} used {:.2} CPU-s", corner.name, outcome.cpu_s));
+        progress(&format!("kit table: {} used {:.2} CPU-s on {} equations", corner.name, outcome.cpu_s, outcome.equations));
         fresh.push(KitCorner {
             corner: corner.name.clone(),
             process: corner.process.clone(),
@@ -267,7 +267,7 @@ fn bench_template_keeps_its_rules() {
     assert!(!bench.to_ascii_lowercase().contains(".include"));
     assert!(!bench.contains(".subckt"));
     assert!(bench.contains("{vcc}") && bench.contains("{vdd}"));
-    assert!(bench.contains("rusage time"));
+    assert!(bench.contains("rusage equations") && bench.contains("shell sh $ROOT/scripts/ngspice_cpu"));
     for figure in BENCH_FIGURES {
         assert!(bench.contains(&format!("print {figure}")) || bench.contains(&format!(" {figure}\n")), "{figure} is not printed");
     }

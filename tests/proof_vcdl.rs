@@ -80,7 +80,7 @@ fn simulate(name: &str, design: &Design) -> Result<sim::Outcome> {
     let cells: Vec<String> = design.cells.iter().map(netlist::subcircuit).collect();
     progress(&format!("{name}: running ngspice on the vcdl bench, codes 0 and 15 at both window ends"));
     let outcome = sim::run(&deck, &corner(name)?, &cells, &FIGURES)?;
-    progress(&format!("{name}: ngspice used {:.1} CPU-s", outcome.cpu_s));
+    progress(&format!("{name}: ngspice used {:.1} CPU-s on {} equations", outcome.cpu_s, outcome.equations));
     Ok(outcome)
 }
 
@@ -193,7 +193,8 @@ fn bench_template_keeps_its_rules() {
     assert!(!lower.contains(".lib") && !lower.contains(".include") && !template.contains(".subckt"));
     assert!(template.contains("{vcc}") && template.contains("{vdd}"));
     assert!(template.contains(bench::VCE_MARKER));
-    assert!(template.contains("print kv_step_v") && template.contains("print vce_max_v") && template.contains("rusage"));
+    assert!(template.contains("print kv_step_v") && template.contains("print vce_max_v"));
+    assert!(template.contains("rusage equations") && template.contains("shell sh $ROOT/scripts/ngspice_cpu"));
     let (design, _) = sized().unwrap();
     assert!(bench::render(&template, &design).is_ok());
     assert!(template.lines().any(|line| line.split_whitespace().last() == Some("bias")), "the bench does not place the bias cell");

@@ -33,7 +33,7 @@ fn four_single_stages_fall_short_of_one_period() {
     let names: Vec<&str> = wanted.iter().map(String::as_str).collect();
     progress("tt: running five chains of four stages, 10 cycles");
     let outcome = sim::run(&bench, &tt, &cells, &names).unwrap();
-    progress(&format!("tt: ngspice used {:.2} CPU-s", outcome.cpu_s));
+    progress(&format!("tt: ngspice used {:.2} CPU-s on {} equations", outcome.cpu_s, outcome.equations));
 
     // Print the table and hold every chain below one period
     let mut delays = Vec::new();

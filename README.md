@@ -45,7 +45,7 @@ The crate writes GDS with `gds21` 3.0.0-pre.2 and LEF with `lef21` 3.0.0-pre.2, 
 | `levsize emit spice build/fd` | built | one subcircuit a file and one corner include a corner in `build/fd/spice`, and the testbenches of `benches/` in `build/fd/benches` |
 | `levsize emit gds build/fd` | built | each cell drawn from kit PCells and assembled in `build/fd/gds` |
 | `levsize emit lef build/fd` | built | a LEF abstract of each drawn cell in `build/fd/lef`, from the PCells and layouts of `emit gds` |
-| `levsize measure vcdl LOG` | built | the VCDL's lock range, code overlap, reach around one period and Kv from a `vcdl` bench log (signoff runs it after each `vcdl` run) |
+| `levsize measure vcdl LOG` | built | the VCDL's lock range, code overlap, reach around one period and Kv, and the run's equation count, from a `vcdl` bench log (signoff runs it after each `vcdl` run) |
 | `levsize check build/fd --mc 40 --seed 7` | not built | stops with an error naming its pending row |
 | `levsize explain kfd build/fd` | not built | stops with an error naming its pending row |
 
@@ -70,6 +70,8 @@ The rest of the discriminator (`cml_rx`, `cml2cmos`, `pfd`, `cp1`, `cp2`, `integ
 ## Testbenches
 
 Each template in `benches/` is an ngspice deck with a title line. `levsize emit spice` renders it into `build/fd/benches`, where levsize replaces a line `* levsize: vce_now INSTANCE CELL` with V_CE probes of every npn13G2 below that instance. The same deck runs in levsize's own tests and in `signoff run`, which supplies the models, the corner and the cells.
+
+Every run solves with KLU (`[spice] options` in `signoff/fd.toml`, and the corner header of levsize's own runs). Each deck ends with `rusage equations` and `scripts/ngspice_cpu`, so its log holds the size of the circuit matrix (`Circuit Equations = N`) and the CPU time of its ngspice (`cpu_s = X`), which this ngspice build does not report itself. In sign-off the `vcdl` bench prints them as `vcdl.equations` and `vcdl.cpu_s`, and `levsize measure vcdl` fails a run whose log lacks either line.
 
 | bench | cell | what it measures |
 |---|---|---|
