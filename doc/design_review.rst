@@ -113,7 +113,7 @@ A second reading of the plan and the specification gave five more cases, found w
    * - S3
      - An offset loop of reversed sense passes the two-run solve, because a linear solve finds an unstable balance as readily as a stable one.
      - serious
-     - The ``offset`` run is void unless the first two runs show a restoring slope (a higher ``vint`` gives a lower mean ``cpout``), and a swapped-sense case must fail.
+     - The ``offset`` run is void unless the first two runs show a restoring slope, and a swapped-sense case must fail. The integrator inverts, so a higher ``vint`` must give a higher mean ``cpout``.
      - Open, not built yet (``offset`` bench). The rule stands in the pending row ``fd:spec:offset``.
    * - S4
      - ``op.power_mw`` taken at DC misses the switching power of the converters, the PFD and the charge pumps, about 1.8 mW for 1 pF at 1.2 V and 1.25 GHz.
@@ -178,15 +178,65 @@ Second-review case S1 changed the architecture of the delay line, so the new pla
    * - E3
      - At the cold corners with ``vctrl`` at 0.3 V, ngspice's operating point fails and its fallback leaves the off bank switches' drains near ``vcc``, which runs the line about 12 ps fast.
      - serious (for the measurement)
-     - The bench holds the input for the operating point, starts the solver near the switching point, and sets a nodeset on each level-shifter latch in its own state. The code and ``vctrl`` are parameters changed with ``alterparam`` and ``reset``. The off drains then sit at 0.14 to 0.20 V at code 0.
+     - The bench starts balanced: the input source starts at its midpoint, every differential node and each level-shifter latch get an ``.ic`` (without ``uic``), and the bias nodes get nodesets. The code and ``vctrl`` are parameters changed with ``alterparam`` and ``reset``. The off drains then sit within 0.03 V of ground at code 0 at every corner, where the earlier held start left them at 0.14 to 0.20 V.
      - The ``vcdl`` bench prints ``drain_off_*_v`` at code 0 in every run.
    * - E4
      - When the code changes, an hv PMOS of ``code_shift`` sees up to 4.1 V for a moment at the 3.63 V corners. Its static levels stay within 3.63 V.
      - minor
-     - None yet. The code is static and changes only while the DLL is set up. A slower pull-down or a clamp is the fix if the kit's transient limit is found to be lower.
-     - Open. No test holds it yet.
+     - Superseded by B1, which found the same overstress in DC and at power-up, and holds every hv gate at the kit's 3.3 V rating.
+     - Open, see B1.
    * - E5
      - The extracted line ran about 100 ps (18 %) slower than its schematic at ``tt`` (665 against 565 ps at code 0, top of the window), because each cell output carries 9 to 31 fF of wiring. At ``ss_hot_low`` that would leave no code step of margin below 800 ps.
      - serious
      - The equations carry 18 fF of wiring on each cell output (``wiring_ff`` in the spec), so the fixed cap of each bank is sized smaller (4.19 um in place of 5.4 um). The proof test predicts the schematic with no wiring.
      - Row ``vcdl_reach`` on the extracted line at every corner. The 18 fF is taken from the extracted wiring of ``vcdl_stage`` and ``vcdl``.
+
+Review of the built line and of the revised plan
+------------------------------------------------
+
+The signed-off delay line was run at corners that the lock does not list and through transients that its bench does not run, and the revised bench and budget sections of the plan were read by one more reviewer who had only the requirements and the plan. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - At ``ff_cold_high`` every cap-bank switch that is on sees V_GS of 3.63 V, and a code change drives a ``code_shift`` latch PMOS to V_SG of 4.12 V, because its drain undershoots to -0.49 V. The SG13G2 Process Specification (sections 2.4 and 2.5) rates hv gates at 3.3 V, and signoff does not judge device voltages.
+     - serious
+     - Level shifters and switch drivers run from a rail at least 0.35 V below ``vcc``, every hv device whose gate can see that rail or ``vcc`` is drawn at the rated length, and every bench with hv devices prints ``hv_gate_max_v``.
+     - Open, issue to come (``cap_bank``, ``code_shift`` and ``level_shift`` reworked, a project row of 3.3 V on ``vcdl.hv_gate_max_v`` with a code change inside the ``vcdl`` bench, and one DC point against a hand calculation).
+   * - B2
+     - At ff, ``vdd`` 1.08 V, ``vcc`` 3.63 V and -40 C the extracted line gives a Kv ratio of 2.961 against the limit of 3, and 3.14 with the schematic bias. The window narrows to 0.43 V there, and the locked corners pair ff only with 1.32 V.
+     - serious
+     - The window ends and ``vref`` must not narrow the weight span with ``vdd``, or the steering is sized against the 1.08 V window at every process, with a ratio of 2.7 or less there. The sizing checks the predicted ratio at every process at both ``vdd`` and both temperature extremes.
+     - Open, issue to come (the sizing's check, and a recorded ``signoff sim`` of the ``vcdl`` bench at ``ff_cold_high`` with ``vdd`` 1.08 V).
+   * - B3
+     - With CP2 at 200 uA and Kv from 100 to 310 ps/V, an acquisition gain ``a`` between 0.1 and 0.3 needs C2 at most 0.200 pF and at least 0.207 pF, and C2b of 30 pF leaves ``f_dll`` at 398 kHz.
+     - serious
+     - ``a`` between 0.07 and 0.35, C2 of about 0.2 pF counting every parasitic on ``vctrl``, ``vctrl`` observed through a buffer, C2b of about 45 pF, and ``a`` and ``f_dll`` printed by ``levsize size`` at every corner and code.
+     - Open, not built yet (``fd_pdcp`` and the ``dll`` bench at every corner, against the printed figures).
+   * - B4
+     - Started in tracking from a predicted ``vctrl`` 8 ps off lock, the pull-in puts 15 to 44 uV per ps of 10 MHz on ``cpout``, so a discriminator as good as the paper's reads 18 to 33 dB.
+     - serious
+     - Acquisition runs before tracking, and the pull-in is removed by subtracting an unmodulated run from the same start or a straight-line trend over whole modulation periods. FM of 10 MHz deviation.
+     - Open, not built yet (an ``am`` run with its start moved by 8 ps must move ``am.rejection_db`` by a few tenths of a dB at most).
+   * - B5
+     - At ``ss_hot_low`` a static error of +5.1 ps plus a join step of -1.5 ps read +4.0 ps over a 16-cycle window that straddled the join of C2b, so a CP2 with twice the allowed mismatch passed.
+     - serious
+     - ``dll.phase_error_ps`` is averaged over 40 cycles that all follow the join, the acquisition error over 16 cycles before ``track`` rises is printed and held at 5 ps too, and the buffer offset is held to about 5 mV.
+     - Open, not built yet (both figures of the ``dll`` bench).
+   * - B6
+     - A balanced start of the ``dll`` bench would skip the supply ramp, where a converter load can carry no bleed before the bias is up, so row 5 would not be held through start-up.
+     - serious
+     - The ``dll`` bench starts from zero supplies with no initial conditions in the RF domain and ramps both supplies with ``en`` low.
+     - Open, not built yet (``dll.vce_max_v`` at every corner).
+   * - B7
+     - The ``vcdl`` bench alone cost 785 to 2,400 CPU-s a corner on the extracted line, and ``.ci/run`` took 84 minutes on 2 cores against the limit of 60, before any bench of the whole block.
+     - fatal
+     - Every simulation solves with KLU, the ``vcdl`` bench starts balanced and settles for fewer cycles, and every bench prints its CPU time and equation count. The line is to shrink to about 2,000 extracted equations with every code stepped inside one transient, and the budget table is planned again from the first whole-block measurement.
+     - ``.ci/run`` prints the time of each step, and the README's budget table holds one ``taskset -c 0,1 bash .ci/run`` on a clean clone.
