@@ -69,7 +69,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam bit3 = $&level3
 
   * settle from the balanced start, then measure over 3 cycles
-  * Codes 11 to 15 take 10 cycles at ss_hot_low, where the line runs past 1.35 periods, to come within 0.5 ps of their 12-cycle delay; the others take 6.
+  * Codes 11 to 15 settle longer, because at ss_hot_low, where the line runs past 1.35 periods, they need up to 10 cycles to come within 0.5 ps of their 12-cycle delay.
   let settle = 6
   if $code > 10
     let settle = 10

@@ -39,7 +39,7 @@ First review
      - The CI time budget did not close once the extracted block runs four times slower than its schematic.
      - fatal
      - Two-run offset solve, ``pn`` at typical only, predicted start code, CPU time printed by every bench, budget re-planned from the first extracted ``fd``.
-     - ``.ci/run`` prints the time of each step, and each bench prints its run time. The full runs with the ``vcdl`` bench on the extracted line took 35 to 46 min of wall time on 8 cores (94 CPU-min in one of them), an estimated 52 to 58 min of .ci/run on 2 cores, so the table must be re-planned before the ``dll`` and ``am`` benches land. Open.
+     - ``.ci/run`` prints the time of each step, and each bench prints its CPU time and equation count. With only the ``vcdl`` bench, ``.ci/run`` took 84 minutes on 2 cores at commit f8f6b94 and 23.3 minutes after B7's fix (the README's table). The table must still be planned again from the first whole-block measurement, before the ``dll`` and ``am`` benches land. Open.
    * - R6
      - A code step of 69 ps exceeded the 66 ps of continuous range, so codes left gaps.
      - serious
@@ -239,4 +239,8 @@ The signed-off delay line was run at corners that the lock does not list and thr
      - The ``vcdl`` bench alone cost 785 to 2,400 CPU-s a corner on the extracted line, and ``.ci/run`` took 84 minutes on 2 cores against the limit of 60, before any bench of the whole block.
      - fatal
      - Every simulation solves with KLU, the ``vcdl`` bench starts balanced and settles for fewer cycles, and every bench prints its CPU time and equation count. The line is to shrink to about 2,000 extracted equations with every code stepped inside one transient, and the budget table is planned again from the first whole-block measurement.
-     - ``.ci/run`` prints the time of each step, and the README's budget table holds one ``taskset -c 0,1 bash .ci/run`` on a clean clone.
+     - ``taskset -c 0,1 bash .ci/run`` on a clean clone of commit d9002c2 with an empty HOME passed in 1,397 s, and the ``vcdl`` bench took 343 to 481 CPU-s a corner, 2,079 over the five, on 3,439 equations, with every row still met (the README's table). The bench stays over its budget of 600 CPU-s until the line shrinks. Open for that part.
+
+The settling of the ``vcdl`` bench was measured on the extracted line at every corner, in runs of 15 cycles a point that printed the delay measured after each of 2 to 12 settling cycles. Two starts ran side by side on the design of commit f8f6b94 with KLU: the held start of that commit, and the balanced start of B7 (an ``.ic`` on every differential node and latch, nodesets on the bias nodes). The balanced start comes within 0.5 ps of its own 12-cycle delay after 6 cycles at every corner and code, except codes 13 to 15 at ``ss_hot_low``, which need 9 to 10 cycles (0.41 ps at code 15 after 10). Codes 11 and 12 there need 7 cycles to come within 0.3 ps, so the bench settles for 6 cycles, and for 10 at codes 11 to 15. A first try that also put ``.ic`` on the bias nodes still moved by 0.16 ps a cycle after 12 cycles at tt, so the bias nodes keep nodesets.
+
+The settling rule first set for B7 held every delay within 0.5 ps of the held start's 12-cycle figure. That is missed at three corners, by up to 0.63 ps at ``ff_cold_high``, 0.69 ps at ``sf_cold_split`` and 1.95 ps at ``ss_hot_low`` (the bench of commit b513493 against the held runs), because the held figure has not settled. At ``ss_hot_low`` the held delay of code 15 still moved by 0.76 ps over its last two cycles. At ``ff_cold_high`` a held run of 60 cycles at code 0 settled at 539.36 ps against 539.78 ps from the balanced start, because the held start leaves the off switch drains at 0.18 V through all 60 cycles, where the balanced start puts them within 0.03 V of ground. Those drains have no DC path but the off switch, so each start keeps its own level through a run.

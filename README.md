@@ -79,6 +79,33 @@ Every run solves with KLU (`[spice] options` in `signoff/fd.toml`, and the corne
 | `review_four_stages` | `cml_stage` | four single stages at growing load, second-review case S1 |
 | `vcdl` | `vcdl` | delay at every code with `vctrl` at both window ends, Kv inside both ends at codes 0, 8 and 15, and the largest V_CE |
 
+## CI time
+
+CI must end within 60 minutes on a machine of 2 cores. The figures below come from one `taskset -c 0,1 bash .ci/run` on a clean clone of commit d9002c2 with an empty HOME, on 2026-12-20, which passed in 1,397 s (23.3 minutes) with the verdict `SIGNOFF OPEN`. signoff counts the cores of its affinity, so it ran two simulations at a time. The budgets are those of the plan's section "CI and budgets".
+
+| step | budget | measured (wall) |
+|---|---|---|
+| set-up, levsize build (with the crates fetched into the empty HOME), cargo test, size, emit | 5 min | 153 s (build 75, cargo test 76, size 0, emit 2) |
+| DRC, LVS, extraction and LEF of the nine cells | 3 min | 13 s (these checks run side by side) |
+| the `spec` check, all benches | the bench budgets below | 1,243 s |
+| whole `.ci/run` | 60 min | 1,397 s |
+
+Each bench prints its CPU time (`cpu_s`) and the equation count of the netlist it ran. The budgets are CPU-s summed over the five corners, on the extracted netlists with KLU.
+
+| bench | cell | equations | tt | ss_hot_low | ff_cold_high | sf_cold_split | fs_hot_split | sum (CPU-s) | budget (CPU-s) |
+|---|---|---|---|---|---|---|---|---|---|
+| `vcdl` | `vcdl`, extracted | 3,439 | 368.8 | 343.0 | 481.0 | 477.5 | 408.3 | 2,078.6 | 600 |
+| `pfd`, `cp1`, `cp2` | | not built | | | | | | | 300 |
+| `integ` | | not built | | | | | | | 50 |
+| `offset` | | not built | | | | | | | 700 |
+| `op` | | not built | | | | | | | 150 |
+| `dll` | | not built | | | | | | | 600 |
+| `am` | | not built | | | | | | | 1,500 |
+| `pn` | | not built | | | | | | | 250 |
+| the three faults | | not built | | | | | | | 800 |
+
+The `vcdl` bench is over its budget of 600 CPU-s. It runs 38 transients, each started balanced and settled for 6 cycles (10 at codes 11 to 15) before 3 measured cycles. The plan reaches the budget only with a line of about 2,000 extracted equations that steps every code inside one transient a `vctrl` point. levsize's own proof runs in `cargo test` are small: `cml_stage` took 0.5 to 0.7 CPU-s (264 equations), the kit table 0.2 CPU-s a corner, the shortened `vcdl` bench on the schematic 11.6 to 17.4 CPU-s (1,700 equations) and the review case S1 2.6 CPU-s (1,350 equations).
+
 ## Design intent
 
 `specs/fd.toml` holds the design intent: the input frequency and lock range, the CML tail current and swing, the device choices and targets of the VCDL, the CP1 current and the integrator. The corners and limits are read from `signoff/fd.limits.toml`, which is locked and is never edited here.
