@@ -1,5 +1,6 @@
 // Design intent from specs/fd.toml
 
+use crate::devices::GRID_NM;
 use anyhow::{anyhow, Result};
 use serde::Deserialize;
 use std::path::{Path, PathBuf};
@@ -163,6 +164,16 @@ impl Reader<'_> {
                 line_of(self.text, value.span().start)
             ));
         }
+
+        // Refuse a device size off the layout grid, which sizing would otherwise round without a word
+        let nanometres = number * 1000.0;
+        if unit == "um" && ((nanometres / GRID_NM as f64).round() * GRID_NM as f64 - nanometres).abs() > 1e-6 {
+            return Err(anyhow!(
+                "{}:{}: key {key}: {number} um is off the {GRID_NM} nm grid",
+                self.path.display(),
+                line_of(self.text, value.span().start)
+            ));
+        }
         Ok(number)
     }
 
@@ -284,6 +295,19 @@ mod tests {
         assert!(error.contains(&format!("specs/fd.toml:{swing}:")), "{error}");
         assert!(error.contains("cml.swing_v"), "{error}");
         assert!(parse(Path::new("x"), &text.replace("swing_v = 0.38", "swing_v = 0.45")).is_ok());
+    }
+
+    #[test]
+    fn size_off_the_grid_names_line_and_key() {
+        let text = default_text();
+        let line = text.lines().position(|line| line.starts_with("tail_width_um")).unwrap() + 1;
+        let original = text.lines().find(|line| line.starts_with("tail_width_um")).unwrap();
+        for bad in ["tail_width_um = 20.0023", "tail_width_um = 20.0025", "tail_width_um = 20.001"] {
+            let error = error_of(&text.replace(original, bad));
+            assert!(error.contains(&format!("specs/fd.toml:{line}:")) && error.contains("cml.tail_width_um") && error.contains("grid"), "{bad}: {error}");
+        }
+        assert!(parse(Path::new("x"), &text.replace(original, "tail_width_um = 20.005")).is_ok());
+        assert!(error_of(&text.replace("latch_length_um = 1", "latch_length_um = 1.0004")).contains("vcdl.latch_length_um"));
     }
 
     #[test]

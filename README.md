@@ -49,7 +49,7 @@ The crate writes GDS with `gds21` 3.0.0-pre.2 and LEF with `lef21` 3.0.0-pre.2, 
 | `levsize check build/fd --mc 40 --seed 7` | not built | stops with an error naming its pending row |
 | `levsize explain kfd build/fd` | not built | stops with an error naming its pending row |
 
-A bad spec stops with the file, the line and the key, for example `specs/fd.toml:10: key cml.swing_v: 0.5 lies outside 0.1 to 0.45 V`. An illegal device size names the device and the parameter. A missing `PDK_ROOT` or a failed klayout or ngspice run stops the command. Every view is written into a temporary folder and renamed when it is complete, so `build/fd` never holds a half-written view.
+A bad spec stops with the file, the line and the key, for example `specs/fd.toml:10: key cml.swing_v: 0.5 lies outside 0.1 to 0.45 V`. A device size off the 5 nm grid stops the same way (`key cml.tail_width_um: 20.0023 um is off the 5 nm grid`), because sizing would otherwise round it. An illegal device size names the device and the parameter. A missing `PDK_ROOT` or a failed klayout or ngspice run stops the command. Every view is written into a temporary folder and renamed when it is complete, so `build/fd` never holds a half-written view.
 
 ## Cells
 
