@@ -64,14 +64,16 @@ def run(build, corner, cells, extracted):
         path = pathlib.Path(folder)
         (path / ".spiceinit").write_text(spiceinit())
         (path / "deck.sp").write_text(deck(build, corner, cells, extracted))
-        script = "ngspice -b deck.sp > ngspice.log 2>&1; status=$?; times > times.txt; exit $status"
-        done = subprocess.run(["bash", "-c", script], cwd=path, env=os.environ | {"SPICE_USERINIT_DIR": folder})
+        with open(path / "ngspice.log", "w") as stream:
+            done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=path, stdout=stream, stderr=subprocess.STDOUT, env=os.environ | {"SPICE_USERINIT_DIR": folder})
         log = (path / "ngspice.log").read_text(errors="replace")
-        times = (path / "times.txt").read_text().split("\n")[1].split()
     errors = [line for line in log.split("\n") if line.lower().startswith("error")]
     if done.returncode != 0 or errors:
         sys.exit(f"vcdl_datasheet: ngspice failed at {corner}: {(errors or ['exit code %d' % done.returncode])[0]}")
-    cpu = sum(int(word.split("m")[0]) * 60 + float(word.split("m")[1].rstrip("s")) for word in times)
+    printed = re.findall(r"(?m)^cpu_s = (\S+)$", log)
+    if len(printed) != 1:
+        sys.exit(f"vcdl_datasheet: the run at {corner} printed {len(printed)} cpu_s lines, not one")
+    cpu = float(printed[0])
 
     # Read every sweep point, which must all be there
     found = {}

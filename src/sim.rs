@@ -10,11 +10,6 @@ use std::sync::atomic::{AtomicUsize, Ordering};
 /// The line that `rusage time` prints: ngspice's analysis time, which this build counts in wall-clock seconds.
 const ANALYSIS_LINE: &str = "Total analysis time (seconds)";
 
-/// The line that `rusage equations` prints: the size of the circuit matrix.
-const EQUATIONS_LINE: &str = "Circuit Equations";
-
-/// Run ngspice under bash, whose `times` reports the CPU time that this ngspice build can't.
-const SCRIPT: &str = "ngspice -b deck.sp > ngspice.log 2>&1; status=$?; times > times.txt; exit $status";
 
 /// Figures of one finished run, with ngspice's own log.
 #[derive(Debug, Clone, PartialEq)]
@@ -96,8 +91,8 @@ pub fn render(template: &str, corner: &Corner, pdk_root: &str, cells: &[String])
     Ok(deck)
 }
 
-/// Read the wanted `name = number` figures and the equation count from ngspice's output, and the CPU time from bash's `times`.
-pub fn parse(log: &str, times: &str, exit_code: Option<i32>, wanted: &[&str]) -> Result<Outcome> {
+/// Read the wanted `name = number` figures, the equation count and the CPU time from ngspice's output.
+pub fn parse(log: &str, exit_code: Option<i32>, wanted: &[&str]) -> Result<Outcome> {
     let errors: Vec<&str> = log.lines().map(str::trim).filter(|line| line.to_ascii_lowercase().starts_with("error")).collect();
     if !errors.is_empty() {
         bail!("ngspice reported {} error line(s), first: {}", errors.len(), errors[0]);
@@ -110,14 +105,11 @@ pub fn parse(log: &str, times: &str, exit_code: Option<i32>, wanted: &[&str]) ->
 
     let mut figures = BTreeMap::new();
     let mut analysis_s = None;
-    let mut equations = None;
     for line in log.lines() {
         let Some((name, value)) = line.split_once('=') else { continue };
         let name = name.trim();
         if name == ANALYSIS_LINE {
             analysis_s = Some(number(name, value)?);
-        } else if name == EQUATIONS_LINE {
-            equations = Some(value.trim().parse::<usize>().map_err(|_| anyhow!("ngspice printed '{}', which is no equation count", line.trim()))?);
         } else if wanted.contains(&name) {
             figures.insert(name.to_string(), number(name, value)?);
         }
@@ -127,31 +119,8 @@ pub fn parse(log: &str, times: &str, exit_code: Option<i32>, wanted: &[&str]) ->
             bail!("ngspice printed no figure '{name}'");
         }
     }
-    let equations = equations.ok_or_else(|| anyhow!("ngspice printed no '{EQUATIONS_LINE}' line; the deck must end with 'rusage equations'"))?;
-    if equations == 0 {
-        bail!("ngspice printed an equation count of 0");
-    }
-    Ok(Outcome { figures, cpu_s: child_cpu(times)?, analysis_s, equations, log: log.to_string() })
-}
-
-/// User plus system time of the children, the second line of `times` (such as `0m6.852s 0m0.048s`).
-pub fn child_cpu(times: &str) -> Result<f64> {
-    let line = times.lines().nth(1).ok_or_else(|| anyhow!("bash's times printed no line for ngspice"))?;
-    let mut total = 0.0;
-    let mut count = 0;
-    for word in line.split_whitespace() {
-        let seconds = word
-            .strip_suffix('s')
-            .and_then(|rest| rest.split_once('m'))
-            .and_then(|(minutes, seconds)| Some(minutes.parse::<f64>().ok()? * 60.0 + seconds.parse::<f64>().ok()?))
-            .ok_or_else(|| anyhow!("bash's times printed '{word}', which is no time"))?;
-        total += seconds;
-        count += 1;
-    }
-    if count != 2 {
-        bail!("bash's times printed '{line}', not a user and a system time");
-    }
-    Ok(total)
+    let cost = crate::measure::cost(log)?;
+    Ok(Outcome { figures, cpu_s: cost.cpu_s, analysis_s, equations: cost.equations, log: log.to_string() })
 }
 
 fn number(name: &str, text: &str) -> Result<f64> {
@@ -184,17 +153,19 @@ pub fn run(template: &str, corner: &Corner, cells: &[String], wanted: &[&str]) -
     std::fs::write(folder.join("deck.sp"), &deck)?;
 
     // Point ngspice at this folder's .spiceinit, whatever the caller's environment says
-    let status = Command::new("bash")
-        .args(["-c", SCRIPT])
+    let log_file = std::fs::File::create(folder.join("ngspice.log")).with_context(|| format!("{}: cannot be written", folder.display()))?;
+    let status = Command::new("ngspice")
+        .args(["-b", "deck.sp"])
         .current_dir(&folder)
         .env("SPICE_USERINIT_DIR", &folder)
         .env("OMP_NUM_THREADS", "1")
+        .stdout(log_file.try_clone()?)
+        .stderr(log_file)
         .status()
-        .map_err(|error| anyhow!("bash cannot be started to run ngspice: {error}"))?;
-    let outputs = std::fs::read_to_string(folder.join("ngspice.log")).and_then(|log| Ok((log, std::fs::read_to_string(folder.join("times.txt"))?)));
-    let parsed = match outputs {
-        Ok((log, times)) => parse(&log, &times, status.code(), wanted),
-        Err(error) => Err(anyhow!("ngspice left no log or no CPU time: {error}")),
+        .map_err(|error| anyhow!("ngspice cannot be started: {error}"))?;
+    let parsed = match std::fs::read_to_string(folder.join("ngspice.log")) {
+        Ok(log) => parse(&log, status.code(), wanted),
+        Err(error) => Err(anyhow!("ngspice left no log: {error}")),
     };
 
     match parsed {
@@ -222,7 +193,7 @@ mod tests {
     const WANTED: [&str; 4] = ["swing_v", "tail_ua", "delay_ps", "vce_max_v"];
 
     fn good(log: &str) -> Result<Outcome> {
-        parse(log, &case("times_good.txt"), Some(0), &WANTED)
+        parse(log, Some(0), &WANTED)
     }
 
     #[test]
@@ -230,7 +201,7 @@ mod tests {
         let outcome = good(&case("cml_stage_good.log")).unwrap();
         assert_eq!(outcome.figure("swing_v").unwrap(), 0.3746445);
         assert_eq!(outcome.figure("delay_ps").unwrap(), 98.9965);
-        assert!((outcome.cpu_s - 0.482).abs() < 1e-9);
+        assert!((outcome.cpu_s - 0.47).abs() < 1e-9);
         assert_eq!(outcome.analysis_s, Some(0.40754));
         assert_eq!(outcome.equations, 264);
         assert!(outcome.figure("gain").is_err());
@@ -238,11 +209,10 @@ mod tests {
 
     #[test]
     fn measure_lines_with_trailing_text_are_no_figures() {
-        let times = case("times_good.txt");
-        let outcome = parse(&case("cml_stage_good.log"), &times, Some(0), &["swing_v"]).unwrap();
+        let outcome = parse(&case("cml_stage_good.log"), Some(0), &["swing_v"]).unwrap();
         assert_eq!(outcome.figures.len(), 1);
-        assert_eq!(parse(&case("cml_stage_good.log"), &times, Some(0), &["rise_in"]).unwrap().figure("rise_in").unwrap(), 5.008461e-09);
-        let error = parse(&case("cml_stage_good.log"), &times, Some(0), &["vce_peak"]).unwrap_err();
+        assert_eq!(parse(&case("cml_stage_good.log"), Some(0), &["rise_in"]).unwrap().figure("rise_in").unwrap(), 5.008461e-09);
+        let error = parse(&case("cml_stage_good.log"), Some(0), &["vce_peak"]).unwrap_err();
         assert!(error.to_string().contains("no number"), "{error}");
     }
 
@@ -260,10 +230,9 @@ mod tests {
 
     #[test]
     fn nonzero_exit_fails() {
-        let times = case("times_good.txt");
-        let error = parse(&case("cml_stage_good.log"), &times, Some(1), &WANTED).unwrap_err();
+        let error = parse(&case("cml_stage_good.log"), Some(1), &WANTED).unwrap_err();
         assert!(error.to_string().contains("status 1"), "{error}");
-        assert!(parse(&case("cml_stage_good.log"), &times, None, &WANTED).is_err());
+        assert!(parse(&case("cml_stage_good.log"), None, &WANTED).is_err());
     }
 
     #[test]
@@ -305,16 +274,12 @@ mod tests {
     }
 
     #[test]
-    fn child_cpu_adds_user_and_system() {
-        assert!((child_cpu(&case("times_good.txt")).unwrap() - 0.482).abs() < 1e-9);
-        assert!((child_cpu("0m0.000s 0m0.000s\n2m1.500s 0m0.250s\n").unwrap() - 121.75).abs() < 1e-9);
-    }
-
-    #[test]
-    fn missing_or_garbled_times_fail() {
+    fn missing_or_garbled_cpu_time_fails() {
         let log = case("cml_stage_good.log");
-        for bad in ["", "0m0.000s 0m0.003s\n", "0m0.000s 0m0.003s\n0m0.4s\n", "0m0.000s 0m0.003s\n0m0.4s 0m0.1s 0m0.1s\n", "0m0.000s 0m0.003s\n0.4 0.1\n", "0m0.000s 0m0.003s\nxm0.4s 0m0.1s\n"] {
-            assert!(parse(&log, bad, Some(0), &WANTED).is_err(), "{bad:?}");
+        let error = good(&log.replace("cpu_s = 0.47\n", "")).unwrap_err();
+        assert!(error.to_string().contains("ngspice_cpu"), "{error}");
+        for bad in ["cpu_s = fast\n", "cpu_s = 0\n", "cpu_s = 0.47\ncpu_s = 0.47\n"] {
+            assert!(good(&log.replace("cpu_s = 0.47\n", bad)).is_err(), "{bad:?}");
         }
     }
 

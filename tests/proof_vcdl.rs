@@ -205,8 +205,8 @@ fn bench_template_keeps_its_rules() {
 #[test]
 fn garbled_run_fails() {
     let log = "delay_c0_top_ps = 580.4\ndelay_c0_bottom_ps = x\n";
-    let error = sim::parse(log, "0m0.000s 0m0.000s\n0m1.000s 0m0.000s\n", Some(0), &FIGURES).unwrap_err();
+    let error = sim::parse(log, Some(0), &FIGURES).unwrap_err();
     assert!(error.to_string().contains("delay_c0_bottom_ps"), "{error}");
-    let missing = sim::parse("delay_c0_top_ps = 580.4\n", "0m0.000s 0m0.000s\n0m1.000s 0m0.000s\n", Some(0), &FIGURES).unwrap_err();
+    let missing = sim::parse("delay_c0_top_ps = 580.4\n", Some(0), &FIGURES).unwrap_err();
     assert!(missing.to_string().contains("delay_c0_bottom_ps"), "{missing}");
 }
