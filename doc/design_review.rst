@@ -209,12 +209,12 @@ The signed-off delay line was run at corners that the lock does not list and thr
      - At ``ff_cold_high`` every cap-bank switch that is on sees V_GS of 3.63 V, and a code change drives a ``code_shift`` latch PMOS to V_SG of 4.12 V, because its drain undershoots to -0.49 V. The SG13G2 Process Specification (sections 2.4 and 2.5) rates hv gates at 3.3 V, and signoff does not judge device voltages.
      - serious
      - Level shifters and switch drivers run from a rail at least 0.35 V below ``vcc``, every hv device whose gate can see that rail or ``vcc`` is drawn at the rated length, and every bench with hv devices prints ``hv_gate_max_v``.
-     - Open, issue to come (``cap_bank``, ``code_shift`` and ``level_shift`` reworked, a project row of 3.3 V on ``vcdl.hv_gate_max_v`` with a code change inside the ``vcdl`` bench, and one DC point against a hand calculation).
+     - Open, not built yet (``cap_bank``, ``code_shift`` and ``level_shift`` reworked, a project row of 3.3 V on ``vcdl.hv_gate_max_v`` with a code change inside the ``vcdl`` bench, and one DC point against a hand calculation).
    * - B2
      - At ff, ``vdd`` 1.08 V, ``vcc`` 3.63 V and -40 C the extracted line gives a Kv ratio of 2.961 against the limit of 3, and 3.14 with the schematic bias. The window narrows to 0.43 V there, and the locked corners pair ff only with 1.32 V.
      - serious
      - The window ends and ``vref`` must not narrow the weight span with ``vdd``, or the steering is sized against the 1.08 V window at every process, with a ratio of 2.7 or less there. The sizing checks the predicted ratio at every process at both ``vdd`` and both temperature extremes.
-     - Open, issue to come (the sizing's check, and a recorded ``signoff sim`` of the ``vcdl`` bench at ``ff_cold_high`` with ``vdd`` 1.08 V).
+     - Open, not built yet (the sizing's check, and a recorded ``signoff sim`` of the ``vcdl`` bench at ``ff_cold_high`` with ``vdd`` 1.08 V).
    * - B3
      - With CP2 at 200 uA and Kv from 100 to 310 ps/V, an acquisition gain ``a`` between 0.1 and 0.3 needs C2 at most 0.200 pF and at least 0.207 pF, and C2b of 30 pF leaves ``f_dll`` at 398 kHz.
      - serious
