@@ -50,6 +50,7 @@ let period = 800p
 let kv_step_v = 0.05
 print kv_step_v
 set vce_worst = 0
+set hv_gate_worst = 0
 
 * take the window from the core supply, so it follows the corner
 let supply = @vdd[dc]
@@ -131,12 +132,21 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     if vce_now > worst
       set vce_worst = "$&vce_now"
     end
+
+    * keep the largest |V_GS| or |V_GD| of every sg13_hv device through every run
+* levsize: hv_gate_now xdut vcdl
+    let worst = $hv_gate_worst
+    if hv_gate_now > worst
+      set hv_gate_worst = "$&hv_gate_now"
+    end
     destroy all
   end
 end
 
 let vce_max_v = $vce_worst
 print vce_max_v
+let hv_gate_max_v = $hv_gate_worst
+print hv_gate_max_v
 
 * print the equation count and the CPU time of the whole run, which this ngspice build can't report itself
 rusage time

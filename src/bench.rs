@@ -1,7 +1,7 @@
 // Testbench rendering
 
 use crate::design::Design;
-use crate::devices::Device;
+use crate::devices::{Device, MosKind};
 use crate::staging::Staging;
 use anyhow::{anyhow, bail, Context, Result};
 use std::collections::BTreeMap;
@@ -9,6 +9,16 @@ use std::path::Path;
 
 /// The line of a template that levsize replaces with the V_CE probes of every npn13G2 under one instance.
 pub const VCE_MARKER: &str = "* levsize: vce_now";
+
+/// The line that levsize replaces with the gate probes of every sg13_hv device under one instance.
+pub const HV_GATE_MARKER: &str = "* levsize: hv_gate_now";
+
+/// One device with the node of each terminal as the bench sees it, in the kit's terminal order.
+#[derive(Debug, Clone, PartialEq)]
+pub struct DeviceNodes {
+    pub path: String,
+    pub nodes: Vec<String>,
+}
 
 /// One npn13G2 with its collector and emitter nodes as the bench sees them.
 #[derive(Debug, Clone, PartialEq)]
@@ -18,8 +28,17 @@ pub struct NpnNodes {
     pub emitter: String,
 }
 
-/// Walk a cell placed as `instance` with `nets` on its ports and list every npn13G2 below it.
-pub fn npn_nodes(design: &Design, cell: &str, instance: &str, nets: &[String]) -> Result<Vec<NpnNodes>> {
+/// One sg13_hv MOSFET with its drain, gate and source nodes as the bench sees them.
+#[derive(Debug, Clone, PartialEq)]
+pub struct HvNodes {
+    pub path: String,
+    pub drain: String,
+    pub gate: String,
+    pub source: String,
+}
+
+/// Walk a cell placed as `instance` with `nets` on its ports and list every device below it that `wanted` picks.
+pub fn device_nodes(design: &Design, cell: &str, instance: &str, nets: &[String], wanted: &dyn Fn(&Device) -> bool) -> Result<Vec<DeviceNodes>> {
     let found = design.cell(cell).ok_or_else(|| anyhow!("the design holds no cell {cell}"))?;
     if found.ports.len() != nets.len() {
         bail!("{instance} ({cell}) has {} ports but {} nets", found.ports.len(), nets.len());
@@ -34,39 +53,80 @@ pub fn npn_nodes(design: &Design, cell: &str, instance: &str, nets: &[String]) -
 
     let mut listed = Vec::new();
     for device in &found.instances {
-        if let Device::Npn(_) = device.device {
-            listed.push(NpnNodes { path: format!("{instance}.{}", device.name).to_lowercase(), collector: node(&device.nets[0]), emitter: node(&device.nets[2]) });
+        if wanted(&device.device) {
+            listed.push(DeviceNodes { path: format!("{instance}.{}", device.name).to_lowercase(), nodes: device.nets.iter().map(|net| node(net)).collect() });
         }
     }
     for subcell in &found.subcells {
         let inner: Vec<String> = subcell.nets.iter().map(|net| node(net)).collect();
-        listed.extend(npn_nodes(design, &subcell.cell, &format!("{instance}.{}", subcell.name).to_lowercase(), &inner)?);
+        listed.extend(device_nodes(design, &subcell.cell, &format!("{instance}.{}", subcell.name).to_lowercase(), &inner, wanted)?);
     }
     Ok(listed)
+}
+
+/// Every npn13G2 below an instance.
+pub fn npn_nodes(design: &Design, cell: &str, instance: &str, nets: &[String]) -> Result<Vec<NpnNodes>> {
+    let found = device_nodes(design, cell, instance, nets, &|device| matches!(device, Device::Npn(_)))?;
+    Ok(found.into_iter().map(|device| NpnNodes { collector: device.nodes[0].clone(), emitter: device.nodes[2].clone(), path: device.path }).collect())
+}
+
+/// Every sg13_hv MOSFET below an instance.
+pub fn hv_nodes(design: &Design, cell: &str, instance: &str, nets: &[String]) -> Result<Vec<HvNodes>> {
+    let hv = |device: &Device| matches!(device, Device::Mos(mos) if matches!(mos.kind(), MosKind::HvNmos | MosKind::HvPmos));
+    let found = device_nodes(design, cell, instance, nets, &hv)?;
+    Ok(found.into_iter().map(|device| HvNodes { drain: device.nodes[0].clone(), gate: device.nodes[1].clone(), source: device.nodes[2].clone(), path: device.path }).collect())
+}
+
+/// A node's voltage in ngspice's control language, where ground has no vector.
+fn voltage(node: &str) -> String {
+    if node == "0" {
+        "0".to_string()
+    } else {
+        format!("v({node})")
+    }
 }
 
 /// Control lines that leave the largest V_CE of the listed devices over the current plot in `vce_now`.
 pub fn vce_lines(devices: &[NpnNodes]) -> Result<String> {
     let (first, rest) = devices.split_first().ok_or_else(|| anyhow!("no npn13G2 to probe"))?;
     let mut text = format!("* V_CE of {} npn13G2, written by levsize\n", devices.len());
-    text.push_str(&format!("let vce_now = vecmax(v({})-v({}))\n", first.collector, first.emitter));
+    text.push_str(&format!("let vce_now = vecmax({}-{})\n", voltage(&first.collector), voltage(&first.emitter)));
     for device in rest {
-        text.push_str(&format!("let vce_next = vecmax(v({})-v({}))\n", device.collector, device.emitter));
+        text.push_str(&format!("let vce_next = vecmax({}-{})\n", voltage(&device.collector), voltage(&device.emitter)));
         text.push_str("if vce_next > vce_now\n  let vce_now = vce_next\nend\n");
     }
     Ok(text)
 }
 
-/// Replace every V_CE marker of a template, such as `* levsize: vce_now xdut vcdl`, with its probes.
+/// Control lines that leave the largest |V_GS| or |V_GD| of the listed devices over the current plot in `hv_gate_now`.
+pub fn hv_gate_lines(devices: &[HvNodes]) -> Result<String> {
+    if devices.is_empty() {
+        bail!("no sg13_hv device to probe");
+    }
+    let mut text = format!("* |V_GS| and |V_GD| of {} sg13_hv devices, written by levsize\nlet hv_gate_now = 0\n", devices.len());
+    for device in devices {
+        for other in [&device.source, &device.drain] {
+            text.push_str(&format!("let hv_gate_next = vecmax(abs({}-{}))\n", voltage(&device.gate), voltage(other)));
+            text.push_str("if hv_gate_next > hv_gate_now\n  let hv_gate_now = hv_gate_next\nend\n");
+        }
+    }
+    Ok(text)
+}
+
+/// Replace every probe marker of a template, such as `* levsize: vce_now xdut vcdl`, with its probes.
 ///
 /// The marker names the bench's instance and its cell; the instance line of the template gives the nets.
 pub fn render(template: &str, design: &Design) -> Result<String> {
     let mut out = String::new();
     for (index, line) in template.lines().enumerate() {
-        let Some(rest) = line.strip_prefix(VCE_MARKER) else {
-            out.push_str(line);
-            out.push('\n');
-            continue;
+        let (rest, hv) = match (line.strip_prefix(VCE_MARKER), line.strip_prefix(HV_GATE_MARKER)) {
+            (Some(rest), _) => (rest, false),
+            (None, Some(rest)) => (rest, true),
+            (None, None) => {
+                out.push_str(line);
+                out.push('\n');
+                continue;
+            }
         };
         let words: Vec<&str> = rest.split_whitespace().collect();
         let [instance, cell] = words[..] else { bail!("line {}: '{line}' must name an instance and its cell", index + 1) };
@@ -79,8 +139,12 @@ pub fn render(template: &str, design: &Design) -> Result<String> {
             bail!("line {}: {instance} is placed as '{placed}', not as a {cell}", index + 1);
         }
         let nets: Vec<String> = words[1..words.len() - 1].iter().map(|net| net.to_string()).collect();
-        let probes = npn_nodes(design, cell, &instance.to_lowercase(), &nets).with_context(|| format!("line {}", index + 1))?;
-        out.push_str(&vce_lines(&probes)?);
+        let lines = if hv {
+            hv_gate_lines(&hv_nodes(design, cell, &instance.to_lowercase(), &nets).with_context(|| format!("line {}", index + 1))?)
+        } else {
+            vce_lines(&npn_nodes(design, cell, &instance.to_lowercase(), &nets).with_context(|| format!("line {}", index + 1))?)
+        };
+        out.push_str(&lines.with_context(|| format!("line {}", index + 1))?);
     }
     Ok(out)
 }
@@ -109,7 +173,7 @@ pub fn emit(build: &Path, templates: &Path, design: &Design) -> Result<usize> {
 mod tests {
     use super::*;
     use crate::circuit::Cell;
-    use crate::devices::{Npn13G2, Rppd};
+    use crate::devices::{Mos, Npn13G2, Rppd};
 
     fn design() -> Design {
         let npn = Device::Npn(Npn13G2::new(1).unwrap());
@@ -120,9 +184,12 @@ mod tests {
         pair.add("XR1", load, &["vcc", "outn", "vss"]).unwrap();
         pair.add("XR2", load, &["vcc", "outp", "vss"]).unwrap();
         pair.add("XR3", load, &["tail", "vss", "vss"]).unwrap();
+        pair.add("XMT", Device::Mos(Mos::hv_nmos(2_000, 1_000, 1).unwrap()), &["tail", "vcc", "vss", "vss"]).unwrap();
+        pair.add("XML", Device::Mos(Mos::lv_nmos(1_000, 130, 1).unwrap()), &["tail", "inp", "vss", "vss"]).unwrap();
         let mut line = Cell::new("line", &["inp", "inn", "outp", "outn", "vcc", "vss"]);
         line.place("XA", &pair, &["inp", "inn", "midp", "midn", "vcc", "vss"]).unwrap();
         line.place("XB", &pair, &["midp", "midn", "outp", "outn", "vcc", "vss"]).unwrap();
+        line.add("XP", Device::Mos(Mos::hv_pmos(1_000, 500, 1).unwrap()), &["midp", "vss", "vcc", "vcc"]).unwrap();
         Design { spec: "specs/fd.toml".into(), corners: vec!["tt".into()], cells: vec![pair, line], predictions: vec![] }
     }
 
@@ -135,6 +202,40 @@ mod tests {
         assert_eq!(nodes[0], NpnNodes { path: "xdut.xa.xq1".into(), collector: "xdut.midn".into(), emitter: "xdut.xa.tail".into() });
         assert_eq!(nodes[3].collector, "c");
         assert_eq!(nodes[3].emitter, "xdut.xb.tail");
+    }
+
+    #[test]
+    fn hv_probes_take_every_hv_device_and_no_lv_device() {
+        let nodes = hv_nodes(&design(), "line", "xdut", &["a", "b", "c", "d", "vcc", "0"].map(String::from)).unwrap();
+        let paths: Vec<&str> = nodes.iter().map(|device| device.path.as_str()).collect();
+        assert_eq!(paths, ["xdut.xp", "xdut.xa.xmt", "xdut.xb.xmt"]);
+        assert_eq!(nodes[0], HvNodes { path: "xdut.xp".into(), drain: "xdut.midp".into(), gate: "0".into(), source: "vcc".into() });
+        assert_eq!(nodes[2], HvNodes { path: "xdut.xb.xmt".into(), drain: "xdut.xb.tail".into(), gate: "vcc".into(), source: "0".into() });
+    }
+
+    #[test]
+    fn hv_marker_becomes_gate_probes() {
+        let text = render(&TEMPLATE.replace("vce_now xdut line\nprint vce_now", "hv_gate_now xdut line\nprint hv_gate_now"), &design()).unwrap();
+        assert!(!text.contains(HV_GATE_MARKER));
+        assert!(text.contains("* |V_GS| and |V_GD| of 3 sg13_hv devices"), "{text}");
+        assert!(text.contains("let hv_gate_now = 0\n"), "{text}");
+        assert!(text.contains("let hv_gate_next = vecmax(abs(0-v(vcc)))"), "{text}");
+        assert!(text.contains("let hv_gate_next = vecmax(abs(0-v(xdut.midp)))"), "{text}");
+        assert!(text.contains("let hv_gate_next = vecmax(abs(v(vcc)-v(xdut.xa.tail)))"), "{text}");
+        assert_eq!(text.matches("if hv_gate_next > hv_gate_now").count(), 6);
+        assert!(!text.contains("v(inp)"), "an lv device was probed: {text}");
+    }
+
+    #[test]
+    fn hv_marker_without_hv_devices_fails() {
+        let mut only_npn = design();
+        for cell in &mut only_npn.cells {
+            cell.instances.retain(|instance| !matches!(instance.device, Device::Mos(_)));
+        }
+        let template = TEMPLATE.replace("vce_now xdut line", "hv_gate_now xdut line");
+        assert!(render(&template, &only_npn).unwrap_err().to_string().contains("line 4"));
+        assert!(render(&template.replace("hv_gate_now xdut line", "hv_gate_now xdut"), &design()).is_err());
+        assert!(render(&template.replace("hv_gate_now xdut line", "hv_gate_now xother line"), &design()).is_err());
     }
 
     #[test]

@@ -135,6 +135,52 @@ fn vcdl_span_and_sense() {
     assert!(failures.is_empty(), "{}", failures.join("\n"));
 }
 
+/// The line at code 15 with its input balanced, at its operating point, for the hv gate probes.
+const DC_DECK: &str = "* vcdl hv gate voltages at a DC point
+Vcc vcc 0 {vcc}
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Xbias vbn vcc vss bias
+Vinp inp 0 {vcc-0.19}
+Vinn inn 0 {vcc-0.19}
+Vcode code 0 {vdd}
+Vctrl vctrl 0 0.3
+Xdut inp inn outp outn code code code code vctrl vbn vdd vcc vss vcdl
+.ic v(outp)={vcc-0.19} v(outn)={vcc-0.19}
+.ic v(xdut.n1p)={vcc-0.19} v(xdut.n1n)={vcc-0.19} v(xdut.n2p)={vcc-0.19} v(xdut.n2n)={vcc-0.19}
+.ic v(xdut.n3p)={vcc-0.19} v(xdut.n3n)={vcc-0.19} v(xdut.n4p)={vcc-0.19} v(xdut.n4n)={vcc-0.19}
+.ic v(xdut.xs1.midp)={vcc-0.19} v(xdut.xs1.midn)={vcc-0.19} v(xdut.xs2.midp)={vcc-0.19} v(xdut.xs2.midn)={vcc-0.19}
+.ic v(xdut.xs3.midp)={vcc-0.19} v(xdut.xs3.midn)={vcc-0.19} v(xdut.xs4.midp)={vcc-0.19} v(xdut.xs4.midn)={vcc-0.19}
+.ic v(xdut.mixp)={vcc-0.19} v(xdut.mixn)={vcc-0.19}
+.nodeset v(vbn)=1.2 v(xdut.xmix.ee)={vcc-0.85} v(xdut.xmix.el)={vcc-0.85} v(xdut.xmix.cs)=0.9
+.nodeset v(xdut.sctrl)=2.0 v(xdut.sref)=2.0 v(xdut.xsh.pbias)={vcc-1.5}
+.nodeset v(xdut.g0)={vcc} v(xdut.g1)={vcc} v(xdut.g2)={vcc} v(xdut.g3)={vcc}
+.nodeset v(xdut.xcs.xb0.nb)=0 v(xdut.xcs.xb1.nb)=0 v(xdut.xcs.xb2.nb)=0 v(xdut.xcs.xb3.nb)=0
+.control
+* solve the operating point with the pairs held balanced, as the vcdl bench does, and keep 20 ps of it
+tran 1p 20p
+* levsize: hv_gate_now xdut vcdl
+print hv_gate_now
+rusage equations
+shell sh $ROOT/scripts/ngspice_cpu
+.endc
+.end
+";
+
+/// By hand: at code 15 each latch output sits at vcc with no DC load, so every on switch has V_GS = vcc,
+/// and no gate, source or drain lies outside 0 to vcc, so the largest hv gate voltage is vcc.
+#[test]
+fn hv_gate_voltage_at_dc_matches_the_hand_figure() {
+    let (design, _) = sized().unwrap();
+    let tt = corner("tt").unwrap();
+    let deck = bench::render(DC_DECK, &design).unwrap();
+    let cells: Vec<String> = design.cells.iter().map(netlist::subcircuit).collect();
+    progress("tt: solving the line at code 15 with the hv gate probes");
+    let found = sim::run(&deck, &tt, &cells, &["hv_gate_now"]).unwrap().figure("hv_gate_now").unwrap();
+    progress(&format!("tt: hv_gate_now = {found:.4} V, vcc = {} V by hand", tt.vcc));
+    assert!((found / tt.vcc - 1.0).abs() < 0.01, "{found} V against {} V", tt.vcc);
+}
+
 #[test]
 fn agreement_limits() {
     assert!(agreement("span", 114.9, 100.0, TOLERANCE).is_ok());
@@ -192,7 +238,8 @@ fn bench_template_keeps_its_rules() {
     let lower = template.to_ascii_lowercase();
     assert!(!lower.contains(".lib") && !lower.contains(".include") && !template.contains(".subckt"));
     assert!(template.contains("{vcc}") && template.contains("{vdd}"));
-    assert!(template.contains(bench::VCE_MARKER));
+    assert!(template.contains(bench::VCE_MARKER) && template.contains(bench::HV_GATE_MARKER));
+    assert!(template.contains("print hv_gate_max_v"));
     assert!(template.contains("print kv_step_v") && template.contains("print vce_max_v"));
     assert!(template.contains("rusage equations") && template.contains("shell sh $ROOT/scripts/ngspice_cpu"));
     let (design, _) = sized().unwrap();
