@@ -209,7 +209,7 @@ The signed-off delay line was run at corners that the lock does not list and thr
      - At ``ff_cold_high`` every cap-bank switch that is on sees V_GS of 3.63 V, and a code change drives a ``code_shift`` latch PMOS to V_SG of 4.12 V, because its drain undershoots to -0.49 V. The SG13G2 Process Specification (sections 2.4 and 2.5) rates hv gates at 3.3 V, and signoff does not judge device voltages.
      - serious
      - Level shifters and switch drivers run from a rail at least 0.35 V below ``vcc``, every hv device whose gate can see that rail or ``vcc`` is drawn at the rated length, and every bench with hv devices prints ``hv_gate_max_v``.
-     - Open, not built yet (``cap_bank``, ``code_shift`` and ``level_shift`` reworked, a project row of 3.3 V on ``vcdl.hv_gate_max_v`` with a code change inside the ``vcdl`` bench, and one DC point against a hand calculation).
+     - Open. The ``vcdl`` bench prints ``hv_gate_max_v`` over every sg13_hv device and run. On the extracted line at commit e823cee it read 3.325 V at tt, 2.997 V at ``ss_hot_low``, 3.654 V at ``ff_cold_high``, 3.654 V at ``sf_cold_split`` and 2.998 V at ``fs_hot_split``, each about 25 mV above ``vcc``, so a row of 3.3 V would fail at three corners. That row comes with the fix (``cap_bank``, ``code_shift`` and ``level_shift`` reworked, and a code change inside the ``vcdl`` bench). ``tests/probes.rs`` holds the probes against hand figures at DC, in both orders and for a gate-to-drain case, and ``tests/proof_vcdl.rs`` holds the line at code 15 at tt to vcc by hand (3.3001 V against 3.3 V).
    * - B2
      - At ff, ``vdd`` 1.08 V, ``vcc`` 3.63 V and -40 C the extracted line gives a Kv ratio of 2.961 against the limit of 3, and 3.14 with the schematic bias. The window narrows to 0.43 V there, and the locked corners pair ff only with 1.32 V.
      - serious

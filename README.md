@@ -69,7 +69,7 @@ The rest of the discriminator (`cml_rx`, `cml2cmos`, `pfd`, `cp1`, `cp2`, `integ
 
 ## Testbenches
 
-Each template in `benches/` is an ngspice deck with a title line. `levsize emit spice` renders it into `build/fd/benches`, where levsize replaces a line `* levsize: vce_now INSTANCE CELL` with V_CE probes of every npn13G2 below that instance. The same deck runs in levsize's own tests and in `signoff run`, which supplies the models, the corner and the cells.
+Each template in `benches/` is an ngspice deck with a title line. `levsize emit spice` renders it into `build/fd/benches`, where levsize replaces a line `* levsize: vce_now INSTANCE CELL` with V_CE probes of every npn13G2 below that instance, and a line `* levsize: hv_gate_now INSTANCE CELL` with probes of the largest |V_GS| or |V_GD| of every sg13_hv device below it. signoff does not judge voltages across devices, so the benches do. The same deck runs in levsize's own tests and in `signoff run`, which supplies the models, the corner and the cells.
 
 Every run solves with KLU (`[spice] options` in `signoff/fd.toml`, and the corner header of levsize's own runs). Each deck ends with `rusage equations` and `scripts/ngspice_cpu`, so its log holds the size of the circuit matrix (`Circuit Equations = N`) and the CPU time of its ngspice (`cpu_s = X`), which this ngspice build does not report itself. In sign-off the `vcdl` bench prints them as `vcdl.equations` and `vcdl.cpu_s`, and `levsize measure vcdl` fails a run whose log lacks either line.
 
@@ -77,7 +77,7 @@ Every run solves with KLU (`[spice] options` in `signoff/fd.toml`, and the corne
 |---|---|---|
 | `cml_stage` | `cml_stage` | swing, delay of one stage at 1.25 GHz, tail current and follower V_CE |
 | `review_four_stages` | `cml_stage` | four single stages at growing load, second-review case S1 |
-| `vcdl` | `vcdl` | delay at every code with `vctrl` at both window ends, Kv inside both ends at codes 0, 8 and 15, and the largest V_CE |
+| `vcdl` | `vcdl` | delay at every code with `vctrl` at both window ends, Kv inside both ends at codes 0, 8 and 15, the largest V_CE and the largest hv gate voltage (`hv_gate_max_v`) |
 
 ## CI time
 
