@@ -104,7 +104,7 @@ Each bench prints its CPU time (`cpu_s`) and the equation count of the netlist i
 | `pn` | | not built | | | | | | | 250 |
 | the three faults | | not built | | | | | | | 800 |
 
-The `vcdl` bench is over its budget of 600 CPU-s. It runs 38 transients, each started balanced and settled for 6 cycles (10 at codes 11 to 15) before 3 measured cycles. The plan reaches the budget only with a line of about 2,000 extracted equations that steps every code inside one transient a `vctrl` point. levsize's own proof runs in `cargo test` are small: `cml_stage` took 0.5 to 0.7 CPU-s (264 equations), the kit table 0.2 CPU-s a corner, the shortened `vcdl` bench on the schematic 11.6 to 17.4 CPU-s (1,700 equations) and the review case S1 2.6 CPU-s (1,350 equations).
+A later run of commit aa9dceb, whose `vcdl` bench also probes every hv gate, passed in the same way in 1,447 s, with the bench at 413, 401, 484, 472 and 377 CPU-s (2,148 in all). The `vcdl` bench is over its budget of 600 CPU-s. It runs 38 transients, each started balanced and settled for 6 cycles (10 at codes 11 to 15) before 3 measured cycles. The plan reaches the budget only with a line of about 2,000 extracted equations that steps every code inside one transient a `vctrl` point. levsize's own proof runs in `cargo test` are small: `cml_stage` took 0.5 to 0.7 CPU-s (264 equations), the kit table 0.2 CPU-s a corner, the shortened `vcdl` bench on the schematic 11.6 to 17.4 CPU-s (1,700 equations) and the review case S1 2.6 CPU-s (1,350 equations).
 
 ## Design intent
 
