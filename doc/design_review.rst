@@ -243,4 +243,4 @@ The signed-off delay line was run at corners that the lock does not list and thr
 
 The settling of the ``vcdl`` bench was measured on the extracted line at every corner, in runs of 15 cycles a point that printed the delay measured after each of 2 to 12 settling cycles. Two starts ran side by side on the design of commit f8f6b94 with KLU: the held start of that commit, and the balanced start of B7 (an ``.ic`` on every differential node and latch, nodesets on the bias nodes). The balanced start comes within 0.5 ps of its own 12-cycle delay after 6 cycles at every corner and code, except codes 13 to 15 at ``ss_hot_low``, which need 9 to 10 cycles (0.41 ps at code 15 after 10). Codes 11 and 12 there need 7 cycles to come within 0.3 ps, so the bench settles for 6 cycles, and for 10 at codes 11 to 15. A first try that also put ``.ic`` on the bias nodes still moved by 0.16 ps a cycle after 12 cycles at tt, so the bias nodes keep nodesets.
 
-The settling rule first set for B7 held every delay within 0.5 ps of the held start's 12-cycle figure. That is missed at three corners, by up to 0.63 ps at ``ff_cold_high``, 0.69 ps at ``sf_cold_split`` and 1.95 ps at ``ss_hot_low`` (the bench of commit b513493 against the held runs), because the held figure has not settled. At ``ss_hot_low`` the held delay of code 15 still moved by 0.76 ps over its last two cycles. At ``ff_cold_high`` a held run of 60 cycles at code 0 settled at 539.36 ps against 539.78 ps from the balanced start, because the held start leaves the off switch drains at 0.18 V through all 60 cycles, where the balanced start puts them within 0.03 V of ground. Those drains have no DC path but the off switch, so each start keeps its own level through a run.
+The settling rule first set for B7 held every delay within 0.5 ps of the held start's 12-cycle figure. That is missed at three corners, by up to 0.62 ps at ``ff_cold_high``, 0.69 ps at ``sf_cold_split`` and 1.95 ps at ``ss_hot_low`` (the bench as CI ran it at commit d9002c2, against the held runs), because the held figure has not settled. Against the balanced start's own 12-cycle figure the same run is within 0.41 ps at every corner. At ``ss_hot_low`` the held delay of code 15 still moved by 0.76 ps over its last two cycles. At ``ff_cold_high`` a held run of 60 cycles at code 0 settled at 539.36 ps against 539.78 ps from the balanced start, because the held start leaves the off switch drains at 0.18 V through all 60 cycles, where the balanced start puts them within 0.03 V of ground. Those drains have no DC path but the off switch, so each start keeps its own level through a run.
