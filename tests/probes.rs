@@ -46,26 +46,23 @@ fn largest(design: &Design) -> f64 {
     sim::run(&deck, &corner, &cells, &["hv_gate_now"]).unwrap().figure("hv_gate_now").unwrap()
 }
 
+/// Run both devices in each order and hold the figure to the hand calculation.
+fn holds_in_either_order(case: &str, first: [&str; 3], second: [&str; 3], expected: f64) {
+    for (order, design) in [("first", pair_design(first, second)), ("second", pair_design(second, first))] {
+        let found = largest(&design);
+        progress(&format!("{case}, larger device {order}: hv_gate_now = {found:.4} V, {expected} V by hand"));
+        assert!((found - expected).abs() < 1e-3, "{case}, larger device {order}: {found}");
+    }
+}
+
 #[test]
 fn gate_to_source_is_taken_in_either_order() {
-    // Gates at 1.0 V and 2.0 V over a source at 0 V and a drain at 0.5 V: the larger is 2.0 V
-    let low = ["a", "b", "vss"];
-    let high = ["a", "c", "vss"];
-    for (name, design) in [("low first", pair_design(low, high)), ("high first", pair_design(high, low))] {
-        let found = largest(&design);
-        progress(&format!("{name}: hv_gate_now = {found:.4} V, 2.0 V by hand"));
-        assert!((found - 2.0).abs() < 1e-3, "{name}: {found}");
-    }
+    // Gates at 2.0 V and 1.0 V over a source at 0 V and a drain at 0.5 V: the larger is 2.0 V
+    holds_in_either_order("gate to source", ["a", "c", "vss"], ["a", "b", "vss"], 2.0);
 }
 
 #[test]
 fn gate_to_drain_counts_too() {
     // A gate at 0.2 V under a drain at 3.0 V sees 2.8 V, more than the other device's 2.0 V to its source
-    let to_source = ["a", "c", "vss"];
-    let to_drain = ["e", "d", "vss"];
-    for (name, design) in [("drain case first", pair_design(to_drain, to_source)), ("drain case second", pair_design(to_source, to_drain))] {
-        let found = largest(&design);
-        progress(&format!("{name}: hv_gate_now = {found:.4} V, 2.8 V by hand"));
-        assert!((found - 2.8).abs() < 1e-3, "{name}: {found}");
-    }
+    holds_in_either_order("gate to drain", ["e", "d", "vss"], ["a", "c", "vss"], 2.8);
 }
