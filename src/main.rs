@@ -56,6 +56,9 @@ enum Command {
         /// Input period in ps
         #[arg(long, default_value_t = 800.0)]
         period_ps: f64,
+        /// Log of the reference deck that runs every code alone, to check the stepped bench against
+        #[arg(long)]
+        against: Option<PathBuf>,
     },
 }
 
@@ -107,12 +110,22 @@ fn run(arguments: Arguments) -> Result<()> {
                 other => bail!("unknown view '{other}' (spice, gds or lef)"),
             }
         }
-        Command::Measure { bench, log, period_ps } => {
+        Command::Measure { bench, log, period_ps, against } => {
             if bench != "vcdl" {
                 bail!("unknown bench '{bench}' (levsize measures vcdl)");
             }
             let text = std::fs::read_to_string(&log).with_context(|| format!("{}: cannot be read", log.display()))?;
             let delays = levsize::measure::parse(&text).with_context(|| format!("{}", log.display()))?;
+            if let Some(reference) = against {
+                let other = std::fs::read_to_string(&reference).with_context(|| format!("{}: cannot be read", reference.display()))?;
+                let separate = levsize::measure::parse(&other).with_context(|| format!("{}", reference.display()))?;
+                let found = levsize::measure::stepping_error(&delays, &separate)?;
+                println!("stepping_error_ps = {:.4}\nworst: {} stepped {:.3} ps, separate {:.3} ps", found.gap_ps(), found.name, found.stepped_ps, found.separate_ps);
+                if found.gap_ps() > levsize::measure::STEPPING_TOLERANCE_PS {
+                    bail!("{} lies {:.3} ps from the separate run, over {} ps", found.name, found.gap_ps(), levsize::measure::STEPPING_TOLERANCE_PS);
+                }
+                return Ok(());
+            }
             let cost = levsize::measure::cost(&text).with_context(|| format!("{}", log.display()))?;
             print!("{}{}", levsize::measure::figures(&delays, period_ps)?.lines(), cost.lines());
             Ok(())

@@ -223,6 +223,50 @@ pub fn figures(delays: &VcdlDelays, period_ps: f64) -> Result<VcdlFigures> {
     })
 }
 
+/// The largest gap the stepped bench may leave to a separate run of each code.
+pub const STEPPING_TOLERANCE_PS: f64 = 0.5;
+
+/// The delay of the stepped bench that lies furthest from the separate runs' delay of the same code and vctrl point.
+#[derive(Debug, Clone, PartialEq)]
+pub struct SteppingError {
+    pub name: String,
+    pub stepped_ps: f64,
+    pub separate_ps: f64,
+}
+
+impl SteppingError {
+    pub fn gap_ps(&self) -> f64 {
+        (self.stepped_ps - self.separate_ps).abs()
+    }
+}
+
+/// Pair every delay of two runs by code and vctrl point, and find the widest gap; a delay that only one run printed fails.
+pub fn stepping_error(stepped: &VcdlDelays, separate: &VcdlDelays) -> Result<SteppingError> {
+    let points = |delays: &VcdlDelays| -> BTreeMap<String, f64> {
+        let mut found = BTreeMap::new();
+        for (code, entry) in &delays.codes {
+            for (end, value) in [("bottom", Some(entry.bottom)), ("top", Some(entry.top)), ("bottom2", entry.bottom_inner), ("top2", entry.top_inner)] {
+                if let Some(value) = value {
+                    found.insert(format!("delay_c{code}_{end}_ps"), value);
+                }
+            }
+        }
+        found
+    };
+    let (stepped, separate) = (points(stepped), points(separate));
+    if let Some(name) = stepped.keys().find(|name| !separate.contains_key(*name)).or_else(|| separate.keys().find(|name| !stepped.contains_key(*name))) {
+        bail!("{name} was printed by one run only");
+    }
+    let mut widest: Option<SteppingError> = None;
+    for (name, value) in &stepped {
+        let found = SteppingError { name: name.clone(), stepped_ps: *value, separate_ps: separate[name] };
+        if widest.as_ref().map_or(true, |worst| found.gap_ps() > worst.gap_ps()) {
+            widest = Some(found);
+        }
+    }
+    widest.ok_or_else(|| anyhow!("neither run printed a delay"))
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -349,5 +393,43 @@ mod tests {
         assert!(parse(&text.replace("delay_c07_top_ps", "delay_c07_middle_ps")).is_err());
         assert!(parse(&format!("{text}delay_c07_top_ps = 700\n")).unwrap_err().to_string().contains("before"));
         assert!(parse(&text.replace("delay_c07_top_ps = ", "delay_c07_top_ps = -")).is_err());
+    }
+
+    #[test]
+    fn stepping_error_takes_the_widest_gap_in_either_order() {
+        let separate = parse(&log(4.0, 30.0)).unwrap();
+        let mut stepped = separate.clone();
+        stepped.codes.get_mut(&3).unwrap().top += 0.3;
+        stepped.codes.get_mut(&9).unwrap().bottom -= 0.45;
+        let found = stepping_error(&stepped, &separate).unwrap();
+        println!("widest gap {:.3} ps at {}", found.gap_ps(), found.name);
+        assert_eq!(found.name, "delay_c9_bottom_ps");
+        assert!((found.gap_ps() - 0.45).abs() < 1e-9);
+        let swapped = stepping_error(&separate, &stepped).unwrap();
+        assert_eq!(swapped.name, "delay_c9_bottom_ps");
+        assert!((swapped.stepped_ps - found.separate_ps).abs() < 1e-12);
+    }
+
+    #[test]
+    fn stepping_gap_just_past_its_tolerance_shows() {
+        let separate = parse(&log(4.0, 30.0)).unwrap();
+        let mut stepped = separate.clone();
+        stepped.codes.get_mut(&15).unwrap().top_inner = stepped.codes[&15].top_inner.map(|value| value + STEPPING_TOLERANCE_PS + 0.01);
+        let found = stepping_error(&stepped, &separate).unwrap();
+        println!("gap {:.3} ps at {}", found.gap_ps(), found.name);
+        assert_eq!(found.name, "delay_c15_top2_ps");
+        assert!(found.gap_ps() > STEPPING_TOLERANCE_PS);
+    }
+
+    #[test]
+    fn stepping_delay_of_one_run_only_fails() {
+        let separate = parse(&log(4.0, 30.0)).unwrap();
+        let mut stepped = separate.clone();
+        stepped.codes.get_mut(&8).unwrap().bottom_inner = Some(700.0);
+        stepped.codes.get_mut(&8).unwrap().top_inner = Some(690.0);
+        let error = stepping_error(&stepped, &separate).unwrap_err();
+        assert!(error.to_string().contains("delay_c8_bottom2_ps was printed by one run only"), "{error}");
+        let error = stepping_error(&separate, &stepped).unwrap_err();
+        assert!(error.to_string().contains("one run only"), "{error}");
     }
 }
