@@ -79,6 +79,14 @@ fn run(arguments: Arguments) -> Result<()> {
             let design = sizing::size(&intent, &chosen)?;
             design.write(&out)?;
             println!("levsize: sized {} cells at {} corners into {}", design.cells.len(), chosen.len(), out.display());
+
+            // Show the line's tightest predictions over the corners and the extremes of process, vdd and temperature
+            for (figure, greatest) in [("vcdl.kv_ratio", true), ("vcdl.step_over_range", true), ("vcdl.reach_margin_ps", false)] {
+                let found = design.predictions.iter().filter(|prediction| prediction.figure == figure);
+                let worst = if greatest { found.max_by(|a, b| a.value.total_cmp(&b.value)) } else { found.min_by(|a, b| a.value.total_cmp(&b.value)) };
+                let worst = worst.ok_or_else(|| anyhow::anyhow!("the design predicts no {figure}"))?;
+                println!("levsize: {figure} is at {} {:.3} at {}, over the corners and every process at both vdd and temperature extremes", if greatest { "most" } else { "least" }, worst.value, worst.corner);
+            }
             Ok(())
         }
         Command::Emit { view, build, limits } => {

@@ -193,13 +193,69 @@ fn worst_step(line: &Line, corners: &[Corner], table: &KitTable) -> Result<f64> 
     Ok(line_at_every_corner(line, corners, table)?.iter().map(|(_, figures)| figures.measured.step_over_range).fold(f64::NEG_INFINITY, f64::max))
 }
 
-/// Size the line: fixed cap from the cell delay at code 0, unit cap from the code step, steering from the window at the highest vdd.
+/// Shortest and longest steering degeneration that the fit tries.
+const DEGENERATION_MIN_NM: i64 = 500;
+const DEGENERATION_MAX_NM: i64 = 8_000;
+
+/// The worst Kv ratio over the corners; a line that a corner can't work out counts as infinitely bad.
+fn worst_kv_ratio(line: &Line, corners: &[Corner], table: &KitTable) -> f64 {
+    match line_at_every_corner(line, corners, table) {
+        Ok(found) => found.iter().map(|(_, figures)| figures.measured.kv_ratio).fold(f64::NEG_INFINITY, f64::max),
+        Err(_) => f64::INFINITY,
+    }
+}
+
+/// The steering degeneration on the grid that gives the least worst Kv ratio over the corners.
+///
+/// Too little degeneration spreads Kv over the highest vdd's window and too much over the lowest vdd's narrow one,
+/// so the ratio has one least point between, found coarse and then on the grid.
+fn fit_degeneration(line: &Line, corners: &[Corner], table: &KitTable) -> Result<Rppd> {
+    let at = |length: i64| -> Result<(f64, Rppd)> {
+        let resistor = Rppd::new(LINE_RPPD_WIDTH_NM, length)?;
+        Ok((worst_kv_ratio(&Line { steering: Steering { degeneration: resistor, ..line.steering }, ..*line }, corners, table), resistor))
+    };
+    let mut best = at(DEGENERATION_MIN_NM)?;
+    let coarse = 50 * GRID_NM;
+    for length in (DEGENERATION_MIN_NM..=DEGENERATION_MAX_NM).step_by(coarse as usize) {
+        let trial = at(length)?;
+        if trial.0 < best.0 {
+            best = trial;
+        }
+    }
+    let centre = best.1.length_nm();
+    for length in ((centre - coarse).max(DEGENERATION_MIN_NM)..=(centre + coarse).min(DEGENERATION_MAX_NM)).step_by(GRID_NM as usize) {
+        let trial = at(length)?;
+        if trial.0 < best.0 {
+            best = trial;
+        }
+    }
+    if !best.0.is_finite() {
+        bail!("no steering degeneration from {DEGENERATION_MIN_NM} to {DEGENERATION_MAX_NM} nm gives the line a Kv ratio at every corner");
+    }
+    Ok(best.1)
+}
+
+/// The line's reach, code step and Kv ratio at every extreme of process, vdd and temperature, held to R1, R6 and R7.
+pub fn extreme_predictions(line: &Line, extremes: &[Corner], table: &KitTable) -> Result<Vec<Prediction>> {
+    let found = line_at_every_corner(line, extremes, table)?;
+    let reach = vcdl::per_corner("vcdl reach margin", &found, |figures| figures.reach.clone());
+    let step = vcdl::per_corner("vcdl code step over continuous range", &found, |figures| figures.step.clone());
+    let kv = vcdl::per_corner("vcdl Kv ratio", &found, |figures| figures.kv.clone());
+    check_line("R1 at the extremes, 0.8 ns with a code step to spare", &reach, Some(0.0), None)?;
+    check_line("R6 at the extremes, code step at most half the continuous range", &step, None, Some(STEP_OVER_RANGE_MAX))?;
+    check_line("R7 at the extremes, largest Kv at most three times the smallest", &kv, None, Some(KV_RATIO_MAX))?;
+    let mut predicted = predictions("vcdl.reach_margin_ps", 1e12, &reach);
+    predicted.extend(predictions("vcdl.step_over_range", 1.0, &step));
+    predicted.extend(predictions("vcdl.kv_ratio", 1.0, &kv));
+    Ok(predicted)
+}
+
+/// Size the line: fixed cap from the cell delay at code 0, unit cap from the code step, steering from the Kv ratio at the extremes.
 pub fn size_vcdl(spec: &Spec, cml_sizing: &CmlSizing, corners: &[Corner], table: &KitTable) -> Result<VcdlSizing> {
     let intent = &spec.vcdl;
     let typical_corner = corners.iter().find(|corner| corner.name == "tt").ok_or_else(|| anyhow!("the corners hold no tt, where the line is sized"))?;
     let typical = table.corner(typical_corner)?;
     let window = Window { bottom: intent.window_bottom_v, top_below_vdd: intent.window_top_below_vdd_v };
-    let highest = corners.iter().map(|corner| corner.vdd).fold(f64::NEG_INFINITY, f64::max);
 
     // Start from first cuts, which the fits below replace
     let first_unit = Cmim::new(1_500, 1_500)?;
@@ -223,20 +279,8 @@ pub fn size_vcdl(spec: &Spec, cml_sizing: &CmlSizing, corners: &[Corner], table:
     line.divider_bottom = fit_length(LINE_RPPD_WIDTH_NM, ratio * total, |resistor| cml::rppd_resistance(typical, resistor))?;
     line.divider_top = fit_length(LINE_RPPD_WIDTH_NM, (1.0 - ratio) * total, |resistor| cml::rppd_resistance(typical, resistor))?;
 
-    // Degenerate the steering until the late weight at the top of the window reaches its floor at the highest vdd
-    let top_corners: Vec<&Corner> = corners.iter().filter(|corner| corner.vdd == highest).collect();
-    line.steering.degeneration = fit_length(LINE_RPPD_WIDTH_NM, intent.weight_low, |resistor| {
-        let trial = Line { steering: Steering { degeneration: *resistor, ..line.steering }, ..line };
-        let mut least = f64::INFINITY;
-        for corner in &top_corners {
-            let (_, top) = window.ends(corner.vdd)?;
-            least = least.min(vcdl::weight(table.corner(corner)?, &trial, corner.vdd, top)?.value);
-        }
-        Ok(least)
-    })
-    .context("sizing the steering degeneration")?;
-
-    // Fit the fixed cap, then the unit, twice, because the off units load code 0
+    // Fit the fixed cap, the unit and the steering degeneration, twice, because the off units load code 0 and Kv follows the caps
+    let extremes = crate::corners::extremes(corners)?;
     for _ in 0..2 {
         line.bank.fixed = fit_square(intent.cell_delay_ps * 1e-12, FIXED_SIDE_MAX_NM, |fixed| {
             let trial = Line { bank: Bank { fixed: *fixed, ..line.bank }, ..line };
@@ -245,6 +289,7 @@ pub fn size_vcdl(spec: &Spec, cml_sizing: &CmlSizing, corners: &[Corner], table:
         .context("sizing the fixed cap from the cell delay at code 0")?;
         line.bank.unit = fit_square(intent.step_over_range, UNIT_SIDE_MAX_NM, |unit| worst_step(&Line { bank: Bank { unit: *unit, ..line.bank }, ..line }, corners, table))
             .context("sizing the unit cap from the code step")?;
+        line.steering.degeneration = fit_degeneration(&line, &extremes, table).context("sizing the steering degeneration")?;
     }
 
     // Copy the tail mirror at a fraction of its current for the shift bias
@@ -498,6 +543,8 @@ pub fn size(spec: &Spec, corners: &[Corner]) -> Result<Design> {
     let line = size_vcdl(spec, &sizing, corners, &table).context("sizing vcdl")?;
     let mut predictions = cml_predictions(&sizing, corners, &table).context("predicting cml_stage")?;
     predictions.extend(vcdl_predictions(&line, corners, &table).context("predicting vcdl")?);
+    let extremes: Vec<Corner> = crate::corners::extremes(corners)?.into_iter().filter(|extreme| !corners.iter().any(|corner| corner.name == extreme.name)).collect();
+    predictions.extend(extreme_predictions(&line.line, &extremes, &table).context("predicting vcdl at the extremes of process, vdd and temperature")?);
 
     // Define every cell before the cells that place it
     let stage = cml_stage(&sizing)?;
@@ -631,6 +678,33 @@ mod tests {
         assert!(check_line("R7", &figures(3.0001, 1.0), None, Some(KV_RATIO_MAX)).unwrap_err().to_string().starts_with("R7"));
         let empty = PerCorner { name: "x".into(), figures: Vec::new() };
         assert!(check_line("R7", &empty, None, Some(3.0)).is_err());
+    }
+
+    #[test]
+    fn steering_holds_kv_at_every_extreme() {
+        let intent = spec();
+        let corners = all_corners();
+        let design = size(&intent, &corners).unwrap();
+        let line = line_from_design(&design, &intent).unwrap();
+        let table = KitTable::committed().unwrap();
+        let extremes = crate::corners::extremes(&corners).unwrap();
+        let worst = worst_kv_ratio(&line, &extremes, &table);
+        println!("worst predicted Kv ratio over {} extremes: {worst:.3} with {} nm of degeneration", extremes.len(), line.steering.degeneration.length_nm());
+        assert!(worst <= KV_RATIO_MAX);
+        assert!(design.predicted("ff_cold_low").contains_key("vcdl.kv_ratio"));
+
+        // Twice the degeneration spreads Kv over the low vdd's window past R7, which the check must name
+        let heavy = Line { steering: Steering { degeneration: Rppd::new(LINE_RPPD_WIDTH_NM, line.steering.degeneration.length_nm() * 2).unwrap(), ..line.steering }, ..line };
+        let error = extreme_predictions(&heavy, &extremes, &table).unwrap_err().to_string();
+        println!("twice the degeneration: {error}");
+        assert!(error.starts_with("R7 at the extremes") && error.contains("_low"), "{error}");
+
+        // Each side of the least point must be worse than the point itself
+        for factor in [0.8, 1.25] {
+            let length = (line.steering.degeneration.length_nm() as f64 * factor / 5.0).round() as i64 * 5;
+            let moved = Line { steering: Steering { degeneration: Rppd::new(LINE_RPPD_WIDTH_NM, length).unwrap(), ..line.steering }, ..line };
+            assert!(worst_kv_ratio(&moved, &extremes, &table) > worst, "{factor}");
+        }
     }
 
     #[test]

@@ -47,7 +47,6 @@ struct RawVcdl {
     step_over_range: Spanned<f64>,
     switch_width_um: Spanned<f64>,
     switch_length_um: Spanned<f64>,
-    weight_low: Spanned<f64>,
     steering_width_um: Spanned<f64>,
     steering_length_um: Spanned<f64>,
     steering_fingers: Spanned<i64>,
@@ -104,7 +103,6 @@ pub struct VcdlIntent {
     pub step_over_range: f64,
     pub switch_width_um: f64,
     pub switch_length_um: f64,
-    pub weight_low: f64,
     pub steering_width_um: f64,
     pub steering_length_um: f64,
     pub steering_fingers: u32,
@@ -221,7 +219,6 @@ pub fn parse(path: &Path, text: &str) -> Result<Spec> {
             step_over_range: reader.range("vcdl.step_over_range", &raw.vcdl.step_over_range, 0.05, 0.5, "")?,
             switch_width_um: reader.range("vcdl.switch_width_um", &raw.vcdl.switch_width_um, 0.3, 10.0, "um")?,
             switch_length_um: reader.range("vcdl.switch_length_um", &raw.vcdl.switch_length_um, 0.45, 10.0, "um")?,
-            weight_low: reader.range("vcdl.weight_low", &raw.vcdl.weight_low, 0.02, 0.4, "")?,
             steering_width_um: reader.range("vcdl.steering_width_um", &raw.vcdl.steering_width_um, 0.3, 1000.0, "um")?,
             steering_length_um: reader.range("vcdl.steering_length_um", &raw.vcdl.steering_length_um, 0.45, 10.0, "um")?,
             steering_fingers: reader.count("vcdl.steering_fingers", &raw.vcdl.steering_fingers, 1, 100)?,
@@ -336,11 +333,9 @@ mod tests {
         assert!(error.contains(&format!("specs/fd.toml:{line}:")) && error.contains("vcdl.step_over_range"), "{error}");
         assert!(parse(Path::new("x"), &text.replace("step_over_range = 0.26", "step_over_range = 0.5")).is_ok());
         assert!(error_of(&text.replace("steering_fingers = 2", "steering_fingers = 0")).contains("vcdl.steering_fingers"));
-        assert!(error_of(&text.replace("weight_low = 0.04", "weight_low = 0.401")).contains("vcdl.weight_low"));
-        assert!(error_of(&text.replace("weight_low = 0.04", "weight_low = 0.019")).contains("vcdl.weight_low"));
-        assert!(error_of(&text.replace("vref_fraction = 0.45", "vref_fraction = 0.71")).contains("vcdl.vref_fraction"));
+        assert!(error_of(&text.replace("vref_fraction = 0.4", "vref_fraction = 0.71")).contains("vcdl.vref_fraction"));
         assert!(error_of(&text.replace("divider_ua = 46", "divider_ua = 0.9")).contains("vcdl.divider_ua"));
-        assert!(error_of(&text.replace("vref_fraction = 0.45", "vref_fraction = 0.19")).contains("vcdl.vref_fraction"));
+        assert!(error_of(&text.replace("vref_fraction = 0.4", "vref_fraction = 0.19")).contains("vcdl.vref_fraction"));
     }
 
     #[test]

@@ -165,7 +165,7 @@ fn cml_stage_at_ss_hot_low() {
 #[test]
 fn kit_table() {
     let deck = read("scripts/kit_table.sp").unwrap();
-    let corners = corners::load(&root("signoff/fd.limits.toml")).unwrap();
+    let corners = corners::kit_corners(&corners::load(&root("signoff/fd.limits.toml")).unwrap()).unwrap();
     let committed = KitTable::committed().unwrap();
     let mut fresh = Vec::new();
     for corner in &corners {

@@ -299,7 +299,11 @@ impl KitTable {
 
     /// The table of one corner; a table measured at other settings is refused.
     pub fn corner(&self, corner: &Corner) -> Result<&KitCorner> {
-        let found = self.corners.iter().find(|kit| kit.corner == corner.name).ok_or_else(|| anyhow!("the kit table has no corner '{}'", corner.name))?;
+        // Take an extreme corner that has no table of its own from the table measured at its settings
+        let found = match self.corners.iter().find(|kit| kit.corner == corner.name) {
+            Some(found) => found,
+            None => self.corners.iter().find(|kit| kit.matches(corner)).ok_or_else(|| anyhow!("the kit table has no corner '{}' and none at its settings", corner.name))?,
+        };
         if !found.matches(corner) {
             bail!("the kit table of corner '{}' was measured at {}, which the corner no longer is; run scripts/kit_table.sp again", corner.name, found.settings());
         }
