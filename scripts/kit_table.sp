@@ -43,11 +43,11 @@ XKa ka 0 cap_cmim w=7u l=7u
 Vkb kb 0 dc 0 ac 1
 XKb kb 0 cap_cmim w=14u l=14u
 
-* drive the drains of off hv NMOS switches with 1 and 8 fingers of 1 um, gate and source at 0 V
+* drive the drains of off single-finger hv NMOS switches of 1 and 8 um at L = 0.6 um, gate and source at 0 V
 Vsa sa 0 dc 0 ac 1
-XSa sa 0 0 0 sg13_hv_nmos w=1u l=0.45u ng=1
+XSa sa 0 0 0 sg13_hv_nmos w=1u l=0.6u ng=1
 Vsb sb 0 dc 0 ac 1
-XSb sb 0 0 0 sg13_hv_nmos w=8u l=0.45u ng=8
+XSb sb 0 0 0 sg13_hv_nmos w=8u l=0.6u ng=1
 
 .control
 * read the DC figures

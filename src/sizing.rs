@@ -25,9 +25,9 @@ pub const KV_RATIO_MAX: f64 = 3.0;
 /// Input frequency of the line.
 const FREQUENCY_HZ: f64 = 1.25e9;
 
-/// Largest sides of the bank's caps that the fits try; a unit past 4 um puts stage 4 near half a period.
+/// Largest sides of the bank's caps that the fits try; a least bit past 4 um puts stage 4 near half a period.
 const FIXED_SIDE_MAX_NM: i64 = 30_000;
-const UNIT_SIDE_MAX_NM: i64 = 4_000;
+const LEAST_SIDE_MAX_NM: i64 = 4_000;
 
 /// Width of every rppd that the line sizes by length.
 const LINE_RPPD_WIDTH_NM: i64 = 1_000;
@@ -193,7 +193,7 @@ fn worst_step(line: &Line, corners: &[Corner], table: &KitTable) -> Result<f64> 
     Ok(line_at_every_corner(line, corners, table)?.iter().map(|(_, figures)| figures.measured.step_over_range).fold(f64::NEG_INFINITY, f64::max))
 }
 
-/// Size the line: fixed cap from the cell delay at code 0, unit cap from the code step, steering from the window at the highest vdd.
+/// Size the line: fixed cap from the cell delay at code 0, bit caps from the code step, steering from the window at the highest vdd.
 pub fn size_vcdl(spec: &Spec, cml_sizing: &CmlSizing, corners: &[Corner], table: &KitTable) -> Result<VcdlSizing> {
     let intent = &spec.vcdl;
     let typical_corner = corners.iter().find(|corner| corner.name == "tt").ok_or_else(|| anyhow!("the corners hold no tt, where the line is sized"))?;
@@ -202,11 +202,11 @@ pub fn size_vcdl(spec: &Spec, cml_sizing: &CmlSizing, corners: &[Corner], table:
     let highest = corners.iter().map(|corner| corner.vdd).fold(f64::NEG_INFINITY, f64::max);
 
     // Start from first cuts, which the fits below replace
-    let first_unit = Cmim::new(1_500, 1_500)?;
+    let first_bits = vcdl::weighted_bits(typical, &Cmim::new(1_500, 1_500)?)?;
     let mut line = Line {
         stage: cml_sizing.stage,
         reference: cml_sizing.reference,
-        bank: Bank { fixed: Cmim::new(5_000, 5_000)?, unit: first_unit, switch_width_nm: nanometres(intent.switch_width_um), switch_length_nm: nanometres(intent.switch_length_um) },
+        bank: Bank { fixed: Cmim::new(5_000, 5_000)?, bits: first_bits, switch_width_nm: nanometres(intent.switch_width_um), switch_length_nm: nanometres(intent.switch_length_um) },
         steering: Steering {
             device: Mos::hv_nmos(nanometres(intent.steering_width_um), nanometres(intent.steering_length_um), intent.steering_fingers)?,
             degeneration: Rppd::new(LINE_RPPD_WIDTH_NM, 3_000)?,
@@ -236,15 +236,20 @@ pub fn size_vcdl(spec: &Spec, cml_sizing: &CmlSizing, corners: &[Corner], table:
     })
     .context("sizing the steering degeneration")?;
 
-    // Fit the fixed cap, then the unit, twice, because the off units load code 0
+    // Fit the fixed cap, then the least bit, twice, because the off bits load code 0
+    // Each larger bit is a square of its weight in the least bit's capacitance, perimeter included, at tt.
     for _ in 0..2 {
         line.bank.fixed = fit_square(intent.cell_delay_ps * 1e-12, FIXED_SIDE_MAX_NM, |fixed| {
             let trial = Line { bank: Bank { fixed: *fixed, ..line.bank }, ..line };
             Ok(vcdl::cell_delay(typical, &trial, 1, 0, FREQUENCY_HZ)?.value)
         })
         .context("sizing the fixed cap from the cell delay at code 0")?;
-        line.bank.unit = fit_square(intent.step_over_range, UNIT_SIDE_MAX_NM, |unit| worst_step(&Line { bank: Bank { unit: *unit, ..line.bank }, ..line }, corners, table))
-            .context("sizing the unit cap from the code step")?;
+        let least = fit_square(intent.step_over_range, LEAST_SIDE_MAX_NM, |least| {
+            let trial = Line { bank: Bank { bits: vcdl::weighted_bits(typical, least)?, ..line.bank }, ..line };
+            worst_step(&trial, corners, table)
+        })
+        .context("sizing the least bit's cap from the code step")?;
+        line.bank.bits = vcdl::weighted_bits(typical, &least)?;
     }
 
     // Copy the tail mirror at a fraction of its current for the shift bias
@@ -290,19 +295,15 @@ pub fn code_shift(shifter: &Cell) -> Result<Cell> {
     Ok(cell)
 }
 
-/// The bank: a fixed unit and 15 equal units behind binary-weighted hv NMOS switches.
+/// The bank: a fixed cap, and a binary-weighted cap behind a single-finger hv NMOS switch for each bit.
 pub fn cap_bank(sizing: &VcdlSizing) -> Result<Cell> {
     let bank = &sizing.line.bank;
     let mut cell = Cell::new("cap_bank", &["out", "g0", "g1", "g2", "g3", "vss"]);
     cell.add("XCF", Device::Cap(bank.fixed), &["out", "vss"])?;
-    for (bit, units) in vcdl::BIT_UNITS.iter().enumerate() {
-        let plate = format!("s{bit}");
-        for unit in 0..*units {
-            let name = if *units == 1 { format!("XC{bit}") } else { format!("XC{bit}{}", (b'A' + unit as u8) as char) };
-            cell.add(&name, Device::Cap(bank.unit), &["out", &plate])?;
-        }
+    for (bit, cap) in bank.bits.iter().enumerate() {
+        cell.add(&format!("XC{bit}"), Device::Cap(*cap), &["out", &format!("s{bit}")])?;
     }
-    for bit in 0..vcdl::BIT_UNITS.len() {
+    for bit in 0..vcdl::BIT_WEIGHTS.len() {
         cell.add(&format!("XM{bit}"), Device::Mos(bank.switch(bit)?), &[&format!("s{bit}"), &format!("g{bit}"), "vss", "vss"])?;
     }
     cell.check_wiring()?;
@@ -401,10 +402,21 @@ pub fn line_from_design(design: &Design, spec: &Spec) -> Result<Line> {
         Device::Mos(mos) => mos,
         other => bail!("vcdl_mix XM1 is a {}, not a MOSFET", other.model()),
     };
+    let bits = [cap("XC0")?, cap("XC1")?, cap("XC2")?, cap("XC3")?];
+    let bank_read = Bank { fixed: cap("XCF")?, bits, switch_width_nm: switch.width_nm(), switch_length_nm: switch.length_nm() };
+    for bit in 1..bits.len() {
+        let found = match device(bank, &format!("XM{bit}"))? {
+            Device::Mos(mos) => mos,
+            other => bail!("cap_bank XM{bit} is a {}, not a MOSFET", other.model()),
+        };
+        if found != bank_read.switch(bit)? {
+            bail!("cap_bank XM{bit} is not {} times XM0 in one finger", vcdl::BIT_WEIGHTS[bit]);
+        }
+    }
     Ok(Line {
         stage: cml_sizing.stage,
         reference: cml_sizing.reference,
-        bank: Bank { fixed: cap("XCF")?, unit: cap("XC0")?, switch_width_nm: switch.width_nm(), switch_length_nm: switch.length_nm() },
+        bank: bank_read,
         steering: Steering { device: steering, degeneration: resistor(mix, "XR3")? },
         divider_top: resistor(shift, "XR1")?,
         divider_bottom: resistor(shift, "XR2")?,
@@ -584,8 +596,8 @@ mod tests {
         let placed: Vec<&str> = vcdl.subcells.iter().map(|subcell| subcell.name.as_str()).collect();
         assert_eq!(placed, ["XCS", "XS1", "XS2", "XS3", "XS4", "XSH", "XMIX", "XBUF"]);
         let bank = design.cell("cap_bank").unwrap();
-        assert_eq!(bank.instances.len(), 20);
-        assert!(bank.instance("XC3H").is_some() && bank.instance("XC2D").is_some() && bank.instance("XC0").is_some());
+        assert_eq!(bank.instances.len(), 9);
+        assert!(bank.instance("XCF").is_some() && bank.instance("XC3").is_some() && bank.instance("XM3").is_some() && bank.instance("XC3H").is_none());
         assert_eq!(design.cell("vcdl_mix").unwrap().ports[6..8], ["sctrl".to_string(), "sref".to_string()]);
     }
 
@@ -631,6 +643,23 @@ mod tests {
         assert!(check_line("R7", &figures(3.0001, 1.0), None, Some(KV_RATIO_MAX)).unwrap_err().to_string().starts_with("R7"));
         let empty = PerCorner { name: "x".into(), figures: Vec::new() };
         assert!(check_line("R7", &empty, None, Some(3.0)).is_err());
+    }
+
+    #[test]
+    fn bank_reads_back_and_a_stray_switch_fails() {
+        let intent = spec();
+        let mut design = size(&intent, &all_corners()).unwrap();
+        let line = line_from_design(&design, &intent).unwrap();
+        assert_eq!(line.bank.switch_length_nm, 600);
+        for (bit, cap) in line.bank.bits.iter().enumerate() {
+            let switch = line.bank.switch(bit).unwrap();
+            println!("bit {bit}: cap {} nm, switch {} nm in {} finger", cap.width_nm(), switch.width_nm(), switch.fingers());
+            assert_eq!(switch.fingers(), 1);
+        }
+        let bank = design.cells.iter_mut().find(|cell| cell.name == "cap_bank").unwrap();
+        bank.instances.iter_mut().find(|instance| instance.name == "XM2").unwrap().device = Device::Mos(Mos::hv_nmos(4_000, 600, 2).unwrap());
+        let error = line_from_design(&design, &intent).unwrap_err().to_string();
+        assert!(error.contains("XM2"), "{error}");
     }
 
     #[test]

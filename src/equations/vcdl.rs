@@ -3,13 +3,13 @@
 use super::cml::{self, Load, Reference, Stage};
 use super::{CurrentTable, Figure, KitCorner, KitTable, PerCorner, Supply};
 use crate::corners::Corner;
-use crate::devices::{Cmim, Mos, Rppd};
+use crate::devices::{Cmim, Mos, Rppd, GRID_NM};
 use crate::measure::{self, CodeDelays, VcdlDelays, VcdlFigures};
 use anyhow::{anyhow, bail, Result};
 use std::collections::BTreeMap;
 
-/// Units of cap_cmim behind each switch of the bank, least significant bit first.
-pub const BIT_UNITS: [u32; 4] = [1, 2, 4, 8];
+/// Weight of each bit of the bank, least significant first.
+pub const BIT_WEIGHTS: [u32; 4] = [1, 2, 4, 8];
 
 /// The vctrl step of the Kv points inside each end of the window, as the bench takes them.
 pub const KV_STEP_V: f64 = 0.05;
@@ -20,25 +20,57 @@ pub const KV_CODES: [u32; 3] = [0, 8, 15];
 /// Cells in the stages before the mixer, the last of which also drives the mixer's early pair.
 const CELLS_BEFORE_MIXER: u32 = 6;
 
-/// The kit table's off switches: one finger and eight fingers of 1 um.
-const SWITCH_TABLE_WIDTH_NM: f64 = 1_000.0;
-const SWITCH_TABLE_FINGERS: f64 = 8.0;
+/// The kit table's off switches: single fingers of 1 um and 8 um at L = 0.6 um.
+const SWITCH_TABLE_NARROW_NM: f64 = 1_000.0;
+const SWITCH_TABLE_WIDE_NM: f64 = 8_000.0;
+pub const SWITCH_TABLE_LENGTH_NM: i64 = 600;
 
-/// One cap_bank: a fixed unit, 15 equal units behind four binary-weighted hv NMOS switches.
+/// One cap_bank: a fixed cap, and for each bit one square cap behind a single-finger hv NMOS switch.
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Bank {
     pub fixed: Cmim,
-    pub unit: Cmim,
+    pub bits: [Cmim; 4],
     pub switch_width_nm: i64,
     pub switch_length_nm: i64,
 }
 
 impl Bank {
-    /// The switch of one bit, one finger for each unit it carries.
+    /// The switch of one bit, one finger as wide as the bit's weight in switch widths.
     pub fn switch(&self, bit: usize) -> Result<Mos> {
-        let units = BIT_UNITS[bit];
-        Ok(Mos::hv_nmos(self.switch_width_nm * units as i64, self.switch_length_nm, units)?)
+        let weight = *BIT_WEIGHTS.get(bit).ok_or_else(|| anyhow!("the bank has no bit {bit}"))?;
+        Ok(Mos::hv_nmos(self.switch_width_nm * weight as i64, self.switch_length_nm, 1)?)
     }
+}
+
+/// The square cap_cmim on the grid nearest to `weight` times the capacitance of `least`, by the kit's area and perimeter model.
+pub fn weighted_square(kit: &KitCorner, least: &Cmim, weight: u32) -> Result<Cmim> {
+    if least.width_nm() != least.length_nm() {
+        bail!("the least bit's cap of {} by {} nm is not square", least.width_nm(), least.length_nm());
+    }
+    let target = weight as f64 * cml::cmim_capacitance(kit, least)?;
+    let at = |steps: i64| -> Result<f64> { cml::cmim_capacitance(kit, &Cmim::new(steps * GRID_NM, steps * GRID_NM)?) };
+
+    // Bisect on grid steps between the least side and a side that holds the weight in area alone
+    let (mut low, mut high) = (least.width_nm() / GRID_NM, least.width_nm() * weight.max(1) as i64 / GRID_NM + 1);
+    while high - low > 1 {
+        let middle = (low + high) / 2;
+        if at(middle)? < target {
+            low = middle;
+        } else {
+            high = middle;
+        }
+    }
+    let nearer = if (at(low)? - target).abs() <= (at(high)? - target).abs() { low } else { high };
+    Ok(Cmim::new(nearer * GRID_NM, nearer * GRID_NM)?)
+}
+
+/// The caps of every bit, from the least one given.
+pub fn weighted_bits(kit: &KitCorner, least: &Cmim) -> Result<[Cmim; 4]> {
+    let mut bits = [*least; 4];
+    for (bit, weight) in BIT_WEIGHTS.iter().enumerate().skip(1) {
+        bits[bit] = weighted_square(kit, least, *weight)?;
+    }
+    Ok(bits)
 }
 
 /// The mixer's steering pair with its source degeneration.
@@ -80,40 +112,45 @@ pub struct Line {
 
 // Load the outputs
 
-/// Capacitance at the drain of an off switch, interpolated in fingers between the kit table's two switches.
+/// Capacitance at the drain of an off single-finger switch, interpolated in width between the kit table's two switches.
 pub fn switch_capacitance(kit: &KitCorner, switch: &Mos) -> Result<f64> {
-    let single = cml::positive(kit, "hv_cdd_1u_f")?;
-    let eight = cml::positive(kit, "hv_cdd_8u_f")?;
-    if eight <= single {
-        bail!("kit table [{}]: the 8-finger switch ({eight} F) does not exceed the single finger ({single} F)", kit.corner);
+    if switch.fingers() != 1 || switch.length_nm() != SWITCH_TABLE_LENGTH_NM {
+        bail!(
+            "the kit table holds single-finger switches at L = {SWITCH_TABLE_LENGTH_NM} nm, not {} fingers at L = {} nm",
+            switch.fingers(),
+            switch.length_nm()
+        );
     }
-    let fingers = switch.fingers() as f64;
-    let finger_width = switch.width_nm() as f64 / fingers;
-    Ok((single + (fingers - 1.0) * (eight - single) / (SWITCH_TABLE_FINGERS - 1.0)) * finger_width / SWITCH_TABLE_WIDTH_NM)
+    let narrow = cml::positive(kit, "hv_cdd_1u_f")?;
+    let wide = cml::positive(kit, "hv_cdd_8u_f")?;
+    if wide <= narrow {
+        bail!("kit table [{}]: the 8 um switch ({wide} F) does not exceed the 1 um switch ({narrow} F)", kit.corner);
+    }
+    let slope = (wide - narrow) / (SWITCH_TABLE_WIDE_NM - SWITCH_TABLE_NARROW_NM);
+    Ok(narrow + (switch.width_nm() as f64 - SWITCH_TABLE_NARROW_NM) * slope)
 }
 
-/// Capacitance of one bank at a code: the fixed unit, the on units, and the off units in series with their switch's drain.
+/// Capacitance of one bank at a code: the fixed cap, the caps of the on bits, and those of the off bits in series with their switch's drain.
 pub fn bank_capacitance(kit: &KitCorner, bank: &Bank, code: u32) -> Result<Figure> {
     if code >= measure::CODES {
         bail!("code {code} lies past the last code {}", measure::CODES - 1);
     }
     let fixed = cml::cmim_capacitance(kit, &bank.fixed)?;
-    let unit = cml::cmim_capacitance(kit, &bank.unit)?;
     let (mut on, mut off) = (0.0, 0.0);
-    for (bit, units) in BIT_UNITS.iter().enumerate() {
-        let caps = *units as f64 * unit;
+    for (bit, cap) in bank.bits.iter().enumerate() {
+        let cap = cml::cmim_capacitance(kit, cap)?;
         if code >> bit & 1 == 1 {
-            on += caps;
+            on += cap;
         } else {
             let drain = switch_capacitance(kit, &bank.switch(bit)?)?;
-            off += caps * drain / (caps + drain);
+            off += cap * drain / (cap + drain);
         }
     }
     Ok(Figure::new("bank capacitance", fixed + on + off, "F")
-        .term("fixed unit", fixed, "F")
-        .term("one unit", unit, "F")
-        .term("on units", on, "F")
-        .term("off units through their switches", off, "F"))
+        .term("fixed cap", fixed, "F")
+        .term("least bit", cml::cmim_capacitance(kit, &bank.bits[0])?, "F")
+        .term("on bits", on, "F")
+        .term("off bits through their switches", off, "F"))
 }
 
 /// Delay of one cml_stage cell with a bank on each output, driving `bases` pairs.
@@ -397,7 +434,7 @@ mod tests {
         Line {
             stage: Stage { pair: Npn13G2::new(1).unwrap(), load: Rppd::new(1_000, 7_130).unwrap(), tail, degeneration },
             reference: Reference { resistor: Rppd::new(1_000, 43_715).unwrap(), device: tail, degeneration },
-            bank: Bank { fixed: Cmim::new(5_500, 5_500).unwrap(), unit: Cmim::new(1_505, 1_505).unwrap(), switch_width_nm: 1_000, switch_length_nm: 450 },
+            bank: Bank { fixed: Cmim::new(5_500, 5_500).unwrap(), bits: weighted_bits(&kit("tt"), &Cmim::new(1_505, 1_505).unwrap()).unwrap(), switch_width_nm: 1_000, switch_length_nm: 600 },
             steering: Steering { device: Mos::hv_nmos(20_000, 500, 2).unwrap(), degeneration: Rppd::new(1_000, 3_000).unwrap() },
             divider_top: Rppd::new(1_000, 52_100).unwrap(),
             divider_bottom: Rppd::new(1_000, 47_900).unwrap(),
@@ -409,12 +446,49 @@ mod tests {
     #[test]
     fn switch_capacitance_follows_the_table() {
         let kit = kit("tt");
-        let single = switch_capacitance(&kit, &Mos::hv_nmos(1_000, 450, 1).unwrap()).unwrap();
-        let eight = switch_capacitance(&kit, &Mos::hv_nmos(8_000, 450, 8).unwrap()).unwrap();
-        assert!((single / kit.value("hv_cdd_1u_f") - 1.0).abs() < 1e-12);
-        assert!((eight / kit.value("hv_cdd_8u_f") - 1.0).abs() < 1e-12);
-        assert!(switch_capacitance(&with(&kit, "hv_cdd_8u_f", kit.value("hv_cdd_1u_f")), &Mos::hv_nmos(1_000, 450, 1).unwrap()).is_err());
-        assert!(switch_capacitance(&with(&kit, "hv_cdd_1u_f", f64::NAN), &Mos::hv_nmos(1_000, 450, 1).unwrap()).is_err());
+        let narrow = switch_capacitance(&kit, &Mos::hv_nmos(1_000, 600, 1).unwrap()).unwrap();
+        let wide = switch_capacitance(&kit, &Mos::hv_nmos(8_000, 600, 1).unwrap()).unwrap();
+        assert!((narrow / kit.value("hv_cdd_1u_f") - 1.0).abs() < 1e-12);
+        assert!((wide / kit.value("hv_cdd_8u_f") - 1.0).abs() < 1e-12);
+        let middle = switch_capacitance(&kit, &Mos::hv_nmos(4_500, 600, 1).unwrap()).unwrap();
+        assert!((middle - (narrow + wide) / 2.0).abs() < 1e-21);
+        assert!(switch_capacitance(&with(&kit, "hv_cdd_8u_f", kit.value("hv_cdd_1u_f")), &Mos::hv_nmos(1_000, 600, 1).unwrap()).is_err());
+        assert!(switch_capacitance(&with(&kit, "hv_cdd_1u_f", f64::NAN), &Mos::hv_nmos(1_000, 600, 1).unwrap()).is_err());
+
+        // Only the table's own length and a single finger are read from it
+        assert!(switch_capacitance(&kit, &Mos::hv_nmos(2_000, 600, 2).unwrap()).is_err());
+        assert!(switch_capacitance(&kit, &Mos::hv_nmos(1_000, 450, 1).unwrap()).is_err());
+        assert!(switch_capacitance(&kit, &Mos::hv_nmos(1_000, 605, 1).unwrap()).is_err());
+    }
+
+    #[test]
+    fn switches_are_single_fingers_scaled_by_weight() {
+        let bank = line().bank;
+        for (bit, weight) in BIT_WEIGHTS.iter().enumerate() {
+            let switch = bank.switch(bit).unwrap();
+            assert_eq!((switch.width_nm(), switch.length_nm(), switch.fingers()), (1_000 * *weight as i64, 600, 1));
+        }
+        assert!(bank.switch(4).is_err());
+    }
+
+    #[test]
+    fn bit_caps_carry_their_weight_with_the_perimeter() {
+        let kit = kit("tt");
+        let least = Cmim::new(1_505, 1_505).unwrap();
+        let bits = weighted_bits(&kit, &least).unwrap();
+        let unit = cml::cmim_capacitance(&kit, &least).unwrap();
+        for (cap, weight) in bits.iter().zip(BIT_WEIGHTS) {
+            let ratio = cml::cmim_capacitance(&kit, cap).unwrap() / unit;
+            println!("bit of weight {weight}: {} nm, {ratio:.4} units", cap.width_nm());
+            assert!((ratio / weight as f64 - 1.0).abs() < 0.005, "weight {weight}: {ratio}");
+
+            // A square of the units' area alone would fall short, because it has less perimeter than its units
+            let area_only = 1_505.0 * (weight as f64).sqrt();
+            assert!(weight == 1 || cap.width_nm() as f64 > area_only, "weight {weight}: {} nm", cap.width_nm());
+        }
+        assert_eq!(bits[0], least);
+        assert!(weighted_square(&kit, &Cmim::new(1_505, 2_000).unwrap(), 2).is_err());
+        assert!(weighted_square(&with(&kit, "cmim_7u_f", -1.0), &least, 2).is_err());
     }
 
     #[test]
@@ -427,18 +501,19 @@ mod tests {
             last = bank.value;
         }
         let full = bank_capacitance(&kit, &line().bank, 15).unwrap();
-        assert!((full.value - full.get("fixed unit").unwrap() - 15.0 * full.get("one unit").unwrap()).abs() < 1e-21);
-        assert_eq!(full.get("off units through their switches"), Some(0.0));
+        let bits: f64 = line().bank.bits.iter().map(|cap| cml::cmim_capacitance(&kit, cap).unwrap()).sum();
+        assert!((full.value - full.get("fixed cap").unwrap() - bits).abs() < 1e-21);
+        assert_eq!(full.get("off bits through their switches"), Some(0.0));
         assert!(bank_capacitance(&kit, &line().bank, 16).is_err());
     }
 
     #[test]
-    fn off_units_count_less_than_on_units() {
+    fn off_bits_count_less_than_on_bits() {
         let kit = kit("tt");
         let empty = bank_capacitance(&kit, &line().bank, 0).unwrap();
-        let unit = empty.get("one unit").unwrap();
-        let off = empty.get("off units through their switches").unwrap();
-        assert!(off > 0.0 && off < 15.0 * unit, "{empty}");
+        let least = empty.get("least bit").unwrap();
+        let off = empty.get("off bits through their switches").unwrap();
+        assert!(off > 0.0 && off < 15.0 * least, "{empty}");
     }
 
     #[test]

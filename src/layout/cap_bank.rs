@@ -2,7 +2,7 @@
 
 use super::canvas::Canvas;
 use super::geometry::{snap_down, snap_up, Nm, Rect, Transform};
-use super::mos::{self, BAR_DEPTH};
+use super::mos;
 use super::pcells::{device_name, DeviceView, Views};
 use super::rules;
 use crate::circuit::{Cell, Instance};
@@ -16,24 +16,22 @@ const TIE: Nm = 700;
 const TIE_INSET: Nm = 300;
 const GAP: Nm = 400;
 const BIT_GAP: Nm = 1_000;
-const BUS: Nm = 300;
 const TAB: Nm = 400;
-const TAB_LENGTH: Nm = 1_000;
 const GATE_STUB: Nm = 600;
 const PLATE_GAP: Nm = 600;
 const ROW_GAP: Nm = 600;
 const OUT_SPACE: Nm = 400;
 const LEG: Nm = 1_000;
-const BUS_TAIL: Nm = 600;
+const LEG_CLEARANCE: Nm = 1_000;
 
-/// One bit of the bank: its switch and the units on the switch's drain.
+/// One bit of the bank: its switch and the cap on the switch's drain.
 #[derive(Debug)]
 pub struct Bit<'a> {
     pub switch: &'a Instance,
-    pub units: Vec<&'a Instance>,
+    pub cap: &'a Instance,
 }
 
-/// The bits, smallest first, the shared top-plate net and the unit fixed to ground, if any.
+/// The bits, smallest cap first, the shared top-plate net and the cap fixed to ground, if any.
 #[derive(Debug)]
 pub struct Bank<'a> {
     pub bits: Vec<Bit<'a>>,
@@ -41,44 +39,49 @@ pub struct Bank<'a> {
     pub fixed: Option<&'a Instance>,
 }
 
-/// Find the bits and the fixed unit from the nets.
+fn cap_area(instance: &Instance) -> i64 {
+    match instance.device {
+        Device::Cap(cap) => cap.width_nm() * cap.length_nm(),
+        _ => 0,
+    }
+}
+
+/// Find the bits and the fixed cap from the nets.
 pub fn bank(cell: &Cell) -> Result<Bank<'_>> {
     let switches: Vec<&Instance> = cell.instances.iter().filter(|instance| matches!(instance.device, Device::Mos(_))).collect();
     let caps: Vec<&Instance> = cell.instances.iter().filter(|instance| matches!(instance.device, Device::Cap(_))).collect();
     if switches.len() + caps.len() != cell.instances.len() {
-        bail!("a cap bank holds cap_cmim units and MOS switches only");
+        bail!("a cap bank holds cap_cmim and MOS switches only");
     }
     let ground = switches.first().map(|switch| switch.nets[2].clone()).ok_or_else(|| anyhow!("a cap bank needs switches"))?;
     if let Some(stray) = switches.iter().find(|switch| switch.nets[2] != ground) {
         bail!("{} has its source on {}, not on {ground}", stray.name, stray.nets[2]);
     }
 
-    // Split the fixed unit from the switched ones
-    let (fixed, units): (Vec<&Instance>, Vec<&Instance>) = caps.into_iter().partition(|cap| cap.nets[1] == ground);
+    // Split the fixed cap from the switched ones
+    let (fixed, switched): (Vec<&Instance>, Vec<&Instance>) = caps.into_iter().partition(|cap| cap.nets[1] == ground);
     if fixed.len() > 1 {
-        bail!("a cap bank holds one fixed unit, not {}", fixed.len());
+        bail!("a cap bank holds one fixed cap, not {}", fixed.len());
     }
-    let top = units.first().map(|unit| unit.nets[0].clone()).ok_or_else(|| anyhow!("a cap bank needs cap_cmim units"))?;
-    if let Some(stray) = units.iter().chain(&fixed).find(|unit| unit.nets[0] != top) {
+    let top = switched.first().map(|cap| cap.nets[0].clone()).ok_or_else(|| anyhow!("a cap bank needs switched caps"))?;
+    if let Some(stray) = switched.iter().chain(&fixed).find(|cap| cap.nets[0] != top) {
         bail!("{} is not on {top}", stray.name);
     }
-    if let Some(stray) = units.iter().find(|unit| unit.device != units[0].device) {
-        bail!("{} differs from the other units", stray.name);
-    }
 
-    // Group the units by the switch on their bottom plates
+    // Pair each switch with the one cap on its drain
     let mut found = Vec::new();
     for switch in switches {
-        let on_drain: Vec<&Instance> = units.iter().copied().filter(|unit| unit.nets[1] == switch.nets[0]).collect();
-        if on_drain.is_empty() {
-            bail!("{} switches no unit", switch.name);
+        let on_drain: Vec<&Instance> = switched.iter().copied().filter(|cap| cap.nets[1] == switch.nets[0]).collect();
+        match on_drain[..] {
+            [cap] => found.push(Bit { switch, cap }),
+            [] => bail!("{} switches no cap", switch.name),
+            _ => bail!("{} switches {} caps, not one", switch.name, on_drain.len()),
         }
-        found.push(Bit { switch, units: on_drain });
     }
-    if found.iter().map(|bit| bit.units.len()).sum::<usize>() != units.len() {
-        bail!("some units of {} sit on no switch", cell.name);
+    if found.len() != switched.len() {
+        bail!("some caps of {} sit on no switch", cell.name);
     }
-    found.sort_by_key(|bit| bit.units.len());
+    found.sort_by_key(|bit| cap_area(bit.cap));
     Ok(Bank { bits: found, top, fixed: fixed.first().copied() })
 }
 
@@ -87,112 +90,84 @@ fn view<'a>(views: &'a Views, instance: &Instance) -> Result<&'a DeviceView> {
     views.get(&name).ok_or_else(|| anyhow!("{}: no PCell view {name}", instance.name))
 }
 
-/// Draw the switches in a row over the vss rail, the largest bit's units in a row above the others
-/// and the fixed unit beside both rows, with the top plates joined in TopMetal1.
+/// Lay the switches on their side in a row over the vss rail, each bit's cap above its switch and the fixed cap
+/// at the end of the same row, all centred on one TopMetal1 band that runs to the out landing.
 pub fn draw(cell: &Cell, views: &Views) -> Result<Canvas> {
     let Bank { bits, top, fixed } = bank(cell)?;
-    let unit = view(views, bits[0].units[0])?;
-    let plate = unit.span("minus")?;
-    let upper = unit.span("plus")?;
     let mut canvas = Canvas::new(&cell.name);
     let mut spots: BTreeMap<String, (u8, Rect)> = BTreeMap::new();
     let metal1 = rules::metal(1)?;
-    let (high_bit, low_bits) = bits.split_last().ok_or_else(|| anyhow!("a cap bank needs bits"))?;
 
-    // Place the switches in a row above the rail, smallest first
+    // Turn each switch a quarter so that its width runs along the row, source down, drain up and gate pad at the right end
     let mut x = 0;
     let mut switches = Vec::new();
-    let row = RAIL + GAP + BAR_DEPTH + GATE_STUB;
     for bit in &bits {
         let switch = view(views, bit.switch)?;
-        let activ = switch.span("s")?.union(&switch.span("d")?);
-        let at = Transform::new(snap_down(x - switch.bbox.x0), row - activ.y0, false)?;
-        let first_gate = switch.shapes("g").first().map(|shape| shape.rect.centre_x()).ok_or_else(|| anyhow!("{}: no gate", switch.name))?;
-        switches.push(mos::place(&mut canvas, switch, at, "s", first_gate)?);
-        x += switch.bbox.width() + BIT_GAP;
-    }
-
-    // Join the drains above each switch and drop at the far end from the gate pad
-    // The largest bit sits in the upper row, so its drop stops on Metal4 and passes under the lower row.
-    let bus_y = switches.iter().map(|placed| placed.activ.y1).max().unwrap_or(row) + GAP;
-    let mut drops = Vec::new();
-    for (index, placed) in switches.iter().enumerate() {
-        let span = placed.drains.iter().copied().reduce(|a, b| a.union(&b)).ok_or_else(|| anyhow!("a switch has no drain"))?;
-        let bus = Rect::new(span.x0, bus_y, span.x1 + BUS_TAIL, bus_y + BUS)?;
-        canvas.rect(metal1, bus);
-        for drain in &placed.drains {
-            canvas.rect(metal1, Rect::new(drain.x0, drain.y0, drain.x1, bus.y1)?);
+        let gate = switch.span("g")?;
+        let at = Transform::new(snap_down(x + switch.bbox.y1), snap_up(RAIL + GAP - switch.bbox.x0), false)?.turned(1);
+        let placed = mos::place(&mut canvas, switch, at, "s", gate.centre_x())?;
+        if placed.sources.iter().chain(&placed.drains).any(|strip| strip.width() < strip.height()) || placed.drains[0].y0 < placed.sources[0].y1 {
+            bail!("{}: the turned switch does not lie with its source below its drain", switch.name);
         }
-        let drop_x = bus.x1 - rules::VIA_PAD / 2;
-        canvas.via_stack(1, if index + 1 == switches.len() { 4 } else { 5 }, drop_x, bus.centre_y())?;
-        drops.push((drop_x, bus.centre_y()));
+        x = placed.outline.x1 + BIT_GAP;
+        switches.push(placed);
     }
+    let switch_top = switches.iter().map(|placed| placed.outline.y1).max().unwrap_or(RAIL);
 
-    // Place the smaller bits in the lower row and join each bit's bottom plates down to its drop
-    let low_y = snap_up(bus_y + BUS + TAB_LENGTH - plate.y0);
+    // Centre every cap on one line above the switches
+    let fixed_view = fixed.map(|instance| view(views, instance)).transpose()?;
+    let cap_views = bits.iter().map(|bit| view(views, bit.cap)).collect::<Result<Vec<_>>>()?;
+    let tallest = cap_views.iter().chain(&fixed_view).map(|body| body.span("minus").map(|plate| plate.height())).collect::<Result<Vec<_>>>()?.into_iter().max().unwrap_or(0);
+    let centre = snap_up(switch_top + ROW_GAP + tallest / 2);
+    let at_centre = |body: &DeviceView, left: Nm| -> Result<(Transform, Rect)> {
+        let plate = body.span("minus")?;
+        let at = Transform::new(snap_up(left - plate.x0), snap_down(centre - plate.centre_y()), false)?;
+        Ok((at, plate.transformed(&at)))
+    };
+
+    // Place each bit's cap over its switch's drain and drop the drain to it in Metal5, as far from the gate pad as the plate allows
     let mut left = 0;
-    for (index, (bit, (drop_x, drop_y))) in low_bits.iter().zip(&drops).enumerate() {
-        let plates = unit_row(&mut canvas, unit, left, low_y, bit.units.len())?;
-        let tab_x = (*drop_x).clamp(plates.x0 + TAB / 2, plates.x1 - TAB / 2);
-        let jog = Rect::new(tab_x.min(*drop_x) - TAB / 2, drop_y - rules::VIA_PAD / 2, tab_x.max(*drop_x) + TAB / 2, drop_y + rules::VIA_PAD / 2)?;
-        if drops.iter().enumerate().any(|(other, (x, _))| other != index && jog.x0 - rules::LONE_PAD <= *x && *x <= jog.x1 + rules::LONE_PAD) {
-            bail!("{}: the plates lie too far from the switch, so the tab crosses another drop", bit.switch.name);
+    let mut plates = Vec::new();
+    for ((bit, body), placed) in bits.iter().zip(&cap_views).zip(&switches) {
+        let drain = placed.drains.iter().copied().reduce(|a, b| a.union(&b)).ok_or_else(|| anyhow!("{}: the switch has no drain", bit.switch.name))?;
+        let width = body.span("minus")?.width();
+        left = left.max(drain.x0 + rules::VIA_PAD / 2 + TAB / 2 - width);
+        let (at, plate) = at_centre(body, left)?;
+        let drop_x = snap_up((drain.x0 + rules::VIA_PAD / 2).max(plate.x0 + TAB / 2));
+        if drop_x + rules::VIA_PAD / 2 > drain.x1 || drop_x + TAB / 2 > plate.x1 {
+            bail!("{}: the cap's plate at x = {} nm does not reach over the drain", bit.switch.name, plate.x0);
         }
-        canvas.metal(5, Rect::new(tab_x - TAB / 2, drop_y - rules::VIA_PAD / 2, tab_x + TAB / 2, plates.y0)?)?;
-        canvas.metal(5, jog)?;
-        left = plates.x1 + PLATE_GAP;
-    }
-    let low_right = left - PLATE_GAP;
-
-    // Place the largest bit in the upper row and reach its plates from below in Metal4, through the lower row
-    let high_y = low_y + plate.height() + ROW_GAP;
-    let plates = unit_row(&mut canvas, unit, 0, high_y, high_bit.units.len())?;
-    let (drop_x, drop_y) = *drops.last().ok_or_else(|| anyhow!("a cap bank needs bits"))?;
-    if drop_x - rules::VIA_PAD / 2 < plates.x0 || drop_x + rules::VIA_PAD / 2 > plates.x1 {
-        bail!("{}: the drop at x = {drop_x} nm lies outside the upper row", high_bit.switch.name);
-    }
-    let landing_y = plates.y0 + rules::MIM_ENCLOSURE / 2;
-    canvas.via_stack(4, 5, drop_x, landing_y)?;
-    canvas.metal(4, Rect::new(drop_x - rules::VIA_PAD / 2, drop_y, drop_x + rules::VIA_PAD / 2, landing_y)?)?;
-    let rows_right = low_right.max(plates.x1);
-
-    // Put the out landing right of the rows and the fixed unit beyond it, centred on the rows
-    let via_pad = rules::TOP_VIA1_SIZE + 2 * rules::TOP_METAL1_OVER_TOP_VIA1;
-    let out_x = snap_up(rows_right + OUT_SPACE + via_pad / 2);
-    let middle = snap_down((low_y + plate.y0 + high_y + plate.y1) / 2);
-    let mut column = Rect::new(out_x - rules::TOP_METAL1_WIDTH / 2, 0, out_x + rules::TOP_METAL1_WIDTH / 2, 5)?;
-    if let Some(instance) = fixed {
-        let body = view(views, instance)?;
-        let bottom = body.span("minus")?;
-        let at = Transform::new(out_x + via_pad / 2 + OUT_SPACE - bottom.x0, snap_down(middle - bottom.centre_y()), false)?;
         canvas.place(&body.name, at);
-        let bottom = bottom.transformed(&at);
-        column.x1 = column.x1.max(body.span("plus")?.transformed(&at).x0 + rules::TOP_METAL1_OVER_TOP_VIA1);
-        let leg_x = bottom.centre_x() / 10 * 10;
-        canvas.metal(5, Rect::new(leg_x - LEG / 2, RAIL / 2 - rules::VIA_PAD / 2, leg_x + LEG / 2, bottom.y0 + LEG)?)?;
-        canvas.via_stack(1, 5, leg_x, RAIL / 2)?;
+        canvas.via_stack(1, 5, drop_x, drain.centre_y())?;
+        canvas.metal(5, Rect::new(drop_x - TAB / 2, drain.centre_y() - rules::VIA_PAD / 2, drop_x + TAB / 2, plate.y0 + TAB)?)?;
+        plates.push(plate);
+        left = plate.x1 + PLATE_GAP;
     }
 
-    // Run a TopMetal1 band along each row's top plates into one column at the landing
-    // Two bands of the minimum width keep less TopMetal1 over the bottom plates than one sheet, and their gap still meets TM1.b.
-    let mut bands = Vec::new();
-    for y in [low_y, high_y] {
-        let y0 = snap_down(y + upper.centre_y() - rules::TOP_METAL1_WIDTH / 2);
-        let band = Rect::new(-plate.x0 + upper.x0, y0, column.x1, y0 + rules::TOP_METAL1_WIDTH)?;
-        if band.y0 > y + upper.y0 || band.y1 < y + upper.y1 {
-            bail!("{}: the top plate is taller than a TopMetal1 band", unit.name);
-        }
-        canvas.rect(rules::TOP_METAL1, band);
-        bands.push(band);
+    // Put the fixed cap at the end of the row and drop its plate to the rail clear of every gate
+    let pads: Vec<Nm> = switches.iter().map(|placed| placed.pad.centre_x()).collect();
+    if let (Some(instance), Some(body)) = (fixed, fixed_view) {
+        let (at, plate) = at_centre(body, left)?;
+        canvas.place(&body.name, at);
+        let clear = |x: Nm| pads.iter().all(|pad| (pad - x).abs() >= LEG_CLEARANCE);
+        let leg_x = [plate.x0 + LEG / 2, plate.x1 - LEG / 2]
+            .into_iter()
+            .map(|x| x / 10 * 10)
+            .find(|x| clear(*x))
+            .ok_or_else(|| anyhow!("{}: a gate pad lies under both ends of the fixed cap", instance.name))?;
+        canvas.metal(5, Rect::new(leg_x - LEG / 2, RAIL / 2 - rules::VIA_PAD / 2, leg_x + LEG / 2, plate.y0 + LEG)?)?;
+        canvas.via_stack(1, 5, leg_x, RAIL / 2)?;
+        plates.push(plate);
     }
-    if bands[1].y0 - bands[0].y1 < rules::TOP_METAL1_WIDTH {
-        bail!("the TopMetal1 bands of the two rows lie {} nm apart", bands[1].y0 - bands[0].y1);
-    }
-    column.y0 = bands[0].y0;
-    column.y1 = bands[1].y1;
-    canvas.rect(rules::TOP_METAL1, column);
-    canvas.rect(rules::TOP_VIA1, Rect::centred(out_x, middle, rules::TOP_VIA1_SIZE, rules::TOP_VIA1_SIZE)?);
-    let landing = Rect::centred(out_x, middle, via_pad, via_pad)?;
+    let row_right = plates.iter().map(|plate| plate.x1).max().ok_or_else(|| anyhow!("a cap bank needs caps"))?;
+
+    // Run a TopMetal1 band along the row's centre line into the out landing right of the row
+    let via_pad = rules::TOP_VIA1_SIZE + 2 * rules::TOP_METAL1_OVER_TOP_VIA1;
+    let out_x = snap_up(row_right + OUT_SPACE + via_pad / 2);
+    let band = Rect::new(plates[0].x0 + rules::MIM_ENCLOSURE, centre - rules::TOP_METAL1_WIDTH / 2, out_x + via_pad / 2, centre + rules::TOP_METAL1_WIDTH / 2)?;
+    canvas.rect(rules::TOP_METAL1, band);
+    canvas.rect(rules::TOP_VIA1, Rect::centred(out_x, centre, rules::TOP_VIA1_SIZE, rules::TOP_VIA1_SIZE)?);
+    let landing = Rect::centred(out_x, centre, via_pad, via_pad)?;
     canvas.metal(5, landing)?;
     spots.insert(top, (5, landing));
 
@@ -226,78 +201,35 @@ pub fn draw(cell: &Cell, views: &Views) -> Result<Canvas> {
     Ok(canvas)
 }
 
-/// Place `count` units side by side with the left edge of their bottom plates at `left`, and join the plates in Metal5.
-fn unit_row(canvas: &mut Canvas, unit: &DeviceView, left: Nm, y: Nm, count: usize) -> Result<Rect> {
-    let plate = unit.span("minus")?;
-    for index in 0..count as Nm {
-        canvas.place(&unit.name, Transform::new(left - plate.x0 + index * plate.width(), y, false)?);
-    }
-    let plates = Rect::new(left, y + plate.y0, left + plate.width() * count as Nm, y + plate.y1)?;
-    canvas.metal(5, plates)?;
-    Ok(plates)
-}
-
 #[cfg(test)]
 mod tests {
     use super::*;
     use crate::devices::{Cmim, Mos};
-    use crate::layout::pcells::Terminal;
-    use std::path::PathBuf;
+    use crate::layout::mock;
 
-    fn unit() -> Device {
-        Device::Cap(Cmim::new(1_505, 1_505).unwrap())
-    }
+    const SIDES: [i64; 4] = [1_620, 2_315, 3_290, 4_675];
 
     fn bank_cell(fixed: bool) -> Cell {
         let mut cell = Cell::new("cap_bank", &["out", "g0", "g1", "g2", "g3", "vss"]);
         if fixed {
-            cell.add("XCF", Device::Cap(Cmim::new(5_500, 5_500).unwrap()), &["out", "vss"]).unwrap();
+            cell.add("XCF", Device::Cap(Cmim::new(4_135, 4_135).unwrap()), &["out", "vss"]).unwrap();
         }
         for bit in (0..4).rev() {
-            for unit_index in 0..1 << bit {
-                let node = format!("s{bit}");
-                cell.add(&format!("XC{bit}_{unit_index}"), unit(), &["out", &node]).unwrap();
-            }
-            let fingers = 1u32 << bit;
-            let switch = Device::Mos(Mos::hv_nmos(1_000 * fingers as i64, 450, fingers).unwrap());
-            cell.add(&format!("XM{bit}"), switch, &[&format!("s{bit}"), &format!("g{bit}"), "vss", "vss"]).unwrap();
+            let node = format!("s{bit}");
+            cell.add(&format!("XC{bit}"), Device::Cap(Cmim::new(SIDES[bit], SIDES[bit]).unwrap()), &["out", &node]).unwrap();
+            let switch = Device::Mos(Mos::hv_nmos(1_000 << bit, 600, 1).unwrap());
+            cell.add(&format!("XM{bit}"), switch, &[&node, &format!("g{bit}"), "vss", "vss"]).unwrap();
         }
         cell
     }
 
-    // Outlines and terminals as the kit's PCells draw these sizes
-    fn views(cell: &Cell) -> Views {
-        let metal1 = rules::metal(1).unwrap();
-        let terminal = |name: &str, layer, rect: [Nm; 4]| Terminal { name: name.into(), layer, rect: Rect::from_corners(rect).unwrap() };
-        let mut views = Views::new();
-        for instance in &cell.instances {
-            let name = device_name(&instance.device);
-            let (pcell, bbox, terminals) = match instance.device {
-                Device::Cap(cap) => {
-                    let side = cap.width_nm();
-                    let terminals = vec![
-                        terminal("plus", rules::TOP_METAL1, [370, 370, side - 370, side - 370]),
-                        terminal("minus", rules::metal(5).unwrap(), [-600, -600, side + 600, side + 600]),
-                    ];
-                    ("cmim", [-600, -600, side + 600, side + 600], terminals)
-                }
-                Device::Mos(mos) => {
-                    let fingers = mos.fingers() as Nm;
-                    let mut terminals = Vec::new();
-                    for strip in 0..=fingers {
-                        terminals.push(terminal(["s", "d"][strip as usize % 2], metal1, [70 + strip * 830, 0, 230 + strip * 830, 1_000]));
-                    }
-                    for finger in 0..fingers {
-                        terminals.push(terminal("g", rules::GATPOLY, [340 + finger * 830, -180, 790 + finger * 830, 1_180]));
-                    }
-                    ("nmosHV", [-270, -520, 1_400 + (fingers - 1) * 830, 1_520], terminals)
-                }
-                _ => unreachable!(),
-            };
-            let view = DeviceView { name: name.clone(), pcell: pcell.into(), gds: PathBuf::new(), bbox: Rect::from_corners(bbox).unwrap(), terminals };
-            views.insert(name, view);
-        }
-        views
+    fn mims(canvas: &Canvas, views: &Views) -> Vec<Rect> {
+        canvas
+            .placed
+            .iter()
+            .filter(|placed| views[&placed.device].pcell == "cmim")
+            .map(|placed| views[&placed.device].span("minus").unwrap().transformed(&placed.transform).grown(-rules::MIM_ENCLOSURE).unwrap())
+            .collect()
     }
 
     #[test]
@@ -306,62 +238,107 @@ mod tests {
         let found = bank(&cell).unwrap();
         assert_eq!(found.top, "out");
         assert_eq!(found.fixed.unwrap().name, "XCF");
-        let bits: Vec<(&str, usize)> = found.bits.iter().map(|bit| (bit.switch.name.as_str(), bit.units.len())).collect();
+        let bits: Vec<(&str, &str)> = found.bits.iter().map(|bit| (bit.switch.name.as_str(), bit.cap.name.as_str())).collect();
         println!("bits: {bits:?}");
-        assert_eq!(bits, [("XM0", 1), ("XM1", 2), ("XM2", 4), ("XM3", 8)]);
+        assert_eq!(bits, [("XM0", "XC0"), ("XM1", "XC1"), ("XM2", "XC2"), ("XM3", "XC3")]);
         assert!(bank(&bank_cell(false)).unwrap().fixed.is_none());
     }
 
     #[test]
-    fn stray_unit_fails() {
+    fn stray_caps_fail() {
         let mut cell = bank_cell(false);
-        cell.add("XC9", unit(), &["out", "s9"]).unwrap();
+        cell.add("XC9", Device::Cap(Cmim::new(1_620, 1_620).unwrap()), &["out", "s9"]).unwrap();
         assert!(bank(&cell).unwrap_err().to_string().contains("sit on no switch"));
+        let mut cell = bank_cell(false);
+        cell.add("XC9", Device::Cap(Cmim::new(1_620, 1_620).unwrap()), &["out", "s2"]).unwrap();
+        assert!(bank(&cell).unwrap_err().to_string().contains("XM2 switches 2 caps"));
+        let mut cell = bank_cell(false);
+        cell.instances.retain(|instance| instance.name != "XC1");
+        assert!(bank(&cell).unwrap_err().to_string().contains("XM1 switches no cap"));
         let mut cell = bank_cell(false);
         cell.instances[0].nets[0] = "other".into();
         assert!(bank(&cell).unwrap_err().to_string().contains("is not on"));
         let mut cell = bank_cell(true);
         cell.add("XCG", Device::Cap(Cmim::new(5_500, 5_500).unwrap()), &["out", "vss"]).unwrap();
-        assert!(bank(&cell).unwrap_err().to_string().contains("one fixed unit"));
+        assert!(bank(&cell).unwrap_err().to_string().contains("one fixed cap"));
     }
 
     #[test]
-    fn rows_are_compact_and_plates_apart() {
+    fn row_is_compact_and_plates_apart() {
         let cell = bank_cell(true);
-        let views = views(&cell);
+        let views = mock::views(&[&cell]);
         let canvas = draw(&cell, &views).unwrap();
         let outline = canvas.bbox(&views).unwrap();
         println!("bank of {} x {} nm", outline.width(), outline.height());
-        assert!(outline.width() < 35_000 && outline.height() < 15_000);
+        assert!(outline.width() < 30_000 && outline.height() < 12_000);
 
-        // Check that the units fill two rows and no two MIM areas touch
-        let mims: Vec<Rect> = canvas
-            .placed
-            .iter()
-            .map(|placed| (views[&placed.device].pcell.as_str(), views[&placed.device].span("minus").ok().map(|plate| plate.transformed(&placed.transform))))
-            .filter_map(|(pcell, plate)| if pcell == "cmim" { plate } else { None })
-            .map(|plate| plate.grown(-rules::MIM_ENCLOSURE).unwrap())
-            .collect();
-        assert_eq!(mims.len(), 16);
-        let rows: std::collections::BTreeSet<Nm> = mims.iter().filter(|mim| mim.width() < 2_000).map(|mim| mim.y0).collect();
-        assert_eq!(rows.len(), 2);
+        // Check that the caps share one centre line and no two MIM areas touch
+        let mims = mims(&canvas, &views);
+        assert_eq!(mims.len(), 5);
+        assert!(mims.iter().all(|mim| mim.centre_y() == mims[0].centre_y()));
         for (index, a) in mims.iter().enumerate() {
             for b in &mims[index + 1..] {
                 assert!(!a.grown(295).unwrap().overlaps(b), "{a:?} and {b:?} are under the MIM space");
             }
         }
 
-        // Check that the TopMetal1 bands reach every top plate and the out landing
+        // Check that the TopMetal1 band reaches every top plate and the out landing
         let bands: Vec<Rect> = canvas.shapes.iter().filter(|(layer, _)| *layer == rules::TOP_METAL1).map(|(_, rect)| *rect).collect();
-        assert_eq!(bands.len(), 3);
+        assert_eq!(bands.len(), 1);
         let out = canvas.labels.iter().find(|label| label.text == "out").unwrap();
         assert_eq!(out.level, 5);
-        assert!(bands.iter().any(|band| band.contains(&out.rect)));
+        assert!(bands[0].contains(&out.rect));
         for mim in &mims {
-            assert!(bands.iter().any(|band| band.overlaps(mim)));
+            assert!(bands[0].overlaps(mim));
         }
         let mut labelled: Vec<&str> = canvas.labels.iter().map(|label| label.text.as_str()).collect();
         labelled.sort();
         assert_eq!(labelled, ["g0", "g1", "g2", "g3", "out", "vss"]);
+    }
+
+    #[test]
+    fn each_cap_stands_over_its_own_switch() {
+        let cell = bank_cell(true);
+        let views = mock::views(&[&cell]);
+        let canvas = draw(&cell, &views).unwrap();
+        let outline = |name: &str| {
+            let instance = cell.instance(name).unwrap();
+            let device = device_name(&instance.device);
+            let placed = canvas.placed.iter().find(|placed| placed.device == device).unwrap();
+            views[&device].bbox.transformed(&placed.transform)
+        };
+
+        // Check that the switches lie on their side, left to right, and each cap overlaps its switch in x
+        let mut last = i64::MIN;
+        for bit in 0..4 {
+            let (switch, cap) = (outline(&format!("XM{bit}")), outline(&format!("XC{bit}")));
+            println!("bit {bit}: switch {switch:?}, cap {cap:?}");
+            assert!(switch.width() > switch.height() || bit == 0, "XM{bit} stands upright");
+            assert!(switch.x0 > last && cap.y0 > switch.y1);
+            assert!(cap.x0 < switch.x1 && switch.x0 < cap.x1, "XC{bit} is not over XM{bit}");
+            last = switch.x1;
+        }
+
+        // Check that each gate stub stands clear of the fixed cap's leg down to the rail
+        let rail = canvas.labels.iter().find(|label| label.text == "vss").unwrap().rect;
+        let legs: Vec<&Rect> = canvas.shapes.iter().filter(|(layer, rect)| *layer == rules::metal(5).unwrap() && rect.y0 < rail.y1 && rect.width() == LEG).map(|(_, rect)| rect).collect();
+        assert_eq!(legs.len(), 1);
+        for bit in 0..4 {
+            let stub = canvas.labels.iter().find(|label| label.text == format!("g{bit}")).unwrap().rect;
+            assert!((stub.centre_x() - legs[0].centre_x()).abs() >= LEG_CLEARANCE, "g{bit}");
+        }
+    }
+
+    #[test]
+    fn a_plate_that_misses_its_drain_fails() {
+        // Switches far shorter than their caps leave the last cap beyond its drain
+        let mut cell = bank_cell(true);
+        for name in ["XM2", "XM3"] {
+            cell.instances.iter_mut().find(|instance| instance.name == name).unwrap().device = Device::Mos(Mos::hv_nmos(1_000, 600, 1).unwrap());
+        }
+        let views = mock::views(&[&cell]);
+        let error = draw(&cell, &views).unwrap_err().to_string();
+        println!("short switches: {error}");
+        assert!(error.contains("does not reach over the drain"), "{error}");
     }
 }

@@ -362,13 +362,10 @@ pub(crate) mod tests {
 
     pub(crate) fn bank() -> Cell {
         let mut cell = Cell::new("cap_bank", &["out", "g0", "g1", "g2", "g3", "vss"]);
-        cell.add("XCF", Device::Cap(Cmim::new(5_500, 5_500).unwrap()), &["out", "vss"]).unwrap();
-        for bit in 0..4 {
-            for unit in 0..1 << bit {
-                cell.add(&format!("XC{bit}_{unit}"), Device::Cap(Cmim::new(1_505, 1_505).unwrap()), &["out", &format!("s{bit}")]).unwrap();
-            }
-            let fingers = 1u32 << bit;
-            let switch = Device::Mos(Mos::hv_nmos(1_000 * fingers as i64, 450, fingers).unwrap());
+        cell.add("XCF", Device::Cap(Cmim::new(4_135, 4_135).unwrap()), &["out", "vss"]).unwrap();
+        for (bit, side) in [1_620, 2_315, 3_290, 4_675].into_iter().enumerate() {
+            cell.add(&format!("XC{bit}"), Device::Cap(Cmim::new(side, side).unwrap()), &["out", &format!("s{bit}")]).unwrap();
+            let switch = Device::Mos(Mos::hv_nmos(1_000 << bit, 600, 1).unwrap());
             cell.add(&format!("XM{bit}"), switch, &[&format!("s{bit}"), &format!("g{bit}"), "vss", "vss"]).unwrap();
         }
         cell
