@@ -13,7 +13,7 @@ where w' is the phase weight of the late input. It follows the current split w o
 | cell | domain | devices | first cut |
 |---|---|---|---|
 | `cml_stage` | vcc | npn13G2 pair, rppd loads, hv NMOS tail with rppd degeneration | 0.2 mA, 0.38 V swing at tt (built) |
-| `cap_bank` | vcc | a fixed cap_cmim from the output to vss, and 15 equal cap_cmim units in bits of 1, 2, 4 and 8 from the output to the drains of hv NMOS switches | fixed unit for 80 ps a cell at code 0, unit for a code step of 0.26 of the continuous range, switch gates at vcc levels |
+| `cap_bank` | vcc | a fixed cap_cmim from the output to vss, and for each of the four bits one square cap_cmim from the output to the drain of a single-finger hv NMOS switch | fixed cap for 80 ps a cell at code 0, bit 0 for a code step of 0.26 of the continuous range, binary weights by area and perimeter |
 | `vcdl_stage` | vcc | two `cml_stage`, a `cap_bank` on each output of each cell | about 200 ps at tt with code 0 |
 | `vcdl_mix` | vcc | two npn13G2 pairs on shared rppd loads; their emitters go to the two drains of an hv NMOS steering pair with rppd source degeneration and one hv NMOS tail; a `cap_bank` on each output | 0.2 mA, same swing as `cml_stage` |
 | `vctrl_shift` | both | two hv PMOS source followers (gates at `vctrl` and at `vref`), each fed from vcc by an hv PMOS source through an rppd that adds a fixed shift; `vref` from an rppd divider of `vdd`; the hv PMOS bias from a mirror of `vbn` | shift 1.43 to 1.57 V, so the steering NMOS keep their 1.1 to 1.2 V of V_GS with the tail in saturation |
@@ -31,6 +31,34 @@ The mixer's pairs switch fully, so the blend does not follow the atan law of two
 ## Range
 
 At tt one cell gives about 80 ps with its banks at code 0 and 125 ps at code 15. The slowest corner is about 1.2 times tt and the fastest about 0.83 times, from the `cml_stage` runs at `ss_hot_low` and `ff_cold_high`. The line must reach 0.8 ns with a code step of margin on both sides at every corner (R1), so at tt it must reach at most about 645 ps at code 0 with `vctrl` at the top of its window, and at least about 995 ps at code 15 with `vctrl` at the bottom. Six cells before the mixer, the mixer and a weighted stage 4 give about 610 ps to 1,025 ps at tt. The continuous range is half the spacing of the mixer's inputs, about 100 ps at tt, against a code step of about 25 to 30 ps, so neighbouring codes overlap by more than half the continuous range (R6).
+
+## Cap bank
+
+Each bank is a fixed cap_cmim and one square cap_cmim a bit, each bit behind its own single-finger hv NMOS switch. Bit 0 is sized for the code step. Bit k is the square on the 5 nm grid whose capacitance, by the kit's area and perimeter model, is nearest to 2^k times that of bit 0. One square has less edge than the units it replaces, so it is drawn a little larger than their area alone would give. A bit's switch is 2^k times `switch_width_um` wide at L = 0.6 um, the rated length for an hv gate that can see `vcc`. The kit table holds the drain capacitance of off single-finger switches of 1 um and 8 um at that length, and the sizing interpolates in width between them.
+
+| bit | cap_cmim side | switch W / L |
+|---|---|---|
+| fixed | 4.135 um | none |
+| 0 | 1.620 um | 1 um / 0.6 um |
+| 1 | 2.315 um | 2 um / 0.6 um |
+| 2 | 3.290 um | 4 um / 0.6 um |
+| 3 | 4.675 um | 8 um / 0.6 um |
+
+The switches lie on their side in one row over the vss rail, with each bit's cap above its switch's drain and the fixed cap at the end of the row. One TopMetal1 band along the caps' centre line joins the top plates to the `out` landing. The bank measures 26.7 by 9.7 um.
+
+The switch gates will be driven from a rail about 0.6 to 0.8 V below `vcc`, which raises the on-resistance of each switch and hides part of its cap from the output. This was checked on the schematic line with the `vcdl` bench cut to codes 0 and 15 and the code shifter replaced by ideal sources at `vcc` and at `vcc` - 0.8 V. Code 0 did not move, and code 15 came out shorter by 21 ps at `ss_hot_low`, 16 ps at `fs_hot_split`, 7 ps at tt and 2 ps at `ff_cold_high`. The loss is largest at the slow corners, where the long side of the reach has the most margin, and about 2 ps where the line is fastest. `switch_width_um` therefore stays at 1 um, because a wider switch would add drain capacitance to every off bit and lengthen code 0.
+
+The extracted `vcdl` line with these banks has 1,855 circuit equations, against 3,439 with 15 equal units a bank and a finger a unit in each switch. The `vcdl` bench was run on it through `signoff sim` at commit 2595434, with the code shifter still driving the gates at `vcc`. Every row is met at every corner. The reach margin at `ff_cold_high` fell from 74.2 ps to 45.7 ps, because code 15 there came out at 875 ps. The sizing predicted only 7.5 ps of that loss (a smaller fixed cap against the larger drains of the off switches), so most of it comes from the extracted layout.
+
+| corner | reach margin (ps) | code step over range | Kv ratio | CPU-s |
+|---|---|---|---|---|
+| tt | 171.3 | 0.323 | 1.797 | 171 |
+| ss_hot_low | 109.7 | 0.314 | 2.157 | 183 |
+| ff_cold_high | 45.7 | 0.323 | 1.567 | 241 |
+| sf_cold_split | 137.0 | 0.410 | 2.508 | 235 |
+| fs_hot_split | 214.8 | 0.268 | 1.831 | 171 |
+| worst, this line | 45.7 | 0.410 | 2.508 | 1,000 in all |
+| worst, previous line | 74.2 | 0.427 | 2.470 | 2,079 in all |
 
 ## Power
 
