@@ -79,6 +79,33 @@ meas tran vce_peak max vce_both
 let vce_max_v = vce_peak
 print delay_ps vce_max_v
 
+* take the largest |V_GS| or |V_GD| of every sg13_hv device in the cells over the run
+set hv_gate_worst = 0
+* levsize: hv_gate_now xbias bias
+set hv_gate_worst = "$&hv_gate_now"
+* levsize: hv_gate_now x1 cml_stage
+let worst = $hv_gate_worst
+if hv_gate_now > worst
+  set hv_gate_worst = "$&hv_gate_now"
+end
+* levsize: hv_gate_now x2 cml_stage
+let worst = $hv_gate_worst
+if hv_gate_now > worst
+  set hv_gate_worst = "$&hv_gate_now"
+end
+* levsize: hv_gate_now x3 cml_stage
+let worst = $hv_gate_worst
+if hv_gate_now > worst
+  set hv_gate_worst = "$&hv_gate_now"
+end
+* levsize: hv_gate_now x4 cml_stage
+let worst = $hv_gate_worst
+if hv_gate_now > worst
+  set hv_gate_worst = "$&hv_gate_now"
+end
+let hv_gate_max_v = $hv_gate_worst
+print hv_gate_max_v
+
 * print the equation count and the CPU time of the whole run, which this ngspice build can't report itself
 rusage time
 rusage equations

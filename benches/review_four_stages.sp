@@ -133,6 +133,166 @@ let delay_225f_ps = (out4-in4)*1e12
 let amplitude_225f = (top4-bottom4)/(top0-bottom0)
 print delay_225f_ps amplitude_225f
 
+* take the largest |V_GS| or |V_GD| of every sg13_hv device in the cells over the run
+set hv_gate_worst = 0
+* levsize: hv_gate_now xbias bias
+let worst = $hv_gate_worst
+if hv_gate_now > worst
+  set hv_gate_worst = "$&hv_gate_now"
+end
+* levsize: hv_gate_now x0s cml_stage
+let worst = $hv_gate_worst
+if hv_gate_now > worst
+  set hv_gate_worst = "$&hv_gate_now"
+end
+* levsize: hv_gate_now x0n1 cml_stage
+let worst = $hv_gate_worst
+if hv_gate_now > worst
+  set hv_gate_worst = "$&hv_gate_now"
+end
+* levsize: hv_gate_now x0n2 cml_stage
+let worst = $hv_gate_worst
+if hv_gate_now > worst
+  set hv_gate_worst = "$&hv_gate_now"
+end
+* levsize: hv_gate_now x0n3 cml_stage
+let worst = $hv_gate_worst
+if hv_gate_now > worst
+  set hv_gate_worst = "$&hv_gate_now"
+end
+* levsize: hv_gate_now x0n4 cml_stage
+let worst = $hv_gate_worst
+if hv_gate_now > worst
+  set hv_gate_worst = "$&hv_gate_now"
+end
+* levsize: hv_gate_now x0e cml_stage
+let worst = $hv_gate_worst
+if hv_gate_now > worst
+  set hv_gate_worst = "$&hv_gate_now"
+end
+* levsize: hv_gate_now x1s cml_stage
+let worst = $hv_gate_worst
+if hv_gate_now > worst
+  set hv_gate_worst = "$&hv_gate_now"
+end
+* levsize: hv_gate_now x1n1 cml_stage
+let worst = $hv_gate_worst
+if hv_gate_now > worst
+  set hv_gate_worst = "$&hv_gate_now"
+end
+* levsize: hv_gate_now x1n2 cml_stage
+let worst = $hv_gate_worst
+if hv_gate_now > worst
+  set hv_gate_worst = "$&hv_gate_now"
+end
+* levsize: hv_gate_now x1n3 cml_stage
+let worst = $hv_gate_worst
+if hv_gate_now > worst
+  set hv_gate_worst = "$&hv_gate_now"
+end
+* levsize: hv_gate_now x1n4 cml_stage
+let worst = $hv_gate_worst
+if hv_gate_now > worst
+  set hv_gate_worst = "$&hv_gate_now"
+end
+* levsize: hv_gate_now x1e cml_stage
+let worst = $hv_gate_worst
+if hv_gate_now > worst
+  set hv_gate_worst = "$&hv_gate_now"
+end
+* levsize: hv_gate_now x2s cml_stage
+let worst = $hv_gate_worst
+if hv_gate_now > worst
+  set hv_gate_worst = "$&hv_gate_now"
+end
+* levsize: hv_gate_now x2n1 cml_stage
+let worst = $hv_gate_worst
+if hv_gate_now > worst
+  set hv_gate_worst = "$&hv_gate_now"
+end
+* levsize: hv_gate_now x2n2 cml_stage
+let worst = $hv_gate_worst
+if hv_gate_now > worst
+  set hv_gate_worst = "$&hv_gate_now"
+end
+* levsize: hv_gate_now x2n3 cml_stage
+let worst = $hv_gate_worst
+if hv_gate_now > worst
+  set hv_gate_worst = "$&hv_gate_now"
+end
+* levsize: hv_gate_now x2n4 cml_stage
+let worst = $hv_gate_worst
+if hv_gate_now > worst
+  set hv_gate_worst = "$&hv_gate_now"
+end
+* levsize: hv_gate_now x2e cml_stage
+let worst = $hv_gate_worst
+if hv_gate_now > worst
+  set hv_gate_worst = "$&hv_gate_now"
+end
+* levsize: hv_gate_now x3s cml_stage
+let worst = $hv_gate_worst
+if hv_gate_now > worst
+  set hv_gate_worst = "$&hv_gate_now"
+end
+* levsize: hv_gate_now x3n1 cml_stage
+let worst = $hv_gate_worst
+if hv_gate_now > worst
+  set hv_gate_worst = "$&hv_gate_now"
+end
+* levsize: hv_gate_now x3n2 cml_stage
+let worst = $hv_gate_worst
+if hv_gate_now > worst
+  set hv_gate_worst = "$&hv_gate_now"
+end
+* levsize: hv_gate_now x3n3 cml_stage
+let worst = $hv_gate_worst
+if hv_gate_now > worst
+  set hv_gate_worst = "$&hv_gate_now"
+end
+* levsize: hv_gate_now x3n4 cml_stage
+let worst = $hv_gate_worst
+if hv_gate_now > worst
+  set hv_gate_worst = "$&hv_gate_now"
+end
+* levsize: hv_gate_now x3e cml_stage
+let worst = $hv_gate_worst
+if hv_gate_now > worst
+  set hv_gate_worst = "$&hv_gate_now"
+end
+* levsize: hv_gate_now x4s cml_stage
+let worst = $hv_gate_worst
+if hv_gate_now > worst
+  set hv_gate_worst = "$&hv_gate_now"
+end
+* levsize: hv_gate_now x4n1 cml_stage
+let worst = $hv_gate_worst
+if hv_gate_now > worst
+  set hv_gate_worst = "$&hv_gate_now"
+end
+* levsize: hv_gate_now x4n2 cml_stage
+let worst = $hv_gate_worst
+if hv_gate_now > worst
+  set hv_gate_worst = "$&hv_gate_now"
+end
+* levsize: hv_gate_now x4n3 cml_stage
+let worst = $hv_gate_worst
+if hv_gate_now > worst
+  set hv_gate_worst = "$&hv_gate_now"
+end
+* levsize: hv_gate_now x4n4 cml_stage
+let worst = $hv_gate_worst
+if hv_gate_now > worst
+  set hv_gate_worst = "$&hv_gate_now"
+end
+* levsize: hv_gate_now x4e cml_stage
+let worst = $hv_gate_worst
+if hv_gate_now > worst
+  set hv_gate_worst = "$&hv_gate_now"
+end
+let hv_gate_max_v = $hv_gate_worst
+print hv_gate_max_v
+
 * print the equation count and the CPU time of the whole run, which this ngspice build can't report itself
 rusage time
 rusage equations

@@ -49,7 +49,7 @@ setplot const
 let period = 800p
 let edge = 50p
 let settle = 10
-let slot = 3
+let slot = 4
 let kv_step_v = 0.05
 print kv_step_v
 set vce_worst = 0
@@ -61,8 +61,9 @@ let window_bottom = 0.3
 let window_top = supply-0.35
 set ends = ( bottom top bottom2 top2 )
 
-* step the codes in one run, the Kv codes first, one slot of three periods each after the settling periods
-* Each code is written at the start of its slot and measured on the edges that enter the line one period later.
+* step the codes in one run, the Kv codes first, one slot of four periods each after the settling periods
+* Each code is written at the start of its slot and measured on the edges that enter the line two periods later,
+* because code_shift takes up to 2.3 ns to write a bit at ss_hot_low, and the last edge must leave the line within the slot.
 set codes = ( 0 8 15 1 2 3 4 5 6 7 9 10 11 12 13 14 )
 set steps0 = ( 0 0 )
 set steps1 = ( 0 0 )
@@ -125,7 +126,7 @@ foreach point 1 2 3 4
   let index = 0
   foreach code $codes
     if index < count
-      let tstart = period*(settle+slot*index+1)
+      let tstart = period*(settle+slot*index+2)
       meas tran rise_in when din=0 rise=1 td=$&tstart
       meas tran rise_1 when d1=0 rise=1 td=$&rise_in
       meas tran rise_2 when d2=0 rise=1 td=$&rise_1

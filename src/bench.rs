@@ -13,6 +13,9 @@ pub const VCE_MARKER: &str = "* levsize: vce_now";
 /// The line that levsize replaces with the gate probes of every sg13_hv device under one instance.
 pub const HV_GATE_MARKER: &str = "* levsize: hv_gate_now";
 
+/// Largest |V_GS| or |V_GD| that the SG13G2 Process Specification (sections 2.4 and 2.5) rates an sg13_hv gate for.
+pub const HV_GATE_MAX_V: f64 = 3.3;
+
 /// One device with the node of each terminal as the bench sees it, in the kit's terminal order.
 #[derive(Debug, Clone, PartialEq)]
 pub struct DeviceNodes {

@@ -6,6 +6,8 @@ use levsize::devices::{self, Cmim, Device, Mos, Npn13G2, Rppd};
 use levsize::equations::cml::{self, Follower, Load};
 use levsize::equations::{KitCorner, KitTable, KIT_FIGURES};
 use levsize::sizing::{self, CmlSizing};
+use levsize::bench::{self, HV_GATE_MAX_V};
+use levsize::design::Design;
 use levsize::{netlist, sim, spec};
 use std::io::Write;
 use std::path::Path;
@@ -14,7 +16,7 @@ const FREQUENCY_HZ: f64 = 1.25e9;
 
 // Hold every prediction within 10 %, tight enough to tell the periodic delay from a 0.69 RC step delay
 const TOLERANCE: f64 = 0.1;
-const BENCH_FIGURES: [&str; 4] = ["swing_v", "delay_ps", "vce_max_v", "tail_ua"];
+const BENCH_FIGURES: [&str; 5] = ["swing_v", "delay_ps", "vce_max_v", "tail_ua", "hv_gate_max_v"];
 
 /// Write a progress line straight to stderr, which the test harness does not capture.
 fn progress(line: &str) {
@@ -36,12 +38,12 @@ fn corner(name: &str) -> Result<Corner> {
 }
 
 /// The sized design of specs/fd.toml, through levsize's own sizing and netlist writer.
-fn sized() -> Result<(Vec<String>, CmlSizing)> {
+fn sized() -> Result<(Vec<String>, CmlSizing, Design)> {
     let intent = spec::load(&root("specs/fd.toml"))?;
     let all = corners::load(&root("signoff/fd.limits.toml"))?;
     let design = sizing::size(&intent, &all)?;
     let cells = design.cells.iter().map(netlist::subcircuit).collect();
-    Ok((cells, sizing::cml_from_design(&design)?))
+    Ok((cells, sizing::cml_from_design(&design)?, design))
 }
 
 /// The device on a bench line, such as `XRfp fpd vss vss rppd w=1u l=1.5u b=0`.
@@ -111,8 +113,9 @@ fn agreement(name: &str, predicted: f64, simulated: f64, tolerance: f64) -> Resu
 
 fn prove_at(name: &str) -> Result<()> {
     let corner = corner(name)?;
-    let bench = read("benches/cml_stage.sp")?;
-    let (cells, sized) = sized()?;
+    let template = read("benches/cml_stage.sp")?;
+    let (cells, sized, design) = sized()?;
+    let bench = bench::render(&template, &design)?;
     let (stage, reference) = (sized.stage, sized.reference);
     let (load, follower) = bench_setup(&bench)?;
     let table = KitTable::committed()?;
@@ -144,6 +147,13 @@ fn prove_at(name: &str) -> Result<()> {
                 failures.push(error.to_string());
             }
         }
+    }
+
+    // Hold every hv gate of the stages and the bias to the kit's rating
+    let hv_gate = outcome.figure("hv_gate_max_v")?;
+    progress(&format!("{name}: largest hv |V_GS| or |V_GD| {hv_gate:.3} V, rated {HV_GATE_MAX_V} V"));
+    if !(hv_gate > 0.0 && hv_gate <= HV_GATE_MAX_V) {
+        failures.push(format!("hv_gate_max_v is {hv_gate:.3} V, outside 0 to {HV_GATE_MAX_V} V"));
     }
     if !failures.is_empty() {
         bail!("{name}: {}", failures.join("; "));
@@ -244,7 +254,7 @@ fn agreement_limits() {
 fn bench_setup_reads_the_template() {
     let bench = read("benches/cml_stage.sp").unwrap();
     let (load, follower) = bench_setup(&bench).unwrap();
-    let (_, sized) = sized().unwrap();
+    let (_, sized, _) = sized().unwrap();
     assert_eq!(load.caps[0].width_nm(), 7_000);
     assert_eq!(follower.sink, sized.stage.tail);
 }

@@ -1,6 +1,7 @@
 // Design-review cases run in ngspice
 
 use levsize::corners;
+use levsize::bench::{self, HV_GATE_MAX_V};
 use levsize::{netlist, sim, sizing, spec};
 use std::io::Write;
 use std::path::Path;
@@ -22,7 +23,8 @@ fn four_single_stages_fall_short_of_one_period() {
     let all = corners::load(&root("signoff/fd.limits.toml")).unwrap();
     let design = sizing::size(&intent, &all).unwrap();
     let cells: Vec<String> = design.cells.iter().map(netlist::subcircuit).collect();
-    let bench = std::fs::read_to_string(root("benches/review_four_stages.sp")).unwrap();
+    let template = std::fs::read_to_string(root("benches/review_four_stages.sp")).unwrap();
+    let bench = bench::render(&template, &design).unwrap();
     let tt = corners::select(&all, "tt").unwrap().remove(0);
 
     let mut wanted = Vec::new();
@@ -30,6 +32,7 @@ fn four_single_stages_fall_short_of_one_period() {
         wanted.push(format!("delay_{load}f_ps"));
         wanted.push(format!("amplitude_{load}f"));
     }
+    wanted.push("hv_gate_max_v".to_string());
     let names: Vec<&str> = wanted.iter().map(String::as_str).collect();
     progress("tt: running five chains of four stages, 10 cycles");
     let outcome = sim::run(&bench, &tt, &cells, &names).unwrap();
@@ -44,6 +47,10 @@ fn four_single_stages_fall_short_of_one_period() {
         assert!(delay < 800.0, "four stages at {load} fF reach {delay} ps");
         delays.push(delay);
     }
+
+    let hv_gate = outcome.figure("hv_gate_max_v").unwrap();
+    progress(&format!("tt: largest hv |V_GS| or |V_GD| {hv_gate:.3} V, rated {HV_GATE_MAX_V} V"));
+    assert!(hv_gate > 0.0 && hv_gate <= HV_GATE_MAX_V, "hv_gate_max_v is {hv_gate} V");
 
     // Check that each added load buys less delay, so the chain saturates below one period
     let per_fifty = |from: usize, to: usize| (delays[to] - delays[from]) / (LOADS_FF[to] - LOADS_FF[from]) as f64 * 50.0;
