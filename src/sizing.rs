@@ -3,7 +3,7 @@
 use crate::circuit::Cell;
 use crate::corners::Corner;
 use crate::design::{Design, Prediction};
-use crate::devices::{limits, Cmim, Device, Mos, Npn13G2, Rppd, GRID_NM};
+use crate::devices::{limits, Cmim, Device, Mos, MosKind, Npn13G2, Rppd, GRID_NM};
 use crate::equations::cml::{self, Follower, Reference, Stage};
 use crate::equations::vcdl::{self, Bank, Line, LineFigures, Steering, Window};
 use crate::equations::{CurrentTable, Figure, KitCorner, KitTable, PerCorner};
@@ -28,6 +28,13 @@ const FREQUENCY_HZ: f64 = 1.25e9;
 /// Largest sides of the bank's caps that the fits try; a unit past 4 um puts stage 4 near half a period.
 const FIXED_SIDE_MAX_NM: i64 = 30_000;
 const UNIT_SIDE_MAX_NM: i64 = 4_000;
+
+/// Rated gate lengths of the hv devices whose gates can see the rail or vcc (SG13G2 Process Specification, sections 2.4 and 2.5).
+pub const HV_NMOS_RATED_L_NM: i64 = 600;
+pub const HV_PMOS_RATED_L_NM: i64 = 500;
+
+/// Widest finger that the shifters' hv devices are split into.
+const FINGER_MAX_NM: i64 = 10_000;
 
 /// Width of every rppd that the line sizes by length.
 const LINE_RPPD_WIDTH_NM: i64 = 1_000;
@@ -160,6 +167,26 @@ pub struct VcdlSizing {
     pub inverter_pmos: Mos,
     pub pulldown: Mos,
     pub latch: Mos,
+    pub predriver_pmos: Mos,
+    pub predriver_nmos: Mos,
+    pub driver_pmos: Mos,
+    pub driver_nmos: Mos,
+    pub buffer_pmos: Mos,
+    pub buffer_nmos: Mos,
+    pub rail_diode: Npn13G2,
+    pub bleed: Mos,
+    pub decap: Cmim,
+}
+
+/// An hv device of this width at the rated length, in the fewest fingers of at most 10 um.
+fn rated(kind: MosKind, width_um: f64) -> Result<Mos> {
+    let width = nanometres(width_um);
+    let length = if kind == MosKind::HvPmos { HV_PMOS_RATED_L_NM } else { HV_NMOS_RATED_L_NM };
+    let mut fingers = ((width + FINGER_MAX_NM - 1) / FINGER_MAX_NM).max(1) as u32;
+    while width % (fingers as i64 * GRID_NM) != 0 {
+        fingers += 1;
+    }
+    Ok(Mos::new(kind, width, length, fingers)?)
 }
 
 /// The largest square cap_cmim on the grid whose figure stays at or below the target, for a figure that grows with the side.
@@ -262,29 +289,53 @@ pub fn size_vcdl(spec: &Spec, cml_sizing: &CmlSizing, corners: &[Corner], table:
         follower: Mos::hv_pmos(nanometres(intent.follower_width_um), nanometres(intent.follower_length_um), 1)?,
         inverter_nmos: Mos::lv_nmos(nanometres(intent.inverter_nmos_width_um), limits::LV_L_MIN_NM, 1)?,
         inverter_pmos: Mos::lv_pmos(nanometres(intent.inverter_pmos_width_um), limits::LV_L_MIN_NM, 1)?,
-        pulldown: Mos::hv_nmos(nanometres(intent.pulldown_width_um), limits::HV_NMOS_L_MIN_NM, 1)?,
+        pulldown: Mos::hv_nmos(nanometres(intent.pulldown_width_um), limits::HV_NMOS_L_MIN_NM, intent.pulldown_fingers)?,
         latch: Mos::hv_pmos(nanometres(intent.latch_width_um), nanometres(intent.latch_length_um), 1)?,
+        predriver_pmos: rated(MosKind::HvPmos, intent.predriver_pmos_width_um)?,
+        predriver_nmos: rated(MosKind::HvNmos, intent.predriver_nmos_width_um)?,
+        driver_pmos: rated(MosKind::HvPmos, intent.driver_pmos_width_um)?,
+        driver_nmos: rated(MosKind::HvNmos, intent.driver_nmos_width_um)?,
+        buffer_pmos: rated(MosKind::HvPmos, intent.buffer_pmos_width_um)?,
+        buffer_nmos: rated(MosKind::HvNmos, intent.buffer_nmos_width_um)?,
+        rail_diode: Npn13G2::new(intent.rail_nx)?,
+        bleed: Mos::hv_nmos(nanometres(intent.bleed_width_um), nanometres(intent.bleed_length_um), 1)?,
+        decap: Cmim::new(nanometres(intent.decap_side_um), nanometres(intent.decap_side_um))?,
     })
 }
 
-/// One bit of the code shifter: an lv inverter on vdd and a cross-coupled hv PMOS latch with hv NMOS pull-downs.
+/// One bit of the code shifter: an lv inverter on vdd, a cross-coupled hv PMOS latch with hv NMOS pull-downs, and three
+/// inverters that carry the latch to the switch gates, all on the rail.
 pub fn level_shift(sizing: &VcdlSizing) -> Result<Cell> {
-    let mut cell = Cell::new("level_shift", &["in", "out", "vdd", "vcc", "vss"]);
+    let mut cell = Cell::new("level_shift", &["in", "out", "vdd", "vrail", "vss"]);
     cell.add("XMP1", Device::Mos(sizing.inverter_pmos), &["inb", "in", "vdd", "vdd"])?;
     cell.add("XMN1", Device::Mos(sizing.inverter_nmos), &["inb", "in", "vss", "vss"])?;
     cell.add("XM1", Device::Mos(sizing.pulldown), &["nb", "in", "vss", "vss"])?;
-    cell.add("XM2", Device::Mos(sizing.pulldown), &["out", "inb", "vss", "vss"])?;
-    cell.add("XM3", Device::Mos(sizing.latch), &["nb", "out", "vcc", "vcc"])?;
-    cell.add("XM4", Device::Mos(sizing.latch), &["out", "nb", "vcc", "vcc"])?;
+    cell.add("XM2", Device::Mos(sizing.pulldown), &["na", "inb", "vss", "vss"])?;
+    cell.add("XM3", Device::Mos(sizing.latch), &["nb", "na", "vrail", "vrail"])?;
+    cell.add("XM4", Device::Mos(sizing.latch), &["na", "nb", "vrail", "vrail"])?;
+
+    // Taper from the latch to the switch gates
+    cell.add("XM5", Device::Mos(sizing.predriver_pmos), &["ne", "nb", "vrail", "vrail"])?;
+    cell.add("XM6", Device::Mos(sizing.predriver_nmos), &["ne", "nb", "vss", "vss"])?;
+    cell.add("XM7", Device::Mos(sizing.driver_pmos), &["nd", "ne", "vrail", "vrail"])?;
+    cell.add("XM8", Device::Mos(sizing.driver_nmos), &["nd", "ne", "vss", "vss"])?;
+    cell.add("XM9", Device::Mos(sizing.buffer_pmos), &["out", "nd", "vrail", "vrail"])?;
+    cell.add("XM10", Device::Mos(sizing.buffer_nmos), &["out", "nd", "vss", "vss"])?;
     cell.check_wiring()?;
     Ok(cell)
 }
 
-/// The four code bits moved to vcc levels.
-pub fn code_shift(shifter: &Cell) -> Result<Cell> {
+/// The four code bits moved to the rail, which an npn13G2 diode hangs one Vbe below vcc.
+pub fn code_shift(sizing: &VcdlSizing, shifter: &Cell) -> Result<Cell> {
     let mut cell = Cell::new("code_shift", &["code0", "code1", "code2", "code3", "hv0", "hv1", "hv2", "hv3", "vdd", "vcc", "vss"]);
+
+    // Hang the rail below vcc, bleed it without vdd and decouple it
+    cell.add("XQ1", Device::Npn(sizing.rail_diode), &["vcc", "vcc", "vrail", "vss"])?;
+    cell.add("XM1", Device::Mos(sizing.bleed), &["vrail", "vrail", "vss", "vss"])?;
+    cell.add("XC1", Device::Cap(sizing.decap), &["vrail", "vss"])?;
+
     for bit in 0..4 {
-        cell.place(&format!("XB{bit}"), shifter, &[&format!("code{bit}"), &format!("hv{bit}"), "vdd", "vcc", "vss"])?;
+        cell.place(&format!("XB{bit}"), shifter, &[&format!("code{bit}"), &format!("hv{bit}"), "vdd", "vrail", "vss"])?;
     }
     cell.check_wiring()?;
     Ok(cell)
@@ -502,7 +553,7 @@ pub fn size(spec: &Spec, corners: &[Corner]) -> Result<Design> {
     // Define every cell before the cells that place it
     let stage = cml_stage(&sizing)?;
     let shifter = level_shift(&line)?;
-    let codes = code_shift(&shifter)?;
+    let codes = code_shift(&line, &shifter)?;
     let bank = cap_bank(&line)?;
     let delay_stage = vcdl_stage(&stage, &bank)?;
     let mixer = vcdl_mix(&line, &bank)?;
@@ -587,6 +638,45 @@ mod tests {
         assert_eq!(bank.instances.len(), 20);
         assert!(bank.instance("XC3H").is_some() && bank.instance("XC2D").is_some() && bank.instance("XC0").is_some());
         assert_eq!(design.cell("vcdl_mix").unwrap().ports[6..8], ["sctrl".to_string(), "sref".to_string()]);
+    }
+
+    #[test]
+    fn shifter_gates_on_the_rail_are_rated() {
+        let design = size(&spec(), &all_corners()).unwrap();
+        let shifter = design.cell("level_shift").unwrap();
+        assert_eq!(shifter.ports, ["in", "out", "vdd", "vrail", "vss"]);
+        assert_eq!(shifter.instances.len(), 12);
+
+        // Every hv gate on a latch or buffer node is drawn at its rated length; the pull-downs see vdd only
+        for instance in &shifter.instances {
+            let Device::Mos(mos) = instance.device else { panic!("{} is no MOSFET", instance.name) };
+            let rated = match mos.kind() {
+                MosKind::HvNmos if !["in", "inb"].contains(&instance.nets[1].as_str()) => HV_NMOS_RATED_L_NM,
+                MosKind::HvPmos => HV_PMOS_RATED_L_NM,
+                _ => 0,
+            };
+            println!("{} {} l = {} nm, rated {rated} nm", instance.name, mos.kind().model(), mos.length_nm());
+            assert!(mos.length_nm() >= rated, "{}", instance.name);
+            assert!(mos.width_nm() / mos.fingers() as i64 <= FINGER_MAX_NM, "{}", instance.name);
+        }
+
+        // Check the rail's diode, bleed and decap
+        let codes = design.cell("code_shift").unwrap();
+        assert_eq!(codes.instance("XQ1").unwrap().nets, ["vcc", "vcc", "vrail", "vss"]);
+        assert_eq!(codes.instance("XM1").unwrap().nets, ["vrail", "vrail", "vss", "vss"]);
+        assert!(matches!(codes.instance("XC1").unwrap().device, Device::Cap(_)));
+        assert!(codes.subcells.iter().all(|subcell| subcell.nets[3] == "vrail"));
+    }
+
+    #[test]
+    fn rated_devices_split_into_fingers() {
+        for (width, fingers) in [(10.0, 1), (10.005, 3), (100.0, 10), (0.3, 1)] {
+            let mos = rated(MosKind::HvPmos, width).unwrap();
+            println!("{width} um: {} fingers at {} nm", mos.fingers(), mos.length_nm());
+            assert_eq!((mos.fingers(), mos.length_nm()), (fingers, HV_PMOS_RATED_L_NM));
+        }
+        assert_eq!(rated(MosKind::HvNmos, 12.0).unwrap().length_nm(), HV_NMOS_RATED_L_NM);
+        assert!(rated(MosKind::HvNmos, 0.25).is_err());
     }
 
     #[test]

@@ -65,6 +65,17 @@ struct RawVcdl {
     pulldown_width_um: Spanned<f64>,
     latch_width_um: Spanned<f64>,
     latch_length_um: Spanned<f64>,
+    pulldown_fingers: Spanned<i64>,
+    predriver_pmos_width_um: Spanned<f64>,
+    predriver_nmos_width_um: Spanned<f64>,
+    driver_pmos_width_um: Spanned<f64>,
+    driver_nmos_width_um: Spanned<f64>,
+    buffer_pmos_width_um: Spanned<f64>,
+    buffer_nmos_width_um: Spanned<f64>,
+    rail_nx: Spanned<i64>,
+    bleed_width_um: Spanned<f64>,
+    bleed_length_um: Spanned<f64>,
+    decap_side_um: Spanned<f64>,
 }
 
 #[derive(Debug, Deserialize)]
@@ -122,6 +133,17 @@ pub struct VcdlIntent {
     pub pulldown_width_um: f64,
     pub latch_width_um: f64,
     pub latch_length_um: f64,
+    pub pulldown_fingers: u32,
+    pub predriver_pmos_width_um: f64,
+    pub predriver_nmos_width_um: f64,
+    pub driver_pmos_width_um: f64,
+    pub driver_nmos_width_um: f64,
+    pub buffer_pmos_width_um: f64,
+    pub buffer_nmos_width_um: f64,
+    pub rail_nx: u32,
+    pub bleed_width_um: f64,
+    pub bleed_length_um: f64,
+    pub decap_side_um: f64,
 }
 
 /// The whole design intent, checked for range.
@@ -236,9 +258,20 @@ pub fn parse(path: &Path, text: &str) -> Result<Spec> {
             follower_length_um: reader.range("vcdl.follower_length_um", &raw.vcdl.follower_length_um, 0.4, 10.0, "um")?,
             inverter_nmos_width_um: reader.range("vcdl.inverter_nmos_width_um", &raw.vcdl.inverter_nmos_width_um, 0.15, 10.0, "um")?,
             inverter_pmos_width_um: reader.range("vcdl.inverter_pmos_width_um", &raw.vcdl.inverter_pmos_width_um, 0.15, 10.0, "um")?,
-            pulldown_width_um: reader.range("vcdl.pulldown_width_um", &raw.vcdl.pulldown_width_um, 0.3, 10.0, "um")?,
+            pulldown_width_um: reader.range("vcdl.pulldown_width_um", &raw.vcdl.pulldown_width_um, 0.3, 1000.0, "um")?,
             latch_width_um: reader.range("vcdl.latch_width_um", &raw.vcdl.latch_width_um, 0.3, 10.0, "um")?,
-            latch_length_um: reader.range("vcdl.latch_length_um", &raw.vcdl.latch_length_um, 0.4, 10.0, "um")?,
+            latch_length_um: reader.range("vcdl.latch_length_um", &raw.vcdl.latch_length_um, 0.5, 10.0, "um")?,
+            pulldown_fingers: reader.count("vcdl.pulldown_fingers", &raw.vcdl.pulldown_fingers, 1, 100)?,
+            predriver_pmos_width_um: reader.range("vcdl.predriver_pmos_width_um", &raw.vcdl.predriver_pmos_width_um, 0.3, 10.0, "um")?,
+            predriver_nmos_width_um: reader.range("vcdl.predriver_nmos_width_um", &raw.vcdl.predriver_nmos_width_um, 0.3, 10.0, "um")?,
+            driver_pmos_width_um: reader.range("vcdl.driver_pmos_width_um", &raw.vcdl.driver_pmos_width_um, 0.3, 1000.0, "um")?,
+            driver_nmos_width_um: reader.range("vcdl.driver_nmos_width_um", &raw.vcdl.driver_nmos_width_um, 0.3, 1000.0, "um")?,
+            buffer_pmos_width_um: reader.range("vcdl.buffer_pmos_width_um", &raw.vcdl.buffer_pmos_width_um, 0.3, 1000.0, "um")?,
+            buffer_nmos_width_um: reader.range("vcdl.buffer_nmos_width_um", &raw.vcdl.buffer_nmos_width_um, 0.3, 1000.0, "um")?,
+            rail_nx: reader.count("vcdl.rail_nx", &raw.vcdl.rail_nx, 1, 10)?,
+            bleed_width_um: reader.range("vcdl.bleed_width_um", &raw.vcdl.bleed_width_um, 0.3, 10.0, "um")?,
+            bleed_length_um: reader.range("vcdl.bleed_length_um", &raw.vcdl.bleed_length_um, 0.6, 10.0, "um")?,
+            decap_side_um: reader.range("vcdl.decap_side_um", &raw.vcdl.decap_side_um, 1.14, 70.0, "um")?,
         },
         cp1_ua: reader.range("charge_pump.cp1_ua", &raw.charge_pump.cp1_ua, 1.0, 5000.0, "uA")?,
         integrator_r_mohm: reader.range("integrator.r_mohm", &raw.integrator.r_mohm, 0.01, 100.0, "MOhm")?,
@@ -307,7 +340,7 @@ mod tests {
             assert!(error.contains(&format!("specs/fd.toml:{line}:")) && error.contains("cml.tail_width_um") && error.contains("grid"), "{bad}: {error}");
         }
         assert!(parse(Path::new("x"), &text.replace(original, "tail_width_um = 20.005")).is_ok());
-        assert!(error_of(&text.replace("latch_length_um = 1", "latch_length_um = 1.0004")).contains("vcdl.latch_length_um"));
+        assert!(error_of(&text.replace("latch_length_um = 0.5", "latch_length_um = 0.5004")).contains("vcdl.latch_length_um"));
     }
 
     #[test]
@@ -341,6 +374,20 @@ mod tests {
         assert!(error_of(&text.replace("vref_fraction = 0.45", "vref_fraction = 0.71")).contains("vcdl.vref_fraction"));
         assert!(error_of(&text.replace("divider_ua = 46", "divider_ua = 0.9")).contains("vcdl.divider_ua"));
         assert!(error_of(&text.replace("vref_fraction = 0.45", "vref_fraction = 0.19")).contains("vcdl.vref_fraction"));
+    }
+
+    #[test]
+    fn shifter_keys_hold_the_rated_lengths() {
+        let text = default_text();
+        let spec = parse(Path::new("specs/fd.toml"), &text).unwrap();
+        assert_eq!((spec.vcdl.rail_nx, spec.vcdl.pulldown_fingers), (10, 4));
+        assert!(error_of(&text.replace("latch_length_um = 0.5", "latch_length_um = 0.495")).contains("vcdl.latch_length_um"));
+        assert!(error_of(&text.replace("bleed_length_um = 4", "bleed_length_um = 0.595")).contains("vcdl.bleed_length_um"));
+        assert!(parse(Path::new("x"), &text.replace("bleed_length_um = 4", "bleed_length_um = 0.6")).is_ok());
+        assert!(error_of(&text.replace("rail_nx = 10", "rail_nx = 11")).contains("vcdl.rail_nx"));
+        assert!(error_of(&text.replace("decap_side_um = 60", "decap_side_um = 70.005")).contains("vcdl.decap_side_um"));
+        assert!(error_of(&text.replace("decap_side_um = 60", "")).contains("decap_side_um"));
+        assert!(error_of(&text.replace("rail_nx = 10", "rail_nx = ten")).starts_with("specs/fd.toml:"));
     }
 
     #[test]
