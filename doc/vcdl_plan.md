@@ -17,10 +17,10 @@ where w' is the phase weight of the late input. It follows the current split w o
 | `vcdl_stage` | vcc | two `cml_stage`, a `cap_bank` on each output of each cell | about 200 ps at tt with code 0 |
 | `vcdl_mix` | vcc | two npn13G2 pairs on shared rppd loads; their emitters go to the two drains of an hv NMOS steering pair with rppd source degeneration and one hv NMOS tail; a `cap_bank` on each output | 0.2 mA, same swing as `cml_stage` |
 | `vctrl_shift` | both | two hv PMOS source followers (gates at `vctrl` and at `vref`), each fed from vcc by an hv PMOS source through an rppd that adds a fixed shift; `vref` from an rppd divider of `vdd`; the hv PMOS bias from a mirror of `vbn` | shift 1.43 to 1.57 V, so the steering NMOS keep their 1.1 to 1.2 V of V_GS with the tail in saturation |
-| `code_shift` | both | for each code bit, an lv inverter on `vdd` and a cross-coupled hv PMOS latch with hv NMOS pull-downs | zero static current |
+| `code_shift` | both | an npn13G2 diode that hangs the rail `vrail` one Vbe below `vcc`, with an hv NMOS bleed and a cap_cmim; for each code bit, an lv inverter on `vdd`, a cross-coupled hv PMOS latch with hv NMOS pull-downs and three inverters on `vrail` | 25 to 90 uA in the bleed |
 | `vcdl` | both | four `vcdl_stage`, `vcdl_mix`, `vctrl_shift`, `code_shift`, and a `cml_stage` that restores the swing | |
 
-The code is level-shifted once for the line, in `code_shift`, rather than in each bank. The banks then take `code_hv[3:0]` at 0 V or `vcc`, which turns each hv NMOS switch fully on with 1.6 to 2.4 V of overdrive and keeps the switches small.
+The code is level-shifted once for the line, in `code_shift`, rather than in each bank. The banks then take `code_hv[3:0]` at 0 V or `vrail`, which turns each hv NMOS switch fully on and keeps the switches small.
 
 ## Tuning
 
@@ -34,7 +34,7 @@ At tt one cell gives about 80 ps with its banks at code 0 and 125 ps at code 15.
 
 ## Power
 
-Ten CML tails of 0.2 mA (eight cells, the mixer and the restoring stage), the bias reference of 0.19 mA and about 0.1 mA in `vctrl_shift` draw about 2.3 mA from `vcc`, about 7.5 mW at 3.3 V. The divider of `vref` draws 46 uA from `vdd`. `code_shift` draws no static current.
+Ten CML tails of 0.2 mA (eight cells, the mixer and the restoring stage), the bias reference of 0.19 mA and about 0.1 mA in `vctrl_shift` draw about 2.3 mA from `vcc`, about 7.5 mW at 3.3 V. The divider of `vref` draws 46 uA from `vdd`. `code_shift` draws 25 to 90 uA from `vcc` in its bleed.
 
 ## Headroom at ss_hot_low
 
@@ -43,3 +43,21 @@ The mixer stacks an rppd load, an npn13G2 pair, the hv NMOS steering pair with i
 ## V_CE
 
 The mixer's npn13G2 see at most about 1.07 V of V_CE (ff_cold_high, in the exploration runs). No emitter follower is used inside the line.
+
+## Code path
+
+The latches and the switch gates run from `vrail`, which an npn13G2 diode (base and collector on `vcc`, Nx = 10) holds one Vbe below `vcc`. An hv NMOS diode (1 um x 4 um) bleeds the rail to `vss` without needing `vdd`, and a cap_cmim of 60 um x 60 um (5.4 pF) supplies the buffers' charge during a write while the diode's current rises. The drop is largest when cold, so `vrail` stays at or below 2.84 V at 3.63 V, and it is smallest when hot, where `vrail` still gives the switches about 1.8 V of overdrive at ss_hot_low.
+
+Each bit is an lv inverter (2 um and 1 um) that drives the hv NMOS pull-downs (20 um in 4 fingers at 0.45 um, gates at `vdd` levels only), a cross-coupled hv PMOS latch (4 um x 0.5 um) and three inverters tapered towards the switch gates. The inverters hold 4 and 2 um, 30 and 12 um, and 100 and 40 um of hv PMOS and NMOS. Their gates see `vrail`, so the PMOS are drawn at 0.5 um and the NMOS at 0.6 um. The internal nodes are `nb` and `na` (latch), `ne` and `nd` (taper) and `vrail` (rail).
+
+The figures below come from benches/code_write.sp (the testbench named "code_shift testbench for write times, rail drop and device voltages") on the schematic netlists of build/fd/spice at branch code-path, commit fdd607c. Every bit is loaded with its 18 switch gates (16 um x 0.6 um for bit 3) and the extracted wiring of its g net (228 fF on g3). All four bits are written at once with 20 ps input edges, after power-up with `vcc` first (code low) and with `vdd` first (code high). Write times run from the input crossing `vdd`/2 to bit 3 within 10 % of its final level. The rail drop is the least of the DC point and both transients once `vcc` has ramped.
+
+| Corner | Write up (ps) | Write down (ps) | Least rail drop (V) | Largest hv gate (V) | Largest lv voltage (V) | Latch undershoot (V) |
+|---|---|---|---|---|---|---|
+| tt | 1187 | 1295 | 0.705 | 3.06 | 1.27 | 0.48 |
+| ss_hot_low | 1977 | 2154 | 0.564 | 2.81 | 1.15 | 0.42 |
+| ff_cold_high | 793 | 859 | 0.795 | 3.32 | 1.37 | 0.52 |
+| sf_cold_split | 1208 | 1545 | 0.796 | 3.25 | 1.15 | 0.45 |
+| fs_hot_split | 1632 | 1649 | 0.560 | 2.88 | 1.38 | 0.46 |
+
+The rail holds more than 0.35 V below `vcc` at every corner, in DC, through both power-up orders and through the writes, and no switch gate sees more than the rail. Three targets are not met yet. A write takes up to 2.2 ns at ss_hot_low against one input cycle (800 ps), mostly because the rail sags by about 0.25 V while the diode's current rises to its peak of about 17 mA and then recovers slowly. The latch nodes still undershoot by 0.42 to 0.52 V when a pull-down is released, so the hv gate voltage reaches 3.32 V at ff_cold_high, just over the 3.3 V rating. The lv inverter output is pushed 48 to 71 mV beyond `vdd` by the pull-down's gate-to-drain coupling.
