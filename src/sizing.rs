@@ -33,8 +33,8 @@ const UNIT_SIDE_MAX_NM: i64 = 4_000;
 pub const HV_NMOS_RATED_L_NM: i64 = 600;
 pub const HV_PMOS_RATED_L_NM: i64 = 500;
 
-/// Widest finger that the shifters' hv devices are split into.
-const FINGER_MAX_NM: i64 = 10_000;
+/// Widest finger that the kit's hv PCells draw, so the taper holds more fingers than a schematic may give it.
+const FINGER_MAX_NM: i64 = limits::MOS_W_MAX_NM;
 
 /// Width of every rppd that the line sizes by length.
 const LINE_RPPD_WIDTH_NM: i64 = 1_000;
@@ -163,8 +163,10 @@ pub struct VcdlSizing {
     pub shift_resistor: Rppd,
     pub source: Mos,
     pub follower: Mos,
-    pub inverter_nmos: Mos,
+    pub gate_driver_pmos: Mos,
+    pub gate_driver_nmos: Mos,
     pub inverter_pmos: Mos,
+    pub inverter_nmos: Mos,
     pub pulldown: Mos,
     pub latch: Mos,
     pub predriver_pmos: Mos,
@@ -178,7 +180,7 @@ pub struct VcdlSizing {
     pub decap: Cmim,
 }
 
-/// An hv device of this width at the rated length, in the fewest fingers of at most 10 um.
+/// An hv device of this width at the rated length, in the fewest equal fingers on the grid that the kit draws.
 fn rated(kind: MosKind, width_um: f64) -> Result<Mos> {
     let width = nanometres(width_um);
     let length = if kind == MosKind::HvPmos { HV_PMOS_RATED_L_NM } else { HV_NMOS_RATED_L_NM };
@@ -287,8 +289,10 @@ pub fn size_vcdl(spec: &Spec, cml_sizing: &CmlSizing, corners: &[Corner], table:
         shift_resistor: Rppd::new(LINE_RPPD_WIDTH_NM, nanometres(intent.shift_length_um))?,
         source: Mos::hv_pmos(nanometres(intent.source_width_um), nanometres(intent.source_length_um), intent.source_fingers)?,
         follower: Mos::hv_pmos(nanometres(intent.follower_width_um), nanometres(intent.follower_length_um), 1)?,
-        inverter_nmos: Mos::lv_nmos(nanometres(intent.inverter_nmos_width_um), limits::LV_L_MIN_NM, 1)?,
+        gate_driver_pmos: Mos::lv_pmos(nanometres(intent.gate_driver_pmos_width_um), limits::LV_L_MIN_NM, 1)?,
+        gate_driver_nmos: Mos::lv_nmos(nanometres(intent.gate_driver_nmos_width_um), nanometres(intent.gate_driver_nmos_length_um), 1)?,
         inverter_pmos: Mos::lv_pmos(nanometres(intent.inverter_pmos_width_um), limits::LV_L_MIN_NM, 1)?,
+        inverter_nmos: Mos::lv_nmos(nanometres(intent.inverter_nmos_width_um), limits::LV_L_MIN_NM, 1)?,
         pulldown: Mos::hv_nmos(nanometres(intent.pulldown_width_um), limits::HV_NMOS_L_MIN_NM, intent.pulldown_fingers)?,
         latch: Mos::hv_pmos(nanometres(intent.latch_width_um), nanometres(intent.latch_length_um), 1)?,
         predriver_pmos: rated(MosKind::HvPmos, intent.predriver_pmos_width_um)?,
@@ -303,14 +307,22 @@ pub fn size_vcdl(spec: &Spec, cml_sizing: &CmlSizing, corners: &[Corner], table:
     })
 }
 
-/// One bit of the code shifter: an lv inverter on vdd, a cross-coupled hv PMOS latch with hv NMOS pull-downs, and three
+/// One bit of the code shifter: lv gate drivers on vdd, a cross-coupled hv PMOS latch with hv NMOS pull-downs, and three
 /// inverters that carry the latch to the switch gates, all on the rail.
 pub fn level_shift(sizing: &VcdlSizing) -> Result<Cell> {
     let mut cell = Cell::new("level_shift", &["in", "out", "vdd", "vrail", "vss"]);
-    cell.add("XMP1", Device::Mos(sizing.inverter_pmos), &["inb", "in", "vdd", "vdd"])?;
-    cell.add("XMN1", Device::Mos(sizing.inverter_nmos), &["inb", "in", "vss", "vss"])?;
-    cell.add("XM1", Device::Mos(sizing.pulldown), &["nb", "in", "vss", "vss"])?;
-    cell.add("XM2", Device::Mos(sizing.pulldown), &["na", "inb", "vss", "vss"])?;
+
+    // Drive each pull-down's gate fast on and slowly off, so that one pull-down holds before the other lets go
+    cell.add("XPA", Device::Mos(sizing.gate_driver_pmos), &["ga", "in", "vdd", "vdd"])?;
+    cell.add("XNA", Device::Mos(sizing.gate_driver_nmos), &["ga", "in", "vss", "vss"])?;
+    cell.add("XPC", Device::Mos(sizing.inverter_pmos), &["c", "in", "vdd", "vdd"])?;
+    cell.add("XNC", Device::Mos(sizing.inverter_nmos), &["c", "in", "vss", "vss"])?;
+    cell.add("XPD", Device::Mos(sizing.gate_driver_pmos), &["gd", "c", "vdd", "vdd"])?;
+    cell.add("XND", Device::Mos(sizing.gate_driver_nmos), &["gd", "c", "vss", "vss"])?;
+
+    // Latch on the rail
+    cell.add("XM1", Device::Mos(sizing.pulldown), &["nb", "gd", "vss", "vss"])?;
+    cell.add("XM2", Device::Mos(sizing.pulldown), &["na", "ga", "vss", "vss"])?;
     cell.add("XM3", Device::Mos(sizing.latch), &["nb", "na", "vrail", "vrail"])?;
     cell.add("XM4", Device::Mos(sizing.latch), &["na", "nb", "vrail", "vrail"])?;
 
@@ -645,13 +657,13 @@ mod tests {
         let design = size(&spec(), &all_corners()).unwrap();
         let shifter = design.cell("level_shift").unwrap();
         assert_eq!(shifter.ports, ["in", "out", "vdd", "vrail", "vss"]);
-        assert_eq!(shifter.instances.len(), 12);
+        assert_eq!(shifter.instances.len(), 16);
 
-        // Every hv gate on a latch or buffer node is drawn at its rated length; the pull-downs see vdd only
+        // Every hv gate on a latch or taper node is drawn at its rated length; the pull-downs see vdd only
         for instance in &shifter.instances {
             let Device::Mos(mos) = instance.device else { panic!("{} is no MOSFET", instance.name) };
             let rated = match mos.kind() {
-                MosKind::HvNmos if !["in", "inb"].contains(&instance.nets[1].as_str()) => HV_NMOS_RATED_L_NM,
+                MosKind::HvNmos if !["ga", "gd"].contains(&instance.nets[1].as_str()) => HV_NMOS_RATED_L_NM,
                 MosKind::HvPmos => HV_PMOS_RATED_L_NM,
                 _ => 0,
             };
@@ -659,6 +671,19 @@ mod tests {
             assert!(mos.length_nm() >= rated, "{}", instance.name);
             assert!(mos.width_nm() / mos.fingers() as i64 <= FINGER_MAX_NM, "{}", instance.name);
         }
+
+        // Check that the gate drivers turn off slower than they turn on, and the finger counts of the taper
+        let device = |name: &str| match shifter.instance(name).unwrap().device {
+            Device::Mos(mos) => mos,
+            _ => panic!("{name} is no MOSFET"),
+        };
+        for name in ["XNA", "XND"] {
+            assert!(device(name).length_nm() > device("XNC").length_nm(), "{name}");
+        }
+        assert_eq!(shifter.instance("XM1").unwrap().nets[1], "gd");
+        assert_eq!(shifter.instance("XM2").unwrap().nets[1], "ga");
+        let fingers: Vec<u32> = ["XM5", "XM6", "XM7", "XM8", "XM9", "XM10"].iter().map(|name| device(name).fingers()).collect();
+        assert_eq!(fingers, [1, 1, 2, 1, 10, 4]);
 
         // Check the rail's diode, bleed and decap
         let codes = design.cell("code_shift").unwrap();
@@ -670,7 +695,7 @@ mod tests {
 
     #[test]
     fn rated_devices_split_into_fingers() {
-        for (width, fingers) in [(10.0, 1), (10.005, 3), (100.0, 10), (0.3, 1)] {
+        for (width, fingers) in [(10.0, 1), (10.005, 3), (20.0, 2), (100.0, 10), (0.3, 1)] {
             let mos = rated(MosKind::HvPmos, width).unwrap();
             println!("{width} um: {} fingers at {} nm", mos.fingers(), mos.length_nm());
             assert_eq!((mos.fingers(), mos.length_nm()), (fingers, HV_PMOS_RATED_L_NM));

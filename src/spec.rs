@@ -60,12 +60,15 @@ struct RawVcdl {
     source_fingers: Spanned<i64>,
     follower_width_um: Spanned<f64>,
     follower_length_um: Spanned<f64>,
-    inverter_nmos_width_um: Spanned<f64>,
+    gate_driver_pmos_width_um: Spanned<f64>,
+    gate_driver_nmos_width_um: Spanned<f64>,
+    gate_driver_nmos_length_um: Spanned<f64>,
     inverter_pmos_width_um: Spanned<f64>,
+    inverter_nmos_width_um: Spanned<f64>,
     pulldown_width_um: Spanned<f64>,
+    pulldown_fingers: Spanned<i64>,
     latch_width_um: Spanned<f64>,
     latch_length_um: Spanned<f64>,
-    pulldown_fingers: Spanned<i64>,
     predriver_pmos_width_um: Spanned<f64>,
     predriver_nmos_width_um: Spanned<f64>,
     driver_pmos_width_um: Spanned<f64>,
@@ -128,12 +131,15 @@ pub struct VcdlIntent {
     pub source_fingers: u32,
     pub follower_width_um: f64,
     pub follower_length_um: f64,
-    pub inverter_nmos_width_um: f64,
+    pub gate_driver_pmos_width_um: f64,
+    pub gate_driver_nmos_width_um: f64,
+    pub gate_driver_nmos_length_um: f64,
     pub inverter_pmos_width_um: f64,
+    pub inverter_nmos_width_um: f64,
     pub pulldown_width_um: f64,
+    pub pulldown_fingers: u32,
     pub latch_width_um: f64,
     pub latch_length_um: f64,
-    pub pulldown_fingers: u32,
     pub predriver_pmos_width_um: f64,
     pub predriver_nmos_width_um: f64,
     pub driver_pmos_width_um: f64,
@@ -256,12 +262,15 @@ pub fn parse(path: &Path, text: &str) -> Result<Spec> {
             source_fingers: reader.count("vcdl.source_fingers", &raw.vcdl.source_fingers, 1, 100)?,
             follower_width_um: reader.range("vcdl.follower_width_um", &raw.vcdl.follower_width_um, 0.3, 1000.0, "um")?,
             follower_length_um: reader.range("vcdl.follower_length_um", &raw.vcdl.follower_length_um, 0.4, 10.0, "um")?,
-            inverter_nmos_width_um: reader.range("vcdl.inverter_nmos_width_um", &raw.vcdl.inverter_nmos_width_um, 0.15, 10.0, "um")?,
+            gate_driver_pmos_width_um: reader.range("vcdl.gate_driver_pmos_width_um", &raw.vcdl.gate_driver_pmos_width_um, 0.15, 10.0, "um")?,
+            gate_driver_nmos_width_um: reader.range("vcdl.gate_driver_nmos_width_um", &raw.vcdl.gate_driver_nmos_width_um, 0.15, 10.0, "um")?,
+            gate_driver_nmos_length_um: reader.range("vcdl.gate_driver_nmos_length_um", &raw.vcdl.gate_driver_nmos_length_um, 0.13, 10.0, "um")?,
             inverter_pmos_width_um: reader.range("vcdl.inverter_pmos_width_um", &raw.vcdl.inverter_pmos_width_um, 0.15, 10.0, "um")?,
+            inverter_nmos_width_um: reader.range("vcdl.inverter_nmos_width_um", &raw.vcdl.inverter_nmos_width_um, 0.15, 10.0, "um")?,
             pulldown_width_um: reader.range("vcdl.pulldown_width_um", &raw.vcdl.pulldown_width_um, 0.3, 1000.0, "um")?,
+            pulldown_fingers: reader.count("vcdl.pulldown_fingers", &raw.vcdl.pulldown_fingers, 1, 100)?,
             latch_width_um: reader.range("vcdl.latch_width_um", &raw.vcdl.latch_width_um, 0.3, 10.0, "um")?,
             latch_length_um: reader.range("vcdl.latch_length_um", &raw.vcdl.latch_length_um, 0.5, 10.0, "um")?,
-            pulldown_fingers: reader.count("vcdl.pulldown_fingers", &raw.vcdl.pulldown_fingers, 1, 100)?,
             predriver_pmos_width_um: reader.range("vcdl.predriver_pmos_width_um", &raw.vcdl.predriver_pmos_width_um, 0.3, 10.0, "um")?,
             predriver_nmos_width_um: reader.range("vcdl.predriver_nmos_width_um", &raw.vcdl.predriver_nmos_width_um, 0.3, 10.0, "um")?,
             driver_pmos_width_um: reader.range("vcdl.driver_pmos_width_um", &raw.vcdl.driver_pmos_width_um, 0.3, 1000.0, "um")?,
@@ -380,13 +389,17 @@ mod tests {
     fn shifter_keys_hold_the_rated_lengths() {
         let text = default_text();
         let spec = parse(Path::new("specs/fd.toml"), &text).unwrap();
-        assert_eq!((spec.vcdl.rail_nx, spec.vcdl.pulldown_fingers), (10, 4));
+        assert_eq!((spec.vcdl.rail_nx, spec.vcdl.pulldown_fingers), (10, 2));
+        assert!(error_of(&text.replace("pulldown_fingers = 2", "pulldown_fingers = 0")).contains("vcdl.pulldown_fingers"));
+        assert!(error_of(&text.replace("gate_driver_nmos_length_um = 0.5", "gate_driver_nmos_length_um = 0.125")).contains("vcdl.gate_driver_nmos_length_um"));
+        assert!(parse(Path::new("x"), &text.replace("gate_driver_nmos_length_um = 0.5", "gate_driver_nmos_length_um = 0.13")).is_ok());
+        assert!(error_of(&text.replace("gate_driver_pmos_width_um = 2", "")).contains("gate_driver_pmos_width_um"));
         assert!(error_of(&text.replace("latch_length_um = 0.5", "latch_length_um = 0.495")).contains("vcdl.latch_length_um"));
         assert!(error_of(&text.replace("bleed_length_um = 4", "bleed_length_um = 0.595")).contains("vcdl.bleed_length_um"));
         assert!(parse(Path::new("x"), &text.replace("bleed_length_um = 4", "bleed_length_um = 0.6")).is_ok());
         assert!(error_of(&text.replace("rail_nx = 10", "rail_nx = 11")).contains("vcdl.rail_nx"));
-        assert!(error_of(&text.replace("decap_side_um = 60", "decap_side_um = 70.005")).contains("vcdl.decap_side_um"));
-        assert!(error_of(&text.replace("decap_side_um = 60", "")).contains("decap_side_um"));
+        assert!(error_of(&text.replace("decap_side_um = 40", "decap_side_um = 70.005")).contains("vcdl.decap_side_um"));
+        assert!(error_of(&text.replace("decap_side_um = 40", "")).contains("decap_side_um"));
         assert!(error_of(&text.replace("rail_nx = 10", "rail_nx = ten")).starts_with("specs/fd.toml:"));
     }
 
