@@ -1,258 +1,296 @@
 // Level shifter floorplan
 
 use super::canvas::Canvas;
-use super::geometry::{middle, snap_down, snap_up, Nm, Rect, Transform};
-use super::mos::{self, BAR_DEPTH};
+use super::geometry::{snap_up, Nm, Rect, Transform};
+use super::mos::{self, Placed};
+use super::parts::{kind, view};
 use super::pcells::{DeviceView, Views};
 use super::rules;
 use crate::circuit::{Cell, Instance};
 use crate::devices::MosKind;
 use anyhow::{anyhow, bail, Result};
 use std::collections::BTreeMap;
-use super::parts::{view, matched, kind};
 
 // Spacings and widths
 const RAIL: Nm = 1_000;
 const TIE: Nm = 700;
 const TIE_INSET: Nm = 300;
-const GAP: Nm = 300;
-const AXIS_GAP: Nm = 600;
-const WIRE: Nm = 200;
-const PAD: Nm = rules::VIA_PAD;
-const TIE_TO_PSD: Nm = 400;
-const CHANNEL: Nm = 1_000;
-const PIN: Nm = 300;
+const TIE_TO_ACTIV: Nm = 800;
+const GAP: Nm = 600;
+const COLUMN_GAP: Nm = 300;
+const WELL_GAP: Nm = 2_400;
 const BUS: Nm = 300;
-const BUS_GAP: Nm = 300;
+const PAD: Nm = rules::VIA_PAD;
+const TRACK_PITCH: Nm = 600;
+const TRACK_MIN: Nm = 1_000;
 
-/// The devices of a level shifter by the part they play.
+/// One NMOS and the PMOS that shares its drain, drawn one above the other.
 #[derive(Debug)]
-pub struct Roles<'a> {
-    pub inverter_p: &'a Instance,
-    pub inverter_n: &'a Instance,
-    pub left_n: &'a Instance,
-    pub right_n: &'a Instance,
-    pub left_p: &'a Instance,
-    pub right_p: &'a Instance,
+pub struct Column<'a> {
+    pub nmos: &'a Instance,
+    pub pmos: &'a Instance,
+    pub thick: bool,
 }
 
-/// Find the inverter, the pull-downs and the latch from the nets alone.
-pub fn roles(cell: &Cell) -> Result<Roles<'_>> {
-    let of_kind = |wanted: MosKind| cell.instances.iter().filter(|instance| kind(instance) == Some(wanted)).collect::<Vec<_>>();
-    let [inverter_p] = of_kind(MosKind::LvPmos)[..] else { bail!("a level shifter needs one lv PMOS") };
-    let [inverter_n] = of_kind(MosKind::LvNmos)[..] else { bail!("a level shifter needs one lv NMOS") };
-    let pull_downs = of_kind(MosKind::HvNmos);
-    let latch = of_kind(MosKind::HvPmos);
-    if pull_downs.len() != 2 || latch.len() != 2 {
-        bail!("a level shifter needs two hv NMOS and two hv PMOS, not {} and {}", pull_downs.len(), latch.len());
+impl Column<'_> {
+    /// A latch column has different gates below and above, so its PMOS is turned over to keep the two gate pads apart.
+    pub fn latch(&self) -> bool {
+        self.nmos.nets[1] != self.pmos.nets[1]
     }
-    if cell.instances.len() != 6 {
-        bail!("a level shifter holds six devices, not {}", cell.instances.len());
+}
+
+/// Pair every NMOS with the PMOS on its drain, thin-oxide columns first, each group in netlist order.
+pub fn columns(cell: &Cell) -> Result<Vec<Column<'_>>> {
+    let mut found = Vec::new();
+    for nmos in cell.instances.iter().filter(|instance| matches!(kind(instance), Some(MosKind::LvNmos | MosKind::HvNmos))) {
+        let partners: Vec<&Instance> =
+            cell.instances.iter().filter(|other| matches!(kind(other), Some(MosKind::LvPmos | MosKind::HvPmos)) && other.nets[0] == nmos.nets[0]).collect();
+        let [pmos] = partners[..] else { bail!("{} drives {}, which needs exactly one PMOS, not {}", nmos.name, nmos.nets[0], partners.len()) };
+        let thick = kind(nmos) == Some(MosKind::HvNmos);
+        if thick != (kind(pmos) == Some(MosKind::HvPmos)) {
+            bail!("{} and {} share {} but not their oxide", nmos.name, pmos.name, nmos.nets[0]);
+        }
+        found.push(Column { nmos, pmos, thick });
     }
-
-    // Find the input side by the inverter's gate
-    let input = &inverter_n.nets[1];
-    if &inverter_p.nets[1] != input || inverter_p.nets[0] != inverter_n.nets[0] {
-        bail!("{} and {} do not form an inverter", inverter_p.name, inverter_n.name);
+    let placed = 2 * found.len();
+    if placed != cell.instances.len() {
+        bail!("{} of the {} devices pair into columns", placed, cell.instances.len());
     }
-    let (left_n, right_n) = match (&pull_downs[0].nets[1], &pull_downs[1].nets[1]) {
-        (a, b) if a == input && *b == inverter_n.nets[0] => (pull_downs[0], pull_downs[1]),
-        (a, b) if b == input && *a == inverter_n.nets[0] => (pull_downs[1], pull_downs[0]),
-        _ => bail!("the pull-downs must take {input} and the inverter's output {}", inverter_n.nets[0]),
-    };
-    let on_drain = |drain: &str| latch.iter().copied().find(|pmos| pmos.nets[0] == drain).ok_or_else(|| anyhow!("no hv PMOS drives {drain}"));
-    let (left_p, right_p) = (on_drain(&left_n.nets[0])?, on_drain(&right_n.nets[0])?);
-    if left_p.nets[1] != right_n.nets[0] || right_p.nets[1] != left_n.nets[0] {
-        bail!("{} and {} are not cross-coupled", left_p.name, right_p.name);
+    found.sort_by_key(|column| column.thick);
+    Ok(found)
+}
+
+/// The rail of each group, from the sources of its devices.
+fn rail_of<'a>(devices: impl Iterator<Item = &'a Instance>) -> Result<String> {
+    let mut rails: Vec<&str> = devices.map(|device| device.nets[2].as_str()).collect();
+    rails.sort();
+    rails.dedup();
+    let [rail] = rails[..] else { bail!("the devices of one row and oxide must share one source rail, not {rails:?}") };
+    Ok(rail.to_string())
+}
+
+/// A terminal that reaches into the channel for its net's track.
+#[derive(Debug, Clone)]
+struct Stub {
+    net: String,
+    rect: Rect,
+    upward: bool,
+}
+
+fn strips(view: &DeviceView, terminal: &str) -> Vec<Rect> {
+    view.shapes(terminal).iter().map(|shape| shape.rect).collect()
+}
+
+/// Put each net on the lowest track that its span fits beside the nets already there.
+fn assign_tracks(spans: &BTreeMap<String, (Nm, Nm)>) -> BTreeMap<String, usize> {
+    let mut order: Vec<(&String, &(Nm, Nm))> = spans.iter().collect();
+    order.sort_by_key(|(_, (low, _))| *low);
+    let mut ends: Vec<Nm> = Vec::new();
+    let mut tracks = BTreeMap::new();
+    for (net, (low, high)) in order {
+        let track = ends.iter().position(|end| *end + rules::METAL_WIDE_SPACE <= *low).unwrap_or(ends.len());
+        if track == ends.len() {
+            ends.push(*high);
+        } else {
+            ends[track] = *high;
+        }
+        tracks.insert(net.clone(), track);
     }
-    Ok(Roles { inverter_p, inverter_n, left_n, right_n, left_p, right_p })
+    tracks
 }
 
-fn first_gate(view: &DeviceView) -> Result<Rect> {
-    view.shapes("g").first().map(|shape| shape.rect).ok_or_else(|| anyhow!("{}: no gate", view.name))
-}
-
-/// The rightmost strip.
-fn last(strips: &[Rect]) -> Result<Rect> {
-    strips.iter().copied().max_by_key(|strip| strip.x0).ok_or_else(|| anyhow!("no drain strip"))
-}
-
-/// The strip nearest the axis.
-fn innermost(strips: &[Rect]) -> Result<Rect> {
-    strips.iter().copied().min_by_key(|strip| strip.centre_x().abs()).ok_or_else(|| anyhow!("no drain strip"))
-}
-
-/// Draw the latch mirrored about x = 0 and the inverter to its left, the vss rail below and the vcc rail on top.
+/// Draw the NMOS in a row over the vss rail with their gate bars up, the PMOS in a row above with their gate bars down,
+/// and join them through a channel of Metal2 tracks, one net to a track.
 pub fn draw(cell: &Cell, views: &Views) -> Result<Canvas> {
-    let roles = roles(cell)?;
-    let pull_down = matched(views, roles.left_n, roles.right_n)?;
-    let latch = matched(views, roles.left_p, roles.right_p)?;
-    let inverter_n = view(views, roles.inverter_n)?;
-    let inverter_p = view(views, roles.inverter_p)?;
+    let columns = columns(cell)?;
+    if !columns.iter().any(|column| !column.thick) || !columns.iter().any(|column| column.thick) {
+        bail!("a level shifter needs thin- and thick-oxide columns");
+    }
+    let ground = rail_of(columns.iter().map(|column| column.nmos))?;
+    let supply_low = rail_of(columns.iter().filter(|column| !column.thick).map(|column| column.pmos))?;
+    let supply = rail_of(columns.iter().filter(|column| column.thick).map(|column| column.pmos))?;
     let mut canvas = Canvas::new(&cell.name);
-    let mut spots: BTreeMap<String, (u8, Rect)> = BTreeMap::new();
     let metal1 = rules::metal(1)?;
 
-    // Place the pull-downs with their sources outside and drains inside, and join the drains of several fingers above
-    let row_n = RAIL + GAP + BAR_DEPTH + 400;
-    let activ_n = pull_down.span("s")?.union(&pull_down.span("d")?);
-    let left_n = Transform::new(snap_down(-AXIS_GAP / 2 - pull_down.bbox.x1), row_n - activ_n.y0, false)?;
-    let gate_n = first_gate(pull_down)?;
-    let placed_ln = mos::place(&mut canvas, pull_down, left_n, "s", gate_n.centre_x())?;
-    let placed_rn = mos::place(&mut canvas, pull_down, left_n.mirrored(), "s", gate_n.centre_x())?;
-    let mut lower_top = placed_ln.activ.y1;
-    for placed in [&placed_ln, &placed_rn] {
-        if placed.drains.len() > 1 {
-            lower_top = mos::bus(&mut canvas, &placed.drains, placed.activ.y1 + BUS_GAP, BUS)?.y1;
+    // Set out the columns from left to right, with room between the thin and thick wells
+    let mut left = 0;
+    let mut offsets = Vec::new();
+    let mut previous_thick = false;
+    for column in &columns {
+        let (nmos, pmos) = (view(views, column.nmos)?, view(views, column.pmos)?);
+        if column.thick && !previous_thick && !offsets.is_empty() {
+            left += WELL_GAP - COLUMN_GAP;
         }
-    }
-    let drain_n = last(&placed_ln.drains)?;
+        previous_thick = column.thick;
 
-    // Place the latch over them, innermost drains on the same columns, and join the drains of several fingers below the gate bar
-    let activ_p = latch.span("s")?.union(&latch.span("d")?);
-    let drain_p = last(&latch.shapes("d").iter().map(|shape| shape.rect).collect::<Vec<_>>())?;
-    let channel_low = lower_top + 450;
-    let channel_high = channel_low + CHANNEL;
-    let latch_bus = if latch.shapes("d").len() > 1 { BUS + rules::METAL1_SPACE } else { 0 };
-    let row_p = channel_high + PAD / 2 + rules::METAL1_SPACE + latch_bus + BAR_DEPTH;
-    let left_p = Transform::new(drain_n.centre_x() - drain_p.centre_x(), row_p - activ_p.y0, false)?;
-    let gate_p = first_gate(latch)?;
-    let placed_lp = mos::place(&mut canvas, latch, left_p, "d", gate_p.x0)?;
-    let placed_rp = mos::place(&mut canvas, latch, left_p.mirrored(), "d", gate_p.x0)?;
-    for placed in [&placed_lp, &placed_rp] {
+        // Line the PMOS drain up over the NMOS drain, turning the PMOS over in a latch column
+        let n_drain = strips(nmos, "d").first().copied().ok_or_else(|| anyhow!("{}: no drain", nmos.name))?;
+        let p_drain = strips(pmos, "d").first().copied().ok_or_else(|| anyhow!("{}: no drain", pmos.name))?;
+        let (p_x, p_box) = if column.latch() {
+            let x = n_drain.centre_x() + p_drain.centre_x();
+            (x, Rect::new(x - pmos.bbox.x1, 0, x - pmos.bbox.x0, 5)?)
+        } else {
+            (0, Rect::new(pmos.bbox.x0, 0, pmos.bbox.x1, 5)?)
+        };
+        let low = nmos.bbox.x0.min(p_box.x0);
+        let high = nmos.bbox.x1.max(p_box.x1);
+        let x = snap_up(left - low);
+        offsets.push((x, x + p_x));
+        left = x + high + COLUMN_GAP;
+    }
+
+    // Hang the NMOS from one bar height, low enough for the tallest to clear the vss rail and its tie
+    let deepest = columns.iter().map(|column| view(views, column.nmos).map(|nmos| nmos.bbox.y1)).collect::<Result<Vec<_>>>()?.into_iter().max().unwrap_or(0);
+    let n_y = snap_up(RAIL + GAP + deepest);
+    let flip = |x: Nm, y: Nm| -> Result<Transform> { Ok(Transform::new(x, y, true)?.turned(2)) };
+    let mut lower: Vec<Placed> = Vec::new();
+    for (column, (x, _)) in columns.iter().zip(&offsets) {
+        let nmos = view(views, column.nmos)?;
+        let pad_x = strips(nmos, "s").first().map(|strip| strip.centre_x()).ok_or_else(|| anyhow!("{}: no source", nmos.name))?;
+        lower.push(mos::place(&mut canvas, nmos, flip(*x, n_y)?, "d", pad_x)?);
+    }
+    let n_bar_top = lower.iter().map(|placed| placed.pad.y1).max().unwrap_or(n_y);
+    let n_bus = n_bar_top + rules::METAL1_SPACE;
+
+    // Collect the stubs below the channel: gate pads and drains, joined in a bus where a device has several
+    let mut stubs: Vec<Stub> = Vec::new();
+    for (column, placed) in columns.iter().zip(&lower) {
+        stubs.push(Stub { net: column.nmos.nets[1].clone(), rect: placed.pad, upward: true });
+        let drain = placed.drains.first().copied().ok_or_else(|| anyhow!("{}: no drain", column.nmos.name))?;
         if placed.drains.len() > 1 {
-            mos::bus(&mut canvas, &placed.drains, placed.pad.y0 - rules::METAL1_SPACE - BUS, BUS)?;
+            mos::bus(&mut canvas, &placed.drains, n_bus, BUS)?;
         }
-    }
-
-    // Join each drain pair on a Metal1 column
-    for (lower, upper) in [(&placed_ln, &placed_lp), (&placed_rn, &placed_rp)] {
-        let (low, high) = (innermost(&lower.drains)?, innermost(&upper.drains)?);
-        canvas.metal(1, Rect::new(low.x0.max(high.x0), low.y0, low.x1.min(high.x1), high.y1)?)?;
-    }
-    let column = drain_n.centre_x();
-
-    // Cross-couple the latch through the channel, one wire low and its twin high
-    // Each rising wire passes the end of the other side's crossing, so the gate pads must sit well outside the drain columns.
-    if placed_lp.pad.centre_x().abs() - column.abs() < PAD + rules::METAL_SPACE {
-        bail!("{}: the gate pad sits too close to the drain column for the crossing", latch.name);
-    }
-    let crossings = [(&placed_lp, -column, channel_low), (&placed_rp, column, channel_high)];
-    for (placed, target, height) in crossings {
-        let gate_x = placed.pad.centre_x();
-        canvas.via_stack(1, 2, gate_x, placed.pad.centre_y())?;
-        canvas.metal(2, Rect::new(gate_x - PAD / 2, height - PAD / 2, gate_x + PAD / 2, placed.pad.centre_y())?)?;
-        let reach = target + if target > gate_x { PAD / 2 } else { -PAD / 2 };
-        canvas.metal(2, Rect::new(gate_x + gate_x.signum() * PAD / 2, height - PAD / 2, reach, height + PAD / 2)?)?;
-        canvas.via_stack(1, 2, target, height)?;
-    }
-    spots.insert(roles.right_n.nets[0].clone(), (2, Rect::centred(snap_down(-column / 2 - PIN / 2) + PIN / 2, channel_low, PIN, PAD)?));
-
-    // Place the inverter left of the latch, its drains on one column
-    let well_p = latch.bbox.transformed(&left_p);
-    let core_left = well_p.x0.min(placed_ln.outline.x0);
-    let inverter_well = inverter_p.bbox;
-    let drains_ip: Vec<Rect> = inverter_p.shapes("d").iter().map(|shape| shape.rect).collect();
-    let drain_ip = last(&drains_ip)?;
-    let drain_in = last(&inverter_n.shapes("d").iter().map(|shape| shape.rect).collect::<Vec<_>>())?;
-    let inverter_right = core_left - rules::NWELL_SPACE - rules::NWELL_OVER_TIE;
-    let x_p = snap_down(inverter_right - inverter_well.x1);
-    let x_n = x_p + drain_ip.centre_x() - drain_in.centre_x();
-    let activ_in = inverter_n.span("s")?.union(&inverter_n.span("d")?);
-    let inverter_n_at = Transform::new(x_n, row_n - activ_in.y0, false)?;
-    let source_in = inverter_n.shapes("s").first().map(|shape| shape.rect).ok_or_else(|| anyhow!("{}: no source", inverter_n.name))?;
-    let pad_in = snap_up(source_in.x1 + rules::METAL1_SPACE + PAD / 2);
-    let placed_in = mos::place(&mut canvas, inverter_n, inverter_n_at, "s", pad_in)?;
-    if placed_in.drains.len() > 1 {
-        mos::bus(&mut canvas, &placed_in.drains, placed_in.activ.y1 + BUS_GAP, BUS)?;
-    }
-    let activ_ip = inverter_p.span("s")?.union(&inverter_p.span("d")?);
-    let jog = channel_low + CHANNEL / 2;
-    let inverter_bus = if drains_ip.len() > 1 { BUS + rules::METAL1_SPACE } else { 0 };
-    let row_ip = jog + PAD / 2 + rules::METAL1_SPACE + inverter_bus + BAR_DEPTH;
-    let inverter_p_at = Transform::new(x_p, row_ip - activ_ip.y0, false)?;
-    let pad_ip = snap_down(inverter_p.span("d")?.x0 - rules::METAL1_SPACE - PAD / 2);
-    let placed_ip = mos::place(&mut canvas, inverter_p, inverter_p_at, "d", pad_ip)?;
-    if placed_ip.drains.len() > 1 {
-        mos::bus(&mut canvas, &placed_ip.drains, placed_ip.pad.y0 - rules::METAL1_SPACE - BUS, BUS)?;
-    }
-    let inverter_drain = last(&placed_in.drains)?;
-    let upper_drain = last(&placed_ip.drains)?;
-    canvas.metal(1, Rect::new(inverter_drain.x0.max(upper_drain.x0), inverter_drain.y0, inverter_drain.x1.min(upper_drain.x1), upper_drain.y1)?)?;
-    if placed_in.pad.y0 != placed_ln.pad.y0 {
-        bail!("{} and {} put their gate pads at different heights", inverter_n.name, pull_down.name);
-    }
-
-    // Tie the inverter gates together and run the input to the left pull-down
-    let (gate_low, gate_high) = (placed_in.pad, placed_ip.pad);
-    canvas.via_stack(1, 2, gate_low.centre_x(), gate_low.centre_y())?;
-    canvas.via_stack(1, 2, gate_high.centre_x(), gate_high.centre_y())?;
-    canvas.metal(2, Rect::new(gate_high.centre_x() - WIRE / 2, gate_low.y0, gate_high.centre_x() + WIRE / 2, gate_high.centre_y())?)?;
-    canvas.metal(2, Rect::new(gate_high.x0, gate_low.y0, placed_ln.pad.centre_x(), gate_low.y1)?)?;
-    canvas.via_stack(1, 2, placed_ln.pad.centre_x(), placed_ln.pad.centre_y())?;
-    spots.insert(roles.inverter_n.nets[1].clone(), (2, Rect::new(gate_high.x0, gate_low.y0, gate_high.x1, gate_low.y1)?));
-
-    // Run the inverter output over the latch to the right pull-down in Metal3
-    let turn = snap_down(middle(inverter_well.transformed(&inverter_p_at).x1, core_left));
-    canvas.metal(1, Rect::new(inverter_drain.x0, jog - PAD / 2, turn + PAD / 2, jog + PAD / 2)?)?;
-    canvas.via_stack(1, 3, turn, jog)?;
-    let target = placed_rn.pad;
-    canvas.metal(3, Rect::new(turn - PAD / 2, jog - WIRE / 2, target.centre_x() + WIRE / 2, jog + WIRE / 2)?)?;
-    canvas.metal(3, Rect::new(target.centre_x() - WIRE / 2, target.centre_y(), target.centre_x() + WIRE / 2, jog + WIRE / 2)?)?;
-    canvas.via_stack(1, 3, target.centre_x(), target.centre_y())?;
-
-    // Find the edges, symmetric about the axis around the latch
-    let outline = canvas.bbox(views)?;
-    let left_edge = outline.x0 - TIE_INSET;
-    let right_edge = outline.x1.max(-core_left) + TIE_INSET;
-
-    // Draw the vss rail with its substrate tie, and drop the sources to it
-    let ground = Rect::new(left_edge, 0, right_edge, RAIL)?;
-    canvas.metal(1, ground)?;
-    let tie = Rect::new(left_edge + TIE_INSET, RAIL / 2 - TIE / 2, right_edge - TIE_INSET, RAIL / 2 + TIE / 2)?;
-    mos::tie(&mut canvas, tie, true)?;
-    for placed in [&placed_ln, &placed_rn, &placed_in] {
+        stubs.push(Stub { net: column.nmos.nets[0].clone(), rect: drain, upward: true });
         for source in &placed.sources {
             canvas.rect(metal1, Rect::new(source.x0, RAIL / 2, source.x1, source.y1)?);
         }
     }
-    spots.insert(roles.inverter_n.nets[2].clone(), (1, ground));
 
-    // Tie the inverter's well to vdd above its PMOS
-    let psd_top = placed_ip.activ.y1 + 400;
-    let well_left = inverter_well.transformed(&inverter_p_at);
-    let low_tie = Rect::new(well_left.x0 + rules::NWELL_OVER_TIE, psd_top + TIE_TO_PSD, well_left.x1 - rules::NWELL_OVER_TIE, psd_top + TIE_TO_PSD + TIE)?;
-    mos::tie(&mut canvas, low_tie, false)?;
-    let supply_low = Rect::new(low_tie.x0, low_tie.centre_y() - RAIL / 2, low_tie.x1, low_tie.centre_y() + RAIL / 2)?;
-    canvas.metal(1, supply_low)?;
-    canvas.rect(rules::NWELL, well_left.union(&low_tie.grown(rules::NWELL_OVER_TIE)?));
-    for source in &placed_ip.sources {
-        canvas.rect(metal1, Rect::new(source.x0, source.y0, source.x1, supply_low.centre_y())?);
+    // Lay the tracks over the stubs, each net's track long enough for the Metal2 area
+    let mut spans: BTreeMap<String, (Nm, Nm)> = BTreeMap::new();
+    let mut reach = |net: &str, x: Nm| {
+        let span = spans.entry(net.to_string()).or_insert((x, x));
+        *span = (span.0.min(x), span.1.max(x));
+    };
+    for stub in &stubs {
+        reach(&stub.net, stub.rect.centre_x());
     }
-    spots.insert(roles.inverter_p.nets[2].clone(), (1, supply_low));
+    for (column, (_, p_x)) in columns.iter().zip(&offsets) {
+        let pmos = view(views, column.pmos)?;
+        let mirror = if column.latch() { -1 } else { 1 };
+        let drain = strips(pmos, "d").first().map(|strip| p_x + mirror * strip.centre_x()).unwrap_or(*p_x);
+        let pad = strips(pmos, "s").first().map(|strip| p_x + mirror * strip.centre_x()).unwrap_or(*p_x);
+        reach(&column.pmos.nets[0], drain);
+        reach(&column.pmos.nets[1], pad);
+    }
+    let spans: BTreeMap<String, (Nm, Nm)> =
+        spans.into_iter().map(|(net, (low, high))| (net, (low - PAD / 2, (high + PAD / 2).max(low - PAD / 2 + TRACK_MIN)))).collect();
+    let tracks = assign_tracks(&spans);
+    let count = tracks.values().max().map(|last| last + 1).unwrap_or(0) as Nm;
+    let first_track = n_bus + BUS + TRACK_PITCH - PAD / 2;
+    let track_y = |net: &str| -> Result<Nm> { Ok(first_track + tracks.get(net).copied().ok_or_else(|| anyhow!("{net} has no track"))? as Nm * TRACK_PITCH) };
+    let p_bus = first_track + (count - 1) * TRACK_PITCH + TRACK_PITCH - BUS / 2;
 
-    // Tie the latch's well to vcc under the top rail
-    let high_tie_y = (placed_lp.activ.y1 + 400 + TIE_TO_PSD).max(supply_low.y1 + GAP + (RAIL - TIE) / 2);
-    let high_tie = Rect::new(well_p.x0 + rules::NWELL_OVER_THICK_TIE, high_tie_y, -well_p.x0 - rules::NWELL_OVER_THICK_TIE, high_tie_y + TIE)?;
-    mos::tie(&mut canvas, high_tie, false)?;
-    let supply = Rect::new(left_edge, high_tie.centre_y() - RAIL / 2, right_edge, high_tie.centre_y() + RAIL / 2)?;
-    canvas.metal(1, supply)?;
-    let latch_well = well_p.union(&well_p.mirrored()).union(&high_tie.grown(rules::NWELL_OVER_THICK_TIE)?);
-    canvas.rect(rules::NWELL, latch_well);
-    for placed in [&placed_lp, &placed_rp] {
-        for source in &placed.sources {
-            canvas.rect(metal1, Rect::new(source.x0, source.y0, source.x1, supply.centre_y())?);
+    // Stand the PMOS on the channel with their gate bars down, the latch PMOS turned over
+    let p_pad_bottom = p_bus + BUS + rules::METAL1_SPACE;
+    let mut upper: Vec<Placed> = Vec::new();
+    for (column, (_, p_x)) in columns.iter().zip(&offsets) {
+        let pmos = view(views, column.pmos)?;
+        let pad_x = strips(pmos, "s").first().map(|strip| strip.centre_x()).ok_or_else(|| anyhow!("{}: no source", pmos.name))?;
+        let bar_bottom = pmos.span("g")?.y0 - mos::BAR;
+        let y = p_pad_bottom - bar_bottom;
+        let at = Transform::new(*p_x, y, column.latch())?;
+        let placed = mos::place(&mut canvas, pmos, at, "d", pad_x)?;
+        stubs.push(Stub { net: column.pmos.nets[1].clone(), rect: placed.pad, upward: false });
+        let drain = placed.drains.first().copied().ok_or_else(|| anyhow!("{}: no drain", column.pmos.name))?;
+        if placed.drains.len() > 1 {
+            mos::bus(&mut canvas, &placed.drains, p_bus, BUS)?;
+        }
+        stubs.push(Stub { net: column.pmos.nets[0].clone(), rect: drain, upward: false });
+        upper.push(placed);
+    }
+
+    // Run every stub to its track and drop a via there
+    let mut runs: Vec<(&str, Rect)> = Vec::new();
+    for stub in &stubs {
+        let y = track_y(&stub.net)?;
+        let x = stub.rect.centre_x();
+        let rect = if stub.upward { Rect::new(stub.rect.x0, stub.rect.y0, stub.rect.x1, y + PAD / 2)? } else { Rect::new(stub.rect.x0, y - PAD / 2, stub.rect.x1, stub.rect.y1)? };
+        canvas.metal(1, rect)?;
+        canvas.via_stack(1, 2, x, y)?;
+        runs.push((&stub.net, rect.union(&Rect::centred(x, y, PAD, PAD)?)));
+    }
+
+    // Check that no two runs of different nets come within Metal1 space in the channel
+    for (index, (net, run)) in runs.iter().enumerate() {
+        if let Some((other, _)) = runs[index + 1..].iter().find(|(other, rect)| other != net && rect.grown(rules::METAL1_SPACE).is_ok_and(|grown| grown.overlaps(run))) {
+            bail!("the runs of {net} and {other} meet in the channel");
         }
     }
-    spots.insert(roles.left_p.nets[2].clone(), (1, supply));
-
-    // Cover the hv devices, and only them, with thick oxide
-    let bottom = placed_ln.outline.y0.min(placed_ln.pad.y0 - rules::THICK_OX_OVER_ACTIV);
-    let thick = Rect::new(latch_well.x0.min(placed_ln.outline.x0), bottom, latch_well.x1.max(placed_rn.outline.x1), latch_well.y1)?;
-    if thick.x0 - rules::NWELL_SPACE < well_left.x1 {
-        bail!("the inverter's well lies within {} nm of the latch", rules::NWELL_SPACE);
+    let mut spots: BTreeMap<String, (u8, Rect)> = BTreeMap::new();
+    for (net, (low, high)) in &spans {
+        let y = track_y(net)?;
+        let track = Rect::new(*low, y - PAD / 2, *high, y + PAD / 2)?;
+        canvas.metal(2, track)?;
+        spots.insert(net.clone(), (2, track));
     }
-    canvas.rect(rules::THICK_GATE_OX, thick);
+
+    // Tie each well above its PMOS and run their sources up to the rail over the tie
+    let mut wells = Vec::new();
+    let mut supply_low_rail = None;
+    let mut top_tie = 0;
+    for thick in [false, true] {
+        let group: Vec<(&Column, &Placed)> = columns.iter().zip(&upper).filter(|(column, _)| column.thick == thick).collect();
+        let outlines: Vec<Rect> = group.iter().map(|(_, placed)| placed.outline).collect();
+        let span = outlines.iter().copied().reduce(|a, b| a.union(&b)).ok_or_else(|| anyhow!("no PMOS"))?;
+        let activ_top = group.iter().map(|(_, placed)| placed.activ.y1).max().unwrap_or(span.y1);
+        let enclosure = if thick { rules::NWELL_OVER_THICK_TIE } else { rules::NWELL_OVER_TIE };
+        let tie_y = (activ_top + TIE_TO_ACTIV).max(top_tie);
+        let tie = Rect::new(span.x0 + enclosure, tie_y, span.x1 - enclosure, tie_y + TIE)?;
+        mos::tie(&mut canvas, tie, false)?;
+        let well = span.union(&tie.grown(enclosure)?);
+        canvas.rect(rules::NWELL, well);
+        wells.push(well);
+        let rail_y = tie.centre_y();
+        for (_, placed) in &group {
+            for source in &placed.sources {
+                canvas.rect(metal1, Rect::new(source.x0, source.y0, source.x1, rail_y)?);
+            }
+        }
+        if !thick {
+            let rail = Rect::new(tie.x0, rail_y - RAIL / 2, tie.x1, rail_y + RAIL / 2)?;
+            canvas.metal(1, rail)?;
+            supply_low_rail = Some(rail);
+            top_tie = rail.y1 + GAP + (RAIL - TIE) / 2;
+        } else {
+            top_tie = rail_y;
+        }
+    }
+    if wells[1].x0 - wells[0].x1 < rules::NWELL_SPACE {
+        bail!("the thin and thick wells lie {} nm apart", wells[1].x0 - wells[0].x1);
+    }
+
+    // Cover the thick-oxide columns, and only them, from the NMOS to the top of their well
+    let thick_lower: Vec<Rect> = columns.iter().zip(&lower).filter(|(column, _)| column.thick).map(|(_, placed)| placed.outline).collect();
+    let thick_span = thick_lower.iter().fold(wells[1], |a, b| a.union(b));
+    let thick_box = Rect::new(thick_span.x0, thick_span.y0, thick_span.x1, wells[1].y1)?;
+    let thin_right = columns.iter().zip(lower.iter().zip(&upper)).filter(|(column, _)| !column.thick).map(|(_, (a, b))| a.outline.x1.max(b.outline.x1)).max().unwrap_or(0);
+    if thick_box.x0 - rules::THICK_OX_OVER_ACTIV < thin_right {
+        bail!("the thick oxide reaches the thin-oxide devices");
+    }
+    canvas.rect(rules::THICK_GATE_OX, thick_box);
+
+    // Draw the vss rail with its substrate tie and the rail over the thick well across the whole cell
+    let outline = canvas.bbox(views)?;
+    let (left_edge, right_edge) = (outline.x0 - TIE_INSET, outline.x1 + TIE_INSET);
+    let ground_rail = Rect::new(left_edge, 0, right_edge, RAIL)?;
+    canvas.metal(1, ground_rail)?;
+    mos::tie(&mut canvas, Rect::new(left_edge + TIE_INSET, RAIL / 2 - TIE / 2, right_edge - TIE_INSET, RAIL / 2 + TIE / 2)?, true)?;
+    let supply_rail = Rect::new(left_edge, top_tie - RAIL / 2, right_edge, top_tie + RAIL / 2)?;
+    canvas.metal(1, supply_rail)?;
+    spots.insert(ground, (1, ground_rail));
+    spots.insert(supply, (1, supply_rail));
+    spots.insert(supply_low, (1, supply_low_rail.ok_or_else(|| anyhow!("no thin-oxide rail"))?));
 
     // Label every port
     for port in &cell.ports {
@@ -263,112 +301,105 @@ pub fn draw(cell: &Cell, views: &Views) -> Result<Canvas> {
 }
 
 #[cfg(test)]
-mod tests {
+pub(super) mod tests {
     use super::*;
     use crate::devices::{Device, Mos};
-    use crate::layout::pcells::{device_name, Terminal};
-    use std::path::PathBuf;
+    use crate::layout::mock;
 
-    fn shifter() -> Cell {
-        fingered(1)
-    }
-
-    fn fingered(fingers: u32) -> Cell {
-        let mos = |make: fn(i64, i64, u32) -> Result<Mos, crate::devices::IllegalSize>, width: i64, length: i64| {
-            Device::Mos(make(width * fingers as i64, length, fingers).unwrap())
-        };
-        let mut cell = Cell::new("level_shift", &["in", "out", "vdd", "vcc", "vss"]);
-        cell.add("XMP1", mos(Mos::lv_pmos, 1_000, 130), &["inb", "in", "vdd", "vdd"]).unwrap();
-        cell.add("XMN1", mos(Mos::lv_nmos, 500, 130), &["inb", "in", "vss", "vss"]).unwrap();
-        cell.add("XM1", mos(Mos::hv_nmos, 2_000, 450), &["nb", "in", "vss", "vss"]).unwrap();
-        cell.add("XM2", mos(Mos::hv_nmos, 2_000, 450), &["out", "inb", "vss", "vss"]).unwrap();
-        cell.add("XM3", mos(Mos::hv_pmos, 500, 400), &["nb", "out", "vcc", "vcc"]).unwrap();
-        cell.add("XM4", mos(Mos::hv_pmos, 500, 400), &["out", "nb", "vcc", "vcc"]).unwrap();
+    pub fn shifter() -> Cell {
+        let mos = |device: Result<Mos, crate::devices::IllegalSize>| Device::Mos(device.unwrap());
+        let mut cell = Cell::new("level_shift", &["in", "out", "vdd", "vrail", "vss"]);
+        for (name, device, nets) in [
+            ("XPA", mos(Mos::lv_pmos(2_000, 130, 1)), ["ga", "in", "vdd", "vdd"]),
+            ("XNA", mos(Mos::lv_nmos(300, 500, 1)), ["ga", "in", "vss", "vss"]),
+            ("XPC", mos(Mos::lv_pmos(1_000, 130, 1)), ["c", "in", "vdd", "vdd"]),
+            ("XNC", mos(Mos::lv_nmos(500, 130, 1)), ["c", "in", "vss", "vss"]),
+            ("XPD", mos(Mos::lv_pmos(2_000, 130, 1)), ["gd", "c", "vdd", "vdd"]),
+            ("XND", mos(Mos::lv_nmos(300, 500, 1)), ["gd", "c", "vss", "vss"]),
+            ("XM1", mos(Mos::hv_nmos(10_000, 450, 2)), ["nb", "gd", "vss", "vss"]),
+            ("XM2", mos(Mos::hv_nmos(10_000, 450, 2)), ["na", "ga", "vss", "vss"]),
+            ("XM3", mos(Mos::hv_pmos(1_000, 500, 1)), ["nb", "na", "vrail", "vrail"]),
+            ("XM4", mos(Mos::hv_pmos(1_000, 500, 1)), ["na", "nb", "vrail", "vrail"]),
+            ("XM5", mos(Mos::hv_pmos(4_000, 500, 1)), ["ne", "nb", "vrail", "vrail"]),
+            ("XM6", mos(Mos::hv_nmos(2_000, 600, 1)), ["ne", "nb", "vss", "vss"]),
+            ("XM7", mos(Mos::hv_pmos(20_000, 500, 2)), ["nd", "ne", "vrail", "vrail"]),
+            ("XM8", mos(Mos::hv_nmos(8_000, 600, 1)), ["nd", "ne", "vss", "vss"]),
+            ("XM9", mos(Mos::hv_pmos(100_000, 500, 10)), ["out", "nd", "vrail", "vrail"]),
+            ("XM10", mos(Mos::hv_nmos(40_000, 600, 4)), ["out", "nd", "vss", "vss"]),
+        ] {
+            cell.add(name, device, &nets).unwrap();
+        }
         cell
     }
 
-    // Outlines and terminals as the kit's PCells draw these sizes, finger by finger
-    fn views(cell: &Cell) -> Views {
-        let metal1 = rules::metal(1).unwrap();
-        let mut views = Views::new();
-        for instance in &cell.instances {
-            let Device::Mos(mos) = instance.device else { unreachable!() };
-            let (bbox, pitch, gate, margin) = match mos.kind() {
-                MosKind::LvPmos => ([-310, -310, 1_120], 510, [340, 470], 310),
-                MosKind::LvNmos => ([0, -180, 810], 510, [340, 470], 180),
-                MosKind::HvNmos => ([-270, -520, 1_400], 830, [340, 790], 520),
-                MosKind::HvPmos => ([-620, -620, 1_700], 780, [340, 740], 620),
-            };
-            let height = mos.width_nm() / mos.fingers() as Nm;
-            let terminal = |name: &str, layer, rect: [Nm; 4]| Terminal { name: name.into(), layer, rect: Rect::from_corners(rect).unwrap() };
-            let fingers = mos.fingers() as Nm;
-            let mut terminals = Vec::new();
-            for strip in 0..=fingers {
-                let x = 70 + strip * pitch;
-                terminals.push(terminal(["s", "d"][strip as usize % 2], metal1, [x, 0, x + 160, height]));
-            }
-            for finger in 0..fingers {
-                let x = finger * pitch;
-                terminals.push(terminal("g", rules::GATPOLY, [gate[0] + x, -180, gate[1] + x, height + 180]));
-            }
-            let name = device_name(&instance.device);
-            let view = DeviceView {
-                name: name.clone(),
-                pcell: mos.kind().pcell().into(),
-                gds: PathBuf::new(),
-                bbox: Rect::from_corners([bbox[0], bbox[1], bbox[2] + (fingers - 1) * pitch, height + margin]).unwrap(),
-                terminals,
-            };
-            views.insert(name, view);
-        }
-        views
-    }
-
     #[test]
-    fn roles_come_from_the_nets() {
+    fn columns_pair_drains_and_put_thin_oxide_first() {
         let cell = shifter();
-        let roles = roles(&cell).unwrap();
-        let names = [roles.inverter_p, roles.inverter_n, roles.left_n, roles.right_n, roles.left_p, roles.right_p].map(|role| role.name.as_str());
-        assert_eq!(names, ["XMP1", "XMN1", "XM1", "XM2", "XM3", "XM4"]);
-        let mut crossed = shifter();
-        crossed.instances[5].nets[1] = "out".into();
-        assert!(super::roles(&crossed).unwrap_err().to_string().contains("cross-coupled"));
+        let found = columns(&cell).unwrap();
+        let names: Vec<(&str, &str, bool)> = found.iter().map(|column| (column.nmos.name.as_str(), column.pmos.name.as_str(), column.latch())).collect();
+        println!("columns {names:?}");
+        assert_eq!(names[..4], [("XNA", "XPA", false), ("XNC", "XPC", false), ("XND", "XPD", false), ("XM1", "XM3", true)]);
+        assert_eq!(names.len(), 8);
+
+        // Refuse a drain with two PMOS and a column of mixed oxide
+        let mut doubled = shifter();
+        doubled.instances[2].nets[0] = "ga".into();
+        assert!(columns(&doubled).unwrap_err().to_string().contains("exactly one PMOS"));
+        let mut mixed = shifter();
+        mixed.instances[0].nets[0] = "nb".into();
+        mixed.instances[8].nets[0] = "ga".into();
+        assert!(columns(&mixed).unwrap_err().to_string().contains("oxide"));
     }
 
     #[test]
-    fn latch_is_mirrored_and_wells_are_apart() {
-        for fingers in [1, 3] {
-            println!("drawing with {fingers} fingers a device");
-            check_latch(&fingered(fingers));
-        }
+    fn tracks_share_only_where_spans_clear() {
+        let spans: BTreeMap<String, (Nm, Nm)> = [("a", (0, 1_000)), ("b", (500, 2_000)), ("c", (1_240, 3_000)), ("d", (1_200, 1_500))]
+            .into_iter()
+            .map(|(net, span)| (net.to_string(), span))
+            .collect();
+        let tracks = assign_tracks(&spans);
+        println!("tracks {tracks:?}");
+        assert_eq!((tracks["a"], tracks["b"], tracks["d"], tracks["c"]), (0, 1, 2, 0));
     }
 
-    fn check_latch(cell: &Cell) {
-        let views = views(cell);
-        let canvas = draw(cell, &views).unwrap();
+    #[test]
+    fn wells_oxide_and_labels_follow_the_devices() {
+        let cell = shifter();
+        let views = mock::views(&[&cell]);
+        let canvas = draw(&cell, &views).unwrap();
         let mut labelled: Vec<&str> = canvas.labels.iter().map(|label| label.text.as_str()).collect();
         labelled.sort();
-        assert_eq!(labelled, ["in", "out", "vcc", "vdd", "vss"]);
+        assert_eq!(labelled, ["in", "out", "vdd", "vrail", "vss"]);
+        let outline = canvas.bbox(&views).unwrap();
+        println!("level_shift is {} x {} nm", outline.width(), outline.height());
 
-        // Check that every hv device has its twin across the axis
+        // Check that the thick oxide holds every hv device and no lv device, and the wells keep apart
+        let thick: Vec<Rect> = canvas.shapes.iter().filter(|(layer, _)| *layer == rules::THICK_GATE_OX).map(|(_, rect)| *rect).collect();
+        assert_eq!(thick.len(), 1);
         for placed in &canvas.placed {
+            let body = views[&placed.device].bbox.transformed(&placed.transform);
             let hv = views[&placed.device].pcell.ends_with("HV");
-            let twin = canvas.placed.iter().any(|other| other.device == placed.device && other.transform == placed.transform.mirrored());
-            assert!(!hv || twin, "{} at {:?} has no twin", placed.device, placed.transform);
+            assert_eq!(thick[0].contains(&body), hv, "{}", placed.device);
+            assert!(hv || !thick[0].overlaps(&body), "{}", placed.device);
         }
-
-        // Check the wells and the thick oxide
         let wells: Vec<Rect> = canvas.shapes.iter().filter(|(layer, _)| *layer == rules::NWELL).map(|(_, rect)| *rect).collect();
         assert_eq!(wells.len(), 2);
-        let gap = wells[1].x0.max(wells[0].x0) - wells[0].x1.min(wells[1].x1);
-        println!("wells {:?} are {gap} nm apart", wells);
-        assert!(gap >= rules::NWELL_SPACE);
-        let thick = canvas.shapes.iter().find(|(layer, _)| *layer == rules::THICK_GATE_OX).unwrap().1;
-        for placed in &canvas.placed {
-            let outline = views[&placed.device].bbox.transformed(&placed.transform);
-            let hv = views[&placed.device].pcell.ends_with("HV");
-            assert_eq!(thick.contains(&outline), hv, "{} and the thick oxide", placed.device);
-            assert!(hv || !thick.overlaps(&outline));
+        assert!(wells[1].x0 - wells[0].x1 >= rules::NWELL_SPACE);
+
+        // Check that the vss and vrail rails span the cell, so that neighbours can share them
+        for rail in ["vss", "vrail"] {
+            let rect = canvas.labels.iter().find(|label| label.text == rail).unwrap().rect;
+            assert!(rect.x0 <= outline.x0 && rect.x1 >= outline.x1, "{rail}");
         }
+    }
+
+    #[test]
+    fn missing_thick_column_fails() {
+        let mut cell = shifter();
+        cell.instances.retain(|instance| instance.name.starts_with("XP") || instance.name.starts_with("XN"));
+        let views = mock::views(&[&cell]);
+        let error = draw(&cell, &views).unwrap_err().to_string();
+        println!("thin columns only: {error}");
+        assert!(error.contains("thick"), "{error}");
     }
 }

@@ -139,18 +139,10 @@ mod tests {
 
     #[test]
     fn code_shift_places_its_shifters_by_reference() {
-        let mut shifter = Cell::new("level_shift", &["in", "out", "vdd", "vcc", "vss"]);
-        shifter.add("XMP1", Device::Mos(Mos::lv_pmos(1_000, 130, 1).unwrap()), &["inb", "in", "vdd", "vdd"]).unwrap();
-        shifter.add("XMN1", Device::Mos(Mos::lv_nmos(500, 130, 1).unwrap()), &["inb", "in", "vss", "vss"]).unwrap();
-        shifter.add("XM1", Device::Mos(Mos::hv_nmos(2_000, 450, 1).unwrap()), &["nb", "in", "vss", "vss"]).unwrap();
-        shifter.add("XM2", Device::Mos(Mos::hv_nmos(2_000, 450, 1).unwrap()), &["out", "inb", "vss", "vss"]).unwrap();
-        shifter.add("XM3", Device::Mos(Mos::hv_pmos(500, 400, 1).unwrap()), &["nb", "out", "vcc", "vcc"]).unwrap();
-        shifter.add("XM4", Device::Mos(Mos::hv_pmos(500, 400, 1).unwrap()), &["out", "nb", "vcc", "vcc"]).unwrap();
+        let shifter = level_shift::tests::shifter();
         let ports = ["code0", "code1", "code2", "code3", "hv0", "hv1", "hv2", "hv3", "vdd", "vcc", "vss"];
-        let mut code = Cell::new("code_shift", &ports);
-        for bit in 0..4 {
-            code.place(&format!("XL{bit}"), &shifter, &[&format!("code{bit}"), &format!("hv{bit}"), "vdd", "vcc", "vss"]).unwrap();
-        }
+        let code = code_shift::tests::code(&shifter, 4);
+        assert_eq!(code.ports, ports);
 
         // Draw both into a scratch build folder
         let build = std::env::temp_dir().join(format!("levsize-hierarchy-{}", std::process::id()));
@@ -237,17 +229,8 @@ mod tests {
 
     #[test]
     fn line_is_floorplanned_from_kit_outlines() {
-        let mut shifter = Cell::new("level_shift", &["in", "out", "vdd", "vcc", "vss"]);
-        shifter.add("XMP1", Device::Mos(Mos::lv_pmos(2_000, 130, 1).unwrap()), &["inb", "in", "vdd", "vdd"]).unwrap();
-        shifter.add("XMN1", Device::Mos(Mos::lv_nmos(1_000, 130, 1).unwrap()), &["inb", "in", "vss", "vss"]).unwrap();
-        shifter.add("XM1", Device::Mos(Mos::hv_nmos(4_000, 450, 1).unwrap()), &["nb", "in", "vss", "vss"]).unwrap();
-        shifter.add("XM2", Device::Mos(Mos::hv_nmos(4_000, 450, 1).unwrap()), &["out", "inb", "vss", "vss"]).unwrap();
-        shifter.add("XM3", Device::Mos(Mos::hv_pmos(500, 1_000, 1).unwrap()), &["nb", "out", "vcc", "vcc"]).unwrap();
-        shifter.add("XM4", Device::Mos(Mos::hv_pmos(500, 1_000, 1).unwrap()), &["out", "nb", "vcc", "vcc"]).unwrap();
-        let mut code = Cell::new("code_shift", &["code0", "code1", "code2", "code3", "hv0", "hv1", "hv2", "hv3", "vdd", "vcc", "vss"]);
-        for bit in 0..4 {
-            code.place(&format!("XB{bit}"), &shifter, &[&format!("code{bit}"), &format!("hv{bit}"), "vdd", "vcc", "vss"]).unwrap();
-        }
+        let shifter = level_shift::tests::shifter();
+        let code = code_shift::tests::code(&shifter, 4);
         let mut stage = Cell::new("cml_stage", &["inp", "inn", "outp", "outn", "vbn", "vcc", "vss"]);
         stage.add("XQ1", Device::Npn(Npn13G2::new(1).unwrap()), &["outn", "inp", "tail", "vss"]).unwrap();
         stage.add("XQ2", Device::Npn(Npn13G2::new(1).unwrap()), &["outp", "inn", "tail", "vss"]).unwrap();
