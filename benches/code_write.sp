@@ -12,7 +12,7 @@ Bc2 code2 0 v=v(vdd)*v(word)
 Bc3 code3 0 v=v(vdd)*v(word)
 Xdut code0 code1 code2 code3 hv0 hv1 hv2 hv3 vdd vcc vss code_shift
 
-* load each bit with the gates of its 18 switches (16 um x 0.6 um for bit 3) and the extracted wiring of its g net
+* load each bit with the gates of its 18 switches (8 um x 0.6 um each for bit 3) and the extracted wiring of its g net
 XS0 vss hv0 vss vss sg13_hv_nmos w=18u l=0.6u ng=18
 XS1 vss hv1 vss vss sg13_hv_nmos w=36u l=0.6u ng=18
 XS2 vss hv2 vss vss sg13_hv_nmos w=72u l=0.6u ng=18
@@ -100,16 +100,22 @@ foreach order 1 2
     set undershoot_worst = "$&undershoot"
   end
 
-  * keep the largest voltage across any two terminals of the lv inverters
+  * keep the largest voltage across any two terminals of the lv gate drivers and inverter
   let lv_now = vecmax(v(vdd))
   foreach bit 0 1 2 3
-    let lv_next = vecmax(abs(v(xdut.xb{$bit}.inb)-v(code{$bit})))
-    let lv_now = (lv_now+lv_next+abs(lv_now-lv_next))/2
-    let lv_next = vecmax(abs(v(xdut.xb{$bit}.inb)-v(vdd)))
-    let lv_now = (lv_now+lv_next+abs(lv_now-lv_next))/2
-    let lv_next = vecmax(abs(v(xdut.xb{$bit}.inb)))
-    let lv_now = (lv_now+lv_next+abs(lv_now-lv_next))/2
     let lv_next = vecmax(abs(v(vdd)-v(code{$bit})))
+    let lv_now = (lv_now+lv_next+abs(lv_now-lv_next))/2
+    let lv_next = vecmax(abs(v(xdut.xb{$bit}.c)-v(code{$bit})))
+    let lv_now = (lv_now+lv_next+abs(lv_now-lv_next))/2
+    foreach node ga c gd
+      let lv_next = vecmax(abs(v(xdut.xb{$bit}.{$node})))
+      let lv_now = (lv_now+lv_next+abs(lv_now-lv_next))/2
+      let lv_next = vecmax(abs(v(xdut.xb{$bit}.{$node})-v(vdd)))
+      let lv_now = (lv_now+lv_next+abs(lv_now-lv_next))/2
+    end
+    let lv_next = vecmax(abs(v(xdut.xb{$bit}.ga)-v(code{$bit})))
+    let lv_now = (lv_now+lv_next+abs(lv_now-lv_next))/2
+    let lv_next = vecmax(abs(v(xdut.xb{$bit}.gd)-v(xdut.xb{$bit}.c)))
     let lv_now = (lv_now+lv_next+abs(lv_now-lv_next))/2
   end
   if lv_now > $lv_worst

@@ -17,6 +17,7 @@ const SPACE: Nm = rules::NWELL_SPACE;
 const STRAP: Nm = 400;
 const RAIL: Nm = 1_000;
 const TIE: Nm = 700;
+const TIE_INSET: Nm = 300;
 const GAP: Nm = 600;
 const DEVICE_GAP: Nm = 2_000;
 const WIRE: Nm = rules::VIA_PAD;
@@ -191,7 +192,7 @@ pub fn draw(cell: &Cell, views: &Views, drawn: &Drawn) -> Result<Canvas> {
     // Carry the vss rail and its tie on to the right edge
     let ground_rail = Rect::new(ground_band.x0, 0, right_edge, RAIL)?;
     canvas.metal(1, ground_rail)?;
-    mos::tie(&mut canvas, Rect::new(ground_band.x1, RAIL / 2 - TIE / 2, right_edge - rules::PSD_OVER_ACTIV, RAIL / 2 + TIE / 2)?, true)?;
+    mos::tie(&mut canvas, Rect::new(ground_band.x1 + TIE_INSET, RAIL / 2 - TIE / 2, right_edge - TIE_INSET, RAIL / 2 + TIE / 2)?, true)?;
     joined.insert(roles.ground.clone(), (1, ground_rail));
     joined.insert(roles.supply.clone(), (1, supply_pin));
 

@@ -210,15 +210,32 @@ pub fn draw(cell: &Cell, views: &Views) -> Result<Canvas> {
         upper.push(placed);
     }
 
-    // Run every stub to its track and drop a via there
+    // Run every stub to its track
     let mut runs: Vec<(&str, Rect)> = Vec::new();
+    let mut landings: Vec<(&str, Rect)> = Vec::new();
     for stub in &stubs {
         let y = track_y(&stub.net)?;
         let x = stub.rect.centre_x();
         let rect = if stub.upward { Rect::new(stub.rect.x0, stub.rect.y0, stub.rect.x1, y + PAD / 2)? } else { Rect::new(stub.rect.x0, y - PAD / 2, stub.rect.x1, stub.rect.y1)? };
         canvas.metal(1, rect)?;
-        canvas.via_stack(1, 2, x, y)?;
-        runs.push((&stub.net, rect.union(&Rect::centred(x, y, PAD, PAD)?)));
+        let landing = Rect::centred(x, y, PAD, PAD)?;
+        runs.push((&stub.net, rect.union(&landing)));
+        landings.push((&stub.net, landing));
+    }
+
+    // Merge the landings of one net that lie too close for two vias, and drop one via on each
+    // Stubs of one net from above and below often land a finger's offset apart, where two via pads would leave a notch.
+    landings.sort_by_key(|(net, landing)| (net.to_string(), landing.x0));
+    let mut merged: Vec<(&str, Rect)> = Vec::new();
+    for (net, landing) in landings {
+        match merged.last_mut() {
+            Some((last, rect)) if *last == net && landing.x0 - rect.x1 < rules::VIA_SIZE + rules::VIA_SPACE => *rect = rect.union(&landing),
+            _ => merged.push((net, landing)),
+        }
+    }
+    for (_, landing) in &merged {
+        canvas.metal(1, *landing)?;
+        canvas.via_stack(1, 2, landing.x0 + PAD / 2, landing.centre_y())?;
     }
 
     // Check that no two runs of different nets come within Metal1 space in the channel
