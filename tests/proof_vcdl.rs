@@ -160,15 +160,16 @@ Xdut inp inn outp outn code code code code vctrl vbn vdd vcc vss vcdl
 * solve the operating point with the pairs held balanced, as the vcdl bench does, and keep 20 ps of it
 tran 1p 20p
 * levsize: hv_gate_now xdut vcdl
-print hv_gate_now
+let rail_v = vecmax(v(xdut.xcs.vrail))
+print hv_gate_now rail_v
 rusage equations
 shell sh $ROOT/scripts/ngspice_cpu
 .endc
 .end
 ";
 
-/// By hand: at code 15 each latch output sits at vcc with no DC load, so every on switch has V_GS = vcc,
-/// and no gate, source or drain lies outside 0 to vcc, so the largest hv gate voltage is vcc.
+/// By hand: at code 15 each shifter output sits at the code rail with no DC load, so every on switch has V_GS equal
+/// to the rail, and no other hv gate sees more than the rail across it, so the largest hv gate voltage is the rail's.
 #[test]
 fn hv_gate_voltage_at_dc_matches_the_hand_figure() {
     let (design, _) = sized().unwrap();
@@ -176,9 +177,11 @@ fn hv_gate_voltage_at_dc_matches_the_hand_figure() {
     let deck = bench::render(DC_DECK, &design).unwrap();
     let cells: Vec<String> = design.cells.iter().map(netlist::subcircuit).collect();
     progress("tt: solving the line at code 15 with the hv gate probes");
-    let found = sim::run(&deck, &tt, &cells, &["hv_gate_now"]).unwrap().figure("hv_gate_now").unwrap();
-    progress(&format!("tt: hv_gate_now = {found:.4} V, vcc = {} V by hand", tt.vcc));
-    assert!((found / tt.vcc - 1.0).abs() < 0.01, "{found} V against {} V", tt.vcc);
+    let outcome = sim::run(&deck, &tt, &cells, &["hv_gate_now", "rail_v"]).unwrap();
+    let (found, rail) = (outcome.figure("hv_gate_now").unwrap(), outcome.figure("rail_v").unwrap());
+    progress(&format!("tt: hv_gate_now = {found:.4} V, the code rail {rail:.4} V by hand, vcc = {} V", tt.vcc));
+    assert!((found / rail - 1.0).abs() < 0.01, "{found} V against {rail} V");
+    assert!(rail < tt.vcc - 0.35, "the code rail sits at {rail} V");
 }
 
 #[test]
