@@ -46,18 +46,33 @@ The mixer's npn13G2 see at most about 1.07 V of V_CE (ff_cold_high, in the explo
 
 ## Code path
 
-The latches and the switch gates run from `vrail`, which an npn13G2 diode (base and collector on `vcc`, Nx = 10) holds one Vbe below `vcc`. An hv NMOS diode (1 um x 4 um) bleeds the rail to `vss` without needing `vdd`, and a cap_cmim of 60 um x 60 um (5.4 pF) supplies the buffers' charge during a write while the diode's current rises. The drop is largest when cold, so `vrail` stays at or below 2.84 V at 3.63 V, and it is smallest when hot, where `vrail` still gives the switches about 1.8 V of overdrive at ss_hot_low.
+The latches and the switch gates run from `vrail`, which an npn13G2 diode (base and collector on `vcc`, Nx = 10) holds one Vbe below `vcc`. An hv NMOS diode (1 um x 4 um) bleeds the rail to `vss` without needing `vdd`, and a cap_cmim of 40 um x 40 um (about 2.4 pF) supplies the taper's charge during a write while the diode's current rises. The drop is largest when cold and smallest when hot, where `vrail` still gives the switches about 1.8 V of overdrive at ss_hot_low.
 
-Each bit is an lv inverter (2 um and 1 um) that drives the hv NMOS pull-downs (20 um in 4 fingers at 0.45 um, gates at `vdd` levels only), a cross-coupled hv PMOS latch (4 um x 0.5 um) and three inverters tapered towards the switch gates. The inverters hold 4 and 2 um, 30 and 12 um, and 100 and 40 um of hv PMOS and NMOS. Their gates see `vrail`, so the PMOS are drawn at 0.5 um and the NMOS at 0.6 um. The internal nodes are `nb` and `na` (latch), `ne` and `nd` (taper) and `vrail` (rail).
+Each bit starts with three lv inverters on `vdd`. Two of them drive the gates of the hv NMOS pull-downs (10 um in 2 fingers at 0.45 um, gates at `vdd` levels only), one from the code input and one through the third inverter. Their PMOS are wide (2 um) and their NMOS long and narrow (0.3 um x 0.5 um), so a pull-down turns on fast and off slowly, and each pull-down holds its latch node before the other lets go. A latch node that is released while no latch PMOS holds it is pulled below ground by the pull-down's gate-to-drain capacitance, which put 3.32 V across a latch PMOS in the earlier circuit. The latch is a cross-coupled pair of hv PMOS (1 um x 0.5 um), and three inverters tapered towards the switch gates hold 4 and 2 um, 20 and 8 um, and 100 and 40 um of hv PMOS and NMOS. Their gates see `vrail`, so the PMOS are drawn at 0.5 um and the NMOS at 0.6 um. The kit draws no hv finger wider than 10 um, so the taper's 20, 100 and 40 um devices take 2, 10 and 4 fingers, and extraction writes each finger as an instance of its own.
 
-The figures below come from benches/code_write.sp (the testbench named "code_shift testbench for write times, rail drop and device voltages") on the schematic netlists of build/fd/spice at branch code-path, commit fdd607c. Every bit is loaded with its 18 switch gates (16 um x 0.6 um for bit 3) and the extracted wiring of its g net (228 fF on g3). All four bits are written at once with 20 ps input edges, after power-up with `vcc` first (code low) and with `vdd` first (code high). Write times run from the input crossing `vdd`/2 to bit 3 within 10 % of its final level. The rail drop is the least of the DC point and both transients once `vcc` has ramped.
+| Node | Role |
+|---|---|
+| `ga`, `gd` | gates of the pull-downs on `na` and `nb` |
+| `c` | the third inverter, between the code input and `gd` |
+| `nb`, `na` | latch |
+| `ne`, `nd` | taper |
+| `vrail` | rail, inside `code_shift` |
 
-| Corner | Write up (ps) | Write down (ps) | Least rail drop (V) | Largest hv gate (V) | Largest lv voltage (V) | Latch undershoot (V) |
-|---|---|---|---|---|---|---|
-| tt | 1187 | 1295 | 0.705 | 3.06 | 1.27 | 0.48 |
-| ss_hot_low | 1977 | 2154 | 0.564 | 2.81 | 1.15 | 0.42 |
-| ff_cold_high | 793 | 859 | 0.795 | 3.32 | 1.37 | 0.52 |
-| sf_cold_split | 1208 | 1545 | 0.796 | 3.25 | 1.15 | 0.45 |
-| fs_hot_split | 1632 | 1649 | 0.560 | 2.88 | 1.38 | 0.46 |
+In the layout each shifter holds its NMOS in a row over the `vss` rail and its PMOS in a row above, one column a drain net, joined through a channel of Metal2 tracks. The lv devices sit at the left in a `vdd` well of their own, and the hv PMOS share a well on `vrail` under the thick oxide, which covers the hv devices only. The four shifters stand in a row, and the decap and then the diode, on end with the bleed below it, stand to their right. `vss` runs along the bottom to the left edge and `vcc` leaves at the right edge in Metal1, as the line takes them.
 
-The rail holds more than 0.35 V below `vcc` at every corner, in DC, through both power-up orders and through the writes, and no switch gate sees more than the rail. Three targets are not met yet. A write takes up to 2.2 ns at ss_hot_low against one input cycle (800 ps), mostly because the rail sags by about 0.25 V while the diode's current rises to its peak of about 17 mA and then recovers slowly. The latch nodes still undershoot by 0.42 to 0.52 V when a pull-down is released, so the hv gate voltage reaches 3.32 V at ff_cold_high, just over the 3.3 V rating. The lv inverter output is pushed 48 to 71 mV beyond `vdd` by the pull-down's gate-to-drain coupling.
+The figures below come from benches/code_write.sp (the testbench named "code_shift testbench for write times, rail drop and device voltages") at branch code-path, commit 120a101, on the schematic netlists of build/fd/spice and, at tt, on the code_shift that sign-off extracted at the same commit. Every bit is loaded with its 18 switch gates (8 um x 0.6 um each for bit 3) and the extracted wiring of its g net (228 fF on g3). All four bits are written at once with 20 ps input edges, after power-up with `vcc` first (code low) and with `vdd` first (code high). Write times run from the input crossing `vdd`/2 to bit 3 within 10 % of its final level. The rail drop is the least of the DC point and both transients once `vcc` has ramped.
+
+| Corner | Netlist | Write up (ps) | Write down (ps) | Least rail drop (V) | Largest hv gate (V) | Largest lv voltage (V) | Latch undershoot (V) |
+|---|---|---|---|---|---|---|---|
+| tt | schematic | 1238 | 1479 | 0.706 | 2.82 | 1.30 | 0.04 |
+| ss_hot_low | schematic | 2021 | 2265 | 0.565 | 2.59 | 1.19 | 0.06 |
+| ff_cold_high | schematic | 828 | 1032 | 0.796 | 3.08 | 1.40 | 0.03 |
+| sf_cold_split | schematic | 1139 | 1158 | 0.797 | 3.01 | 1.19 | 0.19 |
+| fs_hot_split | schematic | 1662 | 2078 | 0.560 | 2.66 | 1.40 | 0.04 |
+| tt | extracted | 1102 | 1344 | 0.706 | 2.76 | 1.30 | 0.04 |
+
+The schematic deck solves 447 equations and the extracted one 867. The extracted code_shift alone solves 837 equations at its DC point, and the extracted vcdl 3,931.
+
+The rail holds at least 0.56 V below `vcc` at every corner, and the latch undershoot stays at or below 0.19 V, so no hv gate sees more than 3.08 V. The one-cycle write (800 ps) is missed at every corner. ff_cold_high comes closest, at 828 ps up and 1,032 ps down, and ss_hot_low is slowest, at 2.3 ns. The taper's hv devices set the speed, because their drive on a 2.4 V rail at ss_hot_low is weak, and an ideal rail gained only 10 to 15 % in the schematic study. The lv drivers are pushed 76 to 110 mV beyond `vdd` by the gate-to-drain coupling of the 10 um pull-downs.
+
+The extracted code_shift does not yet give the same figures at every corner. At ss_hot_low and fs_hot_split ngspice finds no DC point, and at ff_cold_high and sf_cold_split it puts `vrail` 6 to 26 mV above `vcc` at DC, so those runs are not valid. Note also that the extraction writes the rail diode as npn13G2 with Nx = 10 only, so the kit's default emitter (0.96 um x 0.12 um) stands in for the drawn 0.9 um x 0.07 um. Changing that alone did not cure either fault.
