@@ -23,13 +23,10 @@ Cw2 hv2 vss 225f
 Cw3 hv3 vss 228f
 
 .control
-* take the rail's drop with both supplies held
-op
-let vdd_v = v(vdd)
-let drop_dc_v = v(vcc)-v(xdut.vrail)
-print drop_dc_v
+* start every run from zero supplies, because the operating point of the extracted rail diode fails at ss_hot_low and ff_cold_high
+let vdd_v = @vdd[dc]
 set vdd_held = "$&vdd_v"
-set drop_worst = "$&drop_dc_v"
+set drop_worst = 10
 set up_worst = 0
 set down_worst = 0
 set hv_gate_worst = 0
@@ -77,8 +74,10 @@ foreach order 1 2
     set down_worst = "$&down_ps"
   end
 
-  * take the rail's drop once vcc has finished its ramp
+  * take the rail's drop once both supplies have finished their ramps, held and through the writes
   let drop = v(vcc)-v(xdut.vrail)
+  meas tran drop_held avg drop from=380n to=399n
+  echo "rail_drop_order_{$order}_v = $&drop_held"
   meas tran drop_least min drop from=300n
   if drop_least < $drop_worst
     set drop_worst = "$&drop_least"

@@ -13,16 +13,17 @@ Vinp a0p 0 pwl(0 {vcc-0.19} 20p {vcc} 380p {vcc} 420p {vcc-0.38} 780p {vcc-0.38}
 Vinn a0n 0 pwl(0 {vcc-0.19} 20p {vcc-0.38} 380p {vcc-0.38} 420p {vcc} 780p {vcc} 800p {vcc-0.19}) r=0
 Xshape a0p a0n inp inn vbn vcc vss cml_stage
 
-* drive the code bits from PWL sources, which the control section writes for each run, and vctrl from a parameter
+* drive the switch gates from PWL sources, which the control section writes for each run, and vctrl from a parameter
+* code_shift holds its rail 0.56 to 0.80 V below vcc (code_write bench), so a gate that is on sits 0.7 V below vcc here.
 .param tune=0.3
-Vcode0 code0 0 pwl(0 0 1 0)
-Vcode1 code1 0 pwl(0 0 1 0)
-Vcode2 code2 0 pwl(0 0 1 0)
-Vcode3 code3 0 pwl(0 0 1 0)
+Vg0 g0 0 pwl(0 0 1 0)
+Vg1 g1 0 pwl(0 0 1 0)
+Vg2 g2 0 pwl(0 0 1 0)
+Vg3 g3 0 pwl(0 0 1 0)
 Vctrl vctrl 0 {tune}
 
 * measure the line into the load of a converter's input stage
-Xdut inp inn outp outn code0 code1 code2 code3 vctrl vbn vdd vcc vss vcdl
+Xdut inp inn outp outn g0 g1 g2 g3 vctrl vbn vdd vcc vss vcdl
 Xload outp outn loadp loadn vbn vcc vss cml_stage
 
 * hold every differential node at its balance point for the operating point
@@ -39,9 +40,6 @@ Xload outp outn loadp loadn vbn vcc vss cml_stage
 .nodeset v(vbn)=1.2 v(xdut.xmix.ee)={vcc-0.85} v(xdut.xmix.el)={vcc-0.85} v(xdut.xmix.cs)=0.9
 .nodeset v(xdut.sctrl)=2.0 v(xdut.sref)=2.0 v(xdut.xsh.pbias)={vcc-1.5}
 
-* start each bit's latch at code 0, without which the operating point fails at sf_cold_split
-.ic v(xdut.g0)=0 v(xdut.xcs.xb0.nb)={vcc} v(xdut.g1)=0 v(xdut.xcs.xb1.nb)={vcc}
-.ic v(xdut.g2)=0 v(xdut.xcs.xb2.nb)={vcc} v(xdut.g3)=0 v(xdut.xcs.xb3.nb)={vcc}
 
 .control
 * count every run in input cycles, kept in the const plot so that every analysis sees them
@@ -49,21 +47,21 @@ setplot const
 let period = 800p
 let edge = 50p
 let settle = 10
-let slot = 4
+let slot = 3
 let kv_step_v = 0.05
 print kv_step_v
 set vce_worst = 0
 set hv_gate_worst = 0
 
-* take the window from the core supply, so it follows the corner
+* take the window from the core supply, so it follows the corner, and the gate level from vcc
 let supply = @vdd[dc]
+let gate_on = @vcc[dc]-0.7
 let window_bottom = 0.3
 let window_top = supply-0.35
 set ends = ( bottom top bottom2 top2 )
 
-* step the codes in one run, the Kv codes first, one slot of four periods each after the settling periods
-* Each code is written at the start of its slot and measured on the edges that enter the line two periods later,
-* because code_shift takes up to 2.3 ns to write a bit at ss_hot_low, and the last edge must leave the line within the slot.
+* step the codes in one run, the Kv codes first, one slot of three periods each after the settling periods
+* Each code is written at the start of its slot and measured on the edges that enter the line one period later.
 set codes = ( 0 8 15 1 2 3 4 5 6 7 9 10 11 12 13 14 )
 set steps0 = ( 0 0 )
 set steps1 = ( 0 0 )
@@ -77,10 +75,10 @@ let index = 0
 foreach code $codes
   let written = period*(settle+slot*index)
   let done = written+edge
-  let level0 = ($code - 2*floor($code/2))*supply
-  let level1 = (floor($code/2) - 2*floor($code/4))*supply
-  let level2 = (floor($code/4) - 2*floor($code/8))*supply
-  let level3 = floor($code/8)*supply
+  let level0 = ($code - 2*floor($code/2))*gate_on
+  let level1 = (floor($code/2) - 2*floor($code/4))*gate_on
+  let level2 = (floor($code/4) - 2*floor($code/8))*gate_on
+  let level3 = floor($code/8)*gate_on
   set steps0 = ( $steps0 $&written $&last0 $&done $&level0 )
   set steps1 = ( $steps1 $&written $&last1 $&done $&level1 )
   set steps2 = ( $steps2 $&written $&last2 $&done $&level2 )
@@ -110,10 +108,10 @@ foreach point 1 2 3 4
   set end = $ends[$point]
   alterparam tune = $&level
   reset
-  alter @vcode0[pwl] = [ $steps0 ]
-  alter @vcode1[pwl] = [ $steps1 ]
-  alter @vcode2[pwl] = [ $steps2 ]
-  alter @vcode3[pwl] = [ $steps3 ]
+  alter @vg0[pwl] = [ $steps0 ]
+  alter @vg1[pwl] = [ $steps1 ]
+  alter @vg2[pwl] = [ $steps2 ]
+  alter @vg3[pwl] = [ $steps3 ]
   let tstop = period*(settle+slot*count+0.5)
   tran 1p $&tstop 0 10p
 
@@ -126,7 +124,7 @@ foreach point 1 2 3 4
   let index = 0
   foreach code $codes
     if index < count
-      let tstart = period*(settle+slot*index+2)
+      let tstart = period*(settle+slot*index+1)
       meas tran rise_in when din=0 rise=1 td=$&tstart
       meas tran rise_1 when d1=0 rise=1 td=$&rise_in
       meas tran rise_2 when d2=0 rise=1 td=$&rise_1

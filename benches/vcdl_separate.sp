@@ -13,16 +13,17 @@ Vinp a0p 0 pwl(0 {vcc-0.19} 20p {vcc} 380p {vcc} 420p {vcc-0.38} 780p {vcc-0.38}
 Vinn a0n 0 pwl(0 {vcc-0.19} 20p {vcc-0.38} 380p {vcc-0.38} 420p {vcc} 780p {vcc} 800p {vcc-0.19}) r=0
 Xshape a0p a0n inp inn vbn vcc vss cml_stage
 
-* set the code bits and vctrl from parameters, which the control section alters for each run
+* set the switch gates and vctrl from parameters, which the control section alters for each run
+* A gate that is on sits 0.7 V below vcc, as in the vcdl testbench.
 .param bit0=0 bit1=0 bit2=0 bit3=0 tune=0.3
-Vcode0 code0 0 {bit0*vdd}
-Vcode1 code1 0 {bit1*vdd}
-Vcode2 code2 0 {bit2*vdd}
-Vcode3 code3 0 {bit3*vdd}
+Vg0 g0 0 {bit0*(vcc-0.7)}
+Vg1 g1 0 {bit1*(vcc-0.7)}
+Vg2 g2 0 {bit2*(vcc-0.7)}
+Vg3 g3 0 {bit3*(vcc-0.7)}
 Vctrl vctrl 0 {tune}
 
 * measure the line into the load of a converter's input stage
-Xdut inp inn outp outn code0 code1 code2 code3 vctrl vbn vdd vcc vss vcdl
+Xdut inp inn outp outn g0 g1 g2 g3 vctrl vbn vdd vcc vss vcdl
 Xload outp outn loadp loadn vbn vcc vss cml_stage
 
 * hold every differential node at its balance point for the operating point
@@ -38,10 +39,6 @@ Xload outp outn loadp loadn vbn vcc vss cml_stage
 * An .ic on them holds a guessed value through the operating point, and the line then drifts by 6 ps over 12 cycles at tt.
 .nodeset v(vbn)=1.2 v(xdut.xmix.ee)={vcc-0.85} v(xdut.xmix.el)={vcc-0.85} v(xdut.xmix.cs)=0.9
 .nodeset v(xdut.sctrl)=2.0 v(xdut.sref)=2.0 v(xdut.xsh.pbias)={vcc-1.5}
-
-* start each bit's latch in its own state, without which the operating point fails at sf_cold_split
-.ic v(xdut.g0)={bit0*vcc} v(xdut.xcs.xb0.nb)={(1-bit0)*vcc} v(xdut.g1)={bit1*vcc} v(xdut.xcs.xb1.nb)={(1-bit1)*vcc}
-.ic v(xdut.g2)={bit2*vcc} v(xdut.xcs.xb2.nb)={(1-bit2)*vcc} v(xdut.g3)={bit3*vcc} v(xdut.xcs.xb3.nb)={(1-bit3)*vcc}
 
 .control
 * count every run in input cycles, kept in the const plot so that every analysis sees them

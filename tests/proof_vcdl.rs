@@ -143,9 +143,9 @@ Vss vss 0 0
 Xbias vbn vcc vss bias
 Vinp inp 0 {vcc-0.19}
 Vinn inn 0 {vcc-0.19}
-Vcode code 0 {vdd}
+Vgate gate 0 {vcc-0.7}
 Vctrl vctrl 0 0.3
-Xdut inp inn outp outn code code code code vctrl vbn vdd vcc vss vcdl
+Xdut inp inn outp outn gate gate gate gate vctrl vbn vdd vcc vss vcdl
 .ic v(outp)={vcc-0.19} v(outn)={vcc-0.19}
 .ic v(xdut.n1p)={vcc-0.19} v(xdut.n1n)={vcc-0.19} v(xdut.n2p)={vcc-0.19} v(xdut.n2n)={vcc-0.19}
 .ic v(xdut.n3p)={vcc-0.19} v(xdut.n3n)={vcc-0.19} v(xdut.n4p)={vcc-0.19} v(xdut.n4n)={vcc-0.19}
@@ -154,13 +154,43 @@ Xdut inp inn outp outn code code code code vctrl vbn vdd vcc vss vcdl
 .ic v(xdut.mixp)={vcc-0.19} v(xdut.mixn)={vcc-0.19}
 .nodeset v(vbn)=1.2 v(xdut.xmix.ee)={vcc-0.85} v(xdut.xmix.el)={vcc-0.85} v(xdut.xmix.cs)=0.9
 .nodeset v(xdut.sctrl)=2.0 v(xdut.sref)=2.0 v(xdut.xsh.pbias)={vcc-1.5}
-.nodeset v(xdut.g0)={vcc} v(xdut.g1)={vcc} v(xdut.g2)={vcc} v(xdut.g3)={vcc}
-.nodeset v(xdut.xcs.xb0.nb)=0 v(xdut.xcs.xb1.nb)=0 v(xdut.xcs.xb2.nb)=0 v(xdut.xcs.xb3.nb)=0
 .control
 * solve the operating point with the pairs held balanced, as the vcdl bench does, and keep 20 ps of it
 tran 1p 20p
 * levsize: hv_gate_now xdut vcdl
-let rail_v = vecmax(v(xdut.xcs.vrail))
+print hv_gate_now
+rusage equations
+shell sh $ROOT/scripts/ngspice_cpu
+.endc
+.end
+";
+
+/// By hand: at code 15 every switch gate sits at the bench's 0.7 V below vcc with its source at ground, and no other
+/// hv device of the line sees as much (the tails and the shift devices hold at most about 1.6 V), so the largest hv
+/// gate voltage is vcc - 0.7 V.
+#[test]
+fn hv_gate_voltage_of_the_line_at_dc_matches_the_hand_figure() {
+    let (design, _) = sized().unwrap();
+    let tt = corner("tt").unwrap();
+    let deck = bench::render(DC_DECK, &design).unwrap();
+    let cells: Vec<String> = design.cells.iter().map(netlist::subcircuit).collect();
+    progress("tt: solving the line at code 15 with the hv gate probes");
+    let found = sim::run(&deck, &tt, &cells, &["hv_gate_now"]).unwrap().figure("hv_gate_now").unwrap();
+    let hand = tt.vcc - 0.7;
+    progress(&format!("tt: hv_gate_now = {found:.4} V, {hand:.4} V by hand"));
+    assert!((found / hand - 1.0).abs() < 0.01, "{found} V against {hand} V");
+}
+
+/// code_shift at code 15, at its operating point.
+const RAIL_DECK: &str = "* code_shift hv gate voltages at a DC point
+Vcc vcc 0 {vcc}
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Xdut vdd vdd vdd vdd hv0 hv1 hv2 hv3 vdd vcc vss code_shift
+.control
+op
+* levsize: hv_gate_now xdut code_shift
+let rail_v = v(xdut.vrail)
 print hv_gate_now rail_v
 rusage equations
 shell sh $ROOT/scripts/ngspice_cpu
@@ -168,20 +198,52 @@ shell sh $ROOT/scripts/ngspice_cpu
 .end
 ";
 
-/// By hand: at code 15 each shifter output sits at the code rail with no DC load, so every on switch has V_GS equal
-/// to the rail, and no other hv gate sees more than the rail across it, so the largest hv gate voltage is the rail's.
+/// The code rail by hand: the bleed diode's square-law current through the npn13G2 diode, whose Vbe follows the
+/// kit table's slope, solved by bisection for the rail at which both agree.
+fn rail_by_hand(kit: &levsize::equations::KitCorner, vcc: f64, design: &Design) -> Result<f64> {
+    use levsize::devices::Device;
+    let cell = design.cell("code_shift").context("the design holds no code_shift")?;
+    let npn = match cell.instance("XQ1").map(|instance| instance.device) {
+        Some(Device::Npn(npn)) => npn,
+        other => bail!("code_shift XQ1 is {other:?}, not the rail's npn13G2"),
+    };
+    let bleed = match cell.instance("XM1").map(|instance| instance.device) {
+        Some(Device::Mos(mos)) => mos,
+        other => bail!("code_shift XM1 is {other:?}, not the rail's bleed"),
+    };
+    let (threshold, gain, _) = levsize::equations::cml::mos_fit(kit, &bleed)?;
+    let mismatch = |rail: f64| -> Result<f64> {
+        let current = 0.5 * gain * (rail - threshold).max(1e-3).powi(2);
+        Ok(vcc - levsize::equations::cml::npn_vbe(kit, &npn, current)? - rail)
+    };
+    let (mut low, mut high) = (threshold + 0.05, vcc);
+    for _ in 0..60 {
+        let middle = (low + high) / 2.0;
+        if mismatch(middle)? > 0.0 {
+            low = middle;
+        } else {
+            high = middle;
+        }
+    }
+    Ok((low + high) / 2.0)
+}
+
+/// By hand: at code 15 every shifter output and every latch node sits at the rail or at ground with no DC load, so
+/// the largest hv gate voltage is the rail's, vcc less the npn13G2 diode's Vbe at the bleed current.
 #[test]
-fn hv_gate_voltage_at_dc_matches_the_hand_figure() {
+fn hv_gate_voltage_of_the_code_path_at_dc_matches_the_hand_figure() {
     let (design, _) = sized().unwrap();
     let tt = corner("tt").unwrap();
-    let deck = bench::render(DC_DECK, &design).unwrap();
+    let table = KitTable::committed().unwrap();
+    let hand = rail_by_hand(table.corner(&tt).unwrap(), tt.vcc, &design).unwrap();
+    let deck = bench::render(RAIL_DECK, &design).unwrap();
     let cells: Vec<String> = design.cells.iter().map(netlist::subcircuit).collect();
-    progress("tt: solving the line at code 15 with the hv gate probes");
+    progress("tt: solving code_shift at code 15 with the hv gate probes");
     let outcome = sim::run(&deck, &tt, &cells, &["hv_gate_now", "rail_v"]).unwrap();
     let (found, rail) = (outcome.figure("hv_gate_now").unwrap(), outcome.figure("rail_v").unwrap());
-    progress(&format!("tt: hv_gate_now = {found:.4} V, the code rail {rail:.4} V by hand, vcc = {} V", tt.vcc));
-    assert!((found / rail - 1.0).abs() < 0.01, "{found} V against {rail} V");
-    assert!(rail < tt.vcc - 0.35, "the code rail sits at {rail} V");
+    progress(&format!("tt: hv_gate_now = {found:.4} V, rail {rail:.4} V, {hand:.4} V by hand, vcc = {} V", tt.vcc));
+    assert!((found / hand - 1.0).abs() < 0.02, "{found} V against {hand:.4} V by hand");
+    assert!(hand < tt.vcc - 0.35, "the rail by hand sits at {hand} V");
 }
 
 #[test]
