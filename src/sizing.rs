@@ -425,11 +425,10 @@ pub fn vctrl_shift(sizing: &VcdlSizing) -> Result<Cell> {
     Ok(cell)
 }
 
-/// The line: the code shifter, four stages, the tuning shift, the interpolator and a restoring cml_stage.
+/// The line: four stages, the tuning shift, the interpolator and a restoring cml_stage, its switch gates driven from outside.
 pub fn vcdl_line(cells: &[&Cell]) -> Result<Cell> {
     let find = |name: &str| cells.iter().find(|cell| cell.name == name).copied().ok_or_else(|| anyhow!("vcdl needs {name}, which is not sized"));
-    let mut cell = Cell::new("vcdl", &["inp", "inn", "outp", "outn", "code0", "code1", "code2", "code3", "vctrl", "vbn", "vdd", "vcc", "vss"]);
-    cell.place("XCS", find("code_shift")?, &["code0", "code1", "code2", "code3", "g0", "g1", "g2", "g3", "vdd", "vcc", "vss"])?;
+    let mut cell = Cell::new("vcdl", &["inp", "inn", "outp", "outn", "g0", "g1", "g2", "g3", "vctrl", "vbn", "vdd", "vcc", "vss"]);
     let nets = [("inp", "inn"), ("n1p", "n1n"), ("n2p", "n2n"), ("n3p", "n3n"), ("n4p", "n4n")];
     for index in 0..4 {
         let ((inp, inn), (outp, outn)) = (nets[index], nets[index + 1]);
@@ -570,7 +569,7 @@ pub fn size(spec: &Spec, corners: &[Corner]) -> Result<Design> {
     let delay_stage = vcdl_stage(&stage, &bank)?;
     let mixer = vcdl_mix(&line, &bank)?;
     let shift = vctrl_shift(&line)?;
-    let whole = vcdl_line(&[&stage, &codes, &delay_stage, &mixer, &shift])?;
+    let whole = vcdl_line(&[&stage, &delay_stage, &mixer, &shift])?;
     Ok(Design {
         spec: spec.path.display().to_string(),
         corners: corners.iter().map(|corner| corner.name.clone()).collect(),
@@ -643,9 +642,9 @@ mod tests {
             }
         }
         let vcdl = design.cell("vcdl").unwrap();
-        assert_eq!(vcdl.ports, ["inp", "inn", "outp", "outn", "code0", "code1", "code2", "code3", "vctrl", "vbn", "vdd", "vcc", "vss"]);
+        assert_eq!(vcdl.ports, ["inp", "inn", "outp", "outn", "g0", "g1", "g2", "g3", "vctrl", "vbn", "vdd", "vcc", "vss"]);
         let placed: Vec<&str> = vcdl.subcells.iter().map(|subcell| subcell.name.as_str()).collect();
-        assert_eq!(placed, ["XCS", "XS1", "XS2", "XS3", "XS4", "XSH", "XMIX", "XBUF"]);
+        assert_eq!(placed, ["XS1", "XS2", "XS3", "XS4", "XSH", "XMIX", "XBUF"]);
         let bank = design.cell("cap_bank").unwrap();
         assert_eq!(bank.instances.len(), 20);
         assert!(bank.instance("XC3H").is_some() && bank.instance("XC2D").is_some() && bank.instance("XC0").is_some());

@@ -229,8 +229,6 @@ mod tests {
 
     #[test]
     fn line_is_floorplanned_from_kit_outlines() {
-        let shifter = level_shift::tests::shifter();
-        let code = code_shift::tests::code(&shifter, 4);
         let mut stage = Cell::new("cml_stage", &["inp", "inn", "outp", "outn", "vbn", "vcc", "vss"]);
         stage.add("XQ1", Device::Npn(Npn13G2::new(1).unwrap()), &["outn", "inp", "tail", "vss"]).unwrap();
         stage.add("XQ2", Device::Npn(Npn13G2::new(1).unwrap()), &["outp", "inn", "tail", "vss"]).unwrap();
@@ -250,9 +248,8 @@ mod tests {
         let control = vctrl_shift::tests::shifter();
 
         // Wire the line as the contract does
-        let ports = ["inp", "inn", "outp", "outn", "code0", "code1", "code2", "code3", "vctrl", "vbn", "vdd", "vcc", "vss"];
+        let ports = ["inp", "inn", "outp", "outn", "g0", "g1", "g2", "g3", "vctrl", "vbn", "vdd", "vcc", "vss"];
         let mut line = Cell::new("vcdl", &ports);
-        line.place("XCS", &code, &["code0", "code1", "code2", "code3", codes[0], codes[1], codes[2], codes[3], "vdd", "vcc", "vss"]).unwrap();
         let mut previous = ("inp".to_string(), "inn".to_string());
         for index in 1..=4 {
             let next = (format!("n{index}p"), format!("n{index}n"));
@@ -266,7 +263,7 @@ mod tests {
         line.place("XBUF", &stage, &["mixp", "mixn", "outp", "outn", "vbn", "vcc", "vss"]).unwrap();
 
         // Floorplan every cell in order from the kit's outlines
-        let cells = [&shifter, &code, &stage, &bank, &delay, &mixer, &control, &line];
+        let cells = [&stage, &bank, &delay, &mixer, &control, &line];
         let views = mock::views(&cells);
         let mut drawn = Drawn::new();
         for cell in cells {
@@ -287,6 +284,12 @@ mod tests {
         let at = |port: &str| top.labels.iter().find(|label| label.text == port).unwrap().rect;
         assert_eq!(at("inp"), at("inn").mirrored());
         assert_eq!(at("outp"), at("outn").mirrored());
-        assert_eq!(top.references.len(), 8);
+        assert_eq!(top.references.len(), 7);
+
+        // Check that the switch gates, vbn and vdd are pinned on the bottom edge
+        for port in ["g0", "g1", "g2", "g3", "vbn", "vdd"] {
+            println!("{port} is labelled at {:?}", at(port));
+            assert_eq!(at(port).y0, outline.y0, "{port}");
+        }
     }
 }

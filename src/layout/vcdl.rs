@@ -17,23 +17,20 @@ const LINE_PITCH: Nm = 800;
 const BUNDLE_GAP: Nm = 1_000;
 const SUPPLY: Nm = 2_000;
 const WIRE: Nm = rules::VIA_PAD;
-const LANDING: Nm = 480;
 const CONTROL_STEP: Nm = 2_000;
 
 /// The subcells of the line by the part they play, the stages in cascade order.
 #[derive(Debug)]
 pub struct Roles<'a> {
-    pub code: &'a Subcell,
     pub stages: Vec<&'a Subcell>,
     pub shifter: &'a Subcell,
     pub mixer: &'a Subcell,
     pub buffer: &'a Subcell,
 }
 
-/// Find the code shifter, the stages in cascade from the line's inputs, the control shifter, the interpolator and the buffer.
+/// Find the stages in cascade from the line's inputs, the control shifter, the interpolator and the buffer.
 pub fn roles<'a>(cell: &'a Cell, drawn: &Drawn) -> Result<Roles<'a>> {
     let of = |name: &str| cell.subcells.iter().filter(|subcell| subcell.cell == name).collect::<Vec<_>>();
-    let [code] = of("code_shift")[..] else { bail!("a delay line needs one code_shift") };
     let [shifter] = of("vctrl_shift")[..] else { bail!("a delay line needs one vctrl_shift") };
     let [mixer] = of("vcdl_mix")[..] else { bail!("a delay line needs one vcdl_mix") };
     let [buffer] = of("cml_stage")[..] else { bail!("a delay line needs one cml_stage buffer") };
@@ -52,7 +49,7 @@ pub fn roles<'a>(cell: &'a Cell, drawn: &Drawn) -> Result<Roles<'a>> {
     if stages.len() < 2 {
         bail!("a delay line needs at least two stages, not {}", stages.len());
     }
-    Ok(Roles { code, stages, shifter, mixer, buffer })
+    Ok(Roles { stages, shifter, mixer, buffer })
 }
 
 /// One vertical line of the bundle left of the column.
@@ -69,23 +66,16 @@ impl Line {
     }
 }
 
-/// Stack the code shifter, the stages, the interpolator, the buffer and the control shifter in one column on the axis,
-/// with the code, bias, vdd and control lines in a bundle left of the column, vss beyond it and vcc on the right.
+/// Stack the stages, the interpolator, the buffer and the control shifter in one column on the axis, with the switch gate,
+/// bias, vdd and control lines in a bundle left of the column, vss beyond it and vcc on the right.
 pub fn draw(cell: &Cell, views: &Views, drawn: &Drawn) -> Result<Canvas> {
     let roles = roles(cell, drawn)?;
     let mut canvas = Canvas::new(&cell.name);
     let body = |subcell: &Subcell| drawn.get(&subcell.cell).ok_or_else(|| anyhow!("{} places {}, which has no layout", subcell.name, subcell.cell));
     let mut spots: BTreeMap<String, (u8, Rect)> = BTreeMap::new();
 
-    // Place the code shifter at the bottom, centred on the axis
-    let code = body(roles.code)?;
-    let outline = code.bbox(views)?;
-    canvas.place_cell(&roles.code.name, code, Transform::new(-snap_down((outline.x0 + outline.x1) / 2), -outline.y0, false)?)?;
-    let code_outline = canvas.outline_of(&roles.code.name, views)?;
-    let hv_line = |index: usize| code_outline.y1 + LINE_GAP + index as Nm * LINE_PITCH;
-
-    // Stack the stages, the interpolator and the mirrored buffer above it
-    let mut y = hv_line(3) + LINE_GAP;
+    // Stack the stages, the interpolator and the mirrored buffer up from the bottom edge
+    let mut y = 0;
     let mut column = Vec::new();
     for subcell in roles.stages.iter().chain([&roles.mixer, &roles.buffer]) {
         let placed = body(subcell)?;
@@ -97,11 +87,11 @@ pub fn draw(cell: &Cell, views: &Views, drawn: &Drawn) -> Result<Canvas> {
         y += outline.height() + ROW_GAP;
     }
     let widest = column.iter().map(|name| canvas.outline_of(name, views)).collect::<Result<Vec<_>>>()?;
-    let column_left = widest.iter().map(|outline| outline.x0).min().unwrap_or(0).min(code_outline.x0);
-    let column_right = widest.iter().map(|outline| outline.x1).max().unwrap_or(0).max(code_outline.x1);
+    let column_left = widest.iter().map(|outline| outline.x0).min().unwrap_or(0);
+    let column_right = widest.iter().map(|outline| outline.x1).max().unwrap_or(0);
 
-    // Lay out the bundle: code lines nearest the column, then vbn, vdd and the control lines, then vss in Metal1
-    let codes: Vec<String> = (0..4).map(|bit| net(drawn, roles.code, &format!("hv{bit}")).map(str::to_string)).collect::<Result<Vec<_>>>()?;
+    // Lay out the bundle: switch gate lines nearest the column, then vbn, vdd and the control lines, then vss in Metal1
+    let codes: Vec<String> = (0..4).map(|bit| net(drawn, roles.stages[0], &format!("g{bit}")).map(str::to_string)).collect::<Result<Vec<_>>>()?;
     let bias = net(drawn, roles.mixer, "vbn")?.to_string();
     let supply_low = net(drawn, roles.shifter, "vdd")?.to_string();
     let ground = net(drawn, roles.mixer, "vss")?.to_string();
@@ -119,34 +109,7 @@ pub fn draw(cell: &Cell, views: &Views, drawn: &Drawn) -> Result<Canvas> {
     let mut ground_span = (Nm::MAX, Nm::MIN);
     let mut supply_span = (Nm::MAX, Nm::MIN);
 
-    // Lift each code bit from the shifter to a Metal3 line of its own and run it left to the bundle
-    for (bit, on) in codes.iter().enumerate() {
-        let (_, pin) = canvas.pin(&roles.code.name, &format!("hv{bit}"))?;
-        let (x, y) = (pin.centre_x(), pin.centre_y());
-        let line_y = hv_line(bit);
-
-        // Stretch the Metal3 landing down, away from the shifter's own Metal3 just above its output, for the Metal3 area
-        canvas.rect(rules::via_above(2)?, Rect::centred(x, y, rules::VIA_SIZE, rules::VIA_SIZE)?);
-        canvas.rect(rules::via_above(3)?, Rect::centred(x, y, rules::VIA_SIZE, rules::VIA_SIZE)?);
-        canvas.metal(3, Rect::new(x - WIRE / 2, y - LANDING + WIRE / 2, x + WIRE / 2, y + WIRE / 2)?)?;
-        canvas.via_stack(3, 4, x, line_y)?;
-        canvas.metal(4, Rect::new(x - WIRE / 2, y - WIRE / 2, x + WIRE / 2, line_y)?)?;
-        let line = lines.get_mut(on).ok_or_else(|| anyhow!("{on} has no line"))?;
-        canvas.metal(3, Rect::new(line.x - WIRE / 2, line_y - WIRE / 2, x, line_y + WIRE / 2)?)?;
-        canvas.via_stack(3, 4, line.x, line_y)?;
-        line.reach(line_y);
-    }
-
-    // Take the shifter's vdd strap out to its line, and its rails out to the supplies
-    let (level, strap) = canvas.pin(&roles.code.name, "vdd")?;
-    if level != 3 {
-        bail!("{}: vdd is on Metal{level}, not on a Metal3 strap", roles.code.name);
-    }
-    let vdd_line = lines.get_mut(&supply_low).ok_or_else(|| anyhow!("{supply_low} has no line"))?;
-    canvas.metal(3, Rect::new(vdd_line.x - WIRE / 2, strap.y0, strap.x0 + WIRE, strap.y1)?)?;
-    canvas.via_stack(3, 4, vdd_line.x, strap.centre_y())?;
-    vdd_line.reach(strap.centre_y());
-    let mut rails = vec![(roles.code.name.as_str(), "vss", "vcc")];
+    let mut rails: Vec<(&str, &str, &str)> = Vec::new();
 
     // Join each band line of the stages and the interpolator to its line in the bundle
     for name in column.iter().take(roles.stages.len() + 1) {
@@ -256,6 +219,13 @@ pub fn draw(cell: &Cell, views: &Views, drawn: &Drawn) -> Result<Canvas> {
     }
     rails.push((roles.shifter.name.as_str(), "vss", "vcc"));
 
+    // Run the port lines down to the bottom edge, where their pins are labelled
+    for on in codes.iter().chain([&bias, &supply_low]) {
+        let line = lines.get_mut(on).ok_or_else(|| anyhow!("{on} has no line"))?;
+        line.reach(0);
+        spots.insert(on.clone(), (4, Rect::new(line.x - WIRE / 2, 0, line.x + WIRE / 2, WIRE)?));
+    }
+
     // Draw the bundle
     for line in lines.values() {
         if line.low < line.high {
@@ -280,10 +250,6 @@ pub fn draw(cell: &Cell, views: &Views, drawn: &Drawn) -> Result<Canvas> {
     canvas.metal(1, supply_line)?;
     spots.insert(ground, (1, ground_line));
     spots.insert(supply, (1, supply_line));
-    for on in [&bias, &supply_low] {
-        let line = &lines[on];
-        spots.insert(on.clone(), (4, Rect::new(line.x - WIRE / 2, line.low, line.x + WIRE / 2, line.low + WIRE)?));
-    }
 
     // Label the remaining ports on copies of their subcells' pins
     for port in &cell.ports {
