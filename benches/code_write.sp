@@ -83,17 +83,39 @@ foreach order 1 2
     set drop_worst = "$&drop_least"
   end
 
-  * keep the deepest undershoot of every latch node
+  * keep the deepest undershoot of every latch node, named bit by bit so that sign-off can rename them for the extracted cell
   let undershoot = 0
-  foreach bit 0 1 2 3
-    meas tran node_least min v(xdut.xb{$bit}.nb)
-    if -node_least > undershoot
-      let undershoot = -node_least
-    end
-    meas tran node_least min v(xdut.xb{$bit}.na)
-    if -node_least > undershoot
-      let undershoot = -node_least
-    end
+  meas tran node_least min v(xdut.xb0.nb)
+  if -node_least > undershoot
+    let undershoot = -node_least
+  end
+  meas tran node_least min v(xdut.xb0.na)
+  if -node_least > undershoot
+    let undershoot = -node_least
+  end
+  meas tran node_least min v(xdut.xb1.nb)
+  if -node_least > undershoot
+    let undershoot = -node_least
+  end
+  meas tran node_least min v(xdut.xb1.na)
+  if -node_least > undershoot
+    let undershoot = -node_least
+  end
+  meas tran node_least min v(xdut.xb2.nb)
+  if -node_least > undershoot
+    let undershoot = -node_least
+  end
+  meas tran node_least min v(xdut.xb2.na)
+  if -node_least > undershoot
+    let undershoot = -node_least
+  end
+  meas tran node_least min v(xdut.xb3.nb)
+  if -node_least > undershoot
+    let undershoot = -node_least
+  end
+  meas tran node_least min v(xdut.xb3.na)
+  if -node_least > undershoot
+    let undershoot = -node_least
   end
   if undershoot > $undershoot_worst
     set undershoot_worst = "$&undershoot"
@@ -101,22 +123,86 @@ foreach order 1 2
 
   * keep the largest voltage across any two terminals of the lv gate drivers and inverter
   let lv_now = vecmax(v(vdd))
-  foreach bit 0 1 2 3
-    let lv_next = vecmax(abs(v(vdd)-v(code{$bit})))
-    let lv_now = (lv_now+lv_next+abs(lv_now-lv_next))/2
-    let lv_next = vecmax(abs(v(xdut.xb{$bit}.c)-v(code{$bit})))
-    let lv_now = (lv_now+lv_next+abs(lv_now-lv_next))/2
-    foreach node ga c gd
-      let lv_next = vecmax(abs(v(xdut.xb{$bit}.{$node})))
-      let lv_now = (lv_now+lv_next+abs(lv_now-lv_next))/2
-      let lv_next = vecmax(abs(v(xdut.xb{$bit}.{$node})-v(vdd)))
-      let lv_now = (lv_now+lv_next+abs(lv_now-lv_next))/2
-    end
-    let lv_next = vecmax(abs(v(xdut.xb{$bit}.ga)-v(code{$bit})))
-    let lv_now = (lv_now+lv_next+abs(lv_now-lv_next))/2
-    let lv_next = vecmax(abs(v(xdut.xb{$bit}.gd)-v(xdut.xb{$bit}.c)))
-    let lv_now = (lv_now+lv_next+abs(lv_now-lv_next))/2
-  end
+  let lv_next = vecmax(abs(v(vdd)-v(code0)))
+  let lv_now = (lv_now+lv_next+abs(lv_now-lv_next))/2
+  let lv_next = vecmax(abs(v(xdut.xb0.c)-v(code0)))
+  let lv_now = (lv_now+lv_next+abs(lv_now-lv_next))/2
+  let lv_next = vecmax(abs(v(xdut.xb0.ga)))
+  let lv_now = (lv_now+lv_next+abs(lv_now-lv_next))/2
+  let lv_next = vecmax(abs(v(xdut.xb0.ga)-v(vdd)))
+  let lv_now = (lv_now+lv_next+abs(lv_now-lv_next))/2
+  let lv_next = vecmax(abs(v(xdut.xb0.c)))
+  let lv_now = (lv_now+lv_next+abs(lv_now-lv_next))/2
+  let lv_next = vecmax(abs(v(xdut.xb0.c)-v(vdd)))
+  let lv_now = (lv_now+lv_next+abs(lv_now-lv_next))/2
+  let lv_next = vecmax(abs(v(xdut.xb0.gd)))
+  let lv_now = (lv_now+lv_next+abs(lv_now-lv_next))/2
+  let lv_next = vecmax(abs(v(xdut.xb0.gd)-v(vdd)))
+  let lv_now = (lv_now+lv_next+abs(lv_now-lv_next))/2
+  let lv_next = vecmax(abs(v(xdut.xb0.ga)-v(code0)))
+  let lv_now = (lv_now+lv_next+abs(lv_now-lv_next))/2
+  let lv_next = vecmax(abs(v(xdut.xb0.gd)-v(xdut.xb0.c)))
+  let lv_now = (lv_now+lv_next+abs(lv_now-lv_next))/2
+  let lv_next = vecmax(abs(v(vdd)-v(code1)))
+  let lv_now = (lv_now+lv_next+abs(lv_now-lv_next))/2
+  let lv_next = vecmax(abs(v(xdut.xb1.c)-v(code1)))
+  let lv_now = (lv_now+lv_next+abs(lv_now-lv_next))/2
+  let lv_next = vecmax(abs(v(xdut.xb1.ga)))
+  let lv_now = (lv_now+lv_next+abs(lv_now-lv_next))/2
+  let lv_next = vecmax(abs(v(xdut.xb1.ga)-v(vdd)))
+  let lv_now = (lv_now+lv_next+abs(lv_now-lv_next))/2
+  let lv_next = vecmax(abs(v(xdut.xb1.c)))
+  let lv_now = (lv_now+lv_next+abs(lv_now-lv_next))/2
+  let lv_next = vecmax(abs(v(xdut.xb1.c)-v(vdd)))
+  let lv_now = (lv_now+lv_next+abs(lv_now-lv_next))/2
+  let lv_next = vecmax(abs(v(xdut.xb1.gd)))
+  let lv_now = (lv_now+lv_next+abs(lv_now-lv_next))/2
+  let lv_next = vecmax(abs(v(xdut.xb1.gd)-v(vdd)))
+  let lv_now = (lv_now+lv_next+abs(lv_now-lv_next))/2
+  let lv_next = vecmax(abs(v(xdut.xb1.ga)-v(code1)))
+  let lv_now = (lv_now+lv_next+abs(lv_now-lv_next))/2
+  let lv_next = vecmax(abs(v(xdut.xb1.gd)-v(xdut.xb1.c)))
+  let lv_now = (lv_now+lv_next+abs(lv_now-lv_next))/2
+  let lv_next = vecmax(abs(v(vdd)-v(code2)))
+  let lv_now = (lv_now+lv_next+abs(lv_now-lv_next))/2
+  let lv_next = vecmax(abs(v(xdut.xb2.c)-v(code2)))
+  let lv_now = (lv_now+lv_next+abs(lv_now-lv_next))/2
+  let lv_next = vecmax(abs(v(xdut.xb2.ga)))
+  let lv_now = (lv_now+lv_next+abs(lv_now-lv_next))/2
+  let lv_next = vecmax(abs(v(xdut.xb2.ga)-v(vdd)))
+  let lv_now = (lv_now+lv_next+abs(lv_now-lv_next))/2
+  let lv_next = vecmax(abs(v(xdut.xb2.c)))
+  let lv_now = (lv_now+lv_next+abs(lv_now-lv_next))/2
+  let lv_next = vecmax(abs(v(xdut.xb2.c)-v(vdd)))
+  let lv_now = (lv_now+lv_next+abs(lv_now-lv_next))/2
+  let lv_next = vecmax(abs(v(xdut.xb2.gd)))
+  let lv_now = (lv_now+lv_next+abs(lv_now-lv_next))/2
+  let lv_next = vecmax(abs(v(xdut.xb2.gd)-v(vdd)))
+  let lv_now = (lv_now+lv_next+abs(lv_now-lv_next))/2
+  let lv_next = vecmax(abs(v(xdut.xb2.ga)-v(code2)))
+  let lv_now = (lv_now+lv_next+abs(lv_now-lv_next))/2
+  let lv_next = vecmax(abs(v(xdut.xb2.gd)-v(xdut.xb2.c)))
+  let lv_now = (lv_now+lv_next+abs(lv_now-lv_next))/2
+  let lv_next = vecmax(abs(v(vdd)-v(code3)))
+  let lv_now = (lv_now+lv_next+abs(lv_now-lv_next))/2
+  let lv_next = vecmax(abs(v(xdut.xb3.c)-v(code3)))
+  let lv_now = (lv_now+lv_next+abs(lv_now-lv_next))/2
+  let lv_next = vecmax(abs(v(xdut.xb3.ga)))
+  let lv_now = (lv_now+lv_next+abs(lv_now-lv_next))/2
+  let lv_next = vecmax(abs(v(xdut.xb3.ga)-v(vdd)))
+  let lv_now = (lv_now+lv_next+abs(lv_now-lv_next))/2
+  let lv_next = vecmax(abs(v(xdut.xb3.c)))
+  let lv_now = (lv_now+lv_next+abs(lv_now-lv_next))/2
+  let lv_next = vecmax(abs(v(xdut.xb3.c)-v(vdd)))
+  let lv_now = (lv_now+lv_next+abs(lv_now-lv_next))/2
+  let lv_next = vecmax(abs(v(xdut.xb3.gd)))
+  let lv_now = (lv_now+lv_next+abs(lv_now-lv_next))/2
+  let lv_next = vecmax(abs(v(xdut.xb3.gd)-v(vdd)))
+  let lv_now = (lv_now+lv_next+abs(lv_now-lv_next))/2
+  let lv_next = vecmax(abs(v(xdut.xb3.ga)-v(code3)))
+  let lv_now = (lv_now+lv_next+abs(lv_now-lv_next))/2
+  let lv_next = vecmax(abs(v(xdut.xb3.gd)-v(xdut.xb3.c)))
+  let lv_now = (lv_now+lv_next+abs(lv_now-lv_next))/2
   if lv_now > $lv_worst
     set lv_worst = "$&lv_now"
   end

@@ -56,7 +56,7 @@ enum Command {
         /// Input period in ps
         #[arg(long, default_value_t = 800.0)]
         period_ps: f64,
-        /// Log of the reference deck that runs every code alone, to check the stepped bench against
+        /// Log of the vcdl bench, to compare the delays of a stepping study (scripts/vcdl_stepping) with
         #[arg(long)]
         against: Option<PathBuf>,
     },

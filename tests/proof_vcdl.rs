@@ -41,12 +41,12 @@ fn sized() -> Result<(Design, Line)> {
     Ok((design, line))
 }
 
-/// Cut the loop of the vcdl reference deck, which runs each code alone, down to codes 0 and 15 at both window ends.
+/// Cut the vcdl bench's loop down to codes 0 and 15 at both window ends.
 fn short_bench(template: &str) -> Result<String> {
     let codes = "foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15";
     let points = "set points = ( 1 2 3 4 )";
     if !template.contains(codes) || !template.contains(points) {
-        bail!("benches/vcdl_separate.sp no longer holds the loop lines '{codes}' and '{points}'");
+        bail!("benches/vcdl.sp no longer holds the loop lines '{codes}' and '{points}'");
     }
     Ok(template.replace(codes, "foreach code 0 15").replace(points, "set points = ( 1 2 )"))
 }
@@ -75,10 +75,10 @@ fn check_sense(code: u32, bottom: f64, top: f64, least: f64) -> Result<()> {
 }
 
 fn simulate(name: &str, design: &Design) -> Result<sim::Outcome> {
-    let template = std::fs::read_to_string(root("benches/vcdl_separate.sp")).context("benches/vcdl_separate.sp")?;
+    let template = std::fs::read_to_string(root("benches/vcdl.sp")).context("benches/vcdl.sp")?;
     let deck = bench::render(&short_bench(&template)?, design)?;
     let cells: Vec<String> = design.cells.iter().map(netlist::subcircuit).collect();
-    progress(&format!("{name}: running ngspice on the vcdl reference deck, codes 0 and 15 at both window ends"));
+    progress(&format!("{name}: running ngspice on the vcdl bench, codes 0 and 15 at both window ends"));
     let outcome = sim::run(&deck, &corner(name)?, &cells, &FIGURES)?;
     progress(&format!("{name}: ngspice used {:.1} CPU-s on {} equations", outcome.cpu_s, outcome.equations));
     Ok(outcome)
@@ -288,7 +288,7 @@ fn predicted_sense_is_right() {
 
 #[test]
 fn short_bench_keeps_the_loop() {
-    let template = std::fs::read_to_string(root("benches/vcdl_separate.sp")).unwrap();
+    let template = std::fs::read_to_string(root("benches/vcdl.sp")).unwrap();
     let short = short_bench(&template).unwrap();
     assert!(short.contains("foreach code 0 15\n"));
     assert!(!short.contains("( 1 2 3 4 )"));
