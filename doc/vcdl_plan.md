@@ -18,9 +18,9 @@ where w' is the phase weight of the late input. It follows the current split w o
 | `vcdl_mix` | vcc | two npn13G2 pairs on shared rppd loads; their emitters go to the two drains of an hv NMOS steering pair with rppd source degeneration and one hv NMOS tail; a `cap_bank` on each output | 0.2 mA, same swing as `cml_stage` |
 | `vctrl_shift` | both | two hv PMOS source followers (gates at `vctrl` and at `vref`), each fed from vcc by an hv PMOS source through an rppd that adds a fixed shift; `vref` from an rppd divider of `vdd`; the hv PMOS bias from a mirror of `vbn` | shift 1.43 to 1.57 V, so the steering NMOS keep their 1.1 to 1.2 V of V_GS with the tail in saturation |
 | `code_shift` | both | an npn13G2 diode that hangs the rail `vrail` one Vbe below `vcc`, with an hv NMOS bleed and a cap_cmim; for each code bit, an lv inverter on `vdd`, a cross-coupled hv PMOS latch with hv NMOS pull-downs and three inverters on `vrail` | 25 to 90 uA in the bleed |
-| `vcdl` | both | four `vcdl_stage`, `vcdl_mix`, `vctrl_shift`, `code_shift`, and a `cml_stage` that restores the swing | |
+| `vcdl` | both | four `vcdl_stage`, `vcdl_mix`, `vctrl_shift` and a `cml_stage` that restores the swing, with the switch gates `g0` to `g3` as ports | |
 
-The code is level-shifted once for the line, in `code_shift`, rather than in each bank. The banks then take `code_hv[3:0]` at 0 V or `vrail`, which turns each hv NMOS switch fully on and keeps the switches small.
+The code is level-shifted once for the line, in `code_shift`, rather than in each bank. The banks then take `g0` to `g3` at 0 V or `vrail`, which turns each hv NMOS switch fully on and keeps the switches small. `code_shift` is placed at the discriminator's top level (`fd`) and drives the line's `g0` to `g3` ports, because it cannot write a bit within one input cycle and its extracted netlist would nearly double the matrix of the `vcdl` testbench.
 
 ## Tuning
 
@@ -71,7 +71,7 @@ The figures below come from benches/code_write.sp (the testbench named "code_shi
 | fs_hot_split | schematic | 1662 | 2078 | 0.560 | 2.66 | 1.40 | 0.04 |
 | tt | extracted | 1102 | 1344 | 0.706 | 2.76 | 1.30 | 0.04 |
 
-The schematic deck solves 447 equations and the extracted one 867. The extracted code_shift alone solves 837 equations at its DC point, and the extracted vcdl 3,931.
+The schematic deck solves 447 equations and the extracted one 867. The extracted code_shift alone solves 837 equations at its DC point, and the extracted vcdl 3,931. With `code_shift` moved out of the line, the extracted vcdl solves 3,109 at its DC point at tt, eight of them the branches of its supply and input sources.
 
 The rail holds at least 0.56 V below `vcc` at every corner, and the latch undershoot stays at or below 0.19 V, so no hv gate sees more than 3.08 V. The one-cycle write (800 ps) is missed at every corner. ff_cold_high comes closest, at 828 ps up and 1,032 ps down, and ss_hot_low is slowest, at 2.3 ns. The taper's hv devices set the speed, because their drive on a 2.4 V rail at ss_hot_low is weak, and an ideal rail gained only 10 to 15 % in the schematic study. The lv drivers are pushed 76 to 110 mV beyond `vdd` by the gate-to-drain coupling of the 10 um pull-downs.
 
