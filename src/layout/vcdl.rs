@@ -91,14 +91,14 @@ pub fn draw(cell: &Cell, views: &Views, drawn: &Drawn) -> Result<Canvas> {
     let column_right = widest.iter().map(|outline| outline.x1).max().unwrap_or(0);
 
     // Lay out the bundle: switch gate lines nearest the column, then vbn, vdd and the control lines, then vss in Metal1
-    let codes: Vec<String> = (0..4).map(|bit| net(drawn, roles.stages[0], &format!("g{bit}")).map(str::to_string)).collect::<Result<Vec<_>>>()?;
+    let gates: Vec<String> = (0..4).map(|bit| net(drawn, roles.stages[0], &format!("g{bit}")).map(str::to_string)).collect::<Result<Vec<_>>>()?;
     let bias = net(drawn, roles.mixer, "vbn")?.to_string();
     let supply_low = net(drawn, roles.shifter, "vdd")?.to_string();
     let ground = net(drawn, roles.mixer, "vss")?.to_string();
     let supply = net(drawn, roles.mixer, "vcc")?.to_string();
     let controls = [net(drawn, roles.mixer, "sctrl")?.to_string(), net(drawn, roles.mixer, "sref")?.to_string()];
     let mut lines: BTreeMap<String, Line> = BTreeMap::new();
-    let order: Vec<&String> = codes.iter().chain([&bias, &supply_low]).chain(&controls).collect();
+    let order: Vec<&String> = gates.iter().chain([&bias, &supply_low]).chain(&controls).collect();
     for (index, on) in order.iter().enumerate() {
         let x = column_left - BUNDLE_GAP - index as Nm * LINE_PITCH;
         lines.insert(on.to_string(), Line { x, low: Nm::MAX, high: Nm::MIN });
@@ -108,7 +108,6 @@ pub fn draw(cell: &Cell, views: &Views, drawn: &Drawn) -> Result<Canvas> {
     let supply_line = Rect::new(column_right + BUNDLE_GAP, 0, column_right + BUNDLE_GAP + SUPPLY, 5)?;
     let mut ground_span = (Nm::MAX, Nm::MIN);
     let mut supply_span = (Nm::MAX, Nm::MIN);
-
     let mut rails: Vec<(&str, &str, &str)> = Vec::new();
 
     // Join each band line of the stages and the interpolator to its line in the bundle
@@ -220,7 +219,7 @@ pub fn draw(cell: &Cell, views: &Views, drawn: &Drawn) -> Result<Canvas> {
     rails.push((roles.shifter.name.as_str(), "vss", "vcc"));
 
     // Run the port lines down to the bottom edge, where their pins are labelled
-    for on in codes.iter().chain([&bias, &supply_low]) {
+    for on in gates.iter().chain([&bias, &supply_low]) {
         let line = lines.get_mut(on).ok_or_else(|| anyhow!("{on} has no line"))?;
         line.reach(0);
         spots.insert(on.clone(), (4, Rect::new(line.x - WIRE / 2, 0, line.x + WIRE / 2, WIRE)?));
