@@ -59,7 +59,7 @@ Every cell below is a subcircuit of its own in `build/fd/spice` and, where it is
 |---|---|---|
 | `cml_stage` | vcc | drawn |
 | `bias` | vcc | drawn |
-| `level_shift`, `code_shift` | both | drawn |
+| `level_shift`, `code_shift` | both | drawn, signed off by their own bench; `code_shift` is placed at the top level `fd`, outside `vcdl` |
 | `cap_bank` | vcc | drawn |
 | `vcdl_stage` | vcc | drawn |
 | `vcdl_mix`, `vctrl_shift` | vcc, both | drawn |
@@ -69,7 +69,7 @@ The rest of the discriminator (`cml_rx`, `cml2cmos`, `pfd`, `cp1`, `cp2`, `integ
 
 ## Testbenches
 
-Each template in `benches/` is an ngspice deck with a title line. `levsize emit spice` renders it into `build/fd/benches`, where levsize replaces a line `* levsize: vce_now INSTANCE CELL` with V_CE probes of every npn13G2 below that instance, and a line `* levsize: hv_gate_now INSTANCE CELL` with probes of the largest |V_GS| or |V_GD| of every sg13_hv device below it. signoff does not judge voltages across devices, so the benches do. The same deck runs in levsize's own tests and in `signoff run`, which supplies the models, the corner and the cells.
+Each template in `benches/` is an ngspice deck with a title line. `levsize emit spice` renders it into `build/fd/benches`, where levsize replaces a line `* levsize: vce_now INSTANCE CELL` with V_CE probes of every npn13G2 below that instance, and a line `* levsize: hv_gate_now INSTANCE CELL` with probes of the largest |V_GS| or |V_GD| of every sg13_hv device below it. Every bench whose cells hold sg13_hv devices prints `hv_gate_max_v` from these probes (`cml_stage`, `review_four_stages`, `vcdl` and `code_write`), and the `vcdl` and `code_write` benches hold it to the 3.3 V that the SG13G2 Process Specification (sections 2.4 and 2.5) rates an hv gate for. signoff does not judge voltages across devices, so the benches do. The same deck runs in levsize's own tests and in `signoff run`, which supplies the models, the corner and the cells.
 
 Every run solves with KLU (`[spice] options` in `signoff/fd.toml`, and the corner header of levsize's own runs). Each deck ends with `rusage equations` and `scripts/ngspice_cpu`, so its log holds the size of the circuit matrix (`Circuit Equations = N`) and the CPU time of its ngspice (`cpu_s = X`), which this ngspice build does not report itself. In sign-off the `vcdl` bench prints them as `vcdl.equations` and `vcdl.cpu_s`, and `levsize measure vcdl` fails a run whose log lacks either line.
 
@@ -77,7 +77,8 @@ Every run solves with KLU (`[spice] options` in `signoff/fd.toml`, and the corne
 |---|---|---|
 | `cml_stage` | `cml_stage` | swing, delay of one stage at 1.25 GHz, tail current and follower V_CE |
 | `review_four_stages` | `cml_stage` | four single stages at growing load, second-review case S1 |
-| `vcdl` | `vcdl` | delay at every code with `vctrl` at both window ends, Kv inside both ends at codes 0, 8 and 15, the largest V_CE and the largest hv gate voltage (`hv_gate_max_v`) |
+| `vcdl` | `vcdl` | delay at every code with `vctrl` at both window ends, Kv inside both ends at codes 0, 8 and 15, each code in a run of its own, and the largest V_CE and hv gate voltage (`hv_gate_max_v`) through those runs and one more that steps the code 0, 15, 0, 7, 8 while the line runs; the switch gates are driven 0.7 V below `vcc`, where `code_shift` holds them |
+| `code_write` | `code_shift` | power-up with `vcc` first and with `vdd` first, then every bit written up and down into the load of 18 switch gates and the extracted g-net wiring: write times, the rail's drop below `vcc`, the largest hv gate voltage and how far an lv device sees past `vdd` |
 
 ## CI time
 

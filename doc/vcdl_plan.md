@@ -17,16 +17,16 @@ where w' is the phase weight of the late input. It follows the current split w o
 | `vcdl_stage` | vcc | two `cml_stage`, a `cap_bank` on each output of each cell | about 200 ps at tt with code 0 |
 | `vcdl_mix` | vcc | two npn13G2 pairs on shared rppd loads; their emitters go to the two drains of an hv NMOS steering pair with rppd source degeneration and one hv NMOS tail; a `cap_bank` on each output | 0.2 mA, same swing as `cml_stage` |
 | `vctrl_shift` | both | two hv PMOS source followers (gates at `vctrl` and at `vref`), each fed from vcc by an hv PMOS source through an rppd that adds a fixed shift; `vref` from an rppd divider of `vdd`; the hv PMOS bias from a mirror of `vbn` | shift 1.43 to 1.57 V, so the steering NMOS keep their 1.1 to 1.2 V of V_GS with the tail in saturation |
-| `code_shift` | both | an npn13G2 diode that hangs the rail `vrail` one Vbe below `vcc`, with an hv NMOS bleed and a cap_cmim; for each code bit, an lv inverter on `vdd`, a cross-coupled hv PMOS latch with hv NMOS pull-downs and three inverters on `vrail` | 25 to 90 uA in the bleed |
+| `code_shift` | both | an npn13G2 diode that hangs the rail `vrail` one Vbe below `vcc`, with an hv NMOS bleed and a cap_cmim; for each code bit, three lv inverters on `vdd` that turn the pull-downs on fast and off slowly, a cross-coupled hv PMOS latch with hv NMOS pull-downs, and three inverters on `vrail` | 25 to 90 uA in the bleed; placed at the top level `fd` |
 | `vcdl` | both | four `vcdl_stage`, `vcdl_mix`, `vctrl_shift` and a `cml_stage` that restores the swing, with the switch gates `g0` to `g3` as ports | |
 
 The code is level-shifted once for the line, in `code_shift`, rather than in each bank. The banks then take `g0` to `g3` at 0 V or `vrail`, which turns each hv NMOS switch fully on and keeps the switches small. `code_shift` is placed at the discriminator's top level (`fd`) and drives the line's `g0` to `g3` ports, because it cannot write a bit within one input cycle and its extracted netlist would nearly double the matrix of the `vcdl` testbench.
 
 ## Tuning
 
-The two followers of `vctrl_shift` move the core-domain `vctrl` (0.3 V to `vdd` - 0.35 V) and `vref` up into the RF domain by the same shift, so their difference is exactly `vctrl` - `vref`. `vref` sits at 0.45 `vdd`, a little below the middle of the window, because the interpolator's Kv spread was 3.19 at `sf_cold_split` with `vref` at the middle (0.479 `vdd`). The degenerated NMOS pair in the mixer turns that difference into a linear split of the mixer's tail current, which sets w. The sum of the two currents is fixed, so the mixer's swing does not move with `vctrl`.
+The two followers of `vctrl_shift` move the core-domain `vctrl` (0.3 V to `vdd` - 0.35 V) and `vref` up into the RF domain by the same shift, so their difference is exactly `vctrl` - `vref`. The degenerated NMOS pair in the mixer turns that difference into a split of the mixer's tail current, which sets w. The sum of the two currents is fixed, so the mixer's swing does not move with `vctrl`.
 
-The mixer's pairs switch fully, so the blend does not follow the atan law of two sine waves, and its slope varies more across the window. The degenerated steering and the offset `vref` keep the largest `Kv` within 1.6 to 2.4 times the smallest at each corner over codes 0, 8 and 15 (levsize's prediction), inside the factor of 3 of R7. No element is driven by an hv NMOS gate at core level, because the followers are hv PMOS.
+The mixer's pairs switch fully, so the blend does not follow the atan law of two sine waves, and its slope varies more across the window. The window narrows from 0.67 V at `vdd` 1.32 V to 0.43 V at 1.08 V. Too little degeneration spreads Kv over the wide window and too much over the narrow one, so `levsize size` chooses the degeneration for the least worst predicted Kv ratio over every process at both `vdd` and both temperature extremes (20 cases), and fails when any of them breaks R1, R6 or R7. `vref` sits at 0.40 `vdd`, below the middle of the window, where that worst ratio is least in levsize's prediction (2.39 at 0.40 `vdd` against 2.56 at 0.45 `vdd`, with the same fits); with `vref` at the middle the spread was 3.19 at `sf_cold_split` in an earlier line. The degeneration comes out at 3.63 um of rppd, and the sized line's worst predicted ratio is 2.41, at `ss_hot_high`. No element is driven by an hv NMOS gate at core level, because the followers are hv PMOS.
 
 ## Range
 
@@ -38,27 +38,31 @@ Each bank is a fixed cap_cmim and one square cap_cmim a bit, each bit behind its
 
 | bit | cap_cmim side | switch W / L |
 |---|---|---|
-| fixed | 4.135 um | none |
-| 0 | 1.620 um | 1 um / 0.6 um |
-| 1 | 2.315 um | 2 um / 0.6 um |
-| 2 | 3.290 um | 4 um / 0.6 um |
-| 3 | 4.675 um | 8 um / 0.6 um |
+| fixed | 4.730 um | none |
+| 0 | 1.545 um | 1 um / 0.6 um |
+| 1 | 2.205 um | 2 um / 0.6 um |
+| 2 | 3.140 um | 4 um / 0.6 um |
+| 3 | 4.465 um | 8 um / 0.6 um |
 
-The switches lie on their side in one row over the vss rail, with each bit's cap above its switch's drain and the fixed cap at the end of the row. One TopMetal1 band along the caps' centre line joins the top plates to the `out` landing. The bank measures 26.7 by 9.7 um.
+The switches lie on their side in one row over the vss rail, with each bit's cap above its switch's drain and the fixed cap at the end of the row. One TopMetal1 band along the caps' centre line joins the top plates to the `out` landing.
 
-The switch gates will be driven from a rail about 0.6 to 0.8 V below `vcc`, which raises the on-resistance of each switch and hides part of its cap from the output. This was checked on the schematic line with the `vcdl` bench cut to codes 0 and 15 and the code shifter replaced by ideal sources at `vcc` and at `vcc` - 0.8 V. Code 0 did not move, and code 15 came out shorter by 21 ps at `ss_hot_low`, 16 ps at `fs_hot_split`, 7 ps at tt and 2 ps at `ff_cold_high`. The loss is largest at the slow corners, where the long side of the reach has the most margin, and about 2 ps where the line is fastest. `switch_width_um` therefore stays at 1 um, because a wider switch would add drain capacitance to every off bit and lengthen code 0.
+The switch gates are driven from a rail 0.56 to 0.80 V below `vcc`, which raises the on-resistance of each switch and hides part of its cap from the output. This was checked on the schematic line with the `vcdl` bench cut to codes 0 and 15 and the gates driven at `vcc` and at `vcc` - 0.8 V. Code 0 did not move, and code 15 came out shorter by 21 ps at `ss_hot_low`, 16 ps at `fs_hot_split`, 7 ps at tt and 2 ps at `ff_cold_high`. The loss is largest at the slow corners, where the long side of the reach has the most margin, so `switch_width_um` stays at 1 um, because a wider switch would add drain capacitance to every off bit and lengthen code 0.
 
-The extracted `vcdl` line with these banks has 1,855 circuit equations, against 3,439 with 15 equal units a bank and a finger a unit in each switch. The `vcdl` bench was run on it through `signoff sim` at commit 2595434, with the code shifter still driving the gates at `vcc`. Every row is met at every corner. The reach margin at `ff_cold_high` fell from 74.2 ps to 45.7 ps, because code 15 there came out at 875 ps. The sizing predicted only 7.5 ps of that loss (a smaller fixed cap against the larger drains of the off switches), so most of it comes from the extracted layout.
+The equations carry 10 fF of wiring on each cell output, from the extracted line with these banks (8.8 to 18.4 fF a node). With the 18 fF of the earlier line, whose banks held 15 units each, the extracted line ran about 10 % faster than predicted, and the reach at `ff_cold_high` with `vdd` at 1.08 V came out at -11 ps.
 
-| corner | reach margin (ps) | code step over range | Kv ratio | CPU-s |
-|---|---|---|---|---|
-| tt | 171.3 | 0.323 | 1.797 | 171 |
-| ss_hot_low | 109.7 | 0.314 | 2.157 | 183 |
-| ff_cold_high | 45.7 | 0.323 | 1.567 | 241 |
-| sf_cold_split | 137.0 | 0.410 | 2.508 | 235 |
-| fs_hot_split | 214.8 | 0.268 | 1.831 | 171 |
-| worst, this line | 45.7 | 0.410 | 2.508 | 1,000 in all |
-| worst, previous line | 74.2 | 0.427 | 2.470 | 2,079 in all |
+The extracted `vcdl` line has 1,707 circuit equations in its bench, against 3,439 with 15 equal units a bank and a finger a unit in each switch. The `vcdl` bench ran on it in the sign-off run of commit 5db5205, and every row of the line is met at every corner.
+
+| corner | reach margin (ps) | code step over range | Kv ratio | largest hv gate (V) | largest V_CE (V) | CPU-s |
+|---|---|---|---|---|---|---|
+| tt | 172.9 | 0.259 | 1.814 | 2.63 | 1.14 | 172 |
+| ss_hot_low | 51.1 | 0.232 | 1.729 | 2.30 | 0.98 | 143 |
+| ff_cold_high | 49.6 | 0.269 | 1.977 | 2.96 | 1.25 | 164 |
+| sf_cold_split | 141.2 | 0.334 | 2.268 | 2.96 | 1.23 | 134 |
+| fs_hot_split | 159.2 | 0.206 | 1.959 | 2.30 | 0.94 | 133 |
+| worst, this line | 49.6 | 0.334 | 2.268 | 2.96 | 1.25 | 746 in all |
+| worst, line of 3,439 equations | 74.2 | 0.427 | 2.470 | 3.65 | 1.08 | 2,079 in all |
+
+The largest V_CE rose from 1.08 to 1.25 V, at `ff_cold_high`. The bench prints one figure over all its runs, so the run does not show whether the code change or one code's run sets it. It stays under the 1.5 V of row 5.
 
 ## Power
 
@@ -88,19 +92,16 @@ Each bit starts with three lv inverters on `vdd`. Two of them drive the gates of
 
 In the layout each shifter holds its NMOS in a row over the `vss` rail and its PMOS in a row above, one column a drain net, joined through a channel of Metal2 tracks. The lv devices sit at the left in a `vdd` well of their own, and the hv PMOS share a well on `vrail` under the thick oxide, which covers the hv devices only. The four shifters stand in a row, and the decap and then the diode, on end with the bleed below it, stand to their right. `vss` runs along the bottom to the left edge and `vcc` leaves at the right edge in Metal1, as the line takes them.
 
-The figures below come from benches/code_write.sp (the testbench named "code_shift testbench for write times, rail drop and device voltages") at branch code-path, commit 120a101, on the schematic netlists of build/fd/spice and, at tt, on the code_shift that sign-off extracted at the same commit. Every bit is loaded with its 18 switch gates (8 um x 0.6 um each for bit 3) and the extracted wiring of its g net (228 fF on g3). All four bits are written at once with 20 ps input edges, after power-up with `vcc` first (code low) and with `vdd` first (code high). Write times run from the input crossing `vdd`/2 to bit 3 within 10 % of its final level. The rail drop is the least of the DC point and both transients once `vcc` has ramped.
+`code_shift` is placed at the discriminator's top level and drives the line's ports `g0` to `g3`, because it cannot write a bit within one input cycle and its 837 extracted equations would nearly double the matrix of the `vcdl` testbench (design review, D1). The `vcdl` testbench drives the gates 0.7 V below `vcc` in its place.
 
-| Corner | Netlist | Write up (ps) | Write down (ps) | Least rail drop (V) | Largest hv gate (V) | Largest lv voltage (V) | Latch undershoot (V) |
+The `code_write` testbench runs on the extracted `code_shift` in sign-off. Each bit is loaded with its 18 switch gates (8 um x 0.6 um each for bit 3) and the extracted wiring of its g net (228 fF on g3). The supplies ramp from zero with `vcc` first (code low) and with `vdd` first (code high), which also keeps ngspice off the rail diode's operating point, where it fails at `ss_hot_low` and `ff_cold_high` on the extracted cell. Then all four bits are written up and down with 20 ps input edges. Write times run from the input crossing `vdd`/2 to bit 3 within 10 % of its final level. The figures below come from the sign-off run of commit 5db5205.
+
+| Corner | Write up (ps) | Write down (ps) | Least rail drop (V) | Largest hv gate (V) | Past `vdd` on an lv device (mV) | Latch undershoot (V) | CPU-s |
 |---|---|---|---|---|---|---|---|
-| tt | schematic | 1238 | 1479 | 0.706 | 2.82 | 1.30 | 0.04 |
-| ss_hot_low | schematic | 2021 | 2265 | 0.565 | 2.59 | 1.19 | 0.06 |
-| ff_cold_high | schematic | 828 | 1032 | 0.796 | 3.08 | 1.40 | 0.03 |
-| sf_cold_split | schematic | 1139 | 1158 | 0.797 | 3.01 | 1.19 | 0.19 |
-| fs_hot_split | schematic | 1662 | 2078 | 0.560 | 2.66 | 1.40 | 0.04 |
-| tt | extracted | 1102 | 1344 | 0.706 | 2.76 | 1.30 | 0.04 |
+| tt | 1,102 | 1,344 | 0.706 | 2.76 | 104 | 0.04 | 27 |
+| ss_hot_low | 1,806 | 2,066 | 0.565 | 2.55 | 113 | 0.05 | 28 |
+| ff_cold_high | 732 | 936 | 0.796 | 3.01 | 76 | 0.03 | 26 |
+| sf_cold_split | 1,031 | 1,052 | 0.797 | 2.96 | 114 | 0.14 | 26 |
+| fs_hot_split | 1,466 | 1,890 | 0.561 | 2.60 | 88 | 0.04 | 26 |
 
-The schematic deck solves 447 equations and the extracted one 867. The extracted code_shift alone solves 837 equations at its DC point, and the extracted vcdl 3,931. With `code_shift` moved out of the line, the extracted vcdl solves 3,109 at its DC point at tt, eight of them the branches of its supply and input sources.
-
-The rail holds at least 0.56 V below `vcc` at every corner, and the latch undershoot stays at or below 0.19 V, so no hv gate sees more than 3.08 V. The one-cycle write (800 ps) is missed at every corner. ff_cold_high comes closest, at 828 ps up and 1,032 ps down, and ss_hot_low is slowest, at 2.3 ns. The taper's hv devices set the speed, because their drive on a 2.4 V rail at ss_hot_low is weak, and an ideal rail gained only 10 to 15 % in the schematic study. The lv drivers are pushed 76 to 110 mV beyond `vdd` by the gate-to-drain coupling of the 10 um pull-downs.
-
-The extracted code_shift does not yet give the same figures at every corner. At ss_hot_low and fs_hot_split ngspice finds no DC point, and at ff_cold_high and sf_cold_split it puts `vrail` 6 to 26 mV above `vcc` at DC, so those runs are not valid. Note also that the extraction writes the rail diode as npn13G2 with Nx = 10 only, so the kit's default emitter (0.96 um x 0.12 um) stands in for the drawn 0.9 um x 0.07 um. Changing that alone did not cure either fault.
+The rail holds at least 0.56 V below `vcc` at every corner, and no hv gate sees more than 3.01 V. The one-cycle write (800 ps) is met only for a bit written up at `ff_cold_high`. The taper's hv devices set the speed, because their drive on a 2.4 V rail at `ss_hot_low` is weak, and an ideal rail gained only 10 to 15 % in a schematic study (design review, D1). The lv gate drivers see up to 114 mV past `vdd`, while the bench's 20 ps input edge feeds through their gate-to-drain capacitance. That breaks the rule that every lv device stays within `vdd`, and the stretch row `code_shift_lv_overshoot` prints it.
