@@ -55,6 +55,7 @@ let supply = @vdd[dc]
 let window_bottom = 0.3
 let window_top = supply-0.35
 set ends = ( bottom top bottom2 top2 )
+set settles = ( 3 3 3 4 4 4 5 5 5 6 6 6 6 7 7 10 )
 
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   * split the code into its bits
@@ -68,11 +69,9 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam bit3 = $&level3
 
   * settle from the balanced start, then measure one rising and one falling edge, which leave the line within 2 cycles
-  * Codes 11 to 15 settle longer, because at ss_hot_low, where the line runs past 1.35 periods, they need up to 10 cycles to come within 0.5 ps of their 12-cycle delay.
-  let settle = 6
-  if $code > 10
-    let settle = 10
-  end
+  * Each code settles for the cycles that brought it within 0.5 ps of its 12-cycle delay at every corner in a study of the extracted line; ss_hot_low sets them all.
+  let slot = $code+1
+  let settle = $settles[$&slot]
   let tstop = period*(settle+2)
   let tstart = period*settle
 
@@ -141,7 +140,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   end
 end
 
-* step the code 0, 15, 0, 7, 8 while the line runs, three cycles each after 6 settling cycles, with vctrl at the bottom
+* step the code 0, 15, 0, 7, 8 while the line runs, two cycles each after 4 settling cycles, with vctrl at the bottom
 * The delays of this run are not taken, because the line needs more cycles than this to settle after a code change.
 let gate_on = @vcc[dc]-0.7
 let edge = 50p
@@ -155,7 +154,7 @@ let last2 = 0
 let last3 = 0
 let index = 0
 foreach code 15 0 7 8
-  let written = period*(6+3*index)
+  let written = period*(4+2*index)
   let done = written+edge
   let level0 = ($code - 2*floor($code/2))*gate_on
   let level1 = (floor($code/2) - 2*floor($code/4))*gate_on
@@ -181,7 +180,7 @@ alter @vg0[pwl] = [ $steps0 ]
 alter @vg1[pwl] = [ $steps1 ]
 alter @vg2[pwl] = [ $steps2 ]
 alter @vg3[pwl] = [ $steps3 ]
-let tstop = period*(6+3*4)
+let tstop = period*(4+2*4)
 tran 1p $&tstop 0 10p
 * levsize: vce_now xdut vcdl
 let worst = $vce_worst

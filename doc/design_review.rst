@@ -214,7 +214,7 @@ The signed-off delay line was run at corners that the lock does not list and thr
      - At ff, ``vdd`` 1.08 V, ``vcc`` 3.63 V and -40 C the extracted line gives a Kv ratio of 2.961 against the limit of 3, and 3.14 with the schematic bias. The window narrows to 0.43 V there, and the locked corners pair ff only with 1.32 V.
      - serious
      - ``vref`` moves to 0.40 ``vdd``, and ``levsize size`` chooses the steering degeneration for the least worst predicted Kv ratio over every process at both ``vdd`` (1.08, 1.32 V) and both temperature extremes (-40 C with ``vcc`` 3.63 V, 125 C with 2.97 V), 20 cases, with the res, cap and hbt models that the locked corners give each process. The kit table holds the six settings of these that no locked corner measures. The sizing fails when any case breaks R1, R6 or R7, naming the case, and ``levsize size`` prints the worst of each.
-     - The sizing's check (``sizing::tests::steering_holds_kv_at_every_extreme`` makes twice the degeneration fail R7 at ``ff_cold_low``). The predicted worst Kv ratio is 2.405, at ``ss_hot_high``. The recorded run is below the table.
+     - The sizing's check (``sizing::tests::steering_holds_kv_at_every_extreme`` makes twice the degeneration fail R7 at ``ff_cold_low``). The predicted worst Kv ratio is 2.405, at ``ss_hot_high``. ``signoff sim signoff/fd.toml vcdl --corner ff_cold_high --at vdd=1.08`` at commit f9266e0 gave a Kv ratio of 2.601 (Kv 2.961 before), a reach margin of 34.9 ps, a code step of 0.370 of the continuous range and 2.96 V on the largest hv gate.
    * - B3
      - With CP2 at 200 uA and Kv from 100 to 310 ps/V, an acquisition gain ``a`` between 0.1 and 0.3 needs C2 at most 0.200 pF and at least 0.207 pF, and C2b of 30 pF leaves ``f_dll`` at 398 kHz.
      - serious
@@ -240,6 +240,8 @@ The signed-off delay line was run at corners that the lock does not list and thr
      - fatal
      - Every simulation solves with KLU, the ``vcdl`` bench starts balanced and settles for fewer cycles, and every bench prints its CPU time and equation count. The banks hold one switch of one finger and one square cap_cmim a bit, so the extracted line has 1,707 equations (3,439 before), and ``code_shift`` left the line (D1). Stepping every code inside one transient was tried and dropped (D2).
      - The sign-off run of commit 5db5205 took 172, 143, 164, 134 and 133 CPU-s for the ``vcdl`` bench at tt, ``ss_hot_low``, ``ff_cold_high``, ``sf_cold_split`` and ``fs_hot_split`` (746 in all, against 2,079), with every row of the line met. That is still over the plan's 600 CPU-s, so this part stays open. The README's table holds the CI run.
+
+The settling of the bench was measured again on the extracted line of commit 5db5205, whose banks hold one cap_cmim a bit, at every corner. Each code and ``vctrl`` point ran 14 cycles from the balanced start and printed the delay measured after 3 to 12 settling cycles (a local edit of the bench, not committed). A delay counts as settled from the first cycle after which it stays within 0.5 ps of its 12-cycle figure. ``ss_hot_low`` needs the most cycles at every code: 3 at codes 0 to 2, 4 at 3 to 5, 5 at 6 to 8, 6 at 9 to 12, 7 at 13 and 14, and 10 at code 15. The other corners need 3 to 6. The bench now settles each code for the cycles of ``ss_hot_low``, in place of 6 and 10.
 
 The settling of the ``vcdl`` bench was measured on the extracted line at every corner, in runs of 15 cycles a point that printed the delay measured after each of 2 to 12 settling cycles. Two starts ran side by side on the design of commit f8f6b94 with KLU: the held start of that commit, and the balanced start of B7 (an ``.ic`` on every differential node and latch, nodesets on the bias nodes). The balanced start comes within 0.5 ps of its own 12-cycle delay after 6 cycles at every corner and code, except codes 13 to 15 at ``ss_hot_low``, which need 9 to 10 cycles (0.41 ps at code 15 after 10). Codes 11 and 12 there need 7 cycles to come within 0.3 ps, so the bench settles for 6 cycles, and for 10 at codes 11 to 15. A first try that also put ``.ic`` on the bias nodes still moved by 0.16 ps a cycle after 12 cycles at tt, so the bias nodes keep nodesets.
 

@@ -80,6 +80,8 @@ Every run solves with KLU (`[spice] options` in `signoff/fd.toml`, and the corne
 | `vcdl` | `vcdl` | delay at every code with `vctrl` at both window ends, Kv inside both ends at codes 0, 8 and 15, each code in a run of its own, and the largest V_CE and hv gate voltage (`hv_gate_max_v`) through those runs and one more that steps the code 0, 15, 0, 7, 8 while the line runs; the switch gates are driven 0.7 V below `vcc`, where `code_shift` holds them |
 | `code_write` | `code_shift` | power-up with `vcc` first and with `vdd` first, then every bit written up and down into the load of 18 switch gates and the extracted g-net wiring: write times, the rail's drop below `vcc`, the largest hv gate voltage and how far an lv device sees past `vdd` |
 
+The `vcdl` bench runs each code alone, because the line needs 6 to more than 10 cycles to settle after a code change (design review, D2). `benches/vcdl_stepped.sp` keeps the stepped alternative as a study: `scripts/vcdl_stepping build/signoff/fd/spec/vcdl/tt` runs it beside a sign-off run of the bench at that corner and prints the widest gap between the two (`levsize measure vcdl STUDY_LOG --against BENCH_LOG`), failing when it is over 0.5 ps.
+
 ## CI time
 
 CI must end within 60 minutes on a machine of 2 cores. The figures below come from one `taskset -c 0,1 bash .ci/run` on a clean clone of commit d9002c2 with an empty HOME, on 2026-12-20, which passed in 1,397 s (23.3 minutes) with the verdict `SIGNOFF OPEN`. signoff counts the cores of its affinity, so it ran two simulations at a time. The budgets are those of the plan's section "CI and budgets".
