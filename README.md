@@ -84,20 +84,21 @@ The `vcdl` bench runs each code alone, because the line needs 6 to more than 10 
 
 ## CI time
 
-CI must end within 60 minutes on a machine of 2 cores. The figures below come from one `taskset -c 0,1 bash .ci/run` on a clean clone of commit d9002c2 with an empty HOME, on 2026-12-20, which passed in 1,397 s (23.3 minutes) with the verdict `SIGNOFF OPEN`. signoff counts the cores of its affinity, so it ran two simulations at a time. The budgets are those of the plan's section "CI and budgets".
+CI must end within 60 minutes on a machine of 2 cores. The figures below come from one `taskset -c 0,1 bash .ci/run` on a clean clone of commit d71d643 with an empty HOME, on 2026-12-20, which passed in 659 s (11.0 minutes) with the verdict `SIGNOFF OPEN`. signoff counts the cores of its affinity, so it ran two simulations at a time. The budgets are those of the plan's section "CI and budgets".
 
 | step | budget | measured (wall) |
 |---|---|---|
-| set-up, levsize build (with the crates fetched into the empty HOME), cargo test, size, emit | 5 min | 153 s (build 75, cargo test 76, size 0, emit 2) |
-| DRC, LVS, extraction and LEF of the nine cells | 3 min | 13 s (these checks run side by side) |
-| the `spec` check, all benches | the bench budgets below | 1,243 s |
-| whole `.ci/run` | 60 min | 1,397 s |
+| set-up, levsize build (with the crates fetched into the empty HOME), cargo test, size, emit | 5 min | 289 s (build 96, cargo test 183, size 8, emit 2) |
+| DRC, LVS, extraction and LEF of the nine cells | 3 min | 14 s (these checks run side by side) |
+| the `spec` check, all benches | the bench budgets below | 369 s |
+| whole `.ci/run` | 60 min | 659 s |
 
 Each bench prints its CPU time (`cpu_s`) and the equation count of the netlist it ran. The budgets are CPU-s summed over the five corners, on the extracted netlists with KLU.
 
 | bench | cell | equations | tt | ss_hot_low | ff_cold_high | sf_cold_split | fs_hot_split | sum (CPU-s) | budget (CPU-s) |
 |---|---|---|---|---|---|---|---|---|---|
-| `vcdl` | `vcdl`, extracted | 3,439 | 368.8 | 343.0 | 481.0 | 477.5 | 408.3 | 2,078.6 | 600 |
+| `vcdl` | `vcdl`, extracted | 1,707 | 103.8 | 109.5 | 124.5 | 123.3 | 119.4 | 580.5 | 600 |
+| `code_write` | `code_shift`, extracted | 867 | 23.0 | 23.2 | 26.4 | 23.9 | 23.9 | 120.4 | none; see below |
 | `pfd`, `cp1`, `cp2` | | not built | | | | | | | 300 |
 | `integ` | | not built | | | | | | | 50 |
 | `offset` | | not built | | | | | | | 700 |
@@ -107,7 +108,7 @@ Each bench prints its CPU time (`cpu_s`) and the equation count of the netlist i
 | `pn` | | not built | | | | | | | 250 |
 | the three faults | | not built | | | | | | | 800 |
 
-A later run of commit aa9dceb, whose `vcdl` bench also probes every hv gate, passed in the same way in 1,447 s, with the bench at 413, 401, 484, 472 and 377 CPU-s (2,148 in all). The `vcdl` bench is over its budget of 600 CPU-s. It runs 38 transients, each started balanced and settled for 6 cycles (10 at codes 11 to 15) before 3 measured cycles. The plan reaches the budget only with a line of about 2,000 extracted equations that steps every code inside one transient a `vctrl` point. levsize's own proof runs in `cargo test` are small: `cml_stage` took 0.5 to 0.7 CPU-s (264 equations), the kit table 0.2 CPU-s a corner, the shortened `vcdl` bench on the schematic 11.6 to 17.4 CPU-s (1,700 equations) and the review case S1 2.6 CPU-s (1,350 equations).
+The plan's 600 CPU-s for the line covered `code_shift` inside `vcdl`. The shifter now sits at the top level with a bench of its own (design review, D1), so the line and its code path take 700.9 CPU-s together, and the table must be planned again from the first whole-block measurement. The `vcdl` bench runs each code and `vctrl` point alone, 38 runs that settle 3 to 10 cycles by code from a balanced start, and one more run that steps the code while the line runs. The last CI runs before this change took 1,397 s (commit d9002c2) and 1,689 s (commit f377c18), with the `vcdl` bench at 2,079 and 2,414 CPU-s on 3,439 equations.
 
 ## Design intent
 
