@@ -214,7 +214,7 @@ The signed-off delay line was run at corners that the lock does not list and thr
      - At ff, ``vdd`` 1.08 V, ``vcc`` 3.63 V and -40 C the extracted line gives a Kv ratio of 2.961 against the limit of 3, and 3.14 with the schematic bias. The window narrows to 0.43 V there, and the locked corners pair ff only with 1.32 V.
      - serious
      - ``vref`` moves to 0.40 ``vdd``, and ``levsize size`` chooses the steering degeneration for the least worst predicted Kv ratio over every process at both ``vdd`` (1.08, 1.32 V) and both temperature extremes (-40 C with ``vcc`` 3.63 V, 125 C with 2.97 V), 20 cases, with the res, cap and hbt models that the locked corners give each process. The kit table holds the six settings of these that no locked corner measures. The sizing fails when any case breaks R1, R6 or R7, naming the case, and ``levsize size`` prints the worst of each.
-     - The sizing's check (``sizing::tests::steering_holds_kv_at_every_extreme`` makes twice the degeneration fail R7 at ``ff_cold_low``). The predicted worst Kv ratio is 2.405, at ``ss_hot_high``. ``signoff sim signoff/fd.toml vcdl --corner ff_cold_high --at vdd=1.08`` at commit f9266e0 gave a Kv ratio of 2.601 (Kv 2.961 before), a reach margin of 34.9 ps, a code step of 0.370 of the continuous range and 2.96 V on the largest hv gate.
+     - The sizing's check (``sizing::tests::steering_holds_kv_at_every_extreme`` makes twice the degeneration fail R7 at ``ff_cold_low``). The predicted worst Kv ratio is 2.405, at ``ss_hot_high``. ``signoff sim signoff/fd.toml vcdl --corner ff_cold_high --at vdd=1.08`` at commit f9266e0 gave a Kv ratio of 2.601 (2.961 before), a reach margin of 34.9 ps, a code step of 0.370 of the continuous range and 2.96 V on the largest hv gate. levsize predicted 2.40 and 92 ps there, so its Kv ratio runs about 0.2 low and its reach about 57 ps high at the fast corners, and the sizing's check at the extremes holds less margin than it prints.
    * - B3
      - With CP2 at 200 uA and Kv from 100 to 310 ps/V, an acquisition gain ``a`` between 0.1 and 0.3 needs C2 at most 0.200 pF and at least 0.207 pF, and C2b of 30 pF leaves ``f_dll`` at 398 kHz.
      - serious
