@@ -90,7 +90,7 @@ Each bit starts with three lv inverters on `vdd`. Two of them drive the gates of
 | `ne`, `nd` | taper |
 | `vrail` | rail, inside `code_shift` |
 
-In the layout each shifter holds its NMOS in a row over the `vss` rail and its PMOS in a row above, one column a drain net, joined through a channel of Metal2 tracks. The lv devices sit at the left in a `vdd` well of their own, and the hv PMOS share a well on `vrail` under the thick oxide, which covers the hv devices only. The four shifters stand in a row, and the decap and then the diode, on end with the bleed below it, stand to their right. `vss` runs along the bottom to the left edge and `vcc` leaves at the right edge in Metal1, as the line takes them.
+In the layout each shifter holds its NMOS in a row over the `vss` rail and its PMOS in a row above, one column a drain net, joined through a channel of Metal2 tracks. The lv devices sit at the left in a `vdd` well of their own, and the hv PMOS share a well on `vrail` under the thick oxide, which covers the hv devices only. The four shifters stand in a row, and the decap and then the diode, on end with the bleed below it, stand to their right. `vss` runs along the bottom to the left edge and `vcc` leaves at the right edge in Metal1.
 
 `code_shift` is placed at the discriminator's top level and drives the line's ports `g0` to `g3`, because it cannot write a bit within one input cycle and its 837 extracted equations would nearly double the matrix of the `vcdl` testbench (design review, D1). The `vcdl` testbench drives the gates 0.7 V below `vcc` in its place.
 
