@@ -108,7 +108,7 @@ Each bench prints its CPU time (`cpu_s`) and the equation count of the netlist i
 | `pn` | | not built | | | | | | | 250 |
 | the three faults | | not built | | | | | | | 800 |
 
-The plan's 600 CPU-s for the line covered `code_shift` inside `vcdl`. The shifter now sits at the top level with a bench of its own (design review, D1), so the line and its code path take 700.9 CPU-s together, and the table must be planned again from the first whole-block measurement. The `vcdl` bench runs each code and `vctrl` point alone, 38 runs that settle 3 to 10 cycles by code from a balanced start, and one more run that steps the code while the line runs. The last CI runs before this change took 1,397 s (commit d9002c2) and 1,689 s (commit f377c18), with the `vcdl` bench at 2,079 and 2,414 CPU-s on 3,439 equations. A second run, of commit c9ba4df, passed in 650 s while other simulations ran on the machine's other six cores, and its `vcdl` bench took 114.8, 115.6, 157.8, 155.0 and 145.0 CPU-s (688 in all, over the budget), with `code_write` at 140.9. CPU time on this host spreads by about 20 % with the load on the other cores, so the `vcdl` bench meets its budget only on a quiet machine.
+The plan's 600 CPU-s for the line covered `code_shift` inside `vcdl`. The shifter now sits at the top level with a bench of its own (design review, D1), so the line and its code path take 700.9 CPU-s together, and the table must be planned again from the first whole-block measurement. The `vcdl` bench runs each code and `vctrl` point alone, 38 runs that settle 3 to 10 cycles by code from a balanced start, and one more run that steps the code while the line runs. The last CI runs before this change took 1,397 s (commit d9002c2) and 1,689 s (commit f377c18), with the `vcdl` bench at 2,079 and 2,414 CPU-s on 3,439 equations. Two later runs passed as well. At commit c9ba4df, with other simulations on the machine's other six cores, `.ci/run` took 650 s and the `vcdl` bench 114.8, 115.6, 157.8, 155.0 and 145.0 CPU-s (688 in all). At commit 7577a7c, with nothing else running, it took 708 s and the bench 122.6, 127.2, 159.9, 148.8 and 144.4 CPU-s (703 in all), with `code_write` at 148.6. The same deck's CPU time thus spreads by about 20 % between runs on this host, and the `vcdl` bench met its budget of 600 CPU-s in one run of three.
 
 ## Design intent
 

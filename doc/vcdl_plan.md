@@ -62,6 +62,8 @@ The extracted `vcdl` line has 1,707 circuit equations in its bench, against 3,43
 | worst, this line | 49.5 | 0.334 | 2.275 | 2.96 | 1.25 | 580.5 in all |
 | worst, line of 3,439 equations | 74.2 | 0.427 | 2.470 | 3.65 | 1.08 | 2,079 in all |
 
+Two later CI runs of the same bench took 688 and 703 CPU-s in all, because the CPU time of one deck spreads by about 20 % between runs on this host.
+
 The largest V_CE rose from 1.08 to 1.25 V, at `ff_cold_high`. The bench prints one figure over all its runs, so the run does not show whether the code change or one code's run sets it. It stays under the 1.5 V of row 5.
 
 ## Power
