@@ -250,7 +250,7 @@ The settling rule first set for B7 held every delay within 0.5 ps of the held st
 Changes after the second review
 -------------------------------
 
-The fixes of B1 and B7 changed the plan's partition and its ``vcdl`` bench. Both changes were reviewed as the findings above, against the requirements and the plan. No limit was eased.
+The fixes of B1 and B7 changed the plan's partition and its ``vcdl`` bench. Both changes are entered here as findings in the form of the tables above, each against the requirements and the plan. No limit was eased.
 
 .. list-table::
    :header-rows: 1
