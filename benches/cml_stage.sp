@@ -32,10 +32,10 @@ XC4n a4n vss cap_cmim w=7u l=7u
 
 * hang emitter followers on the measured outputs, sunk by mirrors of the bias branch
 XQfp vcc a3p fp vss npn13G2 Nx=1 le=0.9u we=0.07u
-XMfp fp vbn fpd vss sg13_hv_nmos w=20u l=1u ng=4
+XMfp fp vbn fpd vss sg13_hv_nmos w=20u l=1u ng=2
 XRfp fpd vss vss rppd w=1u l=1.5u b=0
 XQfn vcc a3n fn vss npn13G2 Nx=1 le=0.9u we=0.07u
-XMfn fn vbn fnd vss sg13_hv_nmos w=20u l=1u ng=4
+XMfn fn vbn fnd vss sg13_hv_nmos w=20u l=1u ng=2
 XRfn fnd vss vss rppd w=1u l=1.5u b=0
 
 * start the operating point near the held level, because the kit's HBT can fail to converge from zero

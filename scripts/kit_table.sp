@@ -31,11 +31,11 @@ Cce2 ce2 0 1u
 * bias hv NMOS 20/1 diodes at 100 and 200 uA, and mirror the second into 2.2 V
 Vmd md 0 {vcc}
 Im1 md mg1 100u
-XMn1 mg1 mg1 0 0 sg13_hv_nmos w=20u l=1u ng=4
+XMn1 mg1 mg1 0 0 sg13_hv_nmos w=20u l=1u ng=2
 Im2 md mg2 200u
-XMn2 mg2 mg2 0 0 sg13_hv_nmos w=20u l=1u ng=4
+XMn2 mg2 mg2 0 0 sg13_hv_nmos w=20u l=1u ng=2
 Vmo mo 0 2.2
-XMn3 mo mg2 0 0 sg13_hv_nmos w=20u l=1u ng=4
+XMn3 mo mg2 0 0 sg13_hv_nmos w=20u l=1u ng=2
 
 * drive cap_cmim of two sizes
 Vka ka 0 dc 0 ac 1
