@@ -1,4 +1,4 @@
-* kit figures for the cml_stage equations, one corner a run
+* kit figures for the cml_stage and pfd equations, one corner a run
 
 * measure rppd of 1 um width at two lengths
 Vra ra 0 1
@@ -49,6 +49,22 @@ XSa sa 0 0 0 sg13_hv_nmos w=1u l=0.6u ng=1
 Vsb sb 0 dc 0 ac 1
 XSb sb 0 0 0 sg13_hv_nmos w=8u l=0.6u ng=1
 
+* chain sg13_lv inverters of 1 um PMOS and 0.5 um NMOS at vdd, the last two at fan-outs of 1 and 4
+.subckt lvinv a y vdd
+XP y a vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XN y a 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+.ends
+Vlv lv 0 {vdd}
+Vlin la 0 pulse(0 {vdd} 100p 30p 30p 370p 800p)
+XL1 la lb lv lvinv
+XL2 lb lc lv lvinv
+XL3 lc ld lv lvinv
+XL4 ld le lv lvinv
+XL5 le lf lv lvinv
+XL6 le lf lv lvinv
+XL7 le lf lv lvinv
+XL8 le lf lv lvinv
+
 .control
 * read the DC figures
 op
@@ -73,6 +89,17 @@ let cmim_14u_f = -imag(i(vkb))/omega
 let hv_cdd_1u_f = -imag(i(vsa))/omega
 let hv_cdd_8u_f = -imag(i(vsb))/omega
 print npn_cbb_f npn_cbc_f npn_ccc_f cmim_7u_f cmim_14u_f hv_cdd_1u_f hv_cdd_8u_f
+
+* time the fan-out-of-1 and fan-out-of-4 stages, rising and falling edges averaged
+tran 1p 1n
+let half = @vlv[dc]/2
+meas tran fo1_rise trig v(lc) val=$&half fall=1 targ v(ld) val=$&half rise=1
+meas tran fo1_fall trig v(lc) val=$&half rise=1 targ v(ld) val=$&half fall=1
+meas tran fo4_rise trig v(ld) val=$&half fall=1 targ v(le) val=$&half rise=1
+meas tran fo4_fall trig v(ld) val=$&half rise=1 targ v(le) val=$&half fall=1
+let lv_fo1_s = (fo1_rise+fo1_fall)/2
+let lv_fo4_s = (fo4_rise+fo4_fall)/2
+print lv_fo1_s lv_fo4_s
 
 * print the equation count and the CPU time of the whole run, which this ngspice build can't report itself
 rusage time

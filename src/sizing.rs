@@ -5,6 +5,7 @@ use crate::corners::Corner;
 use crate::design::{Design, Prediction};
 use crate::devices::{limits, Cmim, Device, Mos, MosKind, Npn13G2, Rppd, GRID_NM};
 use crate::equations::cml::{self, Follower, Reference, Stage};
+use crate::equations::pfd::{self, ResetPath};
 use crate::equations::vcdl::{self, Bank, Line, LineFigures, Steering, Window};
 use crate::equations::{CurrentTable, Figure, KitCorner, KitTable, PerCorner};
 use crate::spec::Spec;
@@ -609,6 +610,81 @@ pub fn cml_predictions(sizing: &CmlSizing, corners: &[Corner], table: &KitTable)
     Ok(found)
 }
 
+/// Gate width that loads each PFD output in the bench, one inverter of the kit table's size.
+pub const PFD_LOAD_UM: f64 = 1.5;
+
+/// The reset path of the PFD as the spec sizes it.
+pub fn pfd_reset_path(spec: &Spec) -> ResetPath {
+    let intent = &spec.pfd;
+    ResetPath {
+        arm_pmos_um: intent.arm_pmos_width_um,
+        arm_nmos_um: intent.arm_nmos_width_um,
+        output_pmos_um: intent.output_pmos_width_um,
+        output_nmos_um: intent.output_nmos_width_um,
+        output_reset_um: intent.output_reset_width_um,
+        reset_pmos_um: intent.reset_pmos_width_um,
+        reset_nmos_um: intent.reset_nmos_width_um,
+        sync_um: intent.sync_width_um,
+        load_um: PFD_LOAD_UM,
+    }
+}
+
+/// The tri-state PFD: a dynamic resettable flop for each input, a reset gate and NOR outputs, and a release flop on the
+/// reference's falling edge that holds the reset while `en` is low.
+pub fn pfd(spec: &Spec) -> Result<Cell> {
+    let intent = &spec.pfd;
+    let lv = |kind: MosKind, width_um: f64| -> Result<Device> { Ok(Device::Mos(Mos::new(kind, nanometres(width_um), limits::LV_L_MIN_NM, 1)?)) };
+    let (p, n) = (MosKind::LvPmos, MosKind::LvNmos);
+    let mut cell = Cell::new("pfd", &["ref", "fb", "en", "up", "dn", "vdd", "vss"]);
+
+    // Build the two flops, each armed while its clock is low and rst is low
+    for (tag, clock, out) in [("U", "ref", "up"), ("D", "fb", "dn")] {
+        let node = |name: &str| format!("{}{name}", &out[..1]);
+        let (arm, arm_mid, flop, flop_mid, nor_mid) = (node("a"), node("a1"), node("b"), node("b1"), node("o"));
+        cell.add(&format!("XP{tag}1"), lv(p, intent.arm_pmos_width_um)?, &[&arm_mid, clock, "vdd", "vdd"])?;
+        cell.add(&format!("XP{tag}2"), lv(p, intent.arm_pmos_width_um)?, &[&arm, "rst", &arm_mid, "vdd"])?;
+        cell.add(&format!("XN{tag}1"), lv(n, intent.arm_nmos_width_um)?, &[&arm, "rst", "vss", "vss"])?;
+        cell.add(&format!("XP{tag}3"), lv(p, intent.eval_pmos_width_um)?, &[&flop, &arm, "vdd", "vdd"])?;
+        cell.add(&format!("XN{tag}2"), lv(n, intent.eval_nmos_width_um)?, &[&flop, clock, &flop_mid, "vss"])?;
+        cell.add(&format!("XN{tag}3"), lv(n, intent.eval_nmos_width_um)?, &[&flop_mid, &arm, "vss", "vss"])?;
+
+        // Gate the output with rst, so the pulse ends one gate after the reset rises
+        cell.add(&format!("XP{tag}4"), lv(p, intent.output_pmos_width_um)?, &[&nor_mid, "rst", "vdd", "vdd"])?;
+        cell.add(&format!("XP{tag}5"), lv(p, intent.output_pmos_width_um)?, &[out, &flop, &nor_mid, "vdd"])?;
+        cell.add(&format!("XN{tag}4"), lv(n, intent.output_nmos_width_um)?, &[out, &flop, "vss", "vss"])?;
+        cell.add(&format!("XN{tag}5"), lv(n, intent.output_reset_width_um)?, &[out, "rst", "vss", "vss"])?;
+    }
+
+    // Raise rst when both flops have fired or while the release flop holds
+    cell.add("XPR1", lv(p, intent.reset_pmos_width_um)?, &["rm", "ub", "vdd", "vdd"])?;
+    cell.add("XPR2", lv(p, intent.reset_pmos_width_um)?, &["rst", "db", "rm", "vdd"])?;
+    cell.add("XPR3", lv(p, intent.sync_width_um)?, &["rst", "ens", "vdd", "vdd"])?;
+    cell.add("XNR1", lv(n, intent.reset_nmos_width_um)?, &["rst", "ub", "rn", "vss"])?;
+    cell.add("XNR2", lv(n, intent.reset_nmos_width_um)?, &["rst", "db", "rn", "vss"])?;
+    cell.add("XNR3", lv(n, 2.0 * intent.reset_nmos_width_um)?, &["rn", "ens", "vss", "vss"])?;
+
+    // Sample en while ref is high and pass it on the falling edge
+    cell.add("XPI", lv(p, 2.0 * intent.sync_width_um)?, &["refb", "ref", "vdd", "vdd"])?;
+    cell.add("XNI", lv(n, intent.sync_width_um)?, &["refb", "ref", "vss", "vss"])?;
+    cell.add("XPM1", lv(p, intent.sync_width_um)?, &["m1", "en", "vdd", "vdd"])?;
+    cell.add("XPM2", lv(p, intent.sync_width_um)?, &["m", "refb", "m1", "vdd"])?;
+    cell.add("XNM2", lv(n, intent.sync_width_um)?, &["m", "ref", "m2", "vss"])?;
+    cell.add("XNM1", lv(n, intent.sync_width_um)?, &["m2", "en", "vss", "vss"])?;
+    cell.add("XPS1", lv(p, 2.0 * intent.sync_width_um)?, &["s1", "m", "vdd", "vdd"])?;
+    cell.add("XPS2", lv(p, 2.0 * intent.sync_width_um)?, &["ens", "ref", "s1", "vdd"])?;
+    cell.add("XNS2", lv(n, intent.sync_width_um)?, &["ens", "refb", "s2", "vss"])?;
+    cell.add("XNS1", lv(n, intent.sync_width_um)?, &["s2", "m", "vss", "vss"])?;
+    cell.check_wiring()?;
+    Ok(cell)
+}
+
+/// The PFD's predicted reset delay at every corner.
+pub fn pfd_predictions(spec: &Spec, corners: &[Corner], table: &KitTable) -> Result<Vec<Prediction>> {
+    let path = pfd_reset_path(spec);
+    let found = cml::at_every_corner("pfd t_rst", corners, table, |kit| pfd::t_rst(kit, &path))?;
+    Ok(predictions("pfd.t_rst_ps", 1e12, &found))
+}
+
 /// Size every cell that is built so far.
 pub fn size(spec: &Spec, corners: &[Corner]) -> Result<Design> {
     let table = KitTable::committed()?;
@@ -619,6 +695,7 @@ pub fn size(spec: &Spec, corners: &[Corner]) -> Result<Design> {
     predictions.extend(vcdl_predictions(&line, corners, &table).context("predicting vcdl")?);
     let extremes: Vec<Corner> = crate::corners::extremes(corners)?.into_iter().filter(|extreme| !corners.iter().any(|corner| corner.name == extreme.name)).collect();
     predictions.extend(extreme_predictions(&line.line, &extremes, &table).context("predicting vcdl at the extremes of process, vdd and temperature")?);
+    predictions.extend(pfd_predictions(spec, corners, &table).context("predicting pfd")?);
 
     // Define every cell before the cells that place it
     let stage = cml_stage(&sizing)?;
@@ -632,7 +709,7 @@ pub fn size(spec: &Spec, corners: &[Corner]) -> Result<Design> {
     Ok(Design {
         spec: spec.path.display().to_string(),
         corners: corners.iter().map(|corner| corner.name.clone()).collect(),
-        cells: vec![stage, bias(&sizing)?, shifter, codes, bank, delay_stage, mixer, shift, whole],
+        cells: vec![stage, bias(&sizing)?, shifter, codes, bank, delay_stage, mixer, shift, whole, pfd(spec).context("building pfd")?],
         predictions,
     })
 }
@@ -692,7 +769,7 @@ mod tests {
     fn line_cells_follow_the_contract() {
         let design = size(&spec(), &all_corners()).unwrap();
         let names: Vec<&str> = design.cells.iter().map(|cell| cell.name.as_str()).collect();
-        assert_eq!(names, ["cml_stage", "bias", "level_shift", "code_shift", "cap_bank", "vcdl_stage", "vcdl_mix", "vctrl_shift", "vcdl"]);
+        assert_eq!(names, ["cml_stage", "bias", "level_shift", "code_shift", "cap_bank", "vcdl_stage", "vcdl_mix", "vctrl_shift", "vcdl", "pfd"]);
 
         // Every placed cell is defined earlier
         for (index, cell) in design.cells.iter().enumerate() {
@@ -855,6 +932,29 @@ mod tests {
         let mut design = size(&spec(), &all_corners()).unwrap();
         design.cells.retain(|cell| cell.name != "vcdl_mix");
         assert!(line_from_design(&design, &spec()).unwrap_err().to_string().contains("vcdl_mix"));
+    }
+
+    #[test]
+    fn pfd_holds_only_short_lv_devices() {
+        let design = size(&spec(), &all_corners()).unwrap();
+        let cell = design.cell("pfd").unwrap();
+        assert_eq!(cell.ports, ["ref", "fb", "en", "up", "dn", "vdd", "vss"]);
+        assert_eq!(cell.instances.len(), 36);
+        for instance in &cell.instances {
+            let Device::Mos(mos) = instance.device else { panic!("{} is no MOSFET", instance.name) };
+            assert!(matches!(mos.kind(), MosKind::LvNmos | MosKind::LvPmos), "{}", instance.name);
+            assert_eq!(mos.length_nm(), limits::LV_L_MIN_NM, "{}", instance.name);
+        }
+
+        // Check that UP is clocked by ref and DN by fb, and that the release flop passes on the falling edge
+        assert_eq!(cell.instance("XNU2").unwrap().nets, ["ub", "ref", "ub1", "vss"]);
+        assert_eq!(cell.instance("XND2").unwrap().nets, ["db", "fb", "db1", "vss"]);
+        assert_eq!(cell.instance("XPS2").unwrap().nets, ["ens", "ref", "s1", "vdd"]);
+        for corner in ["tt", "ss_hot_low"] {
+            let predicted = design.predicted(corner)["pfd.t_rst_ps"];
+            println!("pfd t_rst predicted at {corner}: {predicted:.1} ps");
+            assert!(predicted > 10.0 && predicted < 200.0, "{predicted}");
+        }
     }
 
     #[test]

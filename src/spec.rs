@@ -12,6 +12,7 @@ struct Raw {
     input: RawInput,
     cml: RawCml,
     vcdl: RawVcdl,
+    pfd: RawPfd,
     charge_pump: RawChargePump,
     integrator: RawIntegrator,
 }
@@ -78,6 +79,21 @@ struct RawVcdl {
     bleed_width_um: Spanned<f64>,
     bleed_length_um: Spanned<f64>,
     decap_side_um: Spanned<f64>,
+}
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct RawPfd {
+    arm_pmos_width_um: Spanned<f64>,
+    arm_nmos_width_um: Spanned<f64>,
+    eval_pmos_width_um: Spanned<f64>,
+    eval_nmos_width_um: Spanned<f64>,
+    output_pmos_width_um: Spanned<f64>,
+    output_nmos_width_um: Spanned<f64>,
+    output_reset_width_um: Spanned<f64>,
+    reset_pmos_width_um: Spanned<f64>,
+    reset_nmos_width_um: Spanned<f64>,
+    sync_width_um: Spanned<f64>,
 }
 
 #[derive(Debug, Deserialize)]
@@ -150,6 +166,21 @@ pub struct VcdlIntent {
     pub decap_side_um: f64,
 }
 
+/// Intent of the phase-frequency detector: the widths of its sg13_lv devices, all at the shortest length.
+#[derive(Debug, Clone, PartialEq)]
+pub struct PfdIntent {
+    pub arm_pmos_width_um: f64,
+    pub arm_nmos_width_um: f64,
+    pub eval_pmos_width_um: f64,
+    pub eval_nmos_width_um: f64,
+    pub output_pmos_width_um: f64,
+    pub output_nmos_width_um: f64,
+    pub output_reset_width_um: f64,
+    pub reset_pmos_width_um: f64,
+    pub reset_nmos_width_um: f64,
+    pub sync_width_um: f64,
+}
+
 /// The whole design intent, checked for range.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Spec {
@@ -159,6 +190,7 @@ pub struct Spec {
     pub lock_high_ghz: f64,
     pub cml: CmlIntent,
     pub vcdl: VcdlIntent,
+    pub pfd: PfdIntent,
     pub cp1_ua: f64,
     pub integrator_r_mohm: f64,
     pub integrator_c_pf: f64,
@@ -278,6 +310,18 @@ pub fn parse(path: &Path, text: &str) -> Result<Spec> {
             bleed_width_um: reader.range("vcdl.bleed_width_um", &raw.vcdl.bleed_width_um, 0.3, 10.0, "um")?,
             bleed_length_um: reader.range("vcdl.bleed_length_um", &raw.vcdl.bleed_length_um, 0.6, 10.0, "um")?,
             decap_side_um: reader.range("vcdl.decap_side_um", &raw.vcdl.decap_side_um, 1.14, 70.0, "um")?,
+        },
+        pfd: PfdIntent {
+            arm_pmos_width_um: reader.range("pfd.arm_pmos_width_um", &raw.pfd.arm_pmos_width_um, 0.15, 10.0, "um")?,
+            arm_nmos_width_um: reader.range("pfd.arm_nmos_width_um", &raw.pfd.arm_nmos_width_um, 0.15, 10.0, "um")?,
+            eval_pmos_width_um: reader.range("pfd.eval_pmos_width_um", &raw.pfd.eval_pmos_width_um, 0.15, 10.0, "um")?,
+            eval_nmos_width_um: reader.range("pfd.eval_nmos_width_um", &raw.pfd.eval_nmos_width_um, 0.15, 10.0, "um")?,
+            output_pmos_width_um: reader.range("pfd.output_pmos_width_um", &raw.pfd.output_pmos_width_um, 0.15, 10.0, "um")?,
+            output_nmos_width_um: reader.range("pfd.output_nmos_width_um", &raw.pfd.output_nmos_width_um, 0.15, 10.0, "um")?,
+            output_reset_width_um: reader.range("pfd.output_reset_width_um", &raw.pfd.output_reset_width_um, 0.15, 10.0, "um")?,
+            reset_pmos_width_um: reader.range("pfd.reset_pmos_width_um", &raw.pfd.reset_pmos_width_um, 0.15, 10.0, "um")?,
+            reset_nmos_width_um: reader.range("pfd.reset_nmos_width_um", &raw.pfd.reset_nmos_width_um, 0.15, 10.0, "um")?,
+            sync_width_um: reader.range("pfd.sync_width_um", &raw.pfd.sync_width_um, 0.15, 10.0, "um")?,
         },
         cp1_ua: reader.range("charge_pump.cp1_ua", &raw.charge_pump.cp1_ua, 1.0, 5000.0, "uA")?,
         integrator_r_mohm: reader.range("integrator.r_mohm", &raw.integrator.r_mohm, 0.01, 100.0, "MOhm")?,
@@ -406,6 +450,23 @@ mod tests {
         assert!(parse(Path::new("x"), &text.replace("window_bottom_v = 0.3", "window_bottom_v = 0.52")).is_ok());
         assert!(error_of(&text.replace("[vcdl]", "[vcdl]\nweight_high = 0.9")).contains("weight_high"));
         assert!(error_of(&text.replace("cell_delay_ps = 80", "")).contains("cell_delay_ps"));
+    }
+
+    #[test]
+    fn pfd_keys_hold_their_ranges() {
+        let text = default_text();
+        let spec = parse(Path::new("specs/fd.toml"), &text).unwrap();
+        assert_eq!((spec.pfd.reset_pmos_width_um, spec.pfd.sync_width_um), (4.0, 0.5));
+        let line = text.lines().position(|line| line.starts_with("reset_pmos_width_um")).unwrap() + 1;
+        let error = error_of(&text.replace("reset_pmos_width_um = 4", "reset_pmos_width_um = 10.005"));
+        assert!(error.contains(&format!("specs/fd.toml:{line}:")) && error.contains("pfd.reset_pmos_width_um"), "{error}");
+        assert!(parse(Path::new("x"), &text.replace("reset_pmos_width_um = 4", "reset_pmos_width_um = 10")).is_ok());
+        assert!(error_of(&text.replace("output_nmos_width_um = 0.5", "output_nmos_width_um = 0.145")).contains("pfd.output_nmos_width_um"));
+        assert!(parse(Path::new("x"), &text.replace("output_nmos_width_um = 0.5", "output_nmos_width_um = 0.15")).is_ok());
+        assert!(error_of(&text.replace("sync_width_um = 0.5", "sync_width_um = 0.5002")).contains("grid"));
+        assert!(error_of(&text.replace("sync_width_um = 0.5", "")).contains("sync_width_um"));
+        assert!(error_of(&text.replace("sync_width_um = 0.5", "sync_width_um = half")).starts_with("specs/fd.toml:"));
+        assert!(error_of(&text.replace("[pfd]", "[pfd]\nreset_length_um = 0.13")).contains("reset_length_um"));
     }
 
     #[test]

@@ -1,6 +1,7 @@
 // Sizing equations
 
 pub mod cml;
+pub mod pfd;
 pub mod vcdl;
 
 use crate::corners::Corner;
@@ -11,7 +12,7 @@ use std::fmt;
 pub const KIT_TABLE: &str = include_str!("kit_table.toml");
 
 /// The figures that `scripts/kit_table.sp` prints, in its order.
-pub const KIT_FIGURES: [&str; 15] = [
+pub const KIT_FIGURES: [&str; 17] = [
     "rppd_4u_ohm",
     "rppd_8u_ohm",
     "npn_vbe_100u_v",
@@ -27,6 +28,8 @@ pub const KIT_FIGURES: [&str; 15] = [
     "cmim_14u_f",
     "hv_cdd_1u_f",
     "hv_cdd_8u_f",
+    "lv_fo1_s",
+    "lv_fo4_s",
 ];
 
 /// One named term of an equation, in SI units.
