@@ -1,0 +1,687 @@
+// Rows of thin-oxide MOSFETs
+
+use super::canvas::Canvas;
+use super::geometry::{snap_down, snap_up, Nm, Rect, Transform};
+use super::mos;
+use super::parts::view;
+use super::pcells::{DeviceView, Views};
+use super::rules;
+use crate::circuit::{Cell, Instance};
+use crate::devices::{Device, MosKind};
+use anyhow::{anyhow, bail, Result};
+use std::collections::BTreeMap;
+
+// Spacings and widths
+const RAIL: Nm = 1_000;
+const TIE: Nm = 700;
+const TIE_INSET: Nm = 300;
+const TIE_TO_ACTIV: Nm = 800;
+const GAP: Nm = 600;
+const SLOT_GAP: Nm = 300;
+const PAD: Nm = rules::VIA_PAD;
+const PITCH: Nm = PAD + rules::METAL_SPACE;
+const TRACK_PITCH: Nm = 600;
+const CHANNEL_GAP: Nm = 300;
+const PASSES: usize = 40;
+
+/// Length of a via pad that stands alone on Metal2 or Metal3, long enough for the minimum area (Mn.d).
+const LONG_PAD: Nm = 500;
+const TRACK_MIN: Nm = LONG_PAD;
+const _: () = assert!(PAD * LONG_PAD >= 144_000 && TRACK_PITCH - PAD >= rules::METAL_WIDE_SPACE);
+
+/// The NMOS row at the bottom, its gate bars up, or the PMOS row at the top, its gate bars down.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+enum Row {
+    Nmos,
+    Pmos,
+}
+
+/// A terminal that rises to its net's track: a source or drain strip, or the gate pad.
+#[derive(Debug, Clone)]
+struct Riser {
+    net: usize,
+    x: Nm,
+    strip: Option<Rect>,
+}
+
+/// One device with everything drawn about it worked out in its own coordinates, its channel side at y = 0 and below.
+#[derive(Debug, Clone)]
+struct Slot<'a> {
+    instance: &'a Instance,
+    view: &'a DeviceView,
+    row: Row,
+    pad_x: Nm,
+    passing: &'static str,
+    low: Nm,
+    high: Nm,
+    risers: Vec<Riser>,
+    rails: Vec<Rect>,
+    depth: Nm,
+    reach: Nm,
+}
+
+impl Slot<'_> {
+    fn width(&self) -> Nm {
+        self.high - self.low
+    }
+
+    /// Where a point of the device lands along x in a slot that starts at `start`.
+    fn x_at(&self, start: Nm, mirror: bool, x: Nm) -> Nm {
+        if mirror {
+            start + self.high - x
+        } else {
+            start + x - self.low
+        }
+    }
+
+    fn transform(&self, start: Nm, mirror: bool, y: Nm) -> Result<Transform> {
+        let dx = if mirror { start + self.high } else { start - self.low };
+        Ok(match (self.row, mirror) {
+            (Row::Nmos, false) => Transform::new(dx, y, true)?.turned(2),
+            (Row::Nmos, true) => Transform::new(dx, y, false)?.turned(2),
+            (Row::Pmos, mirror) => Transform::new(dx, y, mirror)?,
+        })
+    }
+}
+
+/// The order of both rows, each device with its mirror flag.
+type Order = [Vec<(usize, bool)>; 2];
+
+/// Net names by number, the rail of each row and the devices as slots.
+struct Plan<'a> {
+    nets: Vec<String>,
+    rails: [Option<usize>; 2],
+    slots: Vec<Slot<'a>>,
+}
+
+fn row_index(row: Row) -> usize {
+    match row {
+        Row::Nmos => 0,
+        Row::Pmos => 1,
+    }
+}
+
+/// Check that every device is a thin-oxide MOSFET and that each row has one bulk net, and work out each slot.
+fn plan<'a>(cell: &'a Cell, views: &'a Views) -> Result<Plan<'a>> {
+    if let Some(subcell) = cell.subcells.first() {
+        bail!("{} places {} ({}), and rows of MOSFETs hold devices only", cell.name, subcell.name, subcell.cell);
+    }
+    if cell.instances.is_empty() {
+        bail!("{} holds no devices", cell.name);
+    }
+    let mut rows = Vec::new();
+    for instance in &cell.instances {
+        let row = match instance.device {
+            Device::Mos(mos) if mos.kind() == MosKind::LvNmos => Row::Nmos,
+            Device::Mos(mos) if mos.kind() == MosKind::LvPmos => Row::Pmos,
+            device => bail!("{} ({}) can't be drawn in rows, which hold sg13_lv_nmos and sg13_lv_pmos only", instance.name, device.model()),
+        };
+        rows.push(row);
+    }
+
+    // Number the nets and find each row's bulk
+    let mut nets: Vec<String> = Vec::new();
+    let mut rails: [Option<(usize, &str)>; 2] = [None, None];
+    for (instance, row) in cell.instances.iter().zip(&rows) {
+        let bulk = number(&mut nets, &instance.nets[3]);
+        match rails[row_index(*row)] {
+            Some((known, first)) if known != bulk => bail!("{} has its bulk on {}, but {first} ties the bulk of its row to {}", instance.name, instance.nets[3], nets[known]),
+            Some(_) => {}
+            None => rails[row_index(*row)] = Some((bulk, &instance.name)),
+        }
+    }
+    let rails = rails.map(|rail| rail.map(|(net, _)| net));
+    if let [Some(nmos), Some(pmos)] = rails {
+        if nmos == pmos {
+            bail!("the NMOS and PMOS bulks share {}, which would tie the well to the substrate", nets[nmos]);
+        }
+    }
+
+    let mut slots = Vec::new();
+    for (instance, row) in cell.instances.iter().zip(&rows) {
+        let device = view(views, instance)?;
+        slots.push(slot(instance, device, *row, rails[row_index(*row)], &mut nets)?);
+    }
+    Ok(Plan { nets, rails, slots })
+}
+
+fn number(nets: &mut Vec<String>, net: &str) -> usize {
+    match nets.iter().position(|known| known == net) {
+        Some(index) => index,
+        None => {
+            nets.push(net.to_string());
+            nets.len() - 1
+        }
+    }
+}
+
+/// Work out where the gate pad goes and which strips rise to the channel, and check that their via pads keep apart.
+fn slot<'a>(instance: &'a Instance, view: &'a DeviceView, row: Row, rail: Option<usize>, nets: &mut Vec<String>) -> Result<Slot<'a>> {
+    let gates = view.span("g")?;
+    let mut strips: Vec<(Rect, usize, &'static str)> = Vec::new();
+    for (terminal, net) in [("s", &instance.nets[2]), ("d", &instance.nets[0])] {
+        for shape in view.shapes(terminal) {
+            strips.push((shape.rect, number(nets, net), terminal));
+        }
+    }
+    strips.sort_by_key(|(rect, _, _)| rect.x0);
+    if strips.len() < 2 {
+        bail!("{} ({}): a source and a drain strip are needed", instance.name, view.name);
+    }
+
+    // Put the gate pad over a strip that runs to the rail, where the channel side is free, or else past the last strip
+    let on_rail = |net: usize| Some(net) == rail;
+    let clear = |rect: &Rect| rect.y0 - gates.y0 >= rules::METAL1_SPACE;
+    let (pad_x, passing) = match strips.iter().find(|(rect, net, _)| on_rail(*net) && clear(rect)) {
+        Some((rect, _, terminal)) => (rect.centre_x(), if *terminal == "s" { "d" } else { "s" }),
+        None => (strips.iter().map(|(rect, _, _)| rect.centre_x()).max().unwrap_or_default() + PITCH, "s"),
+    };
+    let mut risers = vec![Riser { net: number(nets, &instance.nets[1]), x: pad_x, strip: None }];
+    let mut rails = Vec::new();
+    for (rect, net, _) in &strips {
+        if on_rail(*net) {
+            rails.push(*rect);
+        } else {
+            risers.push(Riser { net: *net, x: rect.centre_x(), strip: Some(*rect) });
+        }
+    }
+    let mut xs: Vec<Nm> = risers.iter().map(|riser| riser.x).collect();
+    xs.sort();
+    if let Some(pair) = xs.windows(2).find(|pair| pair[1] - pair[0] < PITCH) {
+        bail!("{} ({}): terminals at x = {} and {} nm lie too close for two via pads", instance.name, view.name, pair[0], pair[1]);
+    }
+
+    // Take in the outline, the gate bar and every pad
+    let bar_low = gates.x0.min(pad_x - PAD / 2);
+    let bar_high = gates.x1.max(pad_x + PAD / 2);
+    let low = xs.iter().map(|x| x - PAD / 2).fold(view.bbox.x0.min(bar_low), Nm::min);
+    let high = xs.iter().map(|x| x + PAD / 2).fold(view.bbox.x1.max(bar_high), Nm::max);
+    let activ = view.span("s")?.union(&view.span("d")?);
+    if activ.y0 < 0 {
+        bail!("{} ({}): the Activ starts below y = 0", instance.name, view.name);
+    }
+    let depth = (mos::BAR - gates.y0).max(-view.bbox.y0);
+    let reach = strips.iter().map(|(rect, _, _)| rect.y1).max().unwrap_or_default();
+    Ok(Slot { instance, view, row, pad_x, passing, low, high, risers, rails, depth, reach })
+}
+
+/// Centre of a strip's via pad, near its channel end.
+fn pad_centre(strip: &Rect) -> Nm {
+    strip.y0 + snap_down((PAD / 2).min(strip.height() / 2))
+}
+
+/// Span of each net's track from the risers' places, and the rail drops where a rail net has risers.
+fn spans(plan: &Plan, order: &Order, drop_x: Nm) -> Vec<Option<(Nm, Nm)>> {
+    let mut found: Vec<Option<(Nm, Nm)>> = vec![None; plan.nets.len()];
+    let reach = |found: &mut Vec<Option<(Nm, Nm)>>, net: usize, x: Nm| {
+        let span = found[net].get_or_insert((x, x));
+        *span = (span.0.min(x), span.1.max(x));
+    };
+    for row in order {
+        let mut start = 0;
+        for (index, mirror) in row {
+            let slot = &plan.slots[*index];
+            for riser in &slot.risers {
+                reach(&mut found, riser.net, slot.x_at(start, *mirror, riser.x));
+            }
+            start += slot.width() + SLOT_GAP;
+        }
+    }
+    let dropped: Vec<usize> = plan.rails.iter().flatten().copied().filter(|rail| found[*rail].is_some()).collect();
+    for rail in dropped {
+        reach(&mut found, rail, drop_x);
+    }
+    found.into_iter().map(|span| span.map(|(low, high)| (low - PAD / 2, (high + PAD / 2).max(low - PAD / 2 + TRACK_MIN)))).collect()
+}
+
+/// Put each span on the lowest track that it fits beside the spans already there.
+fn assign_tracks(spans: &[Option<(Nm, Nm)>]) -> Vec<Option<usize>> {
+    let mut order: Vec<(usize, (Nm, Nm))> = spans.iter().enumerate().filter_map(|(net, span)| span.map(|span| (net, span))).collect();
+    order.sort_by_key(|(net, (low, _))| (*low, *net));
+    let mut ends: Vec<Nm> = Vec::new();
+    let mut tracks = vec![None; spans.len()];
+    for (net, (low, high)) in order {
+        let track = ends.iter().position(|end| *end + rules::METAL_WIDE_SPACE <= low).unwrap_or(ends.len());
+        if track == ends.len() {
+            ends.push(high);
+        } else {
+            ends[track] = high;
+        }
+        tracks[net] = Some(track);
+    }
+    tracks
+}
+
+/// Tracks needed first, then the length of wire.
+fn cost(plan: &Plan, order: &Order) -> (usize, Nm) {
+    let spans = spans(plan, order, drop_x());
+    let tracks = assign_tracks(&spans).into_iter().flatten().max().map_or(0, |last| last + 1);
+    (tracks, spans.iter().flatten().map(|(low, high)| high - low).sum())
+}
+
+fn drop_x() -> Nm {
+    -(SLOT_GAP + PAD / 2)
+}
+
+/// Improve the netlist order by mirrors, swaps and moves within each row until none helps.
+fn arrange(plan: &Plan) -> Order {
+    let mut order: Order = [Vec::new(), Vec::new()];
+    for (index, slot) in plan.slots.iter().enumerate() {
+        order[row_index(slot.row)].push((index, false));
+    }
+    let mut best = cost(plan, &order);
+    let mut keep = |trial: Order, order: &mut Order| {
+        let found = cost(plan, &trial);
+        if found < best {
+            best = found;
+            *order = trial;
+            return true;
+        }
+        false
+    };
+    for _ in 0..PASSES {
+        let mut improved = false;
+        for row in 0..2 {
+            let count = order[row].len();
+            for index in 0..count {
+                let mut trial = order.clone();
+                trial[row][index].1 ^= true;
+                improved |= keep(trial, &mut order);
+            }
+            for first in 0..count {
+                for second in 0..count {
+                    if first == second {
+                        continue;
+                    }
+                    let mut trial = order.clone();
+                    trial[row].swap(first, second);
+                    improved |= keep(trial, &mut order);
+                    let mut trial = order.clone();
+                    let moved = trial[row].remove(first);
+                    trial[row].insert(second, moved);
+                    improved |= keep(trial, &mut order);
+                }
+            }
+        }
+        if !improved {
+            break;
+        }
+    }
+    order
+}
+
+/// Via pads at one point from Metal1 up to `top`, the lone pads between stretched away from the channel for their area.
+fn via_stack(canvas: &mut Canvas, x: Nm, y: Nm, top: u8, away: Nm) -> Result<()> {
+    canvas.metal(1, Rect::centred(x, y, PAD, PAD)?)?;
+    for level in 1..top {
+        canvas.rect(rules::via_above(level)?, Rect::centred(x, y, rules::VIA_SIZE, rules::VIA_SIZE)?);
+        if level > 1 {
+            let edge = y - away * PAD / 2;
+            canvas.metal(level, Rect::new(x - PAD / 2, edge, x + PAD / 2, edge + away * LONG_PAD)?)?;
+        }
+    }
+    Ok(())
+}
+
+/// Run a riser at (x, y) to its track: Metal2 up from the NMOS row, Metal4 down from the PMOS row.
+fn rise(canvas: &mut Canvas, row: Row, x: Nm, y: Nm, track: Nm) -> Result<()> {
+    let (level, away) = match row {
+        Row::Nmos => (2, -1),
+        Row::Pmos => (4, 1),
+    };
+    via_stack(canvas, x, y, level, away)?;
+    canvas.metal(level, Rect::new(x - PAD / 2, y.min(track) - PAD / 2, x + PAD / 2, y.max(track) + PAD / 2)?)?;
+    let via = rules::via_above(level.min(3))?;
+    canvas.rect(via, Rect::centred(x, track, rules::VIA_SIZE, rules::VIA_SIZE)?);
+    Ok(())
+}
+
+/// Draw the NMOS in a row over the substrate tie and its rail, the PMOS in a row in one well under the well tie and its rail,
+/// and join every gate, source and drain that does not sit on its row's rail through a channel of Metal3 tracks between them.
+pub fn draw(cell: &Cell, views: &Views) -> Result<Canvas> {
+    Ok(layout(cell, views)?.0)
+}
+
+/// The drawn cell and the instance of each placed device, in the order placed.
+fn layout<'a>(cell: &'a Cell, views: &'a Views) -> Result<(Canvas, Vec<&'a Instance>)> {
+    let plan = plan(cell, views)?;
+    let order = arrange(&plan);
+    let spans = spans(&plan, &order, drop_x());
+    let tracks = assign_tracks(&spans);
+    let count = tracks.iter().flatten().max().map_or(1, |last| last + 1) as Nm;
+    let mut canvas = Canvas::new(&cell.name);
+
+    // Stack the rows and the channel from the bottom
+    let of_row = |row: Row| plan.slots.iter().filter(move |slot| slot.row == row);
+    let n_reach = of_row(Row::Nmos).map(|slot| slot.reach).max().unwrap_or_default();
+    let n_depth = of_row(Row::Nmos).map(|slot| slot.depth).max().unwrap_or_default();
+    let p_depth = of_row(Row::Pmos).map(|slot| slot.depth).max().unwrap_or_default();
+    let p_reach = of_row(Row::Pmos).map(|slot| slot.reach).max().unwrap_or_default();
+    let n_edge = snap_up(RAIL + GAP + n_reach);
+    let first_track = n_edge + n_depth + CHANNEL_GAP + PAD / 2;
+    let track_y = |net: usize| -> Result<Nm> { Ok(first_track + tracks[net].ok_or_else(|| anyhow!("{} has no track", plan.nets[net]))? as Nm * TRACK_PITCH) };
+    let p_edge = first_track + (count - 1) * TRACK_PITCH + PAD / 2 + CHANNEL_GAP + p_depth;
+    let tie_y = p_edge + p_reach + TIE_TO_ACTIV;
+    let supply_y = tie_y + TIE / 2;
+
+    // Place each row and run its risers to the channel and its rail strips to the rail
+    let mut wells: Vec<Rect> = Vec::new();
+    let mut instances = Vec::new();
+    for (row_order, row) in order.iter().zip([Row::Nmos, Row::Pmos]) {
+        let (edge, rail_y) = if row == Row::Nmos { (n_edge, RAIL / 2) } else { (p_edge, supply_y) };
+        let mut start = 0;
+        for (index, mirror) in row_order {
+            let slot = &plan.slots[*index];
+            let at = slot.transform(start, *mirror, edge)?;
+            let placed = mos::place(&mut canvas, slot.view, at, slot.passing, slot.pad_x)?;
+            instances.push(slot.instance);
+            for riser in &slot.risers {
+                let (x, y) = match riser.strip {
+                    Some(strip) => at.apply(strip.centre_x(), pad_centre(&strip)),
+                    None => (placed.pad.centre_x(), placed.pad.centre_y()),
+                };
+                rise(&mut canvas, row, x, y, track_y(riser.net)?)?;
+            }
+            for strip in &slot.rails {
+                let strip = strip.transformed(&at);
+                canvas.metal(1, Rect::new(strip.x0, strip.y0.min(rail_y), strip.x1, strip.y1.max(rail_y))?)?;
+            }
+            if row == Row::Pmos {
+                wells.push(placed.outline);
+            }
+            start += slot.width() + SLOT_GAP;
+        }
+    }
+
+    // Lay the tracks and drop the rail nets that have risers to their rails
+    let mut spots: BTreeMap<&str, (u8, Rect)> = BTreeMap::new();
+    for (net, span) in spans.iter().enumerate() {
+        let Some((low, high)) = span else { continue };
+        let y = track_y(net)?;
+        let track = Rect::new(*low, y - PAD / 2, *high, y + PAD / 2)?;
+        canvas.metal(3, track)?;
+        spots.insert(&plan.nets[net], (3, track));
+    }
+    for (rail, row) in plan.rails.iter().zip([Row::Nmos, Row::Pmos]) {
+        let Some(net) = rail else { continue };
+        if spans[*net].is_some() {
+            let rail_y = if row == Row::Nmos { RAIL / 2 } else { supply_y };
+            rise(&mut canvas, row, drop_x(), rail_y, track_y(*net)?)?;
+        }
+    }
+
+    // Draw the rails across the cell, the substrate tie under the NMOS rail and the well with its tie under the PMOS rail
+    let outline = canvas.bbox(views)?;
+    let (left, right) = (outline.x0 - TIE_INSET, outline.x1 + TIE_INSET);
+    if let Some(net) = plan.rails[0] {
+        let rail = Rect::new(left, 0, right, RAIL)?;
+        canvas.metal(1, rail)?;
+        mos::tie(&mut canvas, Rect::new(left + TIE_INSET, RAIL / 2 - TIE / 2, right - TIE_INSET, RAIL / 2 + TIE / 2)?, true)?;
+        spots.insert(&plan.nets[net], (1, rail));
+    }
+    if let Some(net) = plan.rails[1] {
+        let span = wells.iter().copied().reduce(|a, b| a.union(&b)).ok_or_else(|| anyhow!("no PMOS"))?;
+        let tie = Rect::new(span.x0 + rules::NWELL_OVER_TIE, tie_y, span.x1 - rules::NWELL_OVER_TIE, tie_y + TIE)?;
+        mos::tie(&mut canvas, tie, false)?;
+        canvas.rect(rules::NWELL, span.union(&tie.grown(rules::NWELL_OVER_TIE)?));
+        let rail = Rect::new(left, supply_y - RAIL / 2, right, supply_y + RAIL / 2)?;
+        canvas.metal(1, rail)?;
+        spots.insert(&plan.nets[net], (1, rail));
+    }
+
+    // Label every port on its rail or its track
+    for port in &cell.ports {
+        let (level, rect) = spots.get(port.as_str()).ok_or_else(|| anyhow!("port {port} reaches no device, so it has no place for a label"))?;
+        canvas.label(port, *level, *rect)?;
+    }
+    Ok((canvas, instances))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::devices::{Mos, Npn13G2};
+    use crate::layout::mock;
+
+    fn lv(kind: MosKind, width: Nm, length: Nm, fingers: u32) -> Device {
+        Device::Mos(Mos::new(kind, width, length, fingers).unwrap())
+    }
+
+    /// Three inverters into a NAND, one NMOS of four fingers, a long-channel PMOS and a gate tied to vss.
+    fn chain() -> Cell {
+        let (n, p) = (MosKind::LvNmos, MosKind::LvPmos);
+        let mut cell = Cell::new("chain", &["a", "b", "y", "vdd", "vss"]);
+        let parts: [(&str, Device, [&str; 4]); 12] = [
+            ("XP1", lv(p, 1_000, 130, 1), ["a1", "a", "vdd", "vdd"]),
+            ("XN1", lv(n, 500, 130, 1), ["a1", "a", "vss", "vss"]),
+            ("XP2", lv(p, 2_000, 1_000, 1), ["a2", "a1", "vdd", "vdd"]),
+            ("XN2", lv(n, 4_000, 130, 4), ["a2", "a1", "vss", "vss"]),
+            ("XP3", lv(p, 150, 130, 1), ["a3", "a2", "vdd", "vdd"]),
+            ("XN3", lv(n, 150, 130, 1), ["a3", "a2", "vss", "vss"]),
+            ("XPA", lv(p, 1_000, 130, 1), ["y", "a3", "vdd", "vdd"]),
+            ("XPB", lv(p, 1_000, 130, 1), ["y", "b", "vdd", "vdd"]),
+            ("XNA", lv(n, 2_000, 130, 2), ["y", "a3", "mid", "vss"]),
+            ("XNB", lv(n, 2_000, 130, 2), ["mid", "b", "vss", "vss"]),
+            ("XNS", lv(n, 300, 500, 1), ["mid", "y", "y", "vss"]),
+            ("XNO", lv(n, 300, 130, 1), ["a3", "vss", "vss", "vss"]),
+        ];
+        for (name, device, nets) in parts {
+            cell.add(name, device, &nets).unwrap();
+        }
+        cell.check_wiring().unwrap();
+        cell
+    }
+
+    /// Group the drawn metal and poly with the devices' terminals into nets, as an extractor would, and name each group.
+    struct Extracted {
+        groups: Vec<usize>,
+        shapes: Vec<(i32, Rect)>,
+        names: BTreeMap<usize, String>,
+    }
+
+    fn find(groups: &mut Vec<usize>, index: usize) -> usize {
+        let mut root = index;
+        while groups[root] != root {
+            root = groups[root];
+        }
+        groups[index] = root;
+        root
+    }
+
+    fn touches(a: &Rect, b: &Rect) -> bool {
+        let across = a.x1.min(b.x1) - a.x0.max(b.x0);
+        let along = a.y1.min(b.y1) - a.y0.max(b.y0);
+        across >= 0 && along >= 0 && (across > 0 || along > 0)
+    }
+
+    fn extract(canvas: &Canvas, instances: &[&Instance], views: &Views) -> Extracted {
+        // Number the conductors: 0 poly, 1 to 4 metal; cuts join the one below to the one above
+        let level = |layer: rules::Layer| -> Option<i32> {
+            if layer == rules::GATPOLY {
+                return Some(0);
+            }
+            rules::metal_level(layer).map(|level| level as i32)
+        };
+        let cut = |layer: rules::Layer| -> Option<i32> {
+            if layer == rules::CONT {
+                return Some(0);
+            }
+            (1..=4).find(|level| rules::via_above(*level).unwrap() == layer).map(|level| level as i32)
+        };
+        let mut shapes: Vec<(i32, Rect)> = canvas.shapes.iter().filter_map(|(layer, rect)| level(*layer).map(|level| (level, *rect))).collect();
+        let mut tags: Vec<(usize, String)> = Vec::new();
+
+        // Tag each device's strips and gates with its nets
+        for (placed, instance) in canvas.placed.iter().zip(instances) {
+            for terminal in &views[&placed.device].terminals {
+                let net = match terminal.name.as_str() {
+                    "d" => &instance.nets[0],
+                    "g" => &instance.nets[1],
+                    "s" => &instance.nets[2],
+                    _ => continue,
+                };
+                shapes.push((level(terminal.layer).unwrap(), terminal.rect.transformed(&placed.transform)));
+                tags.push((shapes.len() - 1, net.clone()));
+            }
+        }
+
+        // Join what touches on one level and what a cut lands on
+        let mut groups: Vec<usize> = (0..shapes.len()).collect();
+        for first in 0..shapes.len() {
+            for second in first + 1..shapes.len() {
+                if shapes[first].0 == shapes[second].0 && touches(&shapes[first].1, &shapes[second].1) {
+                    let (a, b) = (find(&mut groups, first), find(&mut groups, second));
+                    groups[a] = b;
+                }
+            }
+        }
+        for (layer, rect) in &canvas.shapes {
+            let Some(below) = cut(*layer) else { continue };
+            let landed: Vec<usize> = (0..shapes.len()).filter(|index| (shapes[*index].0 == below || shapes[*index].0 == below + 1) && shapes[*index].1.overlaps(rect)).collect();
+            for pair in landed.windows(2) {
+                let (a, b) = (find(&mut groups, pair[0]), find(&mut groups, pair[1]));
+                groups[a] = b;
+            }
+        }
+
+        // Name the groups, failing on a short
+        let mut names: BTreeMap<usize, String> = BTreeMap::new();
+        for (index, net) in &tags {
+            let root = find(&mut groups, *index);
+            if let Some(other) = names.get(&root) {
+                assert_eq!(other, net, "{other} and {net} are shorted");
+            }
+            names.insert(root, net.clone());
+        }
+        Extracted { groups, shapes, names }
+    }
+
+    fn check(cell: &Cell, views: &Views) -> Canvas {
+        let (canvas, instances) = layout(cell, views).unwrap();
+        assert_eq!(instances.len(), cell.instances.len());
+        let mut found = extract(&canvas, &instances, views);
+        let count = found.shapes.len();
+        let roots: Vec<usize> = (0..count).map(|index| find(&mut found.groups, index)).collect();
+
+        // Check that each net is one group holding a track or a rail
+        let mut nets: Vec<&String> = cell.instances.iter().flat_map(|instance| &instance.nets[..3]).collect();
+        nets.sort();
+        nets.dedup();
+        for net in nets {
+            let held: Vec<usize> = found.names.iter().filter(|(_, name)| *name == net).map(|(root, _)| *root).collect();
+            println!("net {net}: {} group(s)", held.len());
+            assert_eq!(held.len(), 1, "net {net} is open");
+            let on_track = (0..count).any(|index| roots[index] == held[0] && found.shapes[index].0 == 3);
+            let on_rail = (0..count).any(|index| roots[index] == held[0] && found.shapes[index].0 == 1 && found.shapes[index].1.height() == RAIL);
+            assert!(on_track || on_rail, "net {net} reaches no track and no rail");
+        }
+
+        // Check that metal of different groups keeps its spacing, and poly too
+        for first in 0..count {
+            for second in first + 1..count {
+                let ((level, a), (other, b)) = (found.shapes[first], found.shapes[second]);
+                if level != other || roots[first] == roots[second] {
+                    continue;
+                }
+                let space = match level {
+                    0 => 180,
+                    1 => rules::METAL1_SPACE,
+                    _ => rules::METAL_SPACE,
+                };
+                let near = a.grown(space).unwrap().overlaps(&b);
+                assert!(!near, "level {level}: {a:?} ({:?}) and {b:?} ({:?}) lie within {space} nm", found.names.get(&roots[first]), found.names.get(&roots[second]));
+            }
+        }
+
+        // Check that every port is labelled on metal of its own net
+        for port in &cell.ports {
+            let label = canvas.labels.iter().find(|label| &label.text == port).unwrap_or_else(|| panic!("port {port} has no pin"));
+            let under = (0..count).find(|index| found.shapes[*index].0 == label.level as i32 && found.shapes[*index].1.overlaps(&label.rect)).unwrap();
+            let own = found.names.get(&roots[under]).map(String::as_str);
+            println!("pin {port} on Metal{} over {own:?}", label.level);
+            assert!(own == Some(port.as_str()) || own.is_none() && (port == "vdd" || port == "vss"), "pin {port} lies on {own:?}");
+        }
+        canvas
+    }
+
+    #[test]
+    fn chain_is_drawn_without_shorts_or_opens() {
+        let cell = chain();
+        let views = mock::views(&[&cell]);
+        let canvas = check(&cell, &views);
+        let outline = canvas.bbox(&views).unwrap();
+        println!("chain is {} x {} nm with {} shapes", outline.width(), outline.height(), canvas.shapes.len());
+
+        // Check that the well covers every PMOS and no NMOS
+        let wells: Vec<Rect> = canvas.shapes.iter().filter(|(layer, _)| *layer == rules::NWELL).map(|(_, rect)| *rect).collect();
+        assert_eq!(wells.len(), 1);
+        for placed in &canvas.placed {
+            let body = views[&placed.device].span("s").unwrap().union(&views[&placed.device].span("d").unwrap()).transformed(&placed.transform);
+            let pmos = views[&placed.device].pcell == "pmos";
+            assert_eq!(wells[0].contains(&body), pmos, "{}", placed.device);
+            assert!(pmos || !wells[0].grown(310).unwrap().overlaps(&body), "{}", placed.device);
+        }
+    }
+
+    #[test]
+    fn rail_nets_drop_from_the_channel() {
+        // Tie an NMOS drain to vdd and a PMOS gate to vss, so both rails need tracks
+        let (n, p) = (MosKind::LvNmos, MosKind::LvPmos);
+        let mut cell = Cell::new("ties", &["a", "y", "vdd", "vss"]);
+        cell.add("XN1", lv(n, 1_000, 130, 1), &["vdd", "a", "y", "vss"]).unwrap();
+        cell.add("XP1", lv(p, 1_000, 130, 1), &["y", "vss", "a", "vdd"]).unwrap();
+        cell.add("XN2", lv(n, 500, 130, 1), &["y", "y", "vss", "vss"]).unwrap();
+        let views = mock::views(&[&cell]);
+        check(&cell, &views);
+    }
+
+    #[test]
+    fn order_shortens_the_channel() {
+        let cell = chain();
+        let views = mock::views(&[&cell]);
+        let plan = plan(&cell, &views).unwrap();
+        let mut start: Order = [Vec::new(), Vec::new()];
+        for (index, slot) in plan.slots.iter().enumerate() {
+            start[row_index(slot.row)].push((index, false));
+        }
+        let before = cost(&plan, &start);
+        let after = cost(&plan, &arrange(&plan));
+        println!("netlist order needs {before:?}, arranged {after:?}");
+        assert!(after <= before);
+    }
+
+    #[test]
+    fn tracks_share_only_where_spans_clear() {
+        let spans = [Some((0, 1_000)), Some((500, 2_000)), Some((1_240, 3_000)), None, Some((1_200, 1_500))];
+        let tracks = assign_tracks(&spans);
+        println!("tracks {tracks:?}");
+        assert_eq!(tracks, [Some(0), Some(1), Some(0), None, Some(2)]);
+    }
+
+    #[test]
+    fn device_other_than_lv_mos_is_named() {
+        let mut cell = chain();
+        cell.add("XHV", Device::Mos(Mos::hv_nmos(1_000, 450, 1).unwrap()), &["y", "a", "vss", "vss"]).unwrap();
+        let views = mock::views(&[&cell]);
+        let error = draw(&cell, &views).unwrap_err().to_string();
+        println!("hv device: {error}");
+        assert!(error.contains("XHV") && error.contains("sg13_hv_nmos"), "{error}");
+
+        let mut cell = chain();
+        cell.add("XQ1", Device::Npn(Npn13G2::new(1).unwrap()), &["y", "a", "vss", "vss"]).unwrap();
+        let views = mock::views(&[&cell]);
+        let error = draw(&cell, &views).unwrap_err().to_string();
+        println!("npn: {error}");
+        assert!(error.contains("XQ1") && error.contains("npn13G2"), "{error}");
+    }
+
+    #[test]
+    fn second_bulk_net_fails() {
+        let mut cell = chain();
+        cell.instances[1].nets[3] = "sub".into();
+        let views = mock::views(&[&cell]);
+        let error = draw(&cell, &views).unwrap_err().to_string();
+        println!("two bulks: {error}");
+        assert!(error.contains("XN1") && error.contains("sub"), "{error}");
+    }
+}
