@@ -24,6 +24,9 @@ const TRACK_PITCH: Nm = 600;
 const CHANNEL_GAP: Nm = 300;
 const PASSES: usize = 40;
 
+/// Where the rail nets that have tracks drop to their rails, left of both rows.
+const DROP_X: Nm = -(SLOT_GAP + PAD / 2);
+
 /// Length of a via pad that stands alone on Metal2 or Metal3, long enough for the minimum area (Mn.d).
 const LONG_PAD: Nm = 500;
 const TRACK_MIN: Nm = LONG_PAD;
@@ -211,7 +214,7 @@ fn pad_centre(strip: &Rect) -> Nm {
 }
 
 /// Span of each net's track from the risers' places, and the rail drops where a rail net has risers.
-fn spans(plan: &Plan, order: &Order, drop_x: Nm) -> Vec<Option<(Nm, Nm)>> {
+fn spans(plan: &Plan, order: &Order) -> Vec<Option<(Nm, Nm)>> {
     let mut found: Vec<Option<(Nm, Nm)>> = vec![None; plan.nets.len()];
     let reach = |found: &mut Vec<Option<(Nm, Nm)>>, net: usize, x: Nm| {
         let span = found[net].get_or_insert((x, x));
@@ -229,7 +232,7 @@ fn spans(plan: &Plan, order: &Order, drop_x: Nm) -> Vec<Option<(Nm, Nm)>> {
     }
     let dropped: Vec<usize> = plan.rails.iter().flatten().copied().filter(|rail| found[*rail].is_some()).collect();
     for rail in dropped {
-        reach(&mut found, rail, drop_x);
+        reach(&mut found, rail, DROP_X);
     }
     found.into_iter().map(|span| span.map(|(low, high)| (low - PAD / 2, (high + PAD / 2).max(low - PAD / 2 + TRACK_MIN)))).collect()
 }
@@ -254,13 +257,9 @@ fn assign_tracks(spans: &[Option<(Nm, Nm)>]) -> Vec<Option<usize>> {
 
 /// Tracks needed first, then the length of wire.
 fn cost(plan: &Plan, order: &Order) -> (usize, Nm) {
-    let spans = spans(plan, order, drop_x());
+    let spans = spans(plan, order);
     let tracks = assign_tracks(&spans).into_iter().flatten().max().map_or(0, |last| last + 1);
     (tracks, spans.iter().flatten().map(|(low, high)| high - low).sum())
-}
-
-fn drop_x() -> Nm {
-    -(SLOT_GAP + PAD / 2)
 }
 
 /// Improve the netlist order by mirrors, swaps and moves within each row until none helps.
@@ -346,7 +345,7 @@ pub fn draw(cell: &Cell, views: &Views) -> Result<Canvas> {
 fn layout<'a>(cell: &'a Cell, views: &'a Views) -> Result<(Canvas, Vec<&'a Instance>)> {
     let plan = plan(cell, views)?;
     let order = arrange(&plan);
-    let spans = spans(&plan, &order, drop_x());
+    let spans = spans(&plan, &order);
     let tracks = assign_tracks(&spans);
     let count = tracks.iter().flatten().max().map_or(1, |last| last + 1) as Nm;
     let mut canvas = Canvas::new(&cell.name);
@@ -406,7 +405,7 @@ fn layout<'a>(cell: &'a Cell, views: &'a Views) -> Result<(Canvas, Vec<&'a Insta
         let Some(net) = rail else { continue };
         if spans[*net].is_some() {
             let rail_y = if row == Row::Nmos { RAIL / 2 } else { supply_y };
-            rise(&mut canvas, row, drop_x(), rail_y, track_y(*net)?)?;
+            rise(&mut canvas, row, DROP_X, rail_y, track_y(*net)?)?;
         }
     }
 
@@ -494,7 +493,7 @@ mod tests {
         across >= 0 && along >= 0 && (across > 0 || along > 0)
     }
 
-    fn extract(canvas: &Canvas, instances: &[&Instance], views: &Views) -> Extracted {
+    fn extract(canvas: &Canvas, instances: &[&Instance], views: &Views) -> Result<Extracted, String> {
         // Number the conductors: 0 poly, 1 to 4 metal; cuts join the one below to the one above
         let level = |layer: rules::Layer| -> Option<i32> {
             if layer == rules::GATPOLY {
@@ -548,18 +547,24 @@ mod tests {
         let mut names: BTreeMap<usize, String> = BTreeMap::new();
         for (index, net) in &tags {
             let root = find(&mut groups, *index);
-            if let Some(other) = names.get(&root) {
-                assert_eq!(other, net, "{other} and {net} are shorted");
+            if let Some(other) = names.get(&root).filter(|other| *other != net) {
+                return Err(format!("{other} and {net} are shorted"));
             }
             names.insert(root, net.clone());
         }
-        Extracted { groups, shapes, names }
+        Ok(Extracted { groups, shapes, names })
     }
 
     fn check(cell: &Cell, views: &Views) -> Canvas {
         let (canvas, instances) = layout(cell, views).unwrap();
         assert_eq!(instances.len(), cell.instances.len());
-        let mut found = extract(&canvas, &instances, views);
+        inspect(cell, &canvas, &instances, views).unwrap();
+        canvas
+    }
+
+    /// Check that no two nets short or come within spacing, that each net is whole and reaches a track or a rail, and that each port is pinned on its net.
+    fn inspect(cell: &Cell, canvas: &Canvas, instances: &[&Instance], views: &Views) -> Result<(), String> {
+        let mut found = extract(canvas, instances, views)?;
         let count = found.shapes.len();
         let roots: Vec<usize> = (0..count).map(|index| find(&mut found.groups, index)).collect();
 
@@ -570,10 +575,14 @@ mod tests {
         for net in nets {
             let held: Vec<usize> = found.names.iter().filter(|(_, name)| *name == net).map(|(root, _)| *root).collect();
             println!("net {net}: {} group(s)", held.len());
-            assert_eq!(held.len(), 1, "net {net} is open");
+            if held.len() != 1 {
+                return Err(format!("net {net} is open in {} pieces", held.len()));
+            }
             let on_track = (0..count).any(|index| roots[index] == held[0] && found.shapes[index].0 == 3);
             let on_rail = (0..count).any(|index| roots[index] == held[0] && found.shapes[index].0 == 1 && found.shapes[index].1.height() == RAIL);
-            assert!(on_track || on_rail, "net {net} reaches no track and no rail");
+            if !on_track && !on_rail {
+                return Err(format!("net {net} reaches no track and no rail"));
+            }
         }
 
         // Check that metal of different groups keeps its spacing, and poly too
@@ -588,20 +597,23 @@ mod tests {
                     1 => rules::METAL1_SPACE,
                     _ => rules::METAL_SPACE,
                 };
-                let near = a.grown(space).unwrap().overlaps(&b);
-                assert!(!near, "level {level}: {a:?} ({:?}) and {b:?} ({:?}) lie within {space} nm", found.names.get(&roots[first]), found.names.get(&roots[second]));
+                if a.grown(space).unwrap().overlaps(&b) {
+                    return Err(format!("level {level}: {a:?} ({:?}) and {b:?} ({:?}) lie within {space} nm", found.names.get(&roots[first]), found.names.get(&roots[second])));
+                }
             }
         }
 
         // Check that every port is labelled on metal of its own net
         for port in &cell.ports {
-            let label = canvas.labels.iter().find(|label| &label.text == port).unwrap_or_else(|| panic!("port {port} has no pin"));
-            let under = (0..count).find(|index| found.shapes[*index].0 == label.level as i32 && found.shapes[*index].1.overlaps(&label.rect)).unwrap();
+            let label = canvas.labels.iter().find(|label| &label.text == port).ok_or(format!("port {port} has no pin"))?;
+            let under = (0..count).find(|index| found.shapes[*index].0 == label.level as i32 && found.shapes[*index].1.overlaps(&label.rect)).ok_or(format!("pin {port} lies on no metal"))?;
             let own = found.names.get(&roots[under]).map(String::as_str);
             println!("pin {port} on Metal{} over {own:?}", label.level);
-            assert!(own == Some(port.as_str()) || own.is_none() && (port == "vdd" || port == "vss"), "pin {port} lies on {own:?}");
+            if own != Some(port.as_str()) && !(own.is_none() && (port == "vdd" || port == "vss")) {
+                return Err(format!("pin {port} lies on {own:?}"));
+            }
         }
-        canvas
+        Ok(())
     }
 
     #[test]
@@ -624,6 +636,16 @@ mod tests {
     }
 
     #[test]
+    fn pfd_of_the_spec_is_drawn_clean() {
+        let spec = crate::spec::load(std::path::Path::new(concat!(env!("CARGO_MANIFEST_DIR"), "/specs/fd.toml"))).unwrap();
+        let cell = crate::sizing::pfd(&spec).unwrap();
+        let views = mock::views(&[&cell]);
+        let canvas = check(&cell, &views);
+        let outline = canvas.bbox(&views).unwrap();
+        println!("pfd is {} x {} nm", outline.width(), outline.height());
+    }
+
+    #[test]
     fn rail_nets_drop_from_the_channel() {
         // Tie an NMOS drain to vdd and a PMOS gate to vss, so both rails need tracks
         let (n, p) = (MosKind::LvNmos, MosKind::LvPmos);
@@ -633,6 +655,50 @@ mod tests {
         cell.add("XN2", lv(n, 500, 130, 1), &["y", "y", "vss", "vss"]).unwrap();
         let views = mock::views(&[&cell]);
         check(&cell, &views);
+    }
+
+    #[test]
+    fn inspection_finds_a_short_an_open_and_a_lost_pin() {
+        let cell = chain();
+        let views = mock::views(&[&cell]);
+        let (canvas, instances) = layout(&cell, &views).unwrap();
+        let metal3 = rules::metal(3).unwrap();
+        let tracks: Vec<Rect> = canvas.shapes.iter().filter(|(layer, _)| *layer == metal3).map(|(_, rect)| *rect).collect();
+
+        // Bridge the two lowest tracks that overlap along x
+        let (low, high) = tracks.iter().flat_map(|a| tracks.iter().map(move |b| (a, b))).find(|(a, b)| b.y0 - a.y1 == TRACK_PITCH - PAD && a.x0.max(b.x0) + PAD < a.x1.min(b.x1)).unwrap();
+        let x = low.x0.max(high.x0);
+        let mut shorted = canvas.clone();
+        shorted.metal(3, Rect::new(x, low.y0, x + PAD, high.y1).unwrap()).unwrap();
+        let error = inspect(&cell, &shorted, &instances, &views).unwrap_err();
+        println!("bridged tracks: {error}");
+        assert!(error.contains("shorted"), "{error}");
+
+        // Take out every Via2, which opens each net that joins the NMOS row
+        let mut opened = canvas.clone();
+        opened.shapes.retain(|(layer, _)| *layer != rules::via_above(2).unwrap());
+        let error = inspect(&cell, &opened, &instances, &views).unwrap_err();
+        println!("no Via2: {error}");
+        assert!(error.contains("open"), "{error}");
+
+        // Move a pin off its net
+        let mut moved = canvas.clone();
+        let (a, y) = (moved.labels.iter().position(|label| label.text == "a").unwrap(), moved.labels.iter().position(|label| label.text == "y").unwrap());
+        moved.labels[a].rect = moved.labels[y].rect;
+        let error = inspect(&cell, &moved, &instances, &views).unwrap_err();
+        println!("pin a on y: {error}");
+        assert!(error.contains("pin a"), "{error}");
+    }
+
+    #[test]
+    fn nmos_alone_is_drawn_without_a_well() {
+        let n = MosKind::LvNmos;
+        let mut cell = Cell::new("sink", &["bias", "out", "vss"]);
+        cell.add("XM1", lv(n, 2_000, 1_000, 2), &["bias", "bias", "vss", "vss"]).unwrap();
+        cell.add("XM2", lv(n, 8_000, 1_000, 8), &["out", "bias", "vss", "vss"]).unwrap();
+        let views = mock::views(&[&cell]);
+        let canvas = check(&cell, &views);
+        assert!(!canvas.shapes.iter().any(|(layer, _)| *layer == rules::NWELL));
     }
 
     #[test]
