@@ -25,7 +25,7 @@ let first_edge = 115p
 alterparam lag = 1
 alterparam release = 300p
 reset
-tran 1p 4.3n
+tran 5p 4.3n
 let from = first_edge+3*period
 meas tran up_rise when v(up)=$&half rise=1 td=$&from
 meas tran up_fall when v(up)=$&half fall=1 td=$&up_rise
@@ -50,12 +50,12 @@ destroy all
 set errors = 0
 foreach lag 0.6 0.9 1.1 1.4
   foreach phase 0.3 0.7 0.95
-    let release_at = first_edge+2*period+$phase*period
+    let release_at = first_edge+period+$phase*period
     let tstop = release_at+3*period
     alterparam lag = $lag
     alterparam release = $&release_at
     reset
-    tran 1p $&tstop
+    tran 5p $&tstop
     meas tran first_up when v(up)=$&half rise=1 td=$&release_at
     meas tran first_dn when v(dn)=$&half rise=1 td=$&release_at
     let up_first = first_up lt first_dn

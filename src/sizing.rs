@@ -629,53 +629,79 @@ pub fn pfd_reset_path(spec: &Spec) -> ResetPath {
     }
 }
 
-/// The tri-state PFD: a dynamic resettable flop for each input, a reset gate and NOR outputs, and a release flop on the
-/// reference's falling edge that holds the reset while `en` is low.
+/// The tri-state PFD: a dynamic resettable flop for each input, a reset gate and NOR outputs, and a release path that
+/// passes `en` through three latches on `ref` and lets the flops evaluate from the falling edge of `ref`.
 pub fn pfd(spec: &Spec) -> Result<Cell> {
     let intent = &spec.pfd;
     let lv = |kind: MosKind, width_um: f64| -> Result<Device> { Ok(Device::Mos(Mos::new(kind, nanometres(width_um), limits::LV_L_MIN_NM, 1)?)) };
     let (p, n) = (MosKind::LvPmos, MosKind::LvNmos);
+    let sync = intent.sync_width_um;
     let mut cell = Cell::new("pfd", &["ref", "fb", "en", "up", "dn", "vdd", "vss"]);
 
-    // Build the two flops, each armed while its clock is low and rst is low
+    // Build the two flops, each armed while its clock and rst2 are low and enabled by ens
     for (tag, clock, out) in [("U", "ref", "up"), ("D", "fb", "dn")] {
         let node = |name: &str| format!("{}{name}", &out[..1]);
-        let (arm, arm_mid, flop, flop_mid, nor_mid) = (node("a"), node("a1"), node("b"), node("b1"), node("o"));
+        let (arm, arm_mid, flop, flop_mid, flop_low, nor_mid) = (node("a"), node("a1"), node("b"), node("b1"), node("b2"), node("o"));
         cell.add(&format!("XP{tag}1"), lv(p, intent.arm_pmos_width_um)?, &[&arm_mid, clock, "vdd", "vdd"])?;
-        cell.add(&format!("XP{tag}2"), lv(p, intent.arm_pmos_width_um)?, &[&arm, "rst", &arm_mid, "vdd"])?;
-        cell.add(&format!("XN{tag}1"), lv(n, intent.arm_nmos_width_um)?, &[&arm, "rst", "vss", "vss"])?;
+        cell.add(&format!("XP{tag}2"), lv(p, intent.arm_pmos_width_um)?, &[&arm, "rst2", &arm_mid, "vdd"])?;
+        cell.add(&format!("XN{tag}1"), lv(n, intent.arm_nmos_width_um)?, &[&arm, "rst2", "vss", "vss"])?;
         cell.add(&format!("XP{tag}3"), lv(p, intent.eval_pmos_width_um)?, &[&flop, &arm, "vdd", "vdd"])?;
         cell.add(&format!("XN{tag}2"), lv(n, intent.eval_nmos_width_um)?, &[&flop, clock, &flop_mid, "vss"])?;
-        cell.add(&format!("XN{tag}3"), lv(n, intent.eval_nmos_width_um)?, &[&flop_mid, &arm, "vss", "vss"])?;
+        cell.add(&format!("XN{tag}3"), lv(n, intent.eval_nmos_width_um)?, &[&flop_mid, &arm, &flop_low, "vss"])?;
+        cell.add(&format!("XN{tag}4"), lv(n, intent.eval_nmos_width_um)?, &[&flop_low, "ens", "vss", "vss"])?;
 
         // Gate the output with rst, so the pulse ends one gate after the reset rises
         cell.add(&format!("XP{tag}4"), lv(p, intent.output_pmos_width_um)?, &[&nor_mid, "rst", "vdd", "vdd"])?;
         cell.add(&format!("XP{tag}5"), lv(p, intent.output_pmos_width_um)?, &[out, &flop, &nor_mid, "vdd"])?;
-        cell.add(&format!("XN{tag}4"), lv(n, intent.output_nmos_width_um)?, &[out, &flop, "vss", "vss"])?;
-        cell.add(&format!("XN{tag}5"), lv(n, intent.output_reset_width_um)?, &[out, "rst", "vss", "vss"])?;
+        cell.add(&format!("XN{tag}5"), lv(n, intent.output_nmos_width_um)?, &[out, &flop, "vss", "vss"])?;
+        cell.add(&format!("XN{tag}6"), lv(n, intent.output_reset_width_um)?, &[out, "rst", "vss", "vss"])?;
     }
 
-    // Raise rst when both flops have fired or while the release flop holds
+    // Empty each arm while held and its clock and ref are high, so an edge that came before the release never counts
+    cell.add("XNU7", lv(n, intent.hold_nmos_width_um)?, &["ua", "ref", "uh", "vss"])?;
+    cell.add("XNU8", lv(n, intent.hold_nmos_width_um)?, &["uh", "hold", "vss", "vss"])?;
+    cell.add("XND7", lv(n, intent.hold_nmos_width_um)?, &["da", "fb", "dh", "vss"])?;
+    cell.add("XND8", lv(n, intent.hold_nmos_width_um)?, &["dh", "hold", "dg", "vss"])?;
+    cell.add("XND9", lv(n, intent.hold_nmos_width_um)?, &["dg", "ref", "vss", "vss"])?;
+
+    // Raise rst when both flops have fired, and clear the arms from a buffered copy, so the outputs see a light rst
     cell.add("XPR1", lv(p, intent.reset_pmos_width_um)?, &["rm", "ub", "vdd", "vdd"])?;
     cell.add("XPR2", lv(p, intent.reset_pmos_width_um)?, &["rst", "db", "rm", "vdd"])?;
-    cell.add("XPR3", lv(p, intent.sync_width_um)?, &["rst", "ens", "vdd", "vdd"])?;
-    cell.add("XNR1", lv(n, intent.reset_nmos_width_um)?, &["rst", "ub", "rn", "vss"])?;
-    cell.add("XNR2", lv(n, intent.reset_nmos_width_um)?, &["rst", "db", "rn", "vss"])?;
-    cell.add("XNR3", lv(n, 2.0 * intent.reset_nmos_width_um)?, &["rn", "ens", "vss", "vss"])?;
+    cell.add("XNR1", lv(n, intent.reset_nmos_width_um)?, &["rst", "ub", "vss", "vss"])?;
+    cell.add("XNR2", lv(n, intent.reset_nmos_width_um)?, &["rst", "db", "vss", "vss"])?;
+    inverter(&mut cell, "B1", "rst", "rstb", lv(p, 2.0 * sync)?, lv(n, sync)?)?;
+    inverter(&mut cell, "B2", "rstb", "rst2", lv(p, 4.0 * sync)?, lv(n, 2.0 * sync)?)?;
 
-    // Sample en while ref is high and pass it on the falling edge
-    cell.add("XPI", lv(p, 2.0 * intent.sync_width_um)?, &["refb", "ref", "vdd", "vdd"])?;
-    cell.add("XNI", lv(n, intent.sync_width_um)?, &["refb", "ref", "vss", "vss"])?;
-    cell.add("XPM1", lv(p, intent.sync_width_um)?, &["m1", "en", "vdd", "vdd"])?;
-    cell.add("XPM2", lv(p, intent.sync_width_um)?, &["m", "refb", "m1", "vdd"])?;
-    cell.add("XNM2", lv(n, intent.sync_width_um)?, &["m", "ref", "m2", "vss"])?;
-    cell.add("XNM1", lv(n, intent.sync_width_um)?, &["m2", "en", "vss", "vss"])?;
-    cell.add("XPS1", lv(p, 2.0 * intent.sync_width_um)?, &["s1", "m", "vdd", "vdd"])?;
-    cell.add("XPS2", lv(p, 2.0 * intent.sync_width_um)?, &["ens", "ref", "s1", "vdd"])?;
-    cell.add("XNS2", lv(n, intent.sync_width_um)?, &["ens", "refb", "s2", "vss"])?;
-    cell.add("XNS1", lv(n, intent.sync_width_um)?, &["s2", "m", "vss", "vss"])?;
+    // Pass en through latches open on ref low, high and low, so ens rises one gate after a falling edge of ref
+    inverter(&mut cell, "I1", "ref", "refb", lv(p, 2.0 * sync)?, lv(n, sync)?)?;
+    inverter(&mut cell, "I2", "ref", "refc", lv(p, 4.0 * sync)?, lv(n, 2.0 * sync)?)?;
+    let keeper = intent.keeper_width_um;
+    let latches = [("A", "en", "a", "ab", "refb", "ref", 2.0 * sync, sync), ("B", "a", "b", "bb", "ref", "refb", 2.0 * sync, sync), ("C", "bb", "ens", "cb", "refc", "ref", intent.release_pmos_width_um, 2.0 * sync)];
+    for (tag, input, output, kept, open_high, open_low, pmos_um, nmos_um) in latches {
+        clocked_inverter(&mut cell, &format!("L{tag}1"), input, output, open_high, open_low, lv(p, pmos_um)?, lv(n, nmos_um)?)?;
+        inverter(&mut cell, &format!("L{tag}2"), output, kept, lv(p, keeper)?, lv(n, keeper)?)?;
+        clocked_inverter(&mut cell, &format!("L{tag}3"), kept, output, open_low, open_high, lv(p, keeper)?, lv(n, keeper)?)?;
+    }
+    inverter(&mut cell, "H", "ens", "hold", lv(p, 2.0 * sync)?, lv(n, sync)?)?;
     cell.check_wiring()?;
     Ok(cell)
+}
+
+/// A static inverter of one PMOS and one NMOS.
+fn inverter(cell: &mut Cell, tag: &str, input: &str, output: &str, pmos: Device, nmos: Device) -> Result<()> {
+    cell.add(&format!("XP{tag}"), pmos, &[output, input, "vdd", "vdd"])?;
+    cell.add(&format!("XN{tag}"), nmos, &[output, input, "vss", "vss"])?;
+    Ok(())
+}
+
+/// An inverter that drives its output only while `open_high` is high and `open_low` is low.
+fn clocked_inverter(cell: &mut Cell, tag: &str, input: &str, output: &str, open_high: &str, open_low: &str, pmos: Device, nmos: Device) -> Result<()> {
+    let (upper, lower) = (format!("x{}p", tag.to_lowercase()), format!("x{}n", tag.to_lowercase()));
+    cell.add(&format!("XP{tag}a"), pmos, &[&upper, input, "vdd", "vdd"])?;
+    cell.add(&format!("XP{tag}b"), pmos, &[output, open_low, &upper, "vdd"])?;
+    cell.add(&format!("XN{tag}b"), nmos, &[output, open_high, &lower, "vss"])?;
+    cell.add(&format!("XN{tag}a"), nmos, &[&lower, input, "vss", "vss"])?;
+    Ok(())
 }
 
 /// The PFD's predicted reset delay at every corner.
@@ -939,17 +965,18 @@ mod tests {
         let design = size(&spec(), &all_corners()).unwrap();
         let cell = design.cell("pfd").unwrap();
         assert_eq!(cell.ports, ["ref", "fb", "en", "up", "dn", "vdd", "vss"]);
-        assert_eq!(cell.instances.len(), 36);
+        assert_eq!(cell.instances.len(), 71);
         for instance in &cell.instances {
             let Device::Mos(mos) = instance.device else { panic!("{} is no MOSFET", instance.name) };
             assert!(matches!(mos.kind(), MosKind::LvNmos | MosKind::LvPmos), "{}", instance.name);
             assert_eq!(mos.length_nm(), limits::LV_L_MIN_NM, "{}", instance.name);
         }
 
-        // Check that UP is clocked by ref and DN by fb, and that the release flop passes on the falling edge
+        // Check that UP is clocked by ref and DN by fb, and that ens rises through a PMOS on ref
         assert_eq!(cell.instance("XNU2").unwrap().nets, ["ub", "ref", "ub1", "vss"]);
         assert_eq!(cell.instance("XND2").unwrap().nets, ["db", "fb", "db1", "vss"]);
-        assert_eq!(cell.instance("XPS2").unwrap().nets, ["ens", "ref", "s1", "vdd"]);
+        assert_eq!(cell.instance("XPLC1b").unwrap().nets, ["ens", "ref", "xlc1p", "vdd"]);
+        assert_eq!(cell.instance("XND9").unwrap().nets, ["dg", "ref", "vss", "vss"]);
         for corner in ["tt", "ss_hot_low"] {
             let predicted = design.predicted(corner)["pfd.t_rst_ps"];
             println!("pfd t_rst predicted at {corner}: {predicted:.1} ps");

@@ -94,6 +94,9 @@ struct RawPfd {
     reset_pmos_width_um: Spanned<f64>,
     reset_nmos_width_um: Spanned<f64>,
     sync_width_um: Spanned<f64>,
+    hold_nmos_width_um: Spanned<f64>,
+    release_pmos_width_um: Spanned<f64>,
+    keeper_width_um: Spanned<f64>,
 }
 
 #[derive(Debug, Deserialize)]
@@ -179,6 +182,9 @@ pub struct PfdIntent {
     pub reset_pmos_width_um: f64,
     pub reset_nmos_width_um: f64,
     pub sync_width_um: f64,
+    pub hold_nmos_width_um: f64,
+    pub release_pmos_width_um: f64,
+    pub keeper_width_um: f64,
 }
 
 /// The whole design intent, checked for range.
@@ -322,6 +328,9 @@ pub fn parse(path: &Path, text: &str) -> Result<Spec> {
             reset_pmos_width_um: reader.range("pfd.reset_pmos_width_um", &raw.pfd.reset_pmos_width_um, 0.15, 10.0, "um")?,
             reset_nmos_width_um: reader.range("pfd.reset_nmos_width_um", &raw.pfd.reset_nmos_width_um, 0.15, 10.0, "um")?,
             sync_width_um: reader.range("pfd.sync_width_um", &raw.pfd.sync_width_um, 0.15, 10.0, "um")?,
+            hold_nmos_width_um: reader.range("pfd.hold_nmos_width_um", &raw.pfd.hold_nmos_width_um, 0.15, 10.0, "um")?,
+            release_pmos_width_um: reader.range("pfd.release_pmos_width_um", &raw.pfd.release_pmos_width_um, 0.15, 10.0, "um")?,
+            keeper_width_um: reader.range("pfd.keeper_width_um", &raw.pfd.keeper_width_um, 0.15, 10.0, "um")?,
         },
         cp1_ua: reader.range("charge_pump.cp1_ua", &raw.charge_pump.cp1_ua, 1.0, 5000.0, "uA")?,
         integrator_r_mohm: reader.range("integrator.r_mohm", &raw.integrator.r_mohm, 0.01, 100.0, "MOhm")?,
