@@ -13,6 +13,9 @@ pub const VCE_MARKER: &str = "* levsize: vce_now";
 /// The line that levsize replaces with the gate probes of every sg13_hv device under one instance.
 pub const HV_GATE_MARKER: &str = "* levsize: hv_gate_now";
 
+/// The line that levsize replaces with the terminal probes of every sg13_lv device under one instance.
+pub const LV_SPAN_MARKER: &str = "* levsize: lv_span_now";
+
 /// Largest |V_GS| or |V_GD| that the SG13G2 Process Specification (sections 2.4 and 2.5) rates an sg13_hv gate for.
 pub const HV_GATE_MAX_V: f64 = 3.3;
 
@@ -80,6 +83,12 @@ pub fn hv_nodes(design: &Design, cell: &str, instance: &str, nets: &[String]) ->
     Ok(found.into_iter().map(|device| HvNodes { drain: device.nodes[0].clone(), gate: device.nodes[1].clone(), source: device.nodes[2].clone(), path: device.path }).collect())
 }
 
+/// Every sg13_lv MOSFET below an instance, with its drain, gate, source and bulk.
+pub fn lv_nodes(design: &Design, cell: &str, instance: &str, nets: &[String]) -> Result<Vec<DeviceNodes>> {
+    let lv = |device: &Device| matches!(device, Device::Mos(mos) if matches!(mos.kind(), MosKind::LvNmos | MosKind::LvPmos));
+    device_nodes(design, cell, instance, nets, &lv)
+}
+
 /// A node's voltage in ngspice's control language, where ground has no vector.
 fn voltage(node: &str) -> String {
     if node == "0" {
@@ -116,20 +125,41 @@ pub fn hv_gate_lines(devices: &[HvNodes]) -> Result<String> {
     Ok(text)
 }
 
+/// Control lines that leave the largest voltage across any two terminals of the listed devices over the current plot in `lv_span_now`.
+pub fn lv_span_lines(devices: &[DeviceNodes]) -> Result<String> {
+    if devices.is_empty() {
+        bail!("no sg13_lv device to probe");
+    }
+    let mut text = format!("* largest voltage across two terminals of {} sg13_lv devices, written by levsize\nlet lv_span_now = 0\n", devices.len());
+
+    // Probe each pair of nodes once, however many devices share it
+    let mut probed = std::collections::BTreeSet::new();
+    for device in devices {
+        for (index, first) in device.nodes.iter().enumerate() {
+            for second in &device.nodes[index + 1..] {
+                let pair = if first < second { (first, second) } else { (second, first) };
+                if first == second || !probed.insert(pair) {
+                    continue;
+                }
+                text.push_str(&format!("let lv_span_next = vecmax(abs({}-{}))\n", voltage(pair.0), voltage(pair.1)));
+                text.push_str("if lv_span_next > lv_span_now\n  let lv_span_now = lv_span_next\nend\n");
+            }
+        }
+    }
+    Ok(text)
+}
+
 /// Replace every probe marker of a template, such as `* levsize: vce_now xdut vcdl`, with its probes.
 ///
 /// The marker names the bench's instance and its cell; the instance line of the template gives the nets.
 pub fn render(template: &str, design: &Design) -> Result<String> {
     let mut out = String::new();
     for (index, line) in template.lines().enumerate() {
-        let (rest, hv) = match (line.strip_prefix(VCE_MARKER), line.strip_prefix(HV_GATE_MARKER)) {
-            (Some(rest), _) => (rest, false),
-            (None, Some(rest)) => (rest, true),
-            (None, None) => {
-                out.push_str(line);
-                out.push('\n');
-                continue;
-            }
+        let markers = [(VCE_MARKER, "vce"), (HV_GATE_MARKER, "hv"), (LV_SPAN_MARKER, "lv")];
+        let Some((rest, probe)) = markers.iter().find_map(|(marker, probe)| line.strip_prefix(marker).map(|rest| (rest, *probe))) else {
+            out.push_str(line);
+            out.push('\n');
+            continue;
         };
         let words: Vec<&str> = rest.split_whitespace().collect();
         let [instance, cell] = words[..] else { bail!("line {}: '{line}' must name an instance and its cell", index + 1) };
@@ -142,10 +172,10 @@ pub fn render(template: &str, design: &Design) -> Result<String> {
             bail!("line {}: {instance} is placed as '{placed}', not as a {cell}", index + 1);
         }
         let nets: Vec<String> = words[1..words.len() - 1].iter().map(|net| net.to_string()).collect();
-        let lines = if hv {
-            hv_gate_lines(&hv_nodes(design, cell, &instance.to_lowercase(), &nets).with_context(|| format!("line {}", index + 1))?)
-        } else {
-            vce_lines(&npn_nodes(design, cell, &instance.to_lowercase(), &nets).with_context(|| format!("line {}", index + 1))?)
+        let lines = match probe {
+            "hv" => hv_gate_lines(&hv_nodes(design, cell, &instance.to_lowercase(), &nets).with_context(|| format!("line {}", index + 1))?),
+            "lv" => lv_span_lines(&lv_nodes(design, cell, &instance.to_lowercase(), &nets).with_context(|| format!("line {}", index + 1))?),
+            _ => vce_lines(&npn_nodes(design, cell, &instance.to_lowercase(), &nets).with_context(|| format!("line {}", index + 1))?),
         };
         out.push_str(&lines.with_context(|| format!("line {}", index + 1))?);
     }
@@ -239,6 +269,35 @@ mod tests {
         assert!(render(&template, &only_npn).unwrap_err().to_string().contains("line 4"));
         assert!(render(&template.replace("hv_gate_now xdut line", "hv_gate_now xdut"), &design()).is_err());
         assert!(render(&template.replace("hv_gate_now xdut line", "hv_gate_now xother line"), &design()).is_err());
+    }
+
+    #[test]
+    fn lv_marker_probes_every_pair_once() {
+        let text = render(&TEMPLATE.replace("vce_now xdut line\nprint vce_now", "lv_span_now xdut line\nprint lv_span_now"), &design()).unwrap();
+        assert!(!text.contains(LV_SPAN_MARKER));
+        assert!(text.contains("* largest voltage across two terminals of 2 sg13_lv devices"), "{text}");
+        assert!(text.contains("let lv_span_now = 0\n"), "{text}");
+
+        // Check the three pairs of each XML, whose bulk shares the source on ground
+        assert!(text.contains("let lv_span_next = vecmax(abs(v(a)-v(xdut.xa.tail)))"), "{text}");
+        assert!(text.contains("vecmax(abs(0-v(xdut.xa.tail)))"), "{text}");
+        assert!(text.contains("vecmax(abs(0-v(a)))"), "{text}");
+        assert!(text.contains("vecmax(abs(v(xdut.midp)-v(xdut.xb.tail)))"), "{text}");
+        assert!(text.contains("vecmax(abs(0-v(xdut.midp)))"), "{text}");
+        assert_eq!(text.matches("if lv_span_next > lv_span_now").count(), 6, "{text}");
+        assert!(!text.contains("v(vcc)"), "an hv device was probed: {text}");
+    }
+
+    #[test]
+    fn lv_marker_without_lv_devices_fails() {
+        let mut no_lv = design();
+        for cell in &mut no_lv.cells {
+            cell.instances.retain(|instance| !matches!(instance.device, Device::Mos(mos) if mos.kind() == MosKind::LvNmos));
+        }
+        let template = TEMPLATE.replace("vce_now xdut line", "lv_span_now xdut line");
+        assert!(render(&template, &no_lv).unwrap_err().to_string().contains("line 4"));
+        assert!(render(&template.replace("lv_span_now xdut line", "lv_span_now xdut"), &design()).is_err());
+        assert!(lv_span_lines(&[]).is_err());
     }
 
     #[test]

@@ -13,6 +13,7 @@ struct Raw {
     cml: RawCml,
     vcdl: RawVcdl,
     pfd: RawPfd,
+    cp1: RawCp1,
     charge_pump: RawChargePump,
     integrator: RawIntegrator,
 }
@@ -94,6 +95,30 @@ struct RawPfd {
     reset_pmos_width_um: Spanned<f64>,
     reset_nmos_width_um: Spanned<f64>,
     sync_width_um: Spanned<f64>,
+}
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct RawCp1 {
+    reference_resistor_width_um: Spanned<f64>,
+    reference_resistor_length_um: Spanned<f64>,
+    reference_width_um: Spanned<f64>,
+    reference_fingers: Spanned<i64>,
+    source_width_um: Spanned<f64>,
+    source_length_um: Spanned<f64>,
+    source_fingers: Spanned<i64>,
+    switch_width_um: Spanned<f64>,
+    mirror_width_um: Spanned<f64>,
+    mirror_length_um: Spanned<f64>,
+    mirror_fingers: Spanned<i64>,
+    trim_width_um: Spanned<f64>,
+    trim_length_um: Spanned<f64>,
+    trim_fingers: Spanned<i64>,
+    trim_sink_width_um: Spanned<f64>,
+    trim_sink_length_um: Spanned<f64>,
+    divider_width_um: Spanned<f64>,
+    divider_top_length_um: Spanned<f64>,
+    divider_bottom_length_um: Spanned<f64>,
 }
 
 #[derive(Debug, Deserialize)]
@@ -181,6 +206,30 @@ pub struct PfdIntent {
     pub sync_width_um: f64,
 }
 
+/// Intent of charge pump CP1: its reference, pulsed sources, UP mirror and offset trim, all sg13_lv and rppd.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Cp1Intent {
+    pub reference_resistor_width_um: f64,
+    pub reference_resistor_length_um: f64,
+    pub reference_width_um: f64,
+    pub reference_fingers: u32,
+    pub source_width_um: f64,
+    pub source_length_um: f64,
+    pub source_fingers: u32,
+    pub switch_width_um: f64,
+    pub mirror_width_um: f64,
+    pub mirror_length_um: f64,
+    pub mirror_fingers: u32,
+    pub trim_width_um: f64,
+    pub trim_length_um: f64,
+    pub trim_fingers: u32,
+    pub trim_sink_width_um: f64,
+    pub trim_sink_length_um: f64,
+    pub divider_width_um: f64,
+    pub divider_top_length_um: f64,
+    pub divider_bottom_length_um: f64,
+}
+
 /// The whole design intent, checked for range.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Spec {
@@ -191,6 +240,7 @@ pub struct Spec {
     pub cml: CmlIntent,
     pub vcdl: VcdlIntent,
     pub pfd: PfdIntent,
+    pub cp1: Cp1Intent,
     pub cp1_ua: f64,
     pub integrator_r_mohm: f64,
     pub integrator_c_pf: f64,
@@ -199,6 +249,9 @@ pub struct Spec {
 
 /// Lowest core supply of the corners, where the tuning window is narrowest.
 const VDD_LOWEST_V: f64 = 1.08;
+
+/// Widest finger of an sg13_lv device that the kit's model covers.
+const LV_FINGER_WIDEST_UM: f64 = 10.0;
 
 /// Narrowest tuning window that the spec may ask for.
 const WINDOW_NARROWEST_V: f64 = 0.2;
@@ -323,6 +376,27 @@ pub fn parse(path: &Path, text: &str) -> Result<Spec> {
             reset_nmos_width_um: reader.range("pfd.reset_nmos_width_um", &raw.pfd.reset_nmos_width_um, 0.15, 10.0, "um")?,
             sync_width_um: reader.range("pfd.sync_width_um", &raw.pfd.sync_width_um, 0.15, 10.0, "um")?,
         },
+        cp1: Cp1Intent {
+            reference_resistor_width_um: reader.range("cp1.reference_resistor_width_um", &raw.cp1.reference_resistor_width_um, 0.5, 10.0, "um")?,
+            reference_resistor_length_um: reader.range("cp1.reference_resistor_length_um", &raw.cp1.reference_resistor_length_um, 0.5, 500.0, "um")?,
+            reference_width_um: reader.range("cp1.reference_width_um", &raw.cp1.reference_width_um, 0.15, 1000.0, "um")?,
+            reference_fingers: reader.count("cp1.reference_fingers", &raw.cp1.reference_fingers, 1, 100)?,
+            source_width_um: reader.range("cp1.source_width_um", &raw.cp1.source_width_um, 0.15, 1000.0, "um")?,
+            source_length_um: reader.range("cp1.source_length_um", &raw.cp1.source_length_um, 0.13, 10.0, "um")?,
+            source_fingers: reader.count("cp1.source_fingers", &raw.cp1.source_fingers, 1, 100)?,
+            switch_width_um: reader.range("cp1.switch_width_um", &raw.cp1.switch_width_um, 0.15, 10.0, "um")?,
+            mirror_width_um: reader.range("cp1.mirror_width_um", &raw.cp1.mirror_width_um, 0.15, 1000.0, "um")?,
+            mirror_length_um: reader.range("cp1.mirror_length_um", &raw.cp1.mirror_length_um, 0.13, 10.0, "um")?,
+            mirror_fingers: reader.count("cp1.mirror_fingers", &raw.cp1.mirror_fingers, 1, 100)?,
+            trim_width_um: reader.range("cp1.trim_width_um", &raw.cp1.trim_width_um, 0.15, 1000.0, "um")?,
+            trim_length_um: reader.range("cp1.trim_length_um", &raw.cp1.trim_length_um, 0.13, 10.0, "um")?,
+            trim_fingers: reader.count("cp1.trim_fingers", &raw.cp1.trim_fingers, 1, 100)?,
+            trim_sink_width_um: reader.range("cp1.trim_sink_width_um", &raw.cp1.trim_sink_width_um, 0.15, 10.0, "um")?,
+            trim_sink_length_um: reader.range("cp1.trim_sink_length_um", &raw.cp1.trim_sink_length_um, 0.13, 10.0, "um")?,
+            divider_width_um: reader.range("cp1.divider_width_um", &raw.cp1.divider_width_um, 0.5, 10.0, "um")?,
+            divider_top_length_um: reader.range("cp1.divider_top_length_um", &raw.cp1.divider_top_length_um, 0.5, 500.0, "um")?,
+            divider_bottom_length_um: reader.range("cp1.divider_bottom_length_um", &raw.cp1.divider_bottom_length_um, 0.5, 500.0, "um")?,
+        },
         cp1_ua: reader.range("charge_pump.cp1_ua", &raw.charge_pump.cp1_ua, 1.0, 5000.0, "uA")?,
         integrator_r_mohm: reader.range("integrator.r_mohm", &raw.integrator.r_mohm, 0.01, 100.0, "MOhm")?,
         integrator_c_pf: reader.range("integrator.c_pf", &raw.integrator.c_pf, 0.1, 500.0, "pF")?,
@@ -336,6 +410,16 @@ pub fn parse(path: &Path, text: &str) -> Result<Spec> {
             spec.vcdl.window_bottom_v,
             spec.vcdl.window_top_below_vdd_v
         ));
+    }
+    for (key, width, fingers, value) in [
+        ("cp1.reference_width_um", spec.cp1.reference_width_um, spec.cp1.reference_fingers, &raw.cp1.reference_width_um),
+        ("cp1.source_width_um", spec.cp1.source_width_um, spec.cp1.source_fingers, &raw.cp1.source_width_um),
+        ("cp1.mirror_width_um", spec.cp1.mirror_width_um, spec.cp1.mirror_fingers, &raw.cp1.mirror_width_um),
+        ("cp1.trim_width_um", spec.cp1.trim_width_um, spec.cp1.trim_fingers, &raw.cp1.trim_width_um),
+    ] {
+        if width / fingers as f64 > LV_FINGER_WIDEST_UM + 1e-9 {
+            return Err(anyhow!("{}:{}: key {key}: {width} um in {fingers} fingers is wider than {LV_FINGER_WIDEST_UM} um a finger", path.display(), line_of(text, value.span().start)));
+        }
     }
     if spec.lock_low_ghz >= spec.frequency_ghz || spec.lock_high_ghz <= spec.frequency_ghz {
         return Err(anyhow!(
@@ -467,6 +551,37 @@ mod tests {
         assert!(error_of(&text.replace("sync_width_um = 0.5", "")).contains("sync_width_um"));
         assert!(error_of(&text.replace("sync_width_um = 0.5", "sync_width_um = half")).starts_with("specs/fd.toml:"));
         assert!(error_of(&text.replace("[pfd]", "[pfd]\nreset_length_um = 0.13")).contains("reset_length_um"));
+    }
+
+    #[test]
+    fn cp1_keys_hold_their_ranges() {
+        let text = default_text();
+        let spec = parse(Path::new("specs/fd.toml"), &text).unwrap();
+        assert_eq!((spec.cp1.source_fingers, spec.cp1.trim_fingers, spec.cp1.switch_width_um), (16, 2, 6.0));
+        let table = text.lines().position(|line| line == "[cp1]").unwrap();
+        let line = text.lines().skip(table).position(|line| line.starts_with("switch_width_um")).unwrap() + table + 1;
+        let error = error_of(&text.replace("switch_width_um = 6", "switch_width_um = 10.005"));
+        assert!(error.contains(&format!("specs/fd.toml:{line}:")) && error.contains("cp1.switch_width_um"), "{error}");
+        assert!(parse(Path::new("x"), &text.replace("switch_width_um = 6", "switch_width_um = 10")).is_ok());
+        assert!(error_of(&text.replace("trim_sink_length_um = 2", "trim_sink_length_um = 0.125")).contains("cp1.trim_sink_length_um"));
+        assert!(parse(Path::new("x"), &text.replace("trim_sink_length_um = 2", "trim_sink_length_um = 0.13")).is_ok());
+        assert!(error_of(&text.replace("divider_width_um = 0.5", "divider_width_um = 0.495")).contains("cp1.divider_width_um"));
+        assert!(error_of(&text.replace("divider_top_length_um = 51.5", "divider_top_length_um = 51.502")).contains("grid"));
+        assert!(error_of(&text.replace("mirror_fingers = 8", "mirror_fingers = 0")).contains("cp1.mirror_fingers"));
+        assert!(error_of(&text.replace("mirror_fingers = 8", "")).contains("mirror_fingers"));
+        assert!(error_of(&text.replace("mirror_fingers = 8", "mirror_fingers = eight")).starts_with("specs/fd.toml:"));
+        assert!(error_of(&text.replace("[cp1]", "[cp1]\nswitch_length_um = 0.13")).contains("switch_length_um"));
+    }
+
+    #[test]
+    fn cp1_fingers_stay_within_the_model() {
+        let text = default_text();
+        let line = text.lines().position(|line| line.starts_with("trim_width_um")).unwrap() + 1;
+        let error = error_of(&text.replace("trim_fingers = 2", "trim_fingers = 1"));
+        assert!(error.contains(&format!("specs/fd.toml:{line}:")) && error.contains("cp1.trim_width_um") && error.contains("finger"), "{error}");
+        assert!(parse(Path::new("x"), &text.replace("trim_width_um = 14", "trim_width_um = 10").replace("trim_fingers = 2", "trim_fingers = 1")).is_ok());
+        assert!(error_of(&text.replace("trim_width_um = 14", "trim_width_um = 10.005").replace("trim_fingers = 2", "trim_fingers = 1")).contains("cp1.trim_width_um"));
+        assert!(error_of(&text.replace("source_fingers = 16", "source_fingers = 12")).contains("cp1.source_width_um"));
     }
 
     #[test]

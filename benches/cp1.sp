@@ -1,0 +1,329 @@
+* cp1 testbench: UP and DN currents, and the reach of the offset trim against what it must cancel
+.param up_low=0 up_high=0 dn_low=0 dn_high=0 vtrim=0.6 t_rst=60p
+
+* drive the pump with ideal pulses of t_rst at half height and hold cpout at VCM, so its average current is read directly
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vup up 0 pulse({up_low} {up_high} 100p 10p 10p {t_rst-10p} 800p)
+Vdn dn 0 pulse({dn_low} {dn_high} 100p 10p 10p {t_rst-10p} 800p)
+Vtrim vint 0 {vtrim}
+Vout cpout 0 0.6
+Xdut up dn vint cpout vdd vss cp1
+
+* report the temperature as a node, so the control section can pick the corner's reset delay
+Bcelsius celsius 0 v=temper
+
+.control
+* take t_rst from the supply and temperature of the corner (pfd bench, rounded)
+op
+let supply = v(vdd)
+let hot = v(celsius) gt 76
+let cold = v(celsius) lt -6
+let width = 60p
+if supply lt 1.14
+  let width = 75p+15p*hot
+end
+if supply gt 1.26
+  let width = 55p-15p*cold
+end
+let t_rst_ps = width*1e12
+print t_rst_ps
+set width = "$&width"
+set supply = "$&supply"
+
+* measure each source with its switch held on, less the trim's current
+let idle = i(vout)
+set idle = "$&idle"
+alterparam up_low = $supply
+alterparam up_high = $supply
+reset
+op
+let idle = $idle
+let iup_ua = (i(vout)-idle)*1e6
+set iup = "$&iup_ua"
+print iup_ua
+alterparam up_low = 0
+alterparam up_high = 0
+alterparam dn_low = $supply
+alterparam dn_high = $supply
+reset
+op
+let idle = $idle
+let idn_ua = (idle-i(vout))*1e6
+set idn = "$&idn_ua"
+print idn_ua
+
+* sweep vint across the integrator's output range with both switches off
+let supply = $supply
+let low = 0.1
+let high = supply-0.1
+set low = "$&low"
+set high = "$&high"
+alterparam dn_low = 0
+alterparam dn_high = 0
+reset
+dc Vtrim $low $high 0.01
+let idle_low = i(vout)[0]
+let idle_high = i(vout)[length(i(vout))-1]
+set idle_low = "$&idle_low"
+set idle_high = "$&idle_high"
+set sweep = "$curplot"
+
+* run both pulses in lock at each end of the range, averaged over three whole cycles after three settle
+alterparam up_high = $supply
+alterparam dn_high = $supply
+alterparam t_rst = $width
+alterparam vtrim = $low
+reset
+tran 2p 5.7n
+meas tran average avg i(vout) from=3.3n to=5.7n
+let trim_low_ua = average*1e6
+set trimlow = "$&trim_low_ua"
+print trim_low_ua
+* levsize: lv_span_now xdut cp1
+set span_low = "$&lv_span_now"
+alterparam vtrim = $high
+reset
+tran 2p 5.7n
+meas tran average avg i(vout) from=3.3n to=5.7n
+let trim_high_ua = average*1e6
+set trimhigh = "$&trim_high_ua"
+print trim_high_ua
+* levsize: lv_span_now xdut cp1
+set span_high = "$&lv_span_now"
+
+* check the sense: the current out of cpout must fall as vint falls
+let lower = $trimlow
+let upper = $trimhigh
+let trim_sense = 1
+if lower gt upper
+  let trim_sense = -1
+end
+print trim_sense
+
+* take the reach as the smaller swing from the balance point, where the average current is zero
+let trim_reach_ua = upper
+if -lower lt upper
+  let trim_reach_ua = -lower
+end
+set reach = "$&trim_reach_ua"
+
+* find the balance point on the idle sweep, shifted by the pulses' own average
+let idle_low = $idle_low
+let idle_high = $idle_high
+let gated = (lower*1e-6-idle_low+upper*1e-6-idle_high)/2
+let target = -gated
+set target = "$&target"
+let gated_ua = gated*1e6
+print gated_ua
+setplot $sweep
+meas dc vint_balance_v find v(vint) when i(vout)=$target
+let slope = deriv(i(vout))
+meas dc slope_at find slope at=$&vint_balance_v
+let trim_gm_us = slope_at*1e6
+print vint_balance_v trim_gm_us
+set balance = "$&vint_balance_v"
+
+* run both pulses at the balance point, where the average current should be near zero
+alterparam vtrim = $balance
+reset
+op
+let idle = i(vout)
+set idle = "$&idle"
+tran 2p 5.7n
+meas tran average avg i(vout) from=3.3n to=5.7n
+let balance_error_ua = average*1e6
+print balance_error_ua
+set base = "$&average"
+* levsize: lv_span_now xdut cp1
+
+* take the largest voltage across two terminals of any lv device over the three runs in lock
+let lv_span_v = lv_span_now
+if $span_low gt lv_span_v
+  let lv_span_v = $span_low
+end
+if $span_high gt lv_span_v
+  let lv_span_v = $span_high
+end
+let lv_over_vdd_mv = (lv_span_v-$supply)*1000
+print lv_span_v lv_over_vdd_mv
+
+* shift each device by one sigma of the kit's local variation and add up the squared changes of the average
+* The lv MOS take delvto_mm (3.9 and 2.2 mV um), factuo_mm (0.5 and 0.33 % um) and dl_mm (2 nm); the width's
+* 4 nm is left out, because the narrowest device here is several micrometres wide. rppd takes smm_rsh (1.5 % um).
+* The pulsed parts are run in the transient, and the trim, which carries no pulse, in the operating point.
+set variance = 0
+foreach device xmr xmd xsd xmu xsu
+  let length = @n.xdut.{$device}.nsg13_lv_nmos[l]
+  let area = @n.xdut.{$device}.nsg13_lv_nmos[w]*length*1e12
+  let shift = 0.0039/sqrt(area)
+  let factor = 1+0.005/sqrt(area)
+  let longer = length+2n
+  set shift = "$&shift"
+  set factor = "$&factor"
+  set longer = "$&longer"
+  set length = "$&length"
+  alter @n.xdut.{$device}.nsg13_lv_nmos[delvto] = $shift
+  tran 2p 5.7n
+  meas tran average avg i(vout) from=3.3n to=5.7n
+  let base = $base
+  let total = $variance+(average-base)^2
+  set variance = "$&total"
+  alter @n.xdut.{$device}.nsg13_lv_nmos[delvto] = 0
+  alter @n.xdut.{$device}.nsg13_lv_nmos[factuo] = $factor
+  tran 2p 5.7n
+  meas tran average avg i(vout) from=3.3n to=5.7n
+  let base = $base
+  let total = $variance+(average-base)^2
+  set variance = "$&total"
+  alter @n.xdut.{$device}.nsg13_lv_nmos[factuo] = 1
+  alter @n.xdut.{$device}.nsg13_lv_nmos[l] = $longer
+  tran 2p 5.7n
+  meas tran average avg i(vout) from=3.3n to=5.7n
+  let base = $base
+  let total = $variance+(average-base)^2
+  set variance = "$&total"
+  alter @n.xdut.{$device}.nsg13_lv_nmos[l] = $length
+end
+foreach device xpd xpo
+  let length = @n.xdut.{$device}.nsg13_lv_pmos[l]
+  let area = @n.xdut.{$device}.nsg13_lv_pmos[w]*length*1e12
+  let shift = 0.0022/sqrt(area)
+  let factor = 1+0.0033/sqrt(area)
+  let longer = length+2n
+  set shift = "$&shift"
+  set factor = "$&factor"
+  set longer = "$&longer"
+  set length = "$&length"
+  alter @n.xdut.{$device}.nsg13_lv_pmos[delvto] = $shift
+  tran 2p 5.7n
+  meas tran average avg i(vout) from=3.3n to=5.7n
+  let base = $base
+  let total = $variance+(average-base)^2
+  set variance = "$&total"
+  alter @n.xdut.{$device}.nsg13_lv_pmos[delvto] = 0
+  alter @n.xdut.{$device}.nsg13_lv_pmos[factuo] = $factor
+  tran 2p 5.7n
+  meas tran average avg i(vout) from=3.3n to=5.7n
+  let base = $base
+  let total = $variance+(average-base)^2
+  set variance = "$&total"
+  alter @n.xdut.{$device}.nsg13_lv_pmos[factuo] = 1
+  alter @n.xdut.{$device}.nsg13_lv_pmos[l] = $longer
+  tran 2p 5.7n
+  meas tran average avg i(vout) from=3.3n to=5.7n
+  let base = $base
+  let total = $variance+(average-base)^2
+  set variance = "$&total"
+  alter @n.xdut.{$device}.nsg13_lv_pmos[l] = $length
+end
+foreach device xr0
+  let width = @n.xdut.{$device}.nr1[w]
+  let narrower = width/(1+0.015/sqrt(width*@n.xdut.{$device}.nr1[l]*1e12))
+  set width = "$&width"
+  set narrower = "$&narrower"
+  alter @n.xdut.{$device}.nr1[w] = $narrower
+  tran 2p 5.7n
+  meas tran average avg i(vout) from=3.3n to=5.7n
+  let base = $base
+  let total = $variance+(average-base)^2
+  set variance = "$&total"
+  alter @n.xdut.{$device}.nr1[w] = $width
+end
+foreach device xnt xnk
+  let length = @n.xdut.{$device}.nsg13_lv_nmos[l]
+  let area = @n.xdut.{$device}.nsg13_lv_nmos[w]*length*1e12
+  let shift = 0.0039/sqrt(area)
+  let factor = 1+0.005/sqrt(area)
+  let longer = length+2n
+  set shift = "$&shift"
+  set factor = "$&factor"
+  set longer = "$&longer"
+  set length = "$&length"
+  alter @n.xdut.{$device}.nsg13_lv_nmos[delvto] = $shift
+  op
+  let average = i(vout)
+  let base = $idle
+  let total = $variance+(average-base)^2
+  set variance = "$&total"
+  alter @n.xdut.{$device}.nsg13_lv_nmos[delvto] = 0
+  alter @n.xdut.{$device}.nsg13_lv_nmos[factuo] = $factor
+  op
+  let average = i(vout)
+  let base = $idle
+  let total = $variance+(average-base)^2
+  set variance = "$&total"
+  alter @n.xdut.{$device}.nsg13_lv_nmos[factuo] = 1
+  alter @n.xdut.{$device}.nsg13_lv_nmos[l] = $longer
+  op
+  let average = i(vout)
+  let base = $idle
+  let total = $variance+(average-base)^2
+  set variance = "$&total"
+  alter @n.xdut.{$device}.nsg13_lv_nmos[l] = $length
+end
+foreach device xpb xpt
+  let length = @n.xdut.{$device}.nsg13_lv_pmos[l]
+  let area = @n.xdut.{$device}.nsg13_lv_pmos[w]*length*1e12
+  let shift = 0.0022/sqrt(area)
+  let factor = 1+0.0033/sqrt(area)
+  let longer = length+2n
+  set shift = "$&shift"
+  set factor = "$&factor"
+  set longer = "$&longer"
+  set length = "$&length"
+  alter @n.xdut.{$device}.nsg13_lv_pmos[delvto] = $shift
+  op
+  let average = i(vout)
+  let base = $idle
+  let total = $variance+(average-base)^2
+  set variance = "$&total"
+  alter @n.xdut.{$device}.nsg13_lv_pmos[delvto] = 0
+  alter @n.xdut.{$device}.nsg13_lv_pmos[factuo] = $factor
+  op
+  let average = i(vout)
+  let base = $idle
+  let total = $variance+(average-base)^2
+  set variance = "$&total"
+  alter @n.xdut.{$device}.nsg13_lv_pmos[factuo] = 1
+  alter @n.xdut.{$device}.nsg13_lv_pmos[l] = $longer
+  op
+  let average = i(vout)
+  let base = $idle
+  let total = $variance+(average-base)^2
+  set variance = "$&total"
+  alter @n.xdut.{$device}.nsg13_lv_pmos[l] = $length
+end
+foreach device xr1 xr2
+  let width = @n.xdut.{$device}.nr1[w]
+  let narrower = width/(1+0.015/sqrt(width*@n.xdut.{$device}.nr1[l]*1e12))
+  set width = "$&width"
+  set narrower = "$&narrower"
+  alter @n.xdut.{$device}.nr1[w] = $narrower
+  op
+  let average = i(vout)
+  let base = $idle
+  let total = $variance+(average-base)^2
+  set variance = "$&total"
+  alter @n.xdut.{$device}.nr1[w] = $width
+end
+let variance = $variance
+let imbalance_3sigma_ua = 3*sqrt(variance)*1e6
+let pump = $iup
+let dn_pump = $idn
+if dn_pump gt pump
+  let pump = dn_pump
+end
+
+* add the DLL's 5 ps residual on the pump and the OTA's offset of 3 x 2.4 mV over R1 of 1 kOhm
+let dll_residual_ua = pump*5p/800p
+let trim_need_ua = dll_residual_ua+imbalance_3sigma_ua+7.2
+let trim_reach_ratio = $reach/trim_need_ua
+let trim_reach_ua = $reach
+print imbalance_3sigma_ua dll_residual_ua trim_need_ua trim_reach_ua trim_reach_ratio
+
+* print the equation count and the CPU time of the whole run, which this ngspice build can't report itself
+rusage equations
+shell sh $ROOT/scripts/ngspice_cpu
+.endc
+.end

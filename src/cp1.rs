@@ -1,0 +1,137 @@
+// Charge pump CP1
+
+use crate::circuit::Cell;
+use crate::devices::{limits, Device, Mos, Rppd, GRID_NM};
+use crate::spec::Spec;
+use anyhow::Result;
+
+/// Ports of the cell, in the order of its subcircuit.
+pub const PORTS: [&str; 6] = ["up", "dn", "vint", "cpout", "vdd", "vss"];
+
+fn nanometres(micrometres: f64) -> i64 {
+    (micrometres * 1000.0 / GRID_NM as f64).round() as i64 * GRID_NM
+}
+
+/// CP1: pulsed UP and DN copies of an rppd reference, and an ungated trim that sinks more from cpout as vint falls.
+pub fn cp1(spec: &Spec) -> Result<Cell> {
+    let intent = &spec.cp1;
+    let nmos = |width_um: f64, length_um: f64, fingers: u32| -> Result<Device> { Ok(Device::Mos(Mos::lv_nmos(nanometres(width_um), nanometres(length_um), fingers)?)) };
+    let pmos = |width_um: f64, length_um: f64, fingers: u32| -> Result<Device> { Ok(Device::Mos(Mos::lv_pmos(nanometres(width_um), nanometres(length_um), fingers)?)) };
+    let rppd = |width_um: f64, length_um: f64| -> Result<Device> { Ok(Device::Res(Rppd::new(nanometres(width_um), nanometres(length_um))?)) };
+    let switch_length_um = limits::LV_L_MIN_NM as f64 / 1000.0;
+    let mut cell = Cell::new("cp1", &PORTS);
+
+    // Set the reference
+    cell.add("XR0", rppd(intent.reference_resistor_width_um, intent.reference_resistor_length_um)?, &["vdd", "vbn", "vss"])?;
+    cell.add("XMR", nmos(intent.reference_width_um, intent.source_length_um, intent.reference_fingers)?, &["vbn", "vbn", "vss", "vss"])?;
+
+    // Switch DN straight onto cpout
+    let source = nmos(intent.source_width_um, intent.source_length_um, intent.source_fingers)?;
+    let switch = nmos(intent.switch_width_um, switch_length_um, 1)?;
+    cell.add("XMD", source, &["xd", "vbn", "vss", "vss"])?;
+    cell.add("XSD", switch, &["cpout", "dn", "xd", "vss"])?;
+
+    // Switch UP the same way and turn it round in a PMOS mirror
+    // The mirror drops into weak inversion between pulses, but it returns every cycle's charge, so the average holds.
+    let mirror = pmos(intent.mirror_width_um, intent.mirror_length_um, intent.mirror_fingers)?;
+    cell.add("XMU", source, &["xu", "vbn", "vss", "vss"])?;
+    cell.add("XSU", switch, &["pu", "up", "xu", "vss"])?;
+    cell.add("XPD", mirror, &["pu", "pu", "vdd", "vdd"])?;
+    cell.add("XPO", mirror, &["cpout", "pu", "vdd", "vdd"])?;
+
+    // Balance the trim against a standing source on the divider tap
+    let trim = pmos(intent.trim_width_um, intent.trim_length_um, intent.trim_fingers)?;
+    let sink = nmos(intent.trim_sink_width_um, intent.trim_sink_length_um, 1)?;
+    cell.add("XR1", rppd(intent.divider_width_um, intent.divider_top_length_um)?, &["vdd", "vref", "vss"])?;
+    cell.add("XR2", rppd(intent.divider_width_um, intent.divider_bottom_length_um)?, &["vref", "vss", "vss"])?;
+    cell.add("XPB", trim, &["cpout", "vref", "vdd", "vdd"])?;
+    cell.add("XPT", trim, &["nt", "vint", "vdd", "vdd"])?;
+    cell.add("XNT", sink, &["nt", "nt", "vss", "vss"])?;
+    cell.add("XNK", sink, &["cpout", "nt", "vss", "vss"])?;
+    cell.check_wiring()?;
+    Ok(cell)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::devices::MosKind;
+    use std::path::Path;
+
+    fn spec() -> Spec {
+        crate::spec::load(Path::new(concat!(env!("CARGO_MANIFEST_DIR"), "/specs/fd.toml"))).unwrap()
+    }
+
+    fn device(cell: &Cell, name: &str) -> Device {
+        cell.instance(name).unwrap_or_else(|| panic!("no {name}")).device
+    }
+
+    #[test]
+    fn holds_only_lv_devices_and_rppd() {
+        let cell = cp1(&spec()).unwrap();
+        assert_eq!(cell.ports, PORTS);
+        assert_eq!(cell.instances.len(), 14);
+        for instance in &cell.instances {
+            match instance.device {
+                Device::Mos(mos) => assert!(matches!(mos.kind(), MosKind::LvNmos | MosKind::LvPmos), "{}", instance.name),
+                Device::Res(_) => assert!(["XR0", "XR1", "XR2"].contains(&instance.name.as_str()), "{}", instance.name),
+                _ => panic!("{} is neither an lv MOSFET nor an rppd", instance.name),
+            }
+        }
+    }
+
+    #[test]
+    fn both_inputs_see_the_same_switch() {
+        let cell = cp1(&spec()).unwrap();
+        assert_eq!(cell.instance("XSD").unwrap().nets, ["cpout", "dn", "xd", "vss"]);
+        assert_eq!(cell.instance("XSU").unwrap().nets, ["pu", "up", "xu", "vss"]);
+        assert_eq!(device(&cell, "XSD"), device(&cell, "XSU"));
+        let Device::Mos(switch) = device(&cell, "XSD") else { panic!("XSD is no MOSFET") };
+        assert_eq!((switch.length_nm(), switch.width_nm()), (limits::LV_L_MIN_NM, 6_000));
+
+        // Check that the sources copy the reference at its length, eight times over
+        let Device::Mos(reference) = device(&cell, "XMR") else { panic!("XMR is no MOSFET") };
+        for name in ["XMD", "XMU"] {
+            let Device::Mos(source) = device(&cell, name) else { panic!("{name} is no MOSFET") };
+            assert_eq!(source.length_nm(), reference.length_nm(), "{name}");
+            assert_eq!(source.width_nm(), 8 * reference.width_nm(), "{name}");
+        }
+    }
+
+    #[test]
+    fn trim_sinks_more_as_vint_falls() {
+        let cell = cp1(&spec()).unwrap();
+        assert_eq!(cell.instance("XPT").unwrap().nets, ["nt", "vint", "vdd", "vdd"]);
+        assert_eq!(cell.instance("XNT").unwrap().nets, ["nt", "nt", "vss", "vss"]);
+        assert_eq!(cell.instance("XNK").unwrap().nets, ["cpout", "nt", "vss", "vss"]);
+        assert_eq!(cell.instance("XPB").unwrap().nets, ["cpout", "vref", "vdd", "vdd"]);
+        assert_eq!(device(&cell, "XPT"), device(&cell, "XPB"));
+        let Device::Res(top) = device(&cell, "XR1") else { panic!("XR1 is no rppd") };
+        let Device::Res(bottom) = device(&cell, "XR2") else { panic!("XR2 is no rppd") };
+        let tap = bottom.length_nm() as f64 / (top.length_nm() + bottom.length_nm()) as f64;
+        println!("divider tap at {tap:.3} of vdd");
+        assert!(tap > 0.25 && tap < 0.45, "{tap}");
+    }
+
+    #[test]
+    fn illegal_size_fails() {
+        let mut intent = spec();
+        intent.cp1.switch_width_um = 0.1;
+        assert!(cp1(&intent).unwrap_err().to_string().contains("sg13_lv_nmos"));
+        let mut intent = spec();
+        intent.cp1.divider_width_um = 0.4;
+        assert!(cp1(&intent).unwrap_err().to_string().contains("rppd"));
+    }
+
+    #[test]
+    fn bench_shifts_every_device() {
+        let bench = std::fs::read_to_string(concat!(env!("CARGO_MANIFEST_DIR"), "/benches/cp1.sp")).unwrap();
+        let shifted: Vec<&str> = bench.lines().filter_map(|line| line.strip_prefix("foreach device ")).flat_map(str::split_whitespace).collect();
+        let cell = cp1(&spec()).unwrap();
+        for instance in &cell.instances {
+            assert_eq!(shifted.iter().filter(|name| **name == instance.name.to_lowercase()).count(), 1, "{} is shifted once in the mismatch runs", instance.name);
+        }
+        assert_eq!(shifted.len(), cell.instances.len());
+        assert!(bench.contains("Xdut up dn vint cpout vdd vss cp1\n"));
+    }
+}

@@ -1,0 +1,178 @@
+// Proof of CP1 and its offset trim against ngspice
+
+use anyhow::{anyhow, bail, Result};
+use levsize::circuit::Cell;
+use levsize::corners::{self, Corner};
+use levsize::design::Design;
+use levsize::{bench, netlist, sim, sizing, spec};
+use std::io::Write;
+use std::path::Path;
+
+/// Least reach over need that R9 allows.
+const REACH_RATIO_MIN: f64 = 2.0;
+
+/// Largest excess over vdd across two terminals of an lv device, above the solver's own error.
+const LV_OVER_VDD_MV: f64 = 1.0;
+
+/// Samples and seed of the mismatch Monte Carlo.
+const SAMPLES: usize = 40;
+const SEED: u64 = 7;
+
+const FIGURES: [&str; 14] = [
+    "t_rst_ps",
+    "iup_ua",
+    "idn_ua",
+    "trim_low_ua",
+    "trim_high_ua",
+    "trim_sense",
+    "vint_balance_v",
+    "trim_gm_us",
+    "balance_error_ua",
+    "lv_over_vdd_mv",
+    "imbalance_3sigma_ua",
+    "trim_need_ua",
+    "trim_reach_ua",
+    "trim_reach_ratio",
+];
+
+fn progress(line: &str) {
+    writeln!(std::io::stderr(), "proof_cp1: {line}").ok();
+}
+
+fn root(path: &str) -> std::path::PathBuf {
+    Path::new(env!("CARGO_MANIFEST_DIR")).join(path)
+}
+
+fn sized() -> Result<(Design, Vec<Corner>, f64)> {
+    let intent = spec::load(&root("specs/fd.toml"))?;
+    let all = corners::load(&root("signoff/fd.limits.toml"))?;
+    Ok((sizing::size(&intent, &all)?, all, intent.cp1_ua))
+}
+
+/// Run the bench on one version of the cell at one corner.
+fn run(design: &Design, cell: &Cell, corner: &Corner) -> Result<sim::Outcome> {
+    let template = std::fs::read_to_string(root("benches/cp1.sp"))?;
+    let rendered = bench::render(&template, design)?;
+    sim::run(&rendered, corner, &[netlist::subcircuit(cell)], &FIGURES)
+}
+
+fn cp1_of(design: &Design) -> Result<Cell> {
+    design.cell("cp1").cloned().ok_or_else(|| anyhow!("the design holds no cp1"))
+}
+
+/// Every corner must show the right sense, a balance point, lv devices within vdd and twice the reach it needs.
+#[test]
+fn trim_reaches_twice_its_need_at_every_corner() -> Result<()> {
+    let (design, all, cp1_ua) = sized()?;
+    let cell = cp1_of(&design)?;
+    let mut failures = Vec::new();
+    for corner in &all {
+        let outcome = run(&design, &cell, corner)?;
+        let figure = |name: &str| outcome.figure(name).unwrap_or(f64::NAN);
+        progress(&format!(
+            "{}: t_rst {:.0} ps, iup {:.1} uA, idn {:.1} uA, trim {:.1} to {:.1} uA, balance at {:.3} V ({:.2} uA left), gm {:.0} uS, imbalance {:.2} uA, need {:.2} uA, reach {:.1} uA, ratio {:.2}, lv over vdd {:.4} mV ({:.1} CPU-s, {} equations)",
+            corner.name,
+            figure("t_rst_ps"),
+            figure("iup_ua"),
+            figure("idn_ua"),
+            figure("trim_low_ua"),
+            figure("trim_high_ua"),
+            figure("vint_balance_v"),
+            figure("balance_error_ua"),
+            figure("trim_gm_us"),
+            figure("imbalance_3sigma_ua"),
+            figure("trim_need_ua"),
+            figure("trim_reach_ua"),
+            figure("trim_reach_ratio"),
+            figure("lv_over_vdd_mv"),
+            outcome.cpu_s,
+            outcome.equations
+        ));
+        if figure("trim_sense") != 1.0 {
+            failures.push(format!("{}: the trim has the wrong sense", corner.name));
+        }
+        if !(figure("trim_reach_ratio") >= REACH_RATIO_MIN) {
+            failures.push(format!("{}: reach over need is {:.2}, under {REACH_RATIO_MIN}", corner.name, figure("trim_reach_ratio")));
+        }
+        if !(figure("balance_error_ua").abs() < 1.0) {
+            failures.push(format!("{}: the balance point leaves {:.2} uA", corner.name, figure("balance_error_ua")));
+        }
+        if !(figure("lv_over_vdd_mv") <= LV_OVER_VDD_MV) {
+            failures.push(format!("{}: an lv device sees {:.1} mV more than vdd", corner.name, figure("lv_over_vdd_mv")));
+        }
+
+        // Hold the pulsed currents near the spec at typical, so a mirror off by a factor of two fails
+        if corner.name == "tt" {
+            for name in ["iup_ua", "idn_ua"] {
+                if !((figure(name) / cp1_ua - 1.0).abs() < 0.05) {
+                    failures.push(format!("tt: {name} is {:.1} uA against {cp1_ua} uA", figure(name)));
+                }
+            }
+        }
+    }
+    if !failures.is_empty() {
+        bail!("{}", failures.join("; "));
+    }
+    Ok(())
+}
+
+/// A trim wired the wrong way round must read as the wrong sense with no reach.
+#[test]
+fn swapped_trim_shows_the_wrong_sense() -> Result<()> {
+    let (design, all, _) = sized()?;
+    let typical = corners::select(&all, "tt")?.remove(0);
+
+    // Deliberate test bug: the trim's gate and the standing source's gate trade places in a copy of the cell.
+    let mut swapped = cp1_of(&design)?;
+    for instance in &mut swapped.instances {
+        match instance.name.as_str() {
+            "XPT" => instance.nets[1] = "vref".into(),
+            "XPB" => instance.nets[1] = "vint".into(),
+            _ => {}
+        }
+    }
+    let outcome = run(&design, &swapped, &typical)?;
+    let (sense, reach) = (outcome.figure("trim_sense")?, outcome.figure("trim_reach_ua")?);
+    progress(&format!("swapped trim at tt: sense {sense}, reach {reach:.1} uA"));
+    if sense != -1.0 || reach >= 0.0 {
+        bail!("the swapped trim reads sense {sense} and reach {reach} uA, so the bench would pass it");
+    }
+    Ok(())
+}
+
+/// The bench's linearised mismatch estimate must agree with a Monte Carlo of the kit's mismatch models at typical.
+#[test]
+fn imbalance_matches_a_monte_carlo() -> Result<()> {
+    let (design, all, _) = sized()?;
+    let cell = cp1_of(&design)?;
+    let typical = corners::select(&all, "tt")?.remove(0);
+    let outcome = run(&design, &cell, &typical)?;
+    let (estimate, balance, width) = (outcome.figure("imbalance_3sigma_ua")?, outcome.figure("vint_balance_v")?, outcome.figure("t_rst_ps")?);
+
+    // Run the pulses in lock at the balance point with every device drawn from the mismatch models
+    let mismatch = Corner { process: format!("{}_mismatch", typical.process), res: format!("{}_mismatch", typical.res), ..typical.clone() };
+    let deck = format!(
+        "* cp1 mismatch monte carlo\n\
+Vdd vdd 0 {{vdd}}\nVss vss 0 0\n\
+Vup up 0 pulse(0 {{vdd}} 100p 10p 10p {pulse}p 800p)\n\
+Vdn dn 0 pulse(0 {{vdd}} 100p 10p 10p {pulse}p 800p)\n\
+Vtrim vint 0 {balance}\nVout cpout 0 0.6\n\
+Xdut up dn vint cpout vdd vss cp1\n\
+.control\nsetseed {SEED}\nlet samples = vector({SAMPLES})\nlet index = 0\n\
+while index lt {SAMPLES}\n  reset\n  tran 2p 5.7n\n  meas tran average avg i(vout) from=3.3n to=5.7n\n\
+  let samples[index] = average*1e6\n  let index = index+1\nend\n\
+let spread = sqrt(mean((samples-mean(samples))^2))\nlet monte_carlo_3sigma_ua = 3*spread\nprint monte_carlo_3sigma_ua\n\
+rusage equations\nshell sh $ROOT/scripts/ngspice_cpu\n.endc\n.end\n",
+        pulse = width - 10.0
+    );
+    let sampled = sim::run(&deck, &mismatch, &[netlist::subcircuit(&cell)], &["monte_carlo_3sigma_ua"])?;
+    let monte_carlo = sampled.figure("monte_carlo_3sigma_ua")?;
+    progress(&format!("imbalance at 3 sigma, tt: bench {estimate:.2} uA, Monte Carlo of {SAMPLES} with seed {SEED} {monte_carlo:.2} uA ({:.1} CPU-s)", sampled.cpu_s));
+
+    // Allow for the spread of a 40-sample sigma, which still catches a factor of two
+    let ratio = estimate / monte_carlo;
+    if !(0.7..=1.4).contains(&ratio) {
+        bail!("the bench gives {estimate:.2} uA at 3 sigma against {monte_carlo:.2} uA from the Monte Carlo (ratio {ratio:.2})");
+    }
+    Ok(())
+}
