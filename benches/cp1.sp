@@ -133,7 +133,9 @@ set idle = "$&idle"
 tran 2p 5.7n
 meas tran average avg i(vout) from=3.3n to=5.7n
 let balance_error_ua = average*1e6
-print balance_error_ua
+meas tran drawn avg i(vdd) from=3.3n to=5.7n
+let supply_ua = -drawn*1e6
+print balance_error_ua supply_ua
 set base = "$&average"
 * levsize: lv_span_now xdut cp1
 
