@@ -1,5 +1,5 @@
 * cp1 testbench: UP and DN currents, and the reach of the offset trim against what it must cancel
-.param up_low=0 up_high=0 dn_low=0 dn_high=0 vtrim=0.6 t_rst=60p
+.param up_low=0 up_high=0 dn_low=0 dn_high=0 vtrim=0.6 t_rst=60p shifts=1
 
 * drive the pump with ideal pulses of t_rst at half height and hold cpout at VCM, so its average current is read directly
 Vdd vdd 0 {vdd}
@@ -10,8 +10,9 @@ Vtrim vint 0 {vtrim}
 Vout cpout 0 0.6
 Xdut up dn vint cpout vdd vss cp1
 
-* report the temperature as a node, so the control section can pick the corner's reset delay
+* report the temperature and the shifts parameter as nodes, so the control section can read them
 Bcelsius celsius 0 v=temper
+Bshifts shifts 0 v={shifts}
 
 .control
 * take t_rst from the supply and temperature of the corner (pfd bench, rounded)
@@ -30,6 +31,8 @@ let t_rst_ps = width*1e12
 print t_rst_ps
 set width = "$&width"
 set supply = "$&supply"
+let shifting = v(shifts)
+set shifting = "$&shifting"
 
 * measure each source with its switch held on, less the trim's current
 let idle = i(vout)
@@ -154,160 +157,163 @@ print lv_span_v lv_over_vdd_mv
 * The lv MOS take delvto_mm (3.9 and 2.2 mV um), factuo_mm (0.5 and 0.33 % um) and dl_mm (2 nm); the width's
 * 4 nm is left out, because the narrowest device here is several micrometres wide. rppd takes smm_rsh (1.5 % um).
 * The pulsed parts are run in the transient, and the trim, which carries no pulse, in the operating point.
+* An extracted netlist renumbers its devices, so it runs with shifts = 0 and takes its imbalance from mismatch samples.
 set variance = 0
-foreach device xmr xmd xsd xmu xsu
-  let length = @n.xdut.{$device}.nsg13_lv_nmos[l]
-  let area = @n.xdut.{$device}.nsg13_lv_nmos[w]*length*1e12
-  let shift = 0.0039/sqrt(area)
-  let factor = 1+0.005/sqrt(area)
-  let longer = length+2n
-  set shift = "$&shift"
-  set factor = "$&factor"
-  set longer = "$&longer"
-  set length = "$&length"
-  alter @n.xdut.{$device}.nsg13_lv_nmos[delvto] = $shift
-  tran 2p 5.7n
-  meas tran average avg i(vout) from=3.3n to=5.7n
-  let base = $base
-  let total = $variance+(average-base)^2
-  set variance = "$&total"
-  alter @n.xdut.{$device}.nsg13_lv_nmos[delvto] = 0
-  alter @n.xdut.{$device}.nsg13_lv_nmos[factuo] = $factor
-  tran 2p 5.7n
-  meas tran average avg i(vout) from=3.3n to=5.7n
-  let base = $base
-  let total = $variance+(average-base)^2
-  set variance = "$&total"
-  alter @n.xdut.{$device}.nsg13_lv_nmos[factuo] = 1
-  alter @n.xdut.{$device}.nsg13_lv_nmos[l] = $longer
-  tran 2p 5.7n
-  meas tran average avg i(vout) from=3.3n to=5.7n
-  let base = $base
-  let total = $variance+(average-base)^2
-  set variance = "$&total"
-  alter @n.xdut.{$device}.nsg13_lv_nmos[l] = $length
-end
-foreach device xpd xpo
-  let length = @n.xdut.{$device}.nsg13_lv_pmos[l]
-  let area = @n.xdut.{$device}.nsg13_lv_pmos[w]*length*1e12
-  let shift = 0.0022/sqrt(area)
-  let factor = 1+0.0033/sqrt(area)
-  let longer = length+2n
-  set shift = "$&shift"
-  set factor = "$&factor"
-  set longer = "$&longer"
-  set length = "$&length"
-  alter @n.xdut.{$device}.nsg13_lv_pmos[delvto] = $shift
-  tran 2p 5.7n
-  meas tran average avg i(vout) from=3.3n to=5.7n
-  let base = $base
-  let total = $variance+(average-base)^2
-  set variance = "$&total"
-  alter @n.xdut.{$device}.nsg13_lv_pmos[delvto] = 0
-  alter @n.xdut.{$device}.nsg13_lv_pmos[factuo] = $factor
-  tran 2p 5.7n
-  meas tran average avg i(vout) from=3.3n to=5.7n
-  let base = $base
-  let total = $variance+(average-base)^2
-  set variance = "$&total"
-  alter @n.xdut.{$device}.nsg13_lv_pmos[factuo] = 1
-  alter @n.xdut.{$device}.nsg13_lv_pmos[l] = $longer
-  tran 2p 5.7n
-  meas tran average avg i(vout) from=3.3n to=5.7n
-  let base = $base
-  let total = $variance+(average-base)^2
-  set variance = "$&total"
-  alter @n.xdut.{$device}.nsg13_lv_pmos[l] = $length
-end
-foreach device xr0
-  let width = @n.xdut.{$device}.nr1[w]
-  let narrower = width/(1+0.015/sqrt(width*@n.xdut.{$device}.nr1[l]*1e12))
-  set width = "$&width"
-  set narrower = "$&narrower"
-  alter @n.xdut.{$device}.nr1[w] = $narrower
-  tran 2p 5.7n
-  meas tran average avg i(vout) from=3.3n to=5.7n
-  let base = $base
-  let total = $variance+(average-base)^2
-  set variance = "$&total"
-  alter @n.xdut.{$device}.nr1[w] = $width
-end
-foreach device xnt xnk
-  let length = @n.xdut.{$device}.nsg13_lv_nmos[l]
-  let area = @n.xdut.{$device}.nsg13_lv_nmos[w]*length*1e12
-  let shift = 0.0039/sqrt(area)
-  let factor = 1+0.005/sqrt(area)
-  let longer = length+2n
-  set shift = "$&shift"
-  set factor = "$&factor"
-  set longer = "$&longer"
-  set length = "$&length"
-  alter @n.xdut.{$device}.nsg13_lv_nmos[delvto] = $shift
-  op
-  let average = i(vout)
-  let base = $idle
-  let total = $variance+(average-base)^2
-  set variance = "$&total"
-  alter @n.xdut.{$device}.nsg13_lv_nmos[delvto] = 0
-  alter @n.xdut.{$device}.nsg13_lv_nmos[factuo] = $factor
-  op
-  let average = i(vout)
-  let base = $idle
-  let total = $variance+(average-base)^2
-  set variance = "$&total"
-  alter @n.xdut.{$device}.nsg13_lv_nmos[factuo] = 1
-  alter @n.xdut.{$device}.nsg13_lv_nmos[l] = $longer
-  op
-  let average = i(vout)
-  let base = $idle
-  let total = $variance+(average-base)^2
-  set variance = "$&total"
-  alter @n.xdut.{$device}.nsg13_lv_nmos[l] = $length
-end
-foreach device xpb xpt
-  let length = @n.xdut.{$device}.nsg13_lv_pmos[l]
-  let area = @n.xdut.{$device}.nsg13_lv_pmos[w]*length*1e12
-  let shift = 0.0022/sqrt(area)
-  let factor = 1+0.0033/sqrt(area)
-  let longer = length+2n
-  set shift = "$&shift"
-  set factor = "$&factor"
-  set longer = "$&longer"
-  set length = "$&length"
-  alter @n.xdut.{$device}.nsg13_lv_pmos[delvto] = $shift
-  op
-  let average = i(vout)
-  let base = $idle
-  let total = $variance+(average-base)^2
-  set variance = "$&total"
-  alter @n.xdut.{$device}.nsg13_lv_pmos[delvto] = 0
-  alter @n.xdut.{$device}.nsg13_lv_pmos[factuo] = $factor
-  op
-  let average = i(vout)
-  let base = $idle
-  let total = $variance+(average-base)^2
-  set variance = "$&total"
-  alter @n.xdut.{$device}.nsg13_lv_pmos[factuo] = 1
-  alter @n.xdut.{$device}.nsg13_lv_pmos[l] = $longer
-  op
-  let average = i(vout)
-  let base = $idle
-  let total = $variance+(average-base)^2
-  set variance = "$&total"
-  alter @n.xdut.{$device}.nsg13_lv_pmos[l] = $length
-end
-foreach device xr1 xr2
-  let width = @n.xdut.{$device}.nr1[w]
-  let narrower = width/(1+0.015/sqrt(width*@n.xdut.{$device}.nr1[l]*1e12))
-  set width = "$&width"
-  set narrower = "$&narrower"
-  alter @n.xdut.{$device}.nr1[w] = $narrower
-  op
-  let average = i(vout)
-  let base = $idle
-  let total = $variance+(average-base)^2
-  set variance = "$&total"
-  alter @n.xdut.{$device}.nr1[w] = $width
+if $shifting gt 0.5
+  foreach device xmr xmd xsd xmu xsu
+    let length = @n.xdut.{$device}.nsg13_lv_nmos[l]
+    let area = @n.xdut.{$device}.nsg13_lv_nmos[w]*length*1e12
+    let shift = 0.0039/sqrt(area)
+    let factor = 1+0.005/sqrt(area)
+    let longer = length+2n
+    set shift = "$&shift"
+    set factor = "$&factor"
+    set longer = "$&longer"
+    set length = "$&length"
+    alter @n.xdut.{$device}.nsg13_lv_nmos[delvto] = $shift
+    tran 2p 5.7n
+    meas tran average avg i(vout) from=3.3n to=5.7n
+    let base = $base
+    let total = $variance+(average-base)^2
+    set variance = "$&total"
+    alter @n.xdut.{$device}.nsg13_lv_nmos[delvto] = 0
+    alter @n.xdut.{$device}.nsg13_lv_nmos[factuo] = $factor
+    tran 2p 5.7n
+    meas tran average avg i(vout) from=3.3n to=5.7n
+    let base = $base
+    let total = $variance+(average-base)^2
+    set variance = "$&total"
+    alter @n.xdut.{$device}.nsg13_lv_nmos[factuo] = 1
+    alter @n.xdut.{$device}.nsg13_lv_nmos[l] = $longer
+    tran 2p 5.7n
+    meas tran average avg i(vout) from=3.3n to=5.7n
+    let base = $base
+    let total = $variance+(average-base)^2
+    set variance = "$&total"
+    alter @n.xdut.{$device}.nsg13_lv_nmos[l] = $length
+  end
+  foreach device xpd xpo
+    let length = @n.xdut.{$device}.nsg13_lv_pmos[l]
+    let area = @n.xdut.{$device}.nsg13_lv_pmos[w]*length*1e12
+    let shift = 0.0022/sqrt(area)
+    let factor = 1+0.0033/sqrt(area)
+    let longer = length+2n
+    set shift = "$&shift"
+    set factor = "$&factor"
+    set longer = "$&longer"
+    set length = "$&length"
+    alter @n.xdut.{$device}.nsg13_lv_pmos[delvto] = $shift
+    tran 2p 5.7n
+    meas tran average avg i(vout) from=3.3n to=5.7n
+    let base = $base
+    let total = $variance+(average-base)^2
+    set variance = "$&total"
+    alter @n.xdut.{$device}.nsg13_lv_pmos[delvto] = 0
+    alter @n.xdut.{$device}.nsg13_lv_pmos[factuo] = $factor
+    tran 2p 5.7n
+    meas tran average avg i(vout) from=3.3n to=5.7n
+    let base = $base
+    let total = $variance+(average-base)^2
+    set variance = "$&total"
+    alter @n.xdut.{$device}.nsg13_lv_pmos[factuo] = 1
+    alter @n.xdut.{$device}.nsg13_lv_pmos[l] = $longer
+    tran 2p 5.7n
+    meas tran average avg i(vout) from=3.3n to=5.7n
+    let base = $base
+    let total = $variance+(average-base)^2
+    set variance = "$&total"
+    alter @n.xdut.{$device}.nsg13_lv_pmos[l] = $length
+  end
+  foreach device xr0
+    let width = @n.xdut.{$device}.nr1[w]
+    let narrower = width/(1+0.015/sqrt(width*@n.xdut.{$device}.nr1[l]*1e12))
+    set width = "$&width"
+    set narrower = "$&narrower"
+    alter @n.xdut.{$device}.nr1[w] = $narrower
+    tran 2p 5.7n
+    meas tran average avg i(vout) from=3.3n to=5.7n
+    let base = $base
+    let total = $variance+(average-base)^2
+    set variance = "$&total"
+    alter @n.xdut.{$device}.nr1[w] = $width
+  end
+  foreach device xnt xnk
+    let length = @n.xdut.{$device}.nsg13_lv_nmos[l]
+    let area = @n.xdut.{$device}.nsg13_lv_nmos[w]*length*1e12
+    let shift = 0.0039/sqrt(area)
+    let factor = 1+0.005/sqrt(area)
+    let longer = length+2n
+    set shift = "$&shift"
+    set factor = "$&factor"
+    set longer = "$&longer"
+    set length = "$&length"
+    alter @n.xdut.{$device}.nsg13_lv_nmos[delvto] = $shift
+    op
+    let average = i(vout)
+    let base = $idle
+    let total = $variance+(average-base)^2
+    set variance = "$&total"
+    alter @n.xdut.{$device}.nsg13_lv_nmos[delvto] = 0
+    alter @n.xdut.{$device}.nsg13_lv_nmos[factuo] = $factor
+    op
+    let average = i(vout)
+    let base = $idle
+    let total = $variance+(average-base)^2
+    set variance = "$&total"
+    alter @n.xdut.{$device}.nsg13_lv_nmos[factuo] = 1
+    alter @n.xdut.{$device}.nsg13_lv_nmos[l] = $longer
+    op
+    let average = i(vout)
+    let base = $idle
+    let total = $variance+(average-base)^2
+    set variance = "$&total"
+    alter @n.xdut.{$device}.nsg13_lv_nmos[l] = $length
+  end
+  foreach device xpb xpt
+    let length = @n.xdut.{$device}.nsg13_lv_pmos[l]
+    let area = @n.xdut.{$device}.nsg13_lv_pmos[w]*length*1e12
+    let shift = 0.0022/sqrt(area)
+    let factor = 1+0.0033/sqrt(area)
+    let longer = length+2n
+    set shift = "$&shift"
+    set factor = "$&factor"
+    set longer = "$&longer"
+    set length = "$&length"
+    alter @n.xdut.{$device}.nsg13_lv_pmos[delvto] = $shift
+    op
+    let average = i(vout)
+    let base = $idle
+    let total = $variance+(average-base)^2
+    set variance = "$&total"
+    alter @n.xdut.{$device}.nsg13_lv_pmos[delvto] = 0
+    alter @n.xdut.{$device}.nsg13_lv_pmos[factuo] = $factor
+    op
+    let average = i(vout)
+    let base = $idle
+    let total = $variance+(average-base)^2
+    set variance = "$&total"
+    alter @n.xdut.{$device}.nsg13_lv_pmos[factuo] = 1
+    alter @n.xdut.{$device}.nsg13_lv_pmos[l] = $longer
+    op
+    let average = i(vout)
+    let base = $idle
+    let total = $variance+(average-base)^2
+    set variance = "$&total"
+    alter @n.xdut.{$device}.nsg13_lv_pmos[l] = $length
+  end
+  foreach device xr1 xr2
+    let width = @n.xdut.{$device}.nr1[w]
+    let narrower = width/(1+0.015/sqrt(width*@n.xdut.{$device}.nr1[l]*1e12))
+    set width = "$&width"
+    set narrower = "$&narrower"
+    alter @n.xdut.{$device}.nr1[w] = $narrower
+    op
+    let average = i(vout)
+    let base = $idle
+    let total = $variance+(average-base)^2
+    set variance = "$&total"
+    alter @n.xdut.{$device}.nr1[w] = $width
+  end
 end
 let variance = $variance
 let imbalance_3sigma_ua = 3*sqrt(variance)*1e6

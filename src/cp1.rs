@@ -126,7 +126,7 @@ mod tests {
     #[test]
     fn bench_shifts_every_device() {
         let bench = std::fs::read_to_string(concat!(env!("CARGO_MANIFEST_DIR"), "/benches/cp1.sp")).unwrap();
-        let shifted: Vec<&str> = bench.lines().filter_map(|line| line.strip_prefix("foreach device ")).flat_map(str::split_whitespace).collect();
+        let shifted: Vec<&str> = bench.lines().filter_map(|line| line.trim_start().strip_prefix("foreach device ")).flat_map(str::split_whitespace).collect();
         let cell = cp1(&spec()).unwrap();
         for instance in &cell.instances {
             assert_eq!(shifted.iter().filter(|name| **name == instance.name.to_lowercase()).count(), 1, "{} is shifted once in the mismatch runs", instance.name);

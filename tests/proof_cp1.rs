@@ -140,6 +140,29 @@ fn swapped_trim_shows_the_wrong_sense() -> Result<()> {
     Ok(())
 }
 
+/// With its devices renumbered, as in an extracted netlist, the bench must still run with shifts = 0 and leave out only the imbalance.
+#[test]
+fn renumbered_devices_run_without_shifts() -> Result<()> {
+    let (design, all, _) = sized()?;
+    let typical = corners::select(&all, "tt")?.remove(0);
+    let mut renumbered = cp1_of(&design)?;
+    for (index, instance) in renumbered.instances.iter_mut().enumerate() {
+        instance.name = format!("X{index}");
+    }
+    let template = std::fs::read_to_string(root("benches/cp1.sp"))?;
+    if !template.contains(" shifts=1") {
+        bail!("benches/cp1.sp no longer sets shifts=1");
+    }
+    let rendered = bench::render(&template.replace(" shifts=1", " shifts=0"), &design)?;
+    let outcome = sim::run(&rendered, &typical, &[netlist::subcircuit(&renumbered)], &FIGURES)?;
+    let (imbalance, reach, need) = (outcome.figure("imbalance_3sigma_ua")?, outcome.figure("trim_reach_ua")?, outcome.figure("trim_need_ua")?);
+    progress(&format!("renumbered at tt with shifts = 0: imbalance {imbalance} uA, reach {reach:.1} uA, need {need:.2} uA ({:.1} CPU-s)", outcome.cpu_s));
+    if imbalance != 0.0 || !(reach > 0.0) || !(need > 7.2) {
+        bail!("shifts = 0 gives imbalance {imbalance} uA, reach {reach} uA and need {need} uA");
+    }
+    Ok(())
+}
+
 /// The bench's linearised mismatch estimate must agree with a Monte Carlo of the kit's mismatch models at typical.
 #[test]
 fn imbalance_matches_a_monte_carlo() -> Result<()> {

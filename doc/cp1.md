@@ -53,6 +53,8 @@ The sizes are read from the `[cp1]` table of the spec. The reference diode takes
 
 The imbalance is estimated from the kit's local variation, one device at a time. Each device is shifted by one sigma of its threshold (`delvto_mm`), its mobility (`factuo_mm`) and its length (`dl_mm`), each rppd by one sigma of its sheet resistance (`smm_rsh`), and the squared changes of the average current are summed. The pulsed parts are shifted in the transient in lock and the trim in the operating point. A Monte Carlo of 40 samples with seed 7 on the kit's mismatch models, run at the balance point, gives 4.35 uA at 3 sigma at tt against the bench's 4.77 uA, 6.42 uA at `ff_cold_high` against 6.64 uA, and 3.47 uA at `ss_hot_low` against 4.05 uA. The test `imbalance_matches_a_monte_carlo` repeats the comparison at tt.
 
+The mismatch runs address the devices by their schematic names. An extracted netlist renumbers its devices, so there the bench must run with the parameter `shifts` set to 0. It then skips the shifts, prints `imbalance_3sigma_ua` as 0 and leaves that term out of `trim_need_ua`, and the imbalance must come from mismatch samples instead, where each sample's own imbalance moves its balance point and its reach. A run with the devices renumbered and `shifts` at 0 gives the same reach at tt (`renumbered_devices_run_without_shifts`).
+
 The testbench uses a new probe line, `* levsize: lv_span_now INSTANCE CELL`, which levsize replaces with the largest voltage across every pair of terminals of every sg13_lv device below that instance.
 
 ## Results on the schematic
