@@ -41,7 +41,7 @@ pub fn cp1(spec: &Spec) -> Result<Cell> {
 
     // Balance the trim against a standing source on the divider tap
     let trim = pmos(intent.trim_width_um, intent.trim_length_um, intent.trim_fingers)?;
-    let sink = nmos(intent.trim_sink_width_um, intent.trim_sink_length_um, 1)?;
+    let sink = nmos(intent.trim_sink_width_um, intent.trim_sink_length_um, intent.trim_sink_fingers)?;
     cell.add("XR1", rppd(intent.divider_width_um, intent.divider_top_length_um)?, &["vdd", "vref", "vss"])?;
     cell.add("XR2", rppd(intent.divider_width_um, intent.divider_bottom_length_um)?, &["vref", "vss", "vss"])?;
     cell.add("XPB", trim, &["cpout", "vref", "vdd", "vdd"])?;

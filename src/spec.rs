@@ -116,6 +116,7 @@ struct RawCp1 {
     trim_fingers: Spanned<i64>,
     trim_sink_width_um: Spanned<f64>,
     trim_sink_length_um: Spanned<f64>,
+    trim_sink_fingers: Spanned<i64>,
     divider_width_um: Spanned<f64>,
     divider_top_length_um: Spanned<f64>,
     divider_bottom_length_um: Spanned<f64>,
@@ -225,6 +226,7 @@ pub struct Cp1Intent {
     pub trim_fingers: u32,
     pub trim_sink_width_um: f64,
     pub trim_sink_length_um: f64,
+    pub trim_sink_fingers: u32,
     pub divider_width_um: f64,
     pub divider_top_length_um: f64,
     pub divider_bottom_length_um: f64,
@@ -391,8 +393,9 @@ pub fn parse(path: &Path, text: &str) -> Result<Spec> {
             trim_width_um: reader.range("cp1.trim_width_um", &raw.cp1.trim_width_um, 0.15, 1000.0, "um")?,
             trim_length_um: reader.range("cp1.trim_length_um", &raw.cp1.trim_length_um, 0.13, 10.0, "um")?,
             trim_fingers: reader.count("cp1.trim_fingers", &raw.cp1.trim_fingers, 1, 100)?,
-            trim_sink_width_um: reader.range("cp1.trim_sink_width_um", &raw.cp1.trim_sink_width_um, 0.15, 10.0, "um")?,
+            trim_sink_width_um: reader.range("cp1.trim_sink_width_um", &raw.cp1.trim_sink_width_um, 0.15, 1000.0, "um")?,
             trim_sink_length_um: reader.range("cp1.trim_sink_length_um", &raw.cp1.trim_sink_length_um, 0.13, 10.0, "um")?,
+            trim_sink_fingers: reader.count("cp1.trim_sink_fingers", &raw.cp1.trim_sink_fingers, 1, 100)?,
             divider_width_um: reader.range("cp1.divider_width_um", &raw.cp1.divider_width_um, 0.5, 10.0, "um")?,
             divider_top_length_um: reader.range("cp1.divider_top_length_um", &raw.cp1.divider_top_length_um, 0.5, 500.0, "um")?,
             divider_bottom_length_um: reader.range("cp1.divider_bottom_length_um", &raw.cp1.divider_bottom_length_um, 0.5, 500.0, "um")?,
@@ -416,6 +419,7 @@ pub fn parse(path: &Path, text: &str) -> Result<Spec> {
         ("cp1.source_width_um", spec.cp1.source_width_um, spec.cp1.source_fingers, &raw.cp1.source_width_um),
         ("cp1.mirror_width_um", spec.cp1.mirror_width_um, spec.cp1.mirror_fingers, &raw.cp1.mirror_width_um),
         ("cp1.trim_width_um", spec.cp1.trim_width_um, spec.cp1.trim_fingers, &raw.cp1.trim_width_um),
+        ("cp1.trim_sink_width_um", spec.cp1.trim_sink_width_um, spec.cp1.trim_sink_fingers, &raw.cp1.trim_sink_width_um),
     ] {
         if width / fingers as f64 > LV_FINGER_WIDEST_UM + 1e-9 {
             return Err(anyhow!("{}:{}: key {key}: {width} um in {fingers} fingers is wider than {LV_FINGER_WIDEST_UM} um a finger", path.display(), line_of(text, value.span().start)));
@@ -557,15 +561,16 @@ mod tests {
     fn cp1_keys_hold_their_ranges() {
         let text = default_text();
         let spec = parse(Path::new("specs/fd.toml"), &text).unwrap();
-        assert_eq!((spec.cp1.source_fingers, spec.cp1.trim_fingers, spec.cp1.switch_width_um), (16, 2, 6.0));
+        assert_eq!((spec.cp1.source_fingers, spec.cp1.trim_fingers, spec.cp1.switch_width_um), (16, 4, 6.0));
         let table = text.lines().position(|line| line == "[cp1]").unwrap();
         let line = text.lines().skip(table).position(|line| line.starts_with("switch_width_um")).unwrap() + table + 1;
         let error = error_of(&text.replace("switch_width_um = 6", "switch_width_um = 10.005"));
         assert!(error.contains(&format!("specs/fd.toml:{line}:")) && error.contains("cp1.switch_width_um"), "{error}");
         assert!(parse(Path::new("x"), &text.replace("switch_width_um = 6", "switch_width_um = 10")).is_ok());
-        assert!(error_of(&text.replace("trim_sink_length_um = 2", "trim_sink_length_um = 0.125")).contains("cp1.trim_sink_length_um"));
-        assert!(parse(Path::new("x"), &text.replace("trim_sink_length_um = 2", "trim_sink_length_um = 0.13")).is_ok());
-        assert!(error_of(&text.replace("divider_width_um = 0.5", "divider_width_um = 0.495")).contains("cp1.divider_width_um"));
+        assert!(error_of(&text.replace("trim_sink_length_um = 4", "trim_sink_length_um = 0.125")).contains("cp1.trim_sink_length_um"));
+        assert!(parse(Path::new("x"), &text.replace("trim_sink_length_um = 4", "trim_sink_length_um = 0.13")).is_ok());
+        assert!(error_of(&text.replace("divider_width_um = 2", "divider_width_um = 0.495")).contains("cp1.divider_width_um"));
+        assert!(error_of(&text.replace("trim_sink_fingers = 2", "trim_sink_fingers = 101")).contains("cp1.trim_sink_fingers"));
         assert!(error_of(&text.replace("divider_top_length_um = 51.5", "divider_top_length_um = 51.502")).contains("grid"));
         assert!(error_of(&text.replace("mirror_fingers = 8", "mirror_fingers = 0")).contains("cp1.mirror_fingers"));
         assert!(error_of(&text.replace("mirror_fingers = 8", "")).contains("mirror_fingers"));
@@ -577,10 +582,11 @@ mod tests {
     fn cp1_fingers_stay_within_the_model() {
         let text = default_text();
         let line = text.lines().position(|line| line.starts_with("trim_width_um")).unwrap() + 1;
-        let error = error_of(&text.replace("trim_fingers = 2", "trim_fingers = 1"));
+        let error = error_of(&text.replace("trim_fingers = 4", "trim_fingers = 2"));
         assert!(error.contains(&format!("specs/fd.toml:{line}:")) && error.contains("cp1.trim_width_um") && error.contains("finger"), "{error}");
-        assert!(parse(Path::new("x"), &text.replace("trim_width_um = 14", "trim_width_um = 10").replace("trim_fingers = 2", "trim_fingers = 1")).is_ok());
-        assert!(error_of(&text.replace("trim_width_um = 14", "trim_width_um = 10.005").replace("trim_fingers = 2", "trim_fingers = 1")).contains("cp1.trim_width_um"));
+        assert!(parse(Path::new("x"), &text.replace("trim_width_um = 28", "trim_width_um = 20").replace("trim_fingers = 4", "trim_fingers = 2")).is_ok());
+        assert!(error_of(&text.replace("trim_width_um = 28", "trim_width_um = 20.01").replace("trim_fingers = 4", "trim_fingers = 2")).contains("cp1.trim_width_um"));
+        assert!(error_of(&text.replace("trim_sink_fingers = 2", "trim_sink_fingers = 1")).contains("cp1.trim_sink_width_um"));
         assert!(error_of(&text.replace("source_fingers = 16", "source_fingers = 12")).contains("cp1.source_width_um"));
     }
 
