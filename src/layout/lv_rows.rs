@@ -3,7 +3,7 @@
 use super::canvas::Canvas;
 use super::geometry::{snap_down, snap_up, Nm, Rect, Transform};
 use super::mos;
-use super::parts::view;
+use super::parts::{heads, view};
 use super::pcells::{DeviceView, Views};
 use super::rules;
 use crate::circuit::{Cell, Instance};
@@ -26,6 +26,9 @@ const PASSES: usize = 40;
 
 /// Where the rail nets that have tracks drop to their rails, left of both rows.
 const DROP_X: Nm = -(SLOT_GAP + PAD / 2);
+
+/// Centre of the band's first track, under the substrate rail.
+const BAND_TOP: Nm = -(GAP + PAD / 2);
 
 /// Length of a via pad that stands alone on Metal2 or Metal3, long enough for the minimum area (Mn.d).
 const LONG_PAD: Nm = 500;
@@ -90,11 +93,29 @@ impl Slot<'_> {
 /// The order of both rows, each device with its mirror flag.
 type Order = [Vec<(usize, bool)>; 2];
 
-/// Net names by number, the rail of each row and the devices as slots.
+/// An rppd turned on its side for the band under the substrate rail, with its outline and heads in the turned coordinates.
+#[derive(Debug, Clone)]
+struct Resistor<'a> {
+    instance: &'a Instance,
+    view: &'a DeviceView,
+    outline: Rect,
+    heads: [(Rect, usize); 2],
+}
+
+/// How a net of the band's channel reaches the rest of the cell: a Metal4 column up to its main track, or a column to a rail.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+enum Join {
+    Track(Nm),
+    Rail(Row, Nm),
+}
+
+/// Net names by number, the rail of each row, the devices as slots and resistors, and how each net of the band joins the rows.
 struct Plan<'a> {
     nets: Vec<String>,
     rails: [Option<usize>; 2],
     slots: Vec<Slot<'a>>,
+    resistors: Vec<Resistor<'a>>,
+    joins: Vec<(usize, Join)>,
 }
 
 fn row_index(row: Row) -> usize {
@@ -104,7 +125,8 @@ fn row_index(row: Row) -> usize {
     }
 }
 
-/// Check that every device is a thin-oxide MOSFET and that each row has one bulk net, and work out each slot.
+/// Check that every device is a thin-oxide MOSFET or an rppd, that each row has one bulk net and every rppd its body on the substrate's,
+/// and work out each slot, each resistor and how the band's nets join the rows.
 fn plan<'a>(cell: &'a Cell, views: &'a Views) -> Result<Plan<'a>> {
     if let Some(subcell) = cell.subcells.first() {
         bail!("{} places {} ({}), and rows of MOSFETs hold devices only", cell.name, subcell.name, subcell.cell);
@@ -113,24 +135,35 @@ fn plan<'a>(cell: &'a Cell, views: &'a Views) -> Result<Plan<'a>> {
         bail!("{} holds no devices", cell.name);
     }
     let mut rows = Vec::new();
+    let mut bodies = Vec::new();
     for instance in &cell.instances {
-        let row = match instance.device {
-            Device::Mos(mos) if mos.kind() == MosKind::LvNmos => Row::Nmos,
-            Device::Mos(mos) if mos.kind() == MosKind::LvPmos => Row::Pmos,
-            device => bail!("{} ({}) can't be drawn in rows, which hold sg13_lv_nmos and sg13_lv_pmos only", instance.name, device.model()),
-        };
-        rows.push(row);
+        match instance.device {
+            Device::Mos(mos) if mos.kind() == MosKind::LvNmos => rows.push((instance, Row::Nmos)),
+            Device::Mos(mos) if mos.kind() == MosKind::LvPmos => rows.push((instance, Row::Pmos)),
+            Device::Res(_) => bodies.push(instance),
+            device => bail!("{} ({}) can't be drawn in rows, which hold sg13_lv_nmos, sg13_lv_pmos and rppd only", instance.name, device.model()),
+        }
     }
 
     // Number the nets and find each row's bulk
     let mut nets: Vec<String> = Vec::new();
     let mut rails: [Option<(usize, &str)>; 2] = [None, None];
-    for (instance, row) in cell.instances.iter().zip(&rows) {
+    for (instance, row) in &rows {
         let bulk = number(&mut nets, &instance.nets[3]);
         match rails[row_index(*row)] {
             Some((known, first)) if known != bulk => bail!("{} has its bulk on {}, but {first} ties the bulk of its row to {}", instance.name, instance.nets[3], nets[known]),
             Some(_) => {}
             None => rails[row_index(*row)] = Some((bulk, &instance.name)),
+        }
+    }
+
+    // Put every rppd body on the substrate, which the NMOS bulk or else the first body names
+    for instance in &bodies {
+        let body = number(&mut nets, &instance.nets[2]);
+        match rails[0] {
+            Some((known, first)) if known != body => bail!("{} has its body on {}, but {first} ties the substrate to {}", instance.name, instance.nets[2], nets[known]),
+            Some(_) => {}
+            None => rails[0] = Some((body, &instance.name)),
         }
     }
     let rails = rails.map(|rail| rail.map(|(net, _)| net));
@@ -141,11 +174,52 @@ fn plan<'a>(cell: &'a Cell, views: &'a Views) -> Result<Plan<'a>> {
     }
 
     let mut slots = Vec::new();
-    for (instance, row) in cell.instances.iter().zip(&rows) {
+    for (instance, row) in &rows {
         let device = view(views, instance)?;
         slots.push(slot(instance, device, *row, rails[row_index(*row)], &mut nets)?);
     }
-    Ok(Plan { nets, rails, slots })
+    let mut resistors = Vec::new();
+    for instance in bodies {
+        resistors.push(resistor(instance, view(views, instance)?, &mut nets)?);
+    }
+    let joins = joins(&resistors, &slots, rails);
+    Ok(Plan { nets, rails, slots, resistors, joins })
+}
+
+/// Turn an rppd on its side, its heads to the left and right, and number the nets of its heads.
+fn resistor<'a>(instance: &'a Instance, view: &'a DeviceView, nets: &mut Vec<String>) -> Result<Resistor<'a>> {
+    let (low, high) = heads(view)?;
+    let turn = Transform::new(0, 0, false)?.turned(1);
+    let heads = [(low, &instance.nets[0]), (high, &instance.nets[1])].map(|(head, net)| (head.transformed(&turn), number(nets, net)));
+    for (head, _) in &heads {
+        if head.width() < PAD || head.height() < PAD {
+            bail!("{} ({}): a head of {} x {} nm holds no via pad", instance.name, view.name, head.width(), head.height());
+        }
+    }
+    Ok(Resistor { instance, view, outline: view.bbox.transformed(&turn), heads })
+}
+
+/// Give each net of the band a way to the rows: the substrate drops to its rail, the well's net climbs to its rail in a column
+/// of its own, and a net that the rows also use climbs to its main track; any other net stays in the band.
+fn joins(resistors: &[Resistor], slots: &[Slot], rails: [Option<usize>; 2]) -> Vec<(usize, Join)> {
+    let mut joins: Vec<(usize, Join)> = Vec::new();
+    let mut column = DROP_X;
+    for (_, net) in resistors.iter().flat_map(|resistor| resistor.heads) {
+        if joins.iter().any(|(known, _)| *known == net) {
+            continue;
+        }
+        let rises = slots.iter().any(|slot| slot.risers.iter().any(|riser| riser.net == net));
+        if Some(net) == rails[0] {
+            joins.push((net, Join::Rail(Row::Nmos, DROP_X)));
+        } else if Some(net) == rails[1] {
+            column -= PITCH;
+            joins.push((net, Join::Rail(Row::Pmos, column)));
+        } else if rises {
+            column -= PITCH;
+            joins.push((net, Join::Track(column)));
+        }
+    }
+    joins
 }
 
 fn number(nets: &mut Vec<String>, net: &str) -> usize {
@@ -230,11 +304,82 @@ fn spans(plan: &Plan, order: &Order) -> Vec<Option<(Nm, Nm)>> {
             start += slot.width() + SLOT_GAP;
         }
     }
+    for (net, join) in &plan.joins {
+        if let Join::Track(x) = join {
+            reach(&mut found, *net, *x);
+        }
+    }
     let dropped: Vec<usize> = plan.rails.iter().flatten().copied().filter(|rail| found[*rail].is_some()).collect();
     for rail in dropped {
         reach(&mut found, rail, DROP_X);
     }
+    widen(found)
+}
+
+/// Tracks from the centres of the pads that they join, each long enough for the minimum area.
+fn widen(found: Vec<Option<(Nm, Nm)>>) -> Vec<Option<(Nm, Nm)>> {
     found.into_iter().map(|span| span.map(|(low, high)| (low - PAD / 2, (high + PAD / 2).max(low - PAD / 2 + TRACK_MIN)))).collect()
+}
+
+/// A resistor as placed in the band: its lane and the left edge of its outline.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+struct Lying {
+    lane: usize,
+    x: Nm,
+}
+
+/// Centre x of each head's via pad for a resistor whose outline starts at `x`.
+fn head_xs(resistor: &Resistor, x: Nm) -> [Nm; 2] {
+    resistor.heads.map(|(head, _)| x - resistor.outline.x0 + head.centre_x())
+}
+
+/// Pack the resistors, longest first, into lanes no wider than `width`, each head a pad pitch along x from every other head,
+/// because the Metal2 risers of a lower lane pass the heads of the lanes above.
+fn pack(resistors: &[Resistor], width: Nm) -> Vec<Lying> {
+    let mut order: Vec<usize> = (0..resistors.len()).collect();
+    order.sort_by_key(|index| (-resistors[*index].outline.width(), *index));
+    let mut ends: Vec<Nm> = Vec::new();
+    let mut taken: Vec<Nm> = Vec::new();
+    let mut placed = vec![Lying { lane: 0, x: 0 }; resistors.len()];
+    for index in order {
+        let resistor = &resistors[index];
+        for lane in 0..=ends.len() {
+            let mut x = ends.get(lane).map_or(0, |end| end + GAP);
+            while let Some(clash) = head_xs(resistor, x).into_iter().find_map(|head| taken.iter().find(|other| (head - **other).abs() < PITCH).map(|other| other + PITCH - head)) {
+                x += snap_up(clash);
+            }
+            if lane < ends.len() && x + resistor.outline.width() > width {
+                continue;
+            }
+            if lane == ends.len() {
+                ends.push(0);
+            }
+            ends[lane] = x + resistor.outline.width();
+            taken.extend(head_xs(resistor, x));
+            placed[index] = Lying { lane, x };
+            break;
+        }
+    }
+    placed
+}
+
+/// Span of each net's track in the band's channel, from its heads and its join.
+fn band_spans(plan: &Plan, lying: &[Lying]) -> Vec<Option<(Nm, Nm)>> {
+    let mut found: Vec<Option<(Nm, Nm)>> = vec![None; plan.nets.len()];
+    let mut reach = |net: usize, x: Nm| {
+        let span = found[net].get_or_insert((x, x));
+        *span = (span.0.min(x), span.1.max(x));
+    };
+    for (resistor, placed) in plan.resistors.iter().zip(lying) {
+        for ((_, net), x) in resistor.heads.iter().zip(head_xs(resistor, placed.x)) {
+            reach(*net, x);
+        }
+    }
+    for (net, join) in &plan.joins {
+        let (Join::Track(x) | Join::Rail(_, x)) = join;
+        reach(*net, *x);
+    }
+    widen(found)
 }
 
 /// Put each span on the lowest track that it fits beside the spans already there.
@@ -337,6 +482,7 @@ fn rise(canvas: &mut Canvas, row: Row, x: Nm, y: Nm, track: Nm) -> Result<()> {
 
 /// Draw the NMOS in a row over the substrate tie and its rail, the PMOS in a row in one well under the well tie and its rail,
 /// and join every gate, source and drain that does not sit on its row's rail through a channel of Metal3 tracks between them.
+/// Any rppd lies on its side in a band under the substrate rail, its heads raised to a second channel that joins the first in Metal4.
 pub fn draw(cell: &Cell, views: &Views) -> Result<Canvas> {
     Ok(layout(cell, views)?.0)
 }
@@ -409,6 +555,56 @@ fn layout<'a>(cell: &'a Cell, views: &'a Views) -> Result<(Canvas, Vec<&'a Insta
         }
     }
 
+    // Lay the resistors in lanes under the band's channel and raise their heads to it
+    if !plan.resistors.is_empty() {
+        let rows_width = [Row::Nmos, Row::Pmos].map(|row| of_row(row).map(|slot| slot.width() + SLOT_GAP).sum::<Nm>() - SLOT_GAP).into_iter().max().unwrap_or_default();
+        let lying = pack(&plan.resistors, rows_width);
+        let band = band_spans(&plan, &lying);
+        let band_tracks = assign_tracks(&band);
+        let band_count = band_tracks.iter().flatten().max().map_or(1, |last| last + 1) as Nm;
+        let band_y = |net: usize| -> Result<Nm> { Ok(BAND_TOP - band_tracks[net].ok_or_else(|| anyhow!("{} has no track in the band", plan.nets[net]))? as Nm * TRACK_PITCH) };
+        let lanes = lying.iter().map(|placed| placed.lane + 1).max().unwrap_or_default();
+        let mut lane_top = BAND_TOP - (band_count - 1) * TRACK_PITCH - PAD / 2 - GAP;
+        for lane in 0..lanes {
+            let members: Vec<usize> = (0..lying.len()).filter(|index| lying[*index].lane == lane).collect();
+            for index in &members {
+                let resistor = &plan.resistors[*index];
+                let at = Transform::new(lying[*index].x - resistor.outline.x0, lane_top - resistor.outline.y1, false)?.turned(1);
+                canvas.place(&resistor.view.name, at);
+                instances.push(resistor.instance);
+                let shift = Transform::new(at.dx, at.dy, false)?;
+                for (head, net) in &resistor.heads {
+                    let head = head.transformed(&shift);
+                    rise(&mut canvas, Row::Nmos, head.centre_x(), head.centre_y(), band_y(*net)?)?;
+                }
+            }
+            lane_top -= members.iter().map(|index| plan.resistors[*index].outline.height()).max().unwrap_or_default() + GAP;
+        }
+        for (net, span) in band.iter().enumerate() {
+            let Some((low, high)) = span else { continue };
+            let y = band_y(net)?;
+            let track = Rect::new(*low, y - PAD / 2, *high, y + PAD / 2)?;
+            canvas.metal(3, track)?;
+            spots.entry(&plan.nets[net]).or_insert((3, track));
+        }
+
+        // Join each net of the band to its rail or its main track
+        for (net, join) in &plan.joins {
+            let y = band_y(*net)?;
+            match join {
+                Join::Rail(Row::Nmos, x) => rise(&mut canvas, Row::Nmos, *x, RAIL / 2, y)?,
+                Join::Rail(Row::Pmos, x) => rise(&mut canvas, Row::Pmos, *x, supply_y, y)?,
+                Join::Track(x) => {
+                    let top = track_y(*net)?;
+                    canvas.metal(4, Rect::new(x - PAD / 2, y - PAD / 2, x + PAD / 2, top + PAD / 2)?)?;
+                    for end in [y, top] {
+                        canvas.rect(rules::via_above(3)?, Rect::centred(*x, end, rules::VIA_SIZE, rules::VIA_SIZE)?);
+                    }
+                }
+            }
+        }
+    }
+
     // Draw the rails across the cell, the substrate tie under the NMOS rail and the well with its tie under the PMOS rail
     let outline = canvas.bbox(views)?;
     let (left, right) = (outline.x0 - TIE_INSET, outline.x1 + TIE_INSET);
@@ -439,7 +635,7 @@ fn layout<'a>(cell: &'a Cell, views: &'a Views) -> Result<(Canvas, Vec<&'a Insta
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::devices::{Mos, Npn13G2};
+    use crate::devices::{Mos, Npn13G2, Rppd};
     use crate::layout::mock;
 
     fn lv(kind: MosKind, width: Nm, length: Nm, fingers: u32) -> Device {
@@ -514,8 +710,8 @@ mod tests {
         for (placed, instance) in canvas.placed.iter().zip(instances) {
             for terminal in &views[&placed.device].terminals {
                 let net = match terminal.name.as_str() {
-                    "d" => &instance.nets[0],
-                    "g" => &instance.nets[1],
+                    "d" | "a" => &instance.nets[0],
+                    "g" | "b" => &instance.nets[1],
                     "s" => &instance.nets[2],
                     _ => continue,
                 };
@@ -643,6 +839,128 @@ mod tests {
         let canvas = check(&cell, &views);
         let outline = canvas.bbox(&views).unwrap();
         println!("pfd is {} x {} nm", outline.width(), outline.height());
+    }
+
+    #[test]
+    fn cp1_of_the_spec_is_drawn_clean() {
+        let spec = crate::spec::load(std::path::Path::new(concat!(env!("CARGO_MANIFEST_DIR"), "/specs/fd.toml"))).unwrap();
+        let cell = crate::cp1::cp1(&spec).unwrap();
+        let views = mock::views(&[&cell]);
+        let canvas = check(&cell, &views);
+        let outline = canvas.bbox(&views).unwrap();
+        println!("cp1 is {} x {} nm", outline.width(), outline.height());
+        assert!(outline.width() < 150_000, "{outline:?}");
+    }
+
+    fn rppd(width: Nm, length: Nm) -> Device {
+        Device::Res(Rppd::new(width, length).unwrap())
+    }
+
+    /// A reference from an rppd, a divider whose tap drives a PMOS, a pair of resistors that meet on a net of their own and a port on a resistor alone.
+    fn loaded() -> Cell {
+        let (n, p) = (MosKind::LvNmos, MosKind::LvPmos);
+        let mut cell = Cell::new("loaded", &["vin", "out", "far", "vdd", "vss"]);
+        cell.add("XR0", rppd(1_000, 20_000), &["vdd", "bias", "vss"]).unwrap();
+        cell.add("XMR", lv(n, 4_000, 1_000, 2), &["bias", "bias", "vss", "vss"]).unwrap();
+        cell.add("XMS", lv(n, 8_000, 500, 8), &["out", "bias", "vss", "vss"]).unwrap();
+        cell.add("XR1", rppd(2_000, 12_000), &["vdd", "tap", "vss"]).unwrap();
+        cell.add("XR2", rppd(2_000, 6_000), &["tap", "vss", "vss"]).unwrap();
+        cell.add("XPT", lv(p, 4_000, 500, 4), &["out", "tap", "vdd", "vdd"]).unwrap();
+        cell.add("XPI", lv(p, 1_000, 130, 1), &["out", "vin", "vdd", "vdd"]).unwrap();
+        cell.add("XR3", rppd(1_000, 3_000), &["out", "mid", "vss"]).unwrap();
+        cell.add("XR4", rppd(1_000, 3_000), &["mid", "far", "vss"]).unwrap();
+        cell.check_wiring().unwrap();
+        cell
+    }
+
+    #[test]
+    fn resistors_lie_in_a_band_under_the_rows() {
+        let cell = loaded();
+        let views = mock::views(&[&cell]);
+        let canvas = check(&cell, &views);
+        let outline = canvas.bbox(&views).unwrap();
+        println!("loaded is {} x {} nm", outline.width(), outline.height());
+
+        // Check that the resistors lie under the substrate tie and keep the gap from every other device
+        let outlines: Vec<(bool, Rect)> = canvas.placed.iter().map(|placed| (views[&placed.device].pcell == "rppd", views[&placed.device].bbox.transformed(&placed.transform))).collect();
+        let tie = canvas.shapes.iter().find(|(layer, _)| *layer == rules::PSD).unwrap().1;
+        assert_eq!(outlines.iter().filter(|(lying, _)| *lying).count(), 5);
+        for (index, (lying, rect)) in outlines.iter().enumerate() {
+            if !lying {
+                continue;
+            }
+            println!("resistor at {rect:?}");
+            assert!(rect.width() > rect.height() && rect.y1 + GAP <= tie.y0, "{rect:?}");
+            for (other, (_, beside)) in outlines.iter().enumerate() {
+                assert!(other == index || !rect.grown(GAP - 5).unwrap().overlaps(beside), "{rect:?} and {beside:?}");
+            }
+        }
+    }
+
+    #[test]
+    fn resistors_alone_are_drawn_over_a_substrate_rail() {
+        let mut cell = Cell::new("divider", &["top", "tap", "vss"]);
+        cell.add("XR1", rppd(1_000, 8_000), &["top", "tap", "vss"]).unwrap();
+        cell.add("XR2", rppd(1_000, 4_000), &["tap", "vss", "vss"]).unwrap();
+        let views = mock::views(&[&cell]);
+        let canvas = check(&cell, &views);
+        assert!(canvas.shapes.iter().any(|(layer, _)| *layer == rules::PSD));
+        assert!(!canvas.shapes.iter().any(|(layer, _)| *layer == rules::NWELL));
+    }
+
+    #[test]
+    fn heads_keep_a_pad_pitch_in_lanes_of_the_width() {
+        let mut cell = loaded();
+        cell.add("XR5", rppd(1_000, 60_000), &["vdd", "far", "vss"]).unwrap();
+        let views = mock::views(&[&cell]);
+        let plan = plan(&cell, &views).unwrap();
+        let width = 30_000;
+        let lying = pack(&plan.resistors, width);
+        let mut heads: Vec<Nm> = Vec::new();
+        for (resistor, placed) in plan.resistors.iter().zip(&lying) {
+            println!("{} in lane {} at x = {}", resistor.instance.name, placed.lane, placed.x);
+            let long = resistor.outline.width() > width;
+            assert!(long || placed.x + resistor.outline.width() <= width, "{}", resistor.instance.name);
+            heads.extend(head_xs(resistor, placed.x));
+        }
+        heads.sort();
+        assert!(heads.windows(2).all(|pair| pair[1] - pair[0] >= PITCH), "{heads:?}");
+
+        // Check that the long resistor takes a lane of its own
+        let long = lying[plan.resistors.iter().position(|resistor| resistor.instance.name == "XR5").unwrap()];
+        assert_eq!(lying.iter().filter(|placed| placed.lane == long.lane).count(), 1);
+    }
+
+    #[test]
+    fn band_nets_join_their_rails_and_tracks() {
+        let cell = loaded();
+        let views = mock::views(&[&cell]);
+        let plan = plan(&cell, &views).unwrap();
+        let joined: Vec<(&str, Join)> = plan.joins.iter().map(|(net, join)| (plan.nets[*net].as_str(), *join)).collect();
+        println!("joins {joined:?}");
+        let find = |name: &str| joined.iter().find(|(net, _)| *net == name).map(|(_, join)| *join);
+        assert_eq!(find("vss"), Some(Join::Rail(Row::Nmos, DROP_X)));
+        assert!(matches!(find("vdd"), Some(Join::Rail(Row::Pmos, _))));
+        assert!(matches!(find("bias"), Some(Join::Track(_))));
+        assert!(matches!(find("tap"), Some(Join::Track(_))));
+        assert_eq!(find("mid"), None);
+        assert_eq!(find("far"), None);
+    }
+
+    #[test]
+    fn body_off_the_substrate_fails() {
+        let mut cell = loaded();
+        cell.instances[0].nets[2] = "sub".into();
+        let views = mock::views(&[&cell]);
+        let error = draw(&cell, &views).unwrap_err().to_string();
+        println!("body off the substrate: {error}");
+        assert!(error.contains("XR0") && error.contains("sub"), "{error}");
+
+        let mut cell = loaded();
+        cell.instances[0].nets[2] = "vdd".into();
+        let error = draw(&cell, &views).unwrap_err().to_string();
+        println!("body on the well: {error}");
+        assert!(error.contains("XR0") && error.contains("vdd"), "{error}");
     }
 
     #[test]
