@@ -895,6 +895,15 @@ mod tests {
                 assert!(other == index || !rect.grown(GAP - 5).unwrap().overlaps(beside), "{rect:?} and {beside:?}");
             }
         }
+
+        // Take out the Metal4 columns left of the rows, which opens the nets that the band shares with them
+        let (canvas, instances) = layout(&cell, &views).unwrap();
+        let metal4 = rules::metal(4).unwrap();
+        let mut cut = canvas.clone();
+        cut.shapes.retain(|(layer, rect)| *layer != metal4 || rect.x1 > 0);
+        let error = inspect(&cell, &cut, &instances, &views).unwrap_err();
+        println!("no columns: {error}");
+        assert!(error.contains("open"), "{error}");
     }
 
     #[test]
