@@ -48,6 +48,10 @@ destroy all
 * The phase of 0.3 lies between the reference edge and the delayed edge for every lag below 1.3 periods.
 * The sense is taken from whichever output crosses half of vdd first, so a missing pulse fails its measure.
 set errors = 0
+
+* count an output that never pulses as the later one, so a lost pulse shows as a wrong sense
+let first_up = 1
+let first_dn = 1
 foreach lag 0.6 0.9 1.1 1.4
   foreach phase 0.3 0.7 0.95
     let release_at = first_edge+period+$phase*period
@@ -62,6 +66,10 @@ foreach lag 0.6 0.9 1.1 1.4
     let wrong = 1-up_first
     if $lag lt 1
       let wrong = up_first
+    end
+    let silent = (first_up gt 0.5)*(first_dn gt 0.5)
+    if silent gt 0.5
+      let wrong = 1
     end
     let count = $errors+wrong
     set errors = "$&count"

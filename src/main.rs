@@ -87,6 +87,15 @@ fn run(arguments: Arguments) -> Result<()> {
                 let worst = worst.ok_or_else(|| anyhow::anyhow!("the design predicts no {figure}"))?;
                 println!("levsize: {figure} is at {} {:.3} at {}, over the corners and every process at both vdd and temperature extremes", if greatest { "most" } else { "least" }, worst.value, worst.corner);
             }
+
+            // Show the detector and pump predictions at each corner
+            for figure in ["pfd.t_rst_ps", "cp2.static_error_budget_ps", "cp1.k_pdcp_ua_per_ps", "cp1.trim_need_ua"] {
+                let values: Vec<String> = chosen.iter().filter_map(|corner| design.predictions.iter().find(|prediction| prediction.figure == figure && prediction.corner == corner.name)).map(|prediction| format!("{:.3} at {}", prediction.value, prediction.corner)).collect();
+                if values.len() != chosen.len() {
+                    anyhow::bail!("the design predicts {figure} at {} of {} corners", values.len(), chosen.len());
+                }
+                println!("levsize: {figure} is {}", values.join(", "));
+            }
             Ok(())
         }
         Command::Emit { view, build, limits } => {

@@ -6,6 +6,7 @@ use crate::design::{Design, Prediction};
 use crate::devices::{limits, Cmim, Device, Mos, MosKind, Npn13G2, Rppd, GRID_NM};
 use crate::equations::cml::{self, Follower, Reference, Stage};
 use crate::equations::pfd::{self, ResetPath};
+use crate::equations::pump;
 use crate::equations::vcdl::{self, Bank, Line, LineFigures, Steering, Window};
 use crate::equations::{CurrentTable, Figure, KitCorner, KitTable, PerCorner};
 use crate::spec::Spec;
@@ -617,8 +618,6 @@ pub const PFD_LOAD_UM: f64 = 1.5;
 pub fn pfd_reset_path(spec: &Spec) -> ResetPath {
     let intent = &spec.pfd;
     ResetPath {
-        arm_pmos_um: intent.arm_pmos_width_um,
-        arm_nmos_um: intent.arm_nmos_width_um,
         output_pmos_um: intent.output_pmos_width_um,
         output_nmos_um: intent.output_nmos_width_um,
         output_reset_um: intent.output_reset_width_um,
@@ -708,7 +707,33 @@ fn clocked_inverter(cell: &mut Cell, tag: &str, input: &str, output: &str, open_
 pub fn pfd_predictions(spec: &Spec, corners: &[Corner], table: &KitTable) -> Result<Vec<Prediction>> {
     let path = pfd_reset_path(spec);
     let found = cml::at_every_corner("pfd t_rst", corners, table, |kit| pfd::t_rst(kit, &path))?;
-    Ok(predictions("pfd.t_rst_ps", 1e12, &found))
+    let mut found_all = predictions("pfd.t_rst_ps", 1e12, &found);
+
+    // Budget CP2's static error from each corner's t_rst, at its bounds of 2 % mismatch and 1.5 ps of skew
+    let budget = PerCorner::compute("cp2 static error budget", corners, |corner| {
+        let t_rst = found.figures.iter().find(|(name, _)| name == &corner.name).map(|(_, figure)| figure.value).ok_or_else(|| anyhow!("no t_rst at {}", corner.name))?;
+        pump::static_error(t_rst, CP2_MISMATCH_BOUND, CP2_SKEW_BOUND_S)
+    })?;
+    found_all.extend(predictions("cp2.static_error_budget_ps", 1e12, &budget));
+    Ok(found_all)
+}
+
+/// CP2's bounds of UP over DN less one and of switching skew (R3, R4).
+const CP2_MISMATCH_BOUND: f64 = 0.02;
+const CP2_SKEW_BOUND_S: f64 = 1.5e-12;
+
+/// CP1's own UP and DN imbalance at 3 sigma, taken above the 3.7 to 4.5 uA that the cp1 bench's device shifts give on
+/// the schematic at every corner.
+pub const CP1_IMBALANCE_3SIGMA_A: f64 = 5e-6;
+
+/// CP1's gain at its nominal current, and the average current its trim must reach, the same at every corner.
+pub fn pump_predictions(spec: &Spec, corners: &[Corner]) -> Result<Vec<Prediction>> {
+    let gain = pump::k_pdcp(spec.cp1_ua * 1e-6, 1e-9 / spec.frequency_ghz)?;
+    let need = pump::trim_need(gain.value, CP1_IMBALANCE_3SIGMA_A)?;
+    let each = |figure: &Figure| PerCorner { name: figure.name.clone(), figures: corners.iter().map(|corner| (corner.name.clone(), figure.clone())).collect() };
+    let mut found = predictions("cp1.k_pdcp_ua_per_ps", 1e-6, &each(&gain));
+    found.extend(predictions("cp1.trim_need_ua", 1e6, &each(&need)));
+    Ok(found)
 }
 
 /// Size every cell that is built so far.
@@ -722,6 +747,7 @@ pub fn size(spec: &Spec, corners: &[Corner]) -> Result<Design> {
     let extremes: Vec<Corner> = crate::corners::extremes(corners)?.into_iter().filter(|extreme| !corners.iter().any(|corner| corner.name == extreme.name)).collect();
     predictions.extend(extreme_predictions(&line.line, &extremes, &table).context("predicting vcdl at the extremes of process, vdd and temperature")?);
     predictions.extend(pfd_predictions(spec, corners, &table).context("predicting pfd")?);
+    predictions.extend(pump_predictions(spec, corners).context("predicting the charge pumps")?);
 
     // Define every cell before the cells that place it
     let stage = cml_stage(&sizing)?;

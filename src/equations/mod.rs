@@ -2,6 +2,7 @@
 
 pub mod cml;
 pub mod pfd;
+pub mod pump;
 pub mod vcdl;
 
 use crate::corners::Corner;

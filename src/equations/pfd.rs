@@ -10,8 +10,6 @@ const REFERENCE_NMOS_UM: f64 = 0.5;
 /// The devices of the reset path, in um of width at the shortest length.
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct ResetPath {
-    pub arm_pmos_um: f64,
-    pub arm_nmos_um: f64,
     pub output_pmos_um: f64,
     pub output_nmos_um: f64,
     pub output_reset_um: f64,
@@ -44,9 +42,9 @@ fn stage(tau: f64, parasitic: f64, resistance: f64, gates_um: f64, drains_um: f6
 pub fn t_rst(kit: &KitCorner, path: &ResetPath) -> Result<Figure> {
     let (tau, parasitic) = unit_delays(kit)?;
 
-    // Time the reset gate's two series PMOS into every gate on rst
-    let rst_gates = 2.0 * (path.arm_pmos_um + path.arm_nmos_um + path.output_pmos_um + path.output_reset_um);
-    let rst_drains = path.reset_pmos_um + path.sync_um + 2.0 * path.reset_nmos_um;
+    // Time the reset gate's two series PMOS into the output gates and the buffer that clears the arms
+    let rst_gates = 2.0 * (path.output_pmos_um + path.output_reset_um) + 3.0 * path.sync_um;
+    let rst_drains = path.reset_pmos_um + 2.0 * path.reset_nmos_um;
     let reset = stage(tau, parasitic, 2.0 * REFERENCE_PMOS_UM / path.reset_pmos_um, rst_gates, rst_drains);
 
     // Time the NOR's fall through its rst NMOS and its rise through two series PMOS
@@ -72,8 +70,6 @@ mod tests {
 
     fn path() -> ResetPath {
         ResetPath {
-            arm_pmos_um: 1.0,
-            arm_nmos_um: 1.0,
             output_pmos_um: 2.0,
             output_nmos_um: 0.5,
             output_reset_um: 1.0,
@@ -98,7 +94,7 @@ mod tests {
         let figure = t_rst(&kit, &path()).unwrap();
         println!("{figure}");
         let p = 27.0 / 7.0 - 1.0;
-        let reset = 7.0 * 0.5 * (10.0 / 1.5 + p * 5.5 / 1.5);
+        let reset = 7.0 * 0.5 * (7.5 / 1.5 + p * 5.0 / 1.5);
         let fall = 7.0 * 0.5 * (1.0 + p * 3.5 / 1.5);
         let rise = 7.0 * 1.0 * (1.0 + p * 3.5 / 1.5);
         assert!((figure.value * 1e12 - (reset + fall - rise)).abs() < 1e-6, "{}", figure.value);

@@ -1,18 +1,20 @@
 # Phase-frequency detector
 
-The `pfd` cell is the tri-state phase-frequency detector that drives CP1 and CP2. It is built from 36 sg13_lv devices at the shortest length and runs from `vdd`. Each input clocks a dynamic resettable flop, UP on the rising edge of `ref` and DN on the rising edge of `fb`, the delayed clock. UP is asserted while the reference edge leads. When both flops have fired, a reset gate raises `rst`, which clears both flops. Each output is a NOR of its flop node and `rst`, so the pulse ends one gate after the reset rises and does not wait for the flop to clear.
+The `pfd` cell is the tri-state phase-frequency detector that drives CP1 and CP2. It is built from 71 sg13_lv devices at the shortest length and runs from `vdd`. Each input clocks a dynamic resettable flop, UP on the rising edge of `ref` and DN on the rising edge of `fb`, the delayed clock. UP is asserted while the reference edge leads. When both flops have fired, a reset gate raises `rst`. The outputs are NORs of their flop nodes and `rst`, so each pulse ends one gate after `rst` rises. A buffered copy of `rst` (`rst2`) clears the flops, which keeps the load on `rst` to the two output gates and the buffer.
 
 | port | direction | meaning |
 |---|---|---|
 | `ref` | in | reference clock |
 | `fb` | in | delayed clock from the VCDL |
-| `en` | in | low holds the detector in reset |
+| `en` | in | low holds the detector |
 | `up`, `dn` | out | pulses to the charge pumps |
 | `vdd`, `vss` | supply | |
 
-## Reset and release
+## Hold and release
 
-While `en` is low, the release flop holds `rst` high and both outputs low. `en` is sampled while `ref` is high and passed on the falling edge of `ref`, so the reset is asserted and released on that edge. The reference must run for the hold to act, because the flops are dynamic. After the release the first comparison should be the delayed edge k against reference edge k+1 for any line delay between 0.5 and 1.5 periods (design review, S2).
+`en` passes through three static latches clocked by `ref` (open while `ref` is low, high and low again), so it is resolved over a full period before it acts. The last latch drives `ens`, which enables the evaluating stack of both flops. `ens` rises through two series PMOS, one of them gated by `ref` itself, so the flops are released one gate after the falling edge of `ref`.
+
+While the detector is held, an NMOS stack empties each flop's arm whenever its clock and `ref` are both high. A delayed edge that arrives before the release, while `ref` is still high, therefore never counts, and the arm charges again once that clock falls. After the release the first comparison is the delayed edge k against reference edge k+1 for a line delay between 0.5 and 1.5 periods, so the first pulse is DN when the line is short and UP when it is long (design review, S2). The reference must run for the latches to pass `en`.
 
 ## Sizes
 
@@ -20,27 +22,27 @@ The widths are read from the `[pfd]` table of the spec. Every length is 0.13 um.
 
 | devices | width (um) |
 |---|---|
-| flop arming PMOS, series pair gated by the clock and `rst` | 1 |
-| flop arming NMOS on `rst` | 1 |
-| flop evaluate PMOS and the series NMOS pair | 2 |
+| arming PMOS pair, gated by the clock and `rst2` | 2 |
+| arm reset NMOS on `rst2` | 0.5 |
+| evaluating PMOS, and the NMOS stack of clock, arm and `ens` | 3 |
 | output NOR, series PMOS pair | 2 |
 | output NOR, NMOS on the flop node and on `rst` | 0.5 and 1 |
-| reset gate, series PMOS pair | 4 |
-| reset gate, NMOS | 0.5 (1 for the release input) |
-| release flop and clock inverter | 0.5 (1 for its PMOS on the falling-edge path) |
+| reset gate, series PMOS pair and its NMOS | 4 and 0.5 |
+| arm emptying stacks while held | 1 |
+| last latch's PMOS (sets the release) | 3 |
+| other latches, `rst` buffers and `ref` inverters | 0.5 to 2 (`sync_width_um` and its multiples) |
+| latch keepers | 0.3 |
 
-## Results on the schematic
+## Results
 
-You can run `benches/pfd.sp` on the schematic with levsize's own runner. Each output is loaded by one inverter of 1 um and 0.5 um. The figures below come from `ngspice -b` on `benches/pfd.sp` with the schematic of the commit "Add the pfd cell, its spec, t_rst model, bench and proof tests" under the corner's lv models, one run a corner. The cell is not drawn yet, so `signoff` has not run the bench on an extracted netlist.
+The figures below come from `benches/pfd.sp`, each output loaded by one inverter of 1 um and 0.5 um, run by `ngspice -b` on the schematic of commit dfe0450 with a 1 ps step (the bench now steps at 5 ps, which moved `t_rst_ps` at tt by 0.2 ps).
 
 | corner | `t_rst_ps` | UP peak (V) | `first_sense_errors` of 12 | CPU-s |
 |---|---|---|---|---|
-| tt | 61.9 | 0.93 | 3 | 32 |
-| ss_hot_low | 92.7 | 0.83 | 6 | 32 |
-| ff_cold_high | 43.3 | 1.02 | 3 | 31 |
-| sf_cold_split | 77.9 | 0.87 | 3 | 34 |
-| fs_hot_split | 54.5 | 0.97 | 3 | 32 |
+| tt | 47.0 | 0.88 | 0 | 76 |
+| ss_hot_low | 74.2 | 0.79 | 0 | 73 |
+| ff_cold_high | 33.6 | 0.97 | 0 | 70 |
+| sf_cold_split | 60.5 | 0.84 | 0 | 73 |
+| fs_hot_split | 40.5 | 0.91 | 0 | 68 |
 
-Every wrong first pulse is at a lag of 0.6 periods, and at `ss_hot_low` also at 0.9 periods.
-
-Note that `t_rst` misses the 60 ps at tt and the 90 ps at `ss_hot_low` by 2 to 3 ps with this load, and the pulses in lock do not reach `vdd`. The release is also too slow. With the delayed clock at 0.6 periods the delayed edge arrives 80 ps after the falling edge of `ref`, and the reset is released about 130 ps after that edge, so the DN flop misses edge k and the first pulse is UP. The first-sense count is therefore not zero at any corner.
+The cell is drawn by the generic row layout of `src/layout/lv_rows.rs` and passes DRC, LVS and extraction in `signoff run`. On the extracted cell it misses. `signoff sim signoff/fd.toml pfd --corner tt` on commit dfe0450 gave a DN pulse of 777 ps and an UP peak of 0.63 V in lock, and the sense runs lost a pulse. The row layout runs every net along one channel of Metal3 tracks across the 58 um cell, and the extraction gives 2 to 6 fF of coupling between nets such as `ref` and `refb`, `ua` and `ub`, or `ens` and `refc`, which upsets the dynamic arm and flop nodes. With every coupling capacitor of that netlist moved to ground the lock run works, but `t_rst` is 54 ps for UP and 81 ps for DN at tt. Doubling the track pitch made it worse (104 ps), because most of the coupling is between the vertical wires of neighbouring devices. The detector needs a compact layout of its own, or keepers on its dynamic nodes and wider devices, before its rows can hold; the bench's rows stand as stretch rows until then.
