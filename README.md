@@ -64,8 +64,10 @@ Every cell below is a subcircuit of its own in `build/fd/spice` and, where it is
 | `vcdl_stage` | vcc | drawn |
 | `vcdl_mix`, `vctrl_shift` | vcc, both | drawn |
 | `vcdl` | both | drawn |
+| `pfd` | vdd | drawn, clean in DRC and LVS; its extracted cell misses `t_rst` and the first-sense count, printed by stretch rows |
+| `cp1` | vdd | drawn, clean in DRC and LVS; its bench runs on the schematic only, in `tests/proof_cp1.rs` |
 
-`pfd` is sized and netlisted but not drawn. The rest of the discriminator (`cml_rx`, `cml2cmos`, `cp1`, `cp2`, `integ`, `fd_pdcp`, `fd`) is not built yet and stands in `signoff/pending`.
+`pfd` and `cp1` are drawn by one generic floorplan for small cells (`src/layout/lv_rows.rs`): an NMOS row, a PMOS row in one NWell, a band of rppd below them, and a channel of Metal3 tracks for the nets. Both stay in `signoff/pending` until their figures hold on the extracted cells. The rest of the discriminator (`cml_rx`, `cml2cmos`, `cp2`, `integ`, `fd_pdcp`, `fd`) is not built yet and stands in `signoff/pending`.
 
 ## Testbenches
 
@@ -78,7 +80,8 @@ Every run solves with KLU (`[spice] options` in `signoff/fd.toml`, and the corne
 | `cml_stage` | `cml_stage` | swing, delay of one stage at 1.25 GHz, tail current and follower V_CE |
 | `review_four_stages` | `cml_stage` | four single stages at growing load, second-review case S1 |
 | `vcdl` | `vcdl` | delay at every code with `vctrl` at both window ends, Kv inside both ends at codes 0, 8 and 15, each code in a run of its own, and the largest V_CE and hv gate voltage (`hv_gate_max_v`) through those runs and one more that steps the code 0, 15, 0, 7, 8 while the line runs; the switch gates are driven 0.7 V below `vcc`, where `code_shift` holds them |
-| `pfd` | `pfd` | UP and DN width in lock (`t_rst_ps`) and, with the delayed clock at 0.6, 0.9, 1.1 and 1.4 periods, the count of releases of `en` at three phases whose first pulse has the wrong sense (`first_sense_errors`); not in `signoff/fd.toml` yet, because the cell is not drawn |
+| `pfd` | `pfd` | UP and DN width in lock (`t_rst_ps`) and, with the delayed clock at 0.6, 0.9, 1.1 and 1.4 periods, the count of releases of `en` at three phases whose first pulse has the wrong sense (`first_sense_errors`), a lost pulse counting as wrong; its rows print only, because the extracted cell misses them |
+| `cp1` | `cp1` | UP and DN currents with the switches held on, the trim's reach either way from its balance point against the need (the DLL residual, CP1's imbalance at 3 sigma by device shifts, and 7.2 uA of OTA offset), the trim's sense and the largest lv device voltage; run on the schematic by `tests/proof_cp1.rs`, not in `signoff/fd.toml` yet, because its device shifts need the schematic's names |
 | `code_write` | `code_shift` | power-up with `vcc` first and with `vdd` first, then every bit written up and down into the load of 18 switch gates and the extracted g-net wiring: write times, the rail's drop below `vcc`, the largest hv gate voltage and how far an lv device sees past `vdd` |
 
 The `vcdl` bench runs each code alone, because the line needs 6 to more than 10 cycles to settle after a code change (design review, D2). `benches/vcdl_stepped.sp` keeps the stepped alternative as a study: `scripts/vcdl_stepping build/signoff/fd/spec/vcdl/tt` runs it beside a sign-off run of the bench at that corner and prints the widest gap between the two (`levsize measure vcdl STUDY_LOG --against BENCH_LOG`), failing when it is over 0.5 ps.
@@ -100,8 +103,9 @@ Each bench prints its CPU time (`cpu_s`) and the equation count of the netlist i
 |---|---|---|---|---|---|---|---|---|---|
 | `vcdl` | `vcdl`, extracted | 1,707 | 103.8 | 109.5 | 124.5 | 123.3 | 119.4 | 580.5 | 600 |
 | `code_write` | `code_shift`, extracted | 867 | 23.0 | 23.2 | 26.4 | 23.9 | 23.9 | 120.4 | none; see below |
-| `pfd` | `pfd`, schematic only | 155 | 32 | 32 | 31 | 34 | 32 | 161 | 300 with `cp1` and `cp2` |
-| `cp1`, `cp2` | | not built | | | | | | | |
+| `pfd` | `pfd`, extracted | 280 | 16.0 | 15.6 | 16.4 | 13.0 | 13.3 | 74.2 | 300 with `cp1` and `cp2` |
+| `cp1` | `cp1`, schematic, in cargo test | 71 | 9.1 | 9.0 | 9.7 | 7.8 | 7.5 | 43.1 | |
+| `cp2` | | not built | | | | | | | |
 | `integ` | | not built | | | | | | | 50 |
 | `offset` | | not built | | | | | | | 700 |
 | `op` | | not built | | | | | | | 150 |
@@ -122,6 +126,7 @@ The plan's 600 CPU-s for the line covered `code_shift` inside `vcdl`. The shifte
 |---|---|
 | `doc/design_review.rst` | each finding of the design reviews, its fix and the test or run that covers it |
 | `doc/vcdl_plan.md` | the delay line: its cells, tuning, range, power and headroom |
-| `doc/pfd.md` | the phase-frequency detector, its release on the falling edge of `ref`, its sizes and its figures on the schematic |
+| `doc/pfd.md` | the phase-frequency detector, its release on the falling edge of `ref`, its sizes, its figures on the schematic and why its extracted cell misses |
+| `doc/cp1.md` | CP1 and its offset trim, its sizes and its figures on the schematic |
 | `doc/vcdl_datasheet.md` | the line's delay against code and `vctrl` at tt and both extreme corners, generated by `scripts/vcdl_datasheet.py` |
 | `signoff/pending` | every row, cell, bench, fault and command that is not built or not met yet |

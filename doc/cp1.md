@@ -2,7 +2,7 @@
 
 The `cp1` cell drives the discriminator output `cpout` from the PFD's `up` and `dn` pulses and carries the trim that the offset loop steers. It is built from 11 sg13_lv MOSFETs and 3 rppd resistors and runs from `vdd`. It needs no bias port.
 
-An rppd from `vdd` into a diode-connected NMOS sets a reference of about 80 uA, and two NMOS sources of eight times its width and the same length copy it to 640 uA at tt. Each source sits under one NMOS switch of minimum length. The DN switch, gated by `dn`, connects its source straight to `cpout`. The UP switch, gated by `up`, draws its current through a diode-connected PMOS whose equal mirror sources it into `cpout`. Both inputs therefore see one identical NMOS gate, and no inverter stands between the PFD and a switch, because a 40 ps pulse does not survive a chain of minimum inverters that drives a switch of this size. The mirror falls into weak inversion between pulses and returns the last part of each pulse's charge late, but the charge in every cycle is the same, so the average current holds.
+An rppd from `vdd` into a diode-connected NMOS sets a reference of about 80 uA, and two NMOS sources of eight times its width and the same length copy it to 640 uA at tt. Each source sits under one NMOS switch of minimum length. The DN switch, gated by `dn`, connects its source straight to `cpout`. The UP switch, gated by `up`, draws its current through a diode-connected PMOS whose equal mirror sources it into `cpout`. Both inputs therefore see one identical NMOS gate, and no inverter stands between the PFD and a switch, because a 40 ps pulse does not survive a chain of minimum inverters that drives a switch of this size. The mirror falls into weak inversion between pulses and returns the last part of each pulse's charge late, but the charge in every cycle is the same, so the average current holds. Note that this holds in lock only. The mirror's gate carries about 0.45 pF, which 640 uA slews in about 200 ps, longer than a pulse, so the UP charge that a lead of one more picosecond adds is not the DN charge that a lag adds, and the phase detector's gain differs between UP and DN. A cell that switches both currents at `cpout`, with a PMOS source and switch for UP, and a bench that measures the pulsed gain of each side, are not built yet.
 
 The trim flows all the time (design review, R9), because a trim that flows only during DN pulses is scaled by `t_rst` / T. A PMOS on `vint` feeds an NMOS mirror that sinks from `cpout`, so the sink grows as `vint` falls. An equal PMOS whose gate sits on a divider tap at 0.33 `vdd` sources a standing current into `cpout`. The two balance near `vint` = 0.36 to 0.42 V, and across the integrator's output range (0.1 V to `vdd` - 0.1 V) the average current out of `cpout` moves by at least 64 uA either way of that point. The two PMOS devices share their size and their source at `vdd`, so their mismatch enters once and a change of vdd or process moves both.
 
