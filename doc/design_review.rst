@@ -238,8 +238,8 @@ The signed-off delay line was run at corners that the lock does not list and thr
    * - B7
      - The ``vcdl`` bench alone cost 785 to 2,400 CPU-s a corner on the extracted line, and ``.ci/run`` took 84 minutes on 2 cores against the limit of 60, before any bench of the whole block.
      - fatal
-     - Every simulation solves with KLU, the ``vcdl`` bench starts balanced and settles for fewer cycles, and every bench prints its CPU time and equation count. The banks hold one switch of one finger and one square cap_cmim a bit, so the extracted line has 1,707 equations (3,439 before), and ``code_shift`` left the line (D1). Stepping every code inside one transient was tried and dropped (D2).
-     - ``taskset -c 0,1 bash .ci/run`` on a clean clone of commit d71d643 with an empty HOME passed in 659 s. The ``vcdl`` bench took 103.8, 109.5, 124.5, 123.3 and 119.4 CPU-s at tt, ``ss_hot_low``, ``ff_cold_high``, ``sf_cold_split`` and ``fs_hot_split``, 580.5 in all against the plan's 600 (2,079 before), with every row of the line met. Two later CI runs of the same bench took 688 (commit c9ba4df) and 703 CPU-s (commit 7577a7c), so the budget is met in one run of three, and this part stays open. The sign-off run of commit 5db5205, which settled 6 and 10 cycles a code, had taken 746. The table must still be planned again from the first whole-block measurement. The README's table holds the CI runs.
+     - Every simulation solves with KLU, the ``vcdl`` bench starts balanced and settles for fewer cycles, and every bench prints its CPU time and equation count. The banks hold one switch of one finger and one square cap_cmim a bit, and every tail is drawn in two fingers of 10 um in place of four of 5 um, because the extraction writes each finger as an instance of its own with seven internal nodes of the PSP model. The extracted line has 1,525 equations (3,439 before, 1,707 with four-finger tails), and ``code_shift`` left the line (D1). Stepping every code, or every ``vctrl`` point, inside one transient was tried and dropped (D2).
+     - ``taskset -c 0,1 bash .ci/run`` on a clean clone of commit d71d643 with an empty HOME passed in 659 s. The ``vcdl`` bench took 103.8, 109.5, 124.5, 123.3 and 119.4 CPU-s at tt, ``ss_hot_low``, ``ff_cold_high``, ``sf_cold_split`` and ``fs_hot_split``, 580.5 in all against the plan's 600 (2,079 before), with every row of the line met. Two later CI runs of the same bench took 688 (commit c9ba4df) and 703 CPU-s (commit 7577a7c), so the budget is met in one run of three, and this part stays open. The sign-off run of commit 5db5205, which settled 6 and 10 cycles a code, had taken 746. With two-finger tails (commit 43bc5cc) the same deck ran side by side with the four-finger one on idle cores of this host at 152.1 against 170.6 CPU-s at tt and 160.3 against 175.4 at ``ss_hot_low``, 9 to 11 % less. The CI run of that commit took 833 s while three helpers' builds and simulations shared the machine, and the bench took 142.0, 151.9, 156.8, 163.3 and 114.5 CPU-s (728.6 in all). The same tt deck took 110 CPU-s in one run and 171 in another on this host, so CPU-s here follow the machine's load more than the deck, and the budget stays open. The table must still be planned again from the first whole-block measurement. The README's table holds the CI runs.
 
 The settling of the bench was measured again on the extracted line of commit 5db5205, whose banks hold one cap_cmim a bit, at every corner. Each code and ``vctrl`` point ran 14 cycles from the balanced start and printed the delay measured after 3 to 12 settling cycles (a local edit of the bench, not committed). A delay counts as settled from the first cycle after which it stays within 0.5 ps of its 12-cycle figure. ``ss_hot_low`` needs the most cycles at every code: 3 at codes 0 to 2, 4 at 3 to 5, 5 at 6 to 8, 6 at 9 to 12, 7 at 13 and 14, and 10 at code 15. The other corners need 3 to 6. The bench now settles each code for the cycles of ``ss_hot_low``, in place of 6 and 10.
 
@@ -270,7 +270,12 @@ The fixes of B1 and B7 changed the plan's partition and its ``vcdl`` bench. Both
      - The ``vcdl`` bench was to step every code inside one transient for each ``vctrl`` point, three cycles a code after ten settling cycles. After a code change the line needs 6 to more than 10 cycles to come within 0.5 ps of a run of that code alone, because the drains of switches that turn off keep the charge that the switch injects and have no DC path but the switch. With three cycles a code, the stepped delays lay up to 18.7 ps (tt), 7.0 ps (``ff_cold_high``) and 414 ps (``ss_hot_low``, where code 8 at the bottom of the window missed a crossing of the output) from the runs of each code alone.
      - serious
      - The ``vcdl`` bench keeps a run of its own for each code and ``vctrl`` point, from the balanced start of B7, measures one rising and one falling edge after the settling cycles (two cycles in place of three), and adds one run that steps the code 0, 15, 0, 7, 8 while the line runs, for the V_CE and hv gate probes alone. The stepped deck stays as a study (``benches/vcdl_stepped.sp``, run by ``scripts/vcdl_stepping`` beside a bench run).
-     - The ``vcdl`` bench's rows on the extracted line, at 580.5 to 703 CPU-s over the five corners in three CI runs, against the plan's 600 (B7).
+     - The ``vcdl`` bench's rows on the extracted line, at 580.5 to 728.6 CPU-s over the five corners in four CI runs, against the plan's 600 (B7).
+   * - D3
+     - The plan treats the DLL as a first-order loop that removes a fraction ``a`` of the error each cycle. The line's delay follows a step of ``vctrl`` with about 0.57 of the error left after each cycle (tt, code 10, 0.3 to 0.85 V, from the run above), because ``vctrl_shift`` drives the steering gates through its followers and 30 um of rppd. With that second pole, ``a`` = 0.35 gives complex closed-loop poles of magnitude 0.85 a cycle, where a first-order loop leaves 0.65, so acquisition rings and takes longer than the plan's 60 cycles.
+     - serious
+     - None yet. The DLL is not built. Either ``vctrl_shift`` is made faster (more current through less rppd, which the trial above shows moves the pole to about 0.4 a cycle) or levsize's prediction of ``a`` and of the acquisition carries the pole, and the acquisition window of the ``dll`` bench is set from it.
+     - The ``dll`` bench's acquisition error over 16 cycles before ``track`` rises (not built yet).
 
 The one-cycle write was tried four ways on the schematic ``code_shift``, with bit 3 loaded as above and all four bits written at once. The hv devices at ``ss_hot_low`` drive only 24 uA/um (NMOS at ``vdd``), 166 uA/um (NMOS at the rail) and 71 uA/um (PMOS at the rail), so every stage of the taper takes about 0.4 ns there.
 
@@ -296,3 +301,5 @@ The one-cycle write was tried four ways on the schematic ``code_shift``, with bi
 The second row is the ``code_write`` bench on the extracted ``code_shift`` in the sign-off run of commit 5db5205. The others come from a schematic deck with the same load that was not committed, and the first of them let the latch undershoot put 3.32 V on a latch PMOS. None reaches 800 ps at ``ss_hot_low``. The rail that B1 allows there is at most 0.2 V higher than the built one, and the ideal rail shows that the rail is not what limits. The lv gate drivers see 76 to 114 mV past ``vdd`` in the same run, while the 20 ps input edge of the bench feeds through their gate-to-drain capacitance; with 100 ps edges the schematic gave 34 to 46 mV. That breaks the project's rule that every lv device stays within ``vdd``, and it stays printed by its stretch row.
 
 The stepping study ran on the extracted line of commit 0a1eddd (the cells of commit 5db5205) at tt, ``ss_hot_low`` and ``ff_cold_high``, beside runs of each code alone. A settling run at ``ss_hot_low`` with the bottom of the window, which printed the delay after each cycle following a code change, gave 991.8, 1005.4, 1009.0, 1010.3 and 1010.9 ps one to five cycles after code 0 became code 8 (1011.6 ps alone), and 872.5, 869.2 and 863.6 ps two, three and ten cycles after code 15 became code 1 (856.8 ps alone). Gate edges of 600 ps in place of 50 ps left code 1 at 859.9 ps after ten cycles. Four times the current in ``vctrl_shift``, with a quarter of its shift resistor, did not change how code 8 settled.
+
+Stepping ``vctrl`` inside one run for each code was tried next, on the cells of commit 9a2cabc: each code settled at the bottom of the window as before, then ``vctrl`` stepped over 50 ps to each further point and the line settled for two cycles before the next measurement. That run (signoff sim of the ``vcdl`` bench, all five corners) took 78.6 to 99.3 CPU-s a corner, but its top-of-window delays lay 38.5 ps (tt), 54.8 ps (``ss_hot_low``) and 24.4 ps (``ff_cold_high``) from the runs of each point alone. A run that printed the delay after each cycle at tt, code 10, with ``vctrl`` stepped from 0.3 to 0.85 V, gave errors of 37.1, 11.8 and 3.9 ps two, four and six cycles after the step, against its delay nine cycles after it. ``vctrl_shift`` sets that pace, because its followers drive the steering gates through 30 um of rppd. In the same deck with four times its current and a quarter of its resistors (an edit of the extracted netlist, which also moved ``sctrl`` by 0.6 V) the errors fell to 7.0, 1.2 and 0.2 ps, still too slow for the bench. The settling of a balanced start does not come from ``vctrl_shift``: at ``ss_hot_low``, code 15, the delay after 5 to 12 cycles moved by the same steps with either shift, the two runs staying 1.9 to 2.0 ps apart throughout. The bench keeps a run for each point (D3 takes up what the slow ``vctrl`` response means for the DLL).

@@ -84,21 +84,21 @@ The `vcdl` bench runs each code alone, because the line needs 6 to more than 10 
 
 ## CI time
 
-CI must end within 60 minutes on a machine of 2 cores. The figures below come from one `taskset -c 0,1 bash .ci/run` on a clean clone of commit d71d643 with an empty HOME, on 2026-12-20, which passed in 659 s (11.0 minutes) with the verdict `SIGNOFF OPEN`. signoff counts the cores of its affinity, so it ran two simulations at a time. The budgets are those of the plan's section "CI and budgets".
+CI must end within 60 minutes on a machine of 2 cores. The figures below come from one `taskset -c 0,1 bash .ci/run` on a clean clone of commit 43bc5cc with an empty HOME, on 2026-12-20, which passed in 833 s (13.9 minutes) with the verdict `SIGNOFF OPEN`, while builds and simulations of other work ran on the machine's other six cores. signoff counts the cores of its affinity, so it ran two simulations at a time. The budgets are those of the plan's section "CI and budgets".
 
 | step | budget | measured (wall) |
 |---|---|---|
-| set-up, levsize build (with the crates fetched into the empty HOME), cargo test, size, emit | 5 min | 289 s (build 96, cargo test 183, size 8, emit 2) |
-| DRC, LVS, extraction and LEF of the nine cells | 3 min | 14 s (these checks run side by side) |
-| the `spec` check, all benches | the bench budgets below | 369 s |
-| whole `.ci/run` | 60 min | 659 s |
+| set-up, levsize build (with the crates fetched into the empty HOME), cargo test, size, emit | 5 min | 365 s (build 105, cargo test 247, size 10, emit 3) |
+| DRC, LVS, extraction and LEF of the nine cells | 3 min | 165 s (these checks run side by side with the benches) |
+| the `spec` check, all benches | the bench budgets below | 466 s |
+| whole `.ci/run` | 60 min | 833 s |
 
 Each bench prints its CPU time (`cpu_s`) and the equation count of the netlist it ran. The budgets are CPU-s summed over the five corners, on the extracted netlists with KLU.
 
 | bench | cell | equations | tt | ss_hot_low | ff_cold_high | sf_cold_split | fs_hot_split | sum (CPU-s) | budget (CPU-s) |
 |---|---|---|---|---|---|---|---|---|---|
-| `vcdl` | `vcdl`, extracted | 1,707 | 103.8 | 109.5 | 124.5 | 123.3 | 119.4 | 580.5 | 600 |
-| `code_write` | `code_shift`, extracted | 867 | 23.0 | 23.2 | 26.4 | 23.9 | 23.9 | 120.4 | none; see below |
+| `vcdl` | `vcdl`, extracted | 1,525 | 142.0 | 151.9 | 156.8 | 163.3 | 114.5 | 728.6 | 600 |
+| `code_write` | `code_shift`, extracted | 867 | 31.8 | 28.2 | 23.0 | 23.6 | 21.9 | 128.5 | none; see below |
 | `pfd`, `cp1`, `cp2` | | not built | | | | | | | 300 |
 | `integ` | | not built | | | | | | | 50 |
 | `offset` | | not built | | | | | | | 700 |
@@ -108,7 +108,7 @@ Each bench prints its CPU time (`cpu_s`) and the equation count of the netlist i
 | `pn` | | not built | | | | | | | 250 |
 | the three faults | | not built | | | | | | | 800 |
 
-The plan's 600 CPU-s for the line covered `code_shift` inside `vcdl`. The shifter now sits at the top level with a bench of its own (design review, D1), so the line and its code path take 700.9 CPU-s together, and the table must be planned again from the first whole-block measurement. The `vcdl` bench runs each code and `vctrl` point alone, 38 runs that settle 3 to 10 cycles by code from a balanced start, and one more run that steps the code while the line runs. The last CI runs before this change took 1,397 s (commit d9002c2) and 1,689 s (commit f377c18), with the `vcdl` bench at 2,079 and 2,414 CPU-s on 3,439 equations. Two later runs passed as well. At commit c9ba4df, with other simulations on the machine's other six cores, `.ci/run` took 650 s and the `vcdl` bench 114.8, 115.6, 157.8, 155.0 and 145.0 CPU-s (688 in all). At commit 7577a7c, with nothing else running, it took 708 s and the bench 122.6, 127.2, 159.9, 148.8 and 144.4 CPU-s (703 in all), with `code_write` at 148.6. The same deck's CPU time thus spreads by about 20 % between runs on this host, and the `vcdl` bench met its budget of 600 CPU-s in one run of three.
+The plan's 600 CPU-s for the line covered `code_shift` inside `vcdl`. The shifter now sits at the top level with a bench of its own (design review, D1), so the line and its code path take 857.1 CPU-s together in this run, and the table must be planned again from the first whole-block measurement. The `vcdl` bench runs each code and `vctrl` point alone, 38 runs that settle 3 to 10 cycles by code from a balanced start, and one more run that steps the code while the line runs. The last CI runs before this change took 1,397 s (commit d9002c2) and 1,689 s (commit f377c18), with the `vcdl` bench at 2,079 and 2,414 CPU-s on 3,439 equations. Two later runs passed as well. At commit c9ba4df, with other simulations on the machine's other six cores, `.ci/run` took 650 s and the `vcdl` bench 114.8, 115.6, 157.8, 155.0 and 145.0 CPU-s (688 in all). At commit 7577a7c, with nothing else running, it took 708 s and the bench 122.6, 127.2, 159.9, 148.8 and 144.4 CPU-s (703 in all), with `code_write` at 148.6. At commit 9a2cabc it took 664 s and the bench 644.5 CPU-s. Every tail is now drawn in two fingers (1,525 equations, 1,707 before). Side by side on idle cores, the bench's tt and `ss_hot_low` decks ran 9 to 11 % faster than with four-finger tails, but the same tt deck took 110 CPU-s in one run and 171 in another on this host, as the machine's load changed. The `vcdl` bench met its budget of 600 CPU-s in one CI run of five, and that budget stays open.
 
 ## Design intent
 

@@ -50,19 +50,20 @@ The switch gates are driven from a rail 0.56 to 0.80 V below `vcc`, which raises
 
 The equations carry 10 fF of wiring on each cell output, from the extracted line with these banks (8.8 to 18.4 fF a node). With the 18 fF of the earlier line, whose banks held 15 units each, the extracted line ran about 10 % faster than predicted, and the reach at `ff_cold_high` with `vdd` at 1.08 V came out at -11 ps.
 
-The extracted `vcdl` line has 1,707 circuit equations in its bench, against 3,439 with 15 equal units a bank and a finger a unit in each switch. The figures below come from `taskset -c 0,1 bash .ci/run` on a clean clone of commit d71d643, and every row of the line is met at every corner.
+The extracted `vcdl` line has 1,525 circuit equations in its bench, against 3,439 with 15 equal units a bank and a finger a unit in each switch, and 1,707 with tails of four fingers. Every tail is two fingers of 10 um, the widest finger that the kit draws, because the extraction writes each finger as an instance of its own. The figures below come from `taskset -c 0,1 bash .ci/run` on a clean clone of commit 43bc5cc, and every row of the line is met at every corner. Other simulations shared the machine during that run, which raises the CPU-s.
 
 | corner | reach margin (ps) | code step over range | Kv ratio | largest hv gate (V) | largest V_CE (V) | CPU-s |
 |---|---|---|---|---|---|---|
-| tt | 172.9 | 0.259 | 1.819 | 2.63 | 1.09 | 103.8 |
-| ss_hot_low | 51.3 | 0.231 | 1.733 | 2.30 | 0.97 | 109.5 |
-| ff_cold_high | 49.5 | 0.269 | 1.979 | 2.96 | 1.25 | 124.5 |
-| sf_cold_split | 141.3 | 0.334 | 2.275 | 2.96 | 1.14 | 123.3 |
-| fs_hot_split | 159.2 | 0.206 | 1.954 | 2.30 | 0.98 | 119.4 |
-| worst, this line | 49.5 | 0.334 | 2.275 | 2.96 | 1.25 | 580.5 in all |
+| tt | 173.2 | 0.256 | 1.689 | 2.63 | 1.08 | 142.0 |
+| ss_hot_low | 49.4 | 0.229 | 1.714 | 2.30 | 0.97 | 151.9 |
+| ff_cold_high | 49.4 | 0.270 | 1.528 | 2.96 | 1.25 | 156.8 |
+| sf_cold_split | 141.8 | 0.326 | 2.175 | 2.96 | 1.14 | 163.3 |
+| fs_hot_split | 157.4 | 0.204 | 2.028 | 2.30 | 0.98 | 114.5 |
+| worst, this line | 49.4 | 0.326 | 2.175 | 2.96 | 1.25 | 728.6 in all |
+| worst, tails of four fingers (commit d71d643) | 49.5 | 0.334 | 2.275 | 2.96 | 1.25 | 580.5 in all |
 | worst, line of 3,439 equations | 74.2 | 0.427 | 2.470 | 3.65 | 1.08 | 2,079 in all |
 
-Two later CI runs of the same bench took 688 and 703 CPU-s in all, because the CPU time of one deck spreads by about 20 % between runs on this host.
+Other CI runs of the bench took 644.5 to 703 CPU-s in all with four-finger tails. The CPU time of one deck follows the load of this host, by up to 55 % between runs, so the README's budget table gives each run.
 
 The largest V_CE rose from 1.08 to 1.25 V, at `ff_cold_high`. The bench prints one figure over all its runs, so the run does not show whether the code change or one code's run sets it. It stays under the 1.5 V of row 5.
 
