@@ -1,11 +1,11 @@
-* cp1 testbench: UP and DN currents, and the reach of the offset trim against what it must cancel
-.param up_low=0 up_high=0 dn_low=0 dn_high=0 vtrim=0.6 t_rst=60p shifts=1
+* cp1 testbench: UP and DN currents, pulsed gain, and the reach of the offset trim against what it must cancel
+.param up_low=0 up_high=0 dn_low=0 dn_high=0 vtrim=0.6 t_rst=60p up_extra=0 dn_extra=0 shifts=1
 
 * drive the pump with ideal pulses of t_rst at half height and hold cpout at VCM, so its average current is read directly
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-Vup up 0 pulse({up_low} {up_high} 100p 10p 10p {t_rst-10p} 800p)
-Vdn dn 0 pulse({dn_low} {dn_high} 100p 10p 10p {t_rst-10p} 800p)
+Vup up 0 pulse({up_low} {up_high} 100p 10p 10p {t_rst-10p+up_extra} 800p)
+Vdn dn 0 pulse({dn_low} {dn_high} 100p 10p 10p {t_rst-10p+dn_extra} 800p)
 Vtrim vint 0 {vtrim}
 Vout cpout 0 0.6
 Xdut up dn vint cpout vdd vss cp1
@@ -141,9 +141,31 @@ let supply_ua = -drawn*1e6
 print balance_error_ua supply_ua
 set base = "$&average"
 * levsize: lv_span_now xdut cp1
+set span_balance = "$&lv_span_now"
+
+* lengthen UP and then DN by 10 ps, averaged over the same three cycles, and take the change per ps of lead
+alterparam up_extra = 10p
+reset
+tran 2p 5.7n
+meas tran average avg i(vout) from=3.3n to=5.7n
+let k_up_ua_per_ps = (average-$base)*1e6/10
+set k_up = "$&k_up_ua_per_ps"
+alterparam up_extra = 0
+alterparam dn_extra = 10p
+reset
+tran 2p 5.7n
+meas tran average avg i(vout) from=3.3n to=5.7n
+let k_dn_ua_per_ps = (0-average+$base)*1e6/10
+alterparam dn_extra = 0
+reset
+let k_up_ua_per_ps = $k_up
+let k_pdcp_ua_per_ps = (k_up_ua_per_ps+k_dn_ua_per_ps)/2
+let k_mismatch_pct = (k_up_ua_per_ps-k_dn_ua_per_ps)/k_pdcp_ua_per_ps*100
+let k_ideal_ua_per_ps = ($iup + $idn)/2/800
+print k_up_ua_per_ps k_dn_ua_per_ps k_mismatch_pct k_pdcp_ua_per_ps k_ideal_ua_per_ps
 
 * take the largest voltage across two terminals of any lv device over the three runs in lock
-let lv_span_v = lv_span_now
+let lv_span_v = $span_balance
 if $span_low gt lv_span_v
   let lv_span_v = $span_low
 end
@@ -160,7 +182,7 @@ print lv_span_v lv_over_vdd_mv
 * An extracted netlist renumbers its devices, so it runs with shifts = 0 and takes its imbalance from mismatch samples.
 set variance = 0
 if $shifting gt 0.5
-  foreach device xmr xmd xsd xmu xsu
+  foreach device xmr xmp xcn xmd xsd xtn xin
     let length = @n.xdut.{$device}.nsg13_lv_nmos[l]
     let area = @n.xdut.{$device}.nsg13_lv_nmos[w]*length*1e12
     let shift = 0.0039/sqrt(area)
@@ -192,7 +214,7 @@ if $shifting gt 0.5
     set variance = "$&total"
     alter @n.xdut.{$device}.nsg13_lv_nmos[l] = $length
   end
-  foreach device xpd xpo
+  foreach device xpr xcp xpu xsu xtp xip
     let length = @n.xdut.{$device}.nsg13_lv_pmos[l]
     let area = @n.xdut.{$device}.nsg13_lv_pmos[w]*length*1e12
     let shift = 0.0022/sqrt(area)

@@ -12,32 +12,39 @@ fn nanometres(micrometres: f64) -> i64 {
     (micrometres * 1000.0 / GRID_NM as f64).round() as i64 * GRID_NM
 }
 
-/// CP1: pulsed UP and DN copies of an rppd reference, and an ungated trim that sinks more from cpout as vint falls.
+/// CP1: UP and DN copies of an rppd reference switched at cpout, and an ungated trim that sinks more from cpout as vint falls.
 pub fn cp1(spec: &Spec) -> Result<Cell> {
     let intent = &spec.cp1;
     let nmos = |width_um: f64, length_um: f64, fingers: u32| -> Result<Device> { Ok(Device::Mos(Mos::lv_nmos(nanometres(width_um), nanometres(length_um), fingers)?)) };
     let pmos = |width_um: f64, length_um: f64, fingers: u32| -> Result<Device> { Ok(Device::Mos(Mos::lv_pmos(nanometres(width_um), nanometres(length_um), fingers)?)) };
     let rppd = |width_um: f64, length_um: f64| -> Result<Device> { Ok(Device::Res(Rppd::new(nanometres(width_um), nanometres(length_um))?)) };
-    let switch_length_um = limits::LV_L_MIN_NM as f64 / 1000.0;
+    let shortest_um = limits::LV_L_MIN_NM as f64 / 1000.0;
     let mut cell = Cell::new("cp1", &PORTS);
 
-    // Set the reference
+    // Set the reference and copy it into a PMOS diode
+    let copy = nmos(intent.reference_width_um, intent.source_length_um, intent.reference_fingers)?;
+    let ratio = intent.source_width_um / intent.reference_width_um;
     cell.add("XR0", rppd(intent.reference_resistor_width_um, intent.reference_resistor_length_um)?, &["vdd", "vbn", "vss"])?;
-    cell.add("XMR", nmos(intent.reference_width_um, intent.source_length_um, intent.reference_fingers)?, &["vbn", "vbn", "vss", "vss"])?;
+    cell.add("XMR", copy, &["vbn", "vbn", "vss", "vss"])?;
+    cell.add("XMP", copy, &["vbp", "vbn", "vss", "vss"])?;
+    cell.add("XPR", pmos(intent.up_source_width_um / ratio, intent.up_source_length_um, (intent.up_source_fingers as f64 / ratio).ceil() as u32)?, &["vbp", "vbp", "vdd", "vdd"])?;
 
-    // Switch DN straight onto cpout
-    let source = nmos(intent.source_width_um, intent.source_length_um, intent.source_fingers)?;
-    let switch = nmos(intent.switch_width_um, switch_length_um, 1)?;
-    cell.add("XMD", source, &["xd", "vbn", "vss", "vss"])?;
-    cell.add("XSD", switch, &["cpout", "dn", "xd", "vss"])?;
+    // Hold both bias lines against the kick of the source drains
+    // Each switch edge moves a source drain by about half of vdd, and through its gate overlap that would move the bias line for a nanosecond, so the charge of a pulse would depend on its width.
+    cell.add("XCN", nmos(intent.bias_cap_width_um, intent.bias_cap_length_um, intent.bias_cap_fingers)?, &["vss", "vbn", "vss", "vss"])?;
+    cell.add("XCP", pmos(intent.bias_cap_width_um, intent.bias_cap_length_um, intent.bias_cap_fingers)?, &["vdd", "vbp", "vdd", "vdd"])?;
 
-    // Switch UP the same way and turn it round in a PMOS mirror
-    // The mirror drops into weak inversion between pulses, but it returns every cycle's charge, so the average holds.
-    let mirror = pmos(intent.mirror_width_um, intent.mirror_length_um, intent.mirror_fingers)?;
-    cell.add("XMU", source, &["xu", "vbn", "vss", "vss"])?;
-    cell.add("XSU", switch, &["pu", "up", "xu", "vss"])?;
-    cell.add("XPD", mirror, &["pu", "pu", "vdd", "vdd"])?;
-    cell.add("XPO", mirror, &["cpout", "pu", "vdd", "vdd"])?;
+    // Switch DN onto cpout through a pass gate held on
+    cell.add("XMD", nmos(intent.source_width_um, intent.source_length_um, intent.source_fingers)?, &["xd", "vbn", "vss", "vss"])?;
+    cell.add("XSD", nmos(intent.dn_switch_width_um, shortest_um, 1)?, &["cpout", "dng", "xd", "vss"])?;
+    cell.add("XTN", nmos(intent.pass_width_um, shortest_um, 1)?, &["dng", "vdd", "dn", "vss"])?;
+    cell.add("XTP", pmos(intent.pass_width_um, shortest_um, 1)?, &["dng", "vss", "dn", "vdd"])?;
+
+    // Switch UP onto cpout through one inverter
+    cell.add("XPU", pmos(intent.up_source_width_um, intent.up_source_length_um, intent.up_source_fingers)?, &["xu", "vbp", "vdd", "vdd"])?;
+    cell.add("XSU", pmos(intent.up_switch_width_um, shortest_um, 1)?, &["cpout", "upb", "xu", "vdd"])?;
+    cell.add("XIP", pmos(intent.driver_pmos_width_um, shortest_um, 1)?, &["upb", "up", "vdd", "vdd"])?;
+    cell.add("XIN", nmos(intent.driver_nmos_width_um, shortest_um, 1)?, &["upb", "up", "vss", "vss"])?;
 
     // Balance the trim against a standing source on the divider tap
     let trim = pmos(intent.trim_width_um, intent.trim_length_um, intent.trim_fingers)?;
@@ -70,7 +77,7 @@ mod tests {
     fn holds_only_lv_devices_and_rppd() {
         let cell = cp1(&spec()).unwrap();
         assert_eq!(cell.ports, PORTS);
-        assert_eq!(cell.instances.len(), 14);
+        assert_eq!(cell.instances.len(), 20);
         for instance in &cell.instances {
             match instance.device {
                 Device::Mos(mos) => assert!(matches!(mos.kind(), MosKind::LvNmos | MosKind::LvPmos), "{}", instance.name),
@@ -81,21 +88,23 @@ mod tests {
     }
 
     #[test]
-    fn both_inputs_see_the_same_switch() {
+    fn both_currents_are_switched_at_cpout() {
         let cell = cp1(&spec()).unwrap();
-        assert_eq!(cell.instance("XSD").unwrap().nets, ["cpout", "dn", "xd", "vss"]);
-        assert_eq!(cell.instance("XSU").unwrap().nets, ["pu", "up", "xu", "vss"]);
-        assert_eq!(device(&cell, "XSD"), device(&cell, "XSU"));
-        let Device::Mos(switch) = device(&cell, "XSD") else { panic!("XSD is no MOSFET") };
-        assert_eq!((switch.length_nm(), switch.width_nm()), (limits::LV_L_MIN_NM, 6_000));
+        assert_eq!(cell.instance("XSD").unwrap().nets, ["cpout", "dng", "xd", "vss"]);
+        assert_eq!(cell.instance("XSU").unwrap().nets, ["cpout", "upb", "xu", "vdd"]);
+        assert_eq!(cell.instance("XIN").unwrap().nets, ["upb", "up", "vss", "vss"]);
+        assert_eq!(cell.instance("XTN").unwrap().nets, ["dng", "vdd", "dn", "vss"]);
+        let Device::Mos(switch) = device(&cell, "XSU") else { panic!("XSU is no MOSFET") };
+        assert_eq!((switch.kind(), switch.length_nm()), (MosKind::LvPmos, limits::LV_L_MIN_NM));
 
         // Check that the sources copy the reference at its length, eight times over
         let Device::Mos(reference) = device(&cell, "XMR") else { panic!("XMR is no MOSFET") };
-        for name in ["XMD", "XMU"] {
-            let Device::Mos(source) = device(&cell, name) else { panic!("{name} is no MOSFET") };
-            assert_eq!(source.length_nm(), reference.length_nm(), "{name}");
-            assert_eq!(source.width_nm(), 8 * reference.width_nm(), "{name}");
-        }
+        let Device::Mos(source) = device(&cell, "XMD") else { panic!("XMD is no MOSFET") };
+        assert_eq!(source.length_nm(), reference.length_nm());
+        assert_eq!(source.width_nm(), 8 * reference.width_nm());
+        let Device::Mos(diode) = device(&cell, "XPR") else { panic!("XPR is no MOSFET") };
+        let Device::Mos(source) = device(&cell, "XPU") else { panic!("XPU is no MOSFET") };
+        assert_eq!(source.width_nm(), 8 * diode.width_nm());
     }
 
     #[test]
@@ -116,7 +125,7 @@ mod tests {
     #[test]
     fn illegal_size_fails() {
         let mut intent = spec();
-        intent.cp1.switch_width_um = 0.1;
+        intent.cp1.dn_switch_width_um = 0.1;
         assert!(cp1(&intent).unwrap_err().to_string().contains("sg13_lv_nmos"));
         let mut intent = spec();
         intent.cp1.divider_width_um = 0.4;

@@ -107,10 +107,17 @@ struct RawCp1 {
     source_width_um: Spanned<f64>,
     source_length_um: Spanned<f64>,
     source_fingers: Spanned<i64>,
-    switch_width_um: Spanned<f64>,
-    mirror_width_um: Spanned<f64>,
-    mirror_length_um: Spanned<f64>,
-    mirror_fingers: Spanned<i64>,
+    dn_switch_width_um: Spanned<f64>,
+    up_source_width_um: Spanned<f64>,
+    up_source_length_um: Spanned<f64>,
+    up_source_fingers: Spanned<i64>,
+    up_switch_width_um: Spanned<f64>,
+    driver_pmos_width_um: Spanned<f64>,
+    driver_nmos_width_um: Spanned<f64>,
+    pass_width_um: Spanned<f64>,
+    bias_cap_width_um: Spanned<f64>,
+    bias_cap_length_um: Spanned<f64>,
+    bias_cap_fingers: Spanned<i64>,
     trim_width_um: Spanned<f64>,
     trim_length_um: Spanned<f64>,
     trim_fingers: Spanned<i64>,
@@ -207,7 +214,7 @@ pub struct PfdIntent {
     pub sync_width_um: f64,
 }
 
-/// Intent of charge pump CP1: its reference, pulsed sources, UP mirror and offset trim, all sg13_lv and rppd.
+/// Intent of charge pump CP1: its reference, pulsed sources and their switches and drivers, and offset trim, all sg13_lv and rppd.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Cp1Intent {
     pub reference_resistor_width_um: f64,
@@ -217,10 +224,17 @@ pub struct Cp1Intent {
     pub source_width_um: f64,
     pub source_length_um: f64,
     pub source_fingers: u32,
-    pub switch_width_um: f64,
-    pub mirror_width_um: f64,
-    pub mirror_length_um: f64,
-    pub mirror_fingers: u32,
+    pub dn_switch_width_um: f64,
+    pub up_source_width_um: f64,
+    pub up_source_length_um: f64,
+    pub up_source_fingers: u32,
+    pub up_switch_width_um: f64,
+    pub driver_pmos_width_um: f64,
+    pub driver_nmos_width_um: f64,
+    pub pass_width_um: f64,
+    pub bias_cap_width_um: f64,
+    pub bias_cap_length_um: f64,
+    pub bias_cap_fingers: u32,
     pub trim_width_um: f64,
     pub trim_length_um: f64,
     pub trim_fingers: u32,
@@ -386,10 +400,17 @@ pub fn parse(path: &Path, text: &str) -> Result<Spec> {
             source_width_um: reader.range("cp1.source_width_um", &raw.cp1.source_width_um, 0.15, 1000.0, "um")?,
             source_length_um: reader.range("cp1.source_length_um", &raw.cp1.source_length_um, 0.13, 10.0, "um")?,
             source_fingers: reader.count("cp1.source_fingers", &raw.cp1.source_fingers, 1, 100)?,
-            switch_width_um: reader.range("cp1.switch_width_um", &raw.cp1.switch_width_um, 0.15, 10.0, "um")?,
-            mirror_width_um: reader.range("cp1.mirror_width_um", &raw.cp1.mirror_width_um, 0.15, 1000.0, "um")?,
-            mirror_length_um: reader.range("cp1.mirror_length_um", &raw.cp1.mirror_length_um, 0.13, 10.0, "um")?,
-            mirror_fingers: reader.count("cp1.mirror_fingers", &raw.cp1.mirror_fingers, 1, 100)?,
+            dn_switch_width_um: reader.range("cp1.dn_switch_width_um", &raw.cp1.dn_switch_width_um, 0.15, 10.0, "um")?,
+            up_source_width_um: reader.range("cp1.up_source_width_um", &raw.cp1.up_source_width_um, 0.15, 1000.0, "um")?,
+            up_source_length_um: reader.range("cp1.up_source_length_um", &raw.cp1.up_source_length_um, 0.13, 10.0, "um")?,
+            up_source_fingers: reader.count("cp1.up_source_fingers", &raw.cp1.up_source_fingers, 1, 100)?,
+            up_switch_width_um: reader.range("cp1.up_switch_width_um", &raw.cp1.up_switch_width_um, 0.15, 10.0, "um")?,
+            driver_pmos_width_um: reader.range("cp1.driver_pmos_width_um", &raw.cp1.driver_pmos_width_um, 0.15, 10.0, "um")?,
+            driver_nmos_width_um: reader.range("cp1.driver_nmos_width_um", &raw.cp1.driver_nmos_width_um, 0.15, 10.0, "um")?,
+            pass_width_um: reader.range("cp1.pass_width_um", &raw.cp1.pass_width_um, 0.15, 10.0, "um")?,
+            bias_cap_width_um: reader.range("cp1.bias_cap_width_um", &raw.cp1.bias_cap_width_um, 0.15, 1000.0, "um")?,
+            bias_cap_length_um: reader.range("cp1.bias_cap_length_um", &raw.cp1.bias_cap_length_um, 0.13, 10.0, "um")?,
+            bias_cap_fingers: reader.count("cp1.bias_cap_fingers", &raw.cp1.bias_cap_fingers, 1, 100)?,
             trim_width_um: reader.range("cp1.trim_width_um", &raw.cp1.trim_width_um, 0.15, 1000.0, "um")?,
             trim_length_um: reader.range("cp1.trim_length_um", &raw.cp1.trim_length_um, 0.13, 10.0, "um")?,
             trim_fingers: reader.count("cp1.trim_fingers", &raw.cp1.trim_fingers, 1, 100)?,
@@ -417,7 +438,8 @@ pub fn parse(path: &Path, text: &str) -> Result<Spec> {
     for (key, width, fingers, value) in [
         ("cp1.reference_width_um", spec.cp1.reference_width_um, spec.cp1.reference_fingers, &raw.cp1.reference_width_um),
         ("cp1.source_width_um", spec.cp1.source_width_um, spec.cp1.source_fingers, &raw.cp1.source_width_um),
-        ("cp1.mirror_width_um", spec.cp1.mirror_width_um, spec.cp1.mirror_fingers, &raw.cp1.mirror_width_um),
+        ("cp1.up_source_width_um", spec.cp1.up_source_width_um, spec.cp1.up_source_fingers, &raw.cp1.up_source_width_um),
+        ("cp1.bias_cap_width_um", spec.cp1.bias_cap_width_um, spec.cp1.bias_cap_fingers, &raw.cp1.bias_cap_width_um),
         ("cp1.trim_width_um", spec.cp1.trim_width_um, spec.cp1.trim_fingers, &raw.cp1.trim_width_um),
         ("cp1.trim_sink_width_um", spec.cp1.trim_sink_width_um, spec.cp1.trim_sink_fingers, &raw.cp1.trim_sink_width_um),
     ] {
@@ -561,20 +583,21 @@ mod tests {
     fn cp1_keys_hold_their_ranges() {
         let text = default_text();
         let spec = parse(Path::new("specs/fd.toml"), &text).unwrap();
-        assert_eq!((spec.cp1.source_fingers, spec.cp1.trim_fingers, spec.cp1.switch_width_um), (16, 4, 6.0));
+        assert_eq!((spec.cp1.source_fingers, spec.cp1.trim_fingers, spec.cp1.dn_switch_width_um), (16, 4, 3.0));
         let table = text.lines().position(|line| line == "[cp1]").unwrap();
-        let line = text.lines().skip(table).position(|line| line.starts_with("switch_width_um")).unwrap() + table + 1;
-        let error = error_of(&text.replace("switch_width_um = 6", "switch_width_um = 10.005"));
-        assert!(error.contains(&format!("specs/fd.toml:{line}:")) && error.contains("cp1.switch_width_um"), "{error}");
-        assert!(parse(Path::new("x"), &text.replace("switch_width_um = 6", "switch_width_um = 10")).is_ok());
+        let line = text.lines().skip(table).position(|line| line.starts_with("dn_switch_width_um")).unwrap() + table + 1;
+        let error = error_of(&text.replace("dn_switch_width_um = 3", "dn_switch_width_um = 10.005"));
+        assert!(error.contains(&format!("specs/fd.toml:{line}:")) && error.contains("cp1.dn_switch_width_um"), "{error}");
+        assert!(parse(Path::new("x"), &text.replace("dn_switch_width_um = 3", "dn_switch_width_um = 10")).is_ok());
         assert!(error_of(&text.replace("trim_sink_length_um = 4", "trim_sink_length_um = 0.125")).contains("cp1.trim_sink_length_um"));
         assert!(parse(Path::new("x"), &text.replace("trim_sink_length_um = 4", "trim_sink_length_um = 0.13")).is_ok());
         assert!(error_of(&text.replace("divider_width_um = 2", "divider_width_um = 0.495")).contains("cp1.divider_width_um"));
         assert!(error_of(&text.replace("trim_sink_fingers = 2", "trim_sink_fingers = 101")).contains("cp1.trim_sink_fingers"));
         assert!(error_of(&text.replace("divider_top_length_um = 51.5", "divider_top_length_um = 51.502")).contains("grid"));
-        assert!(error_of(&text.replace("mirror_fingers = 8", "mirror_fingers = 0")).contains("cp1.mirror_fingers"));
-        assert!(error_of(&text.replace("mirror_fingers = 8", "")).contains("mirror_fingers"));
-        assert!(error_of(&text.replace("mirror_fingers = 8", "mirror_fingers = eight")).starts_with("specs/fd.toml:"));
+        assert!(error_of(&text.replace("up_source_fingers = 24", "up_source_fingers = 0")).contains("cp1.up_source_fingers"));
+        assert!(error_of(&text.replace("bias_cap_fingers = 4", "bias_cap_fingers = 1")).contains("cp1.bias_cap_width_um"));
+        assert!(error_of(&text.replace("up_source_fingers = 24", "")).contains("up_source_fingers"));
+        assert!(error_of(&text.replace("up_source_fingers = 24", "up_source_fingers = eight")).starts_with("specs/fd.toml:"));
         assert!(error_of(&text.replace("[cp1]", "[cp1]\nswitch_length_um = 0.13")).contains("switch_length_um"));
     }
 

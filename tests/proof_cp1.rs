@@ -14,11 +14,14 @@ const REACH_RATIO_MIN: f64 = 2.0;
 /// Largest excess over vdd across two terminals of an lv device, above the solver's own error.
 const LV_OVER_VDD_MV: f64 = 1.0;
 
+/// Largest difference of the UP and DN gain per ps of lead, in percent of their mean.
+const K_MISMATCH_PCT: f64 = 5.0;
+
 /// Samples and seed of the mismatch Monte Carlo.
 const SAMPLES: usize = 40;
 const SEED: u64 = 7;
 
-const FIGURES: [&str; 14] = [
+const FIGURES: [&str; 18] = [
     "t_rst_ps",
     "iup_ua",
     "idn_ua",
@@ -33,6 +36,10 @@ const FIGURES: [&str; 14] = [
     "trim_need_ua",
     "trim_reach_ua",
     "trim_reach_ratio",
+    "k_up_ua_per_ps",
+    "k_dn_ua_per_ps",
+    "k_mismatch_pct",
+    "k_pdcp_ua_per_ps",
 ];
 
 fn progress(line: &str) {
@@ -70,7 +77,7 @@ fn trim_reaches_twice_its_need_at_every_corner() -> Result<()> {
         let outcome = run(&design, &cell, corner)?;
         let figure = |name: &str| outcome.figure(name).unwrap_or(f64::NAN);
         progress(&format!(
-            "{}: t_rst {:.0} ps, iup {:.1} uA, idn {:.1} uA, trim {:.1} to {:.1} uA, balance at {:.3} V ({:.2} uA left), gm {:.0} uS, imbalance {:.2} uA, need {:.2} uA, reach {:.1} uA, ratio {:.2}, lv over vdd {:.4} mV ({:.1} CPU-s, {} equations)",
+            "{}: t_rst {:.0} ps, iup {:.1} uA, idn {:.1} uA, trim {:.1} to {:.1} uA, balance at {:.3} V ({:.2} uA left), gm {:.0} uS, imbalance {:.2} uA, need {:.2} uA, reach {:.1} uA, ratio {:.2}, k_up {:.3} uA/ps, k_dn {:.3} uA/ps, mismatch {:.1} %, lv over vdd {:.4} mV ({:.1} CPU-s, {} equations)",
             corner.name,
             figure("t_rst_ps"),
             figure("iup_ua"),
@@ -84,6 +91,9 @@ fn trim_reaches_twice_its_need_at_every_corner() -> Result<()> {
             figure("trim_need_ua"),
             figure("trim_reach_ua"),
             figure("trim_reach_ratio"),
+            figure("k_up_ua_per_ps"),
+            figure("k_dn_ua_per_ps"),
+            figure("k_mismatch_pct"),
             figure("lv_over_vdd_mv"),
             outcome.cpu_s,
             outcome.equations
@@ -97,6 +107,9 @@ fn trim_reaches_twice_its_need_at_every_corner() -> Result<()> {
         if !(figure("balance_error_ua").abs() < 1.0) {
             failures.push(format!("{}: the balance point leaves {:.2} uA", corner.name, figure("balance_error_ua")));
         }
+        if !(figure("k_mismatch_pct").abs() <= K_MISMATCH_PCT) {
+            failures.push(format!("{}: UP and DN gains differ by {:.1} %", corner.name, figure("k_mismatch_pct")));
+        }
         if !(figure("lv_over_vdd_mv") <= LV_OVER_VDD_MV) {
             failures.push(format!("{}: an lv device sees {:.1} mV more than vdd", corner.name, figure("lv_over_vdd_mv")));
         }
@@ -107,6 +120,10 @@ fn trim_reaches_twice_its_need_at_every_corner() -> Result<()> {
                 if !((figure(name) / cp1_ua - 1.0).abs() < 0.05) {
                     failures.push(format!("tt: {name} is {:.1} uA against {cp1_ua} uA", figure(name)));
                 }
+            }
+            let ideal = cp1_ua / 800.0;
+            if !((figure("k_pdcp_ua_per_ps") / ideal - 1.0).abs() < 0.5) {
+                failures.push(format!("tt: the pulsed gain is {:.3} uA/ps against {ideal:.2} uA/ps", figure("k_pdcp_ua_per_ps")));
             }
         }
     }
