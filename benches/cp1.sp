@@ -78,7 +78,7 @@ alterparam dn_high = $supply
 alterparam t_rst = $width
 alterparam vtrim = $low
 reset
-tran 2p 5.7n
+tran 4p 5.7n
 meas tran average avg i(vout) from=3.3n to=5.7n
 let trim_low_ua = average*1e6
 set trimlow = "$&trim_low_ua"
@@ -87,7 +87,7 @@ print trim_low_ua
 set span_low = "$&lv_span_now"
 alterparam vtrim = $high
 reset
-tran 2p 5.7n
+tran 4p 5.7n
 meas tran average avg i(vout) from=3.3n to=5.7n
 let trim_high_ua = average*1e6
 set trimhigh = "$&trim_high_ua"
@@ -133,7 +133,7 @@ reset
 op
 let idle = i(vout)
 set idle = "$&idle"
-tran 2p 5.7n
+tran 4p 5.7n
 meas tran average avg i(vout) from=3.3n to=5.7n
 let balance_error_ua = average*1e6
 meas tran drawn avg i(vdd) from=3.3n to=5.7n
@@ -146,14 +146,14 @@ set span_balance = "$&lv_span_now"
 * lengthen UP and then DN by 10 ps, averaged over the same three cycles, and take the change per ps of lead
 alterparam up_extra = 10p
 reset
-tran 2p 5.7n
+tran 4p 5.7n
 meas tran average avg i(vout) from=3.3n to=5.7n
 let k_up_ua_per_ps = (average-$base)*1e6/10
 set k_up = "$&k_up_ua_per_ps"
 alterparam up_extra = 0
 alterparam dn_extra = 10p
 reset
-tran 2p 5.7n
+tran 4p 5.7n
 meas tran average avg i(vout) from=3.3n to=5.7n
 let k_dn_ua_per_ps = (0-average+$base)*1e6/10
 alterparam dn_extra = 0
@@ -176,13 +176,14 @@ let lv_over_vdd_mv = (lv_span_v-$supply)*1000
 print lv_span_v lv_over_vdd_mv
 
 * shift each device by one sigma of the kit's local variation and add up the squared changes of the average
-* The lv MOS take delvto_mm (3.9 and 2.2 mV um), factuo_mm (0.5 and 0.33 % um) and dl_mm (2 nm); the width's
-* 4 nm is left out, because the narrowest device here is several micrometres wide. rppd takes smm_rsh (1.5 % um).
+* The mirror devices take delvto_mm (3.9 and 2.2 mV um), factuo_mm (0.5 and 0.33 % um) and dl_mm (2 nm), and rppd
+* takes smm_rsh (1.5 % um). Switches, drivers, dumps, replicas and bias capacitors take delvto_mm alone, which moves
+* their drop and timing most, to keep the run short. The width's 4 nm is left out.
 * The pulsed parts are run in the transient, and the trim, which carries no pulse, in the operating point.
 * An extracted netlist renumbers its devices, so it runs with shifts = 0 and takes its imbalance from mismatch samples.
 set variance = 0
 if $shifting gt 0.5
-  foreach device xmr xmp xcn xmd xsd xtn xin
+  foreach device xmr xmp xmd
     let length = @n.xdut.{$device}.nsg13_lv_nmos[l]
     let area = @n.xdut.{$device}.nsg13_lv_nmos[w]*length*1e12
     let shift = 0.0039/sqrt(area)
@@ -193,28 +194,28 @@ if $shifting gt 0.5
     set longer = "$&longer"
     set length = "$&length"
     alter @n.xdut.{$device}.nsg13_lv_nmos[delvto] = $shift
-    tran 2p 5.7n
+    tran 4p 5.7n
     meas tran average avg i(vout) from=3.3n to=5.7n
     let base = $base
     let total = $variance+(average-base)^2
     set variance = "$&total"
     alter @n.xdut.{$device}.nsg13_lv_nmos[delvto] = 0
     alter @n.xdut.{$device}.nsg13_lv_nmos[factuo] = $factor
-    tran 2p 5.7n
+    tran 4p 5.7n
     meas tran average avg i(vout) from=3.3n to=5.7n
     let base = $base
     let total = $variance+(average-base)^2
     set variance = "$&total"
     alter @n.xdut.{$device}.nsg13_lv_nmos[factuo] = 1
     alter @n.xdut.{$device}.nsg13_lv_nmos[l] = $longer
-    tran 2p 5.7n
+    tran 4p 5.7n
     meas tran average avg i(vout) from=3.3n to=5.7n
     let base = $base
     let total = $variance+(average-base)^2
     set variance = "$&total"
     alter @n.xdut.{$device}.nsg13_lv_nmos[l] = $length
   end
-  foreach device xpr xcp xpu xsu xtp xip
+  foreach device xpr xpu
     let length = @n.xdut.{$device}.nsg13_lv_pmos[l]
     let area = @n.xdut.{$device}.nsg13_lv_pmos[w]*length*1e12
     let shift = 0.0022/sqrt(area)
@@ -225,26 +226,50 @@ if $shifting gt 0.5
     set longer = "$&longer"
     set length = "$&length"
     alter @n.xdut.{$device}.nsg13_lv_pmos[delvto] = $shift
-    tran 2p 5.7n
+    tran 4p 5.7n
     meas tran average avg i(vout) from=3.3n to=5.7n
     let base = $base
     let total = $variance+(average-base)^2
     set variance = "$&total"
     alter @n.xdut.{$device}.nsg13_lv_pmos[delvto] = 0
     alter @n.xdut.{$device}.nsg13_lv_pmos[factuo] = $factor
-    tran 2p 5.7n
+    tran 4p 5.7n
     meas tran average avg i(vout) from=3.3n to=5.7n
     let base = $base
     let total = $variance+(average-base)^2
     set variance = "$&total"
     alter @n.xdut.{$device}.nsg13_lv_pmos[factuo] = 1
     alter @n.xdut.{$device}.nsg13_lv_pmos[l] = $longer
-    tran 2p 5.7n
+    tran 4p 5.7n
     meas tran average avg i(vout) from=3.3n to=5.7n
     let base = $base
     let total = $variance+(average-base)^2
     set variance = "$&total"
     alter @n.xdut.{$device}.nsg13_lv_pmos[l] = $length
+  end
+  foreach device xrn xcn xsd xtn xjn xdd xin xun
+    let area = @n.xdut.{$device}.nsg13_lv_nmos[w]*@n.xdut.{$device}.nsg13_lv_nmos[l]*1e12
+    let shift = 0.0039/sqrt(area)
+    set shift = "$&shift"
+    alter @n.xdut.{$device}.nsg13_lv_nmos[delvto] = $shift
+    tran 4p 5.7n
+    meas tran average avg i(vout) from=3.3n to=5.7n
+    let base = $base
+    let total = $variance+(average-base)^2
+    set variance = "$&total"
+    alter @n.xdut.{$device}.nsg13_lv_nmos[delvto] = 0
+  end
+  foreach device xrp xcp xsu xtp xjp xdu xip xup
+    let area = @n.xdut.{$device}.nsg13_lv_pmos[w]*@n.xdut.{$device}.nsg13_lv_pmos[l]*1e12
+    let shift = 0.0022/sqrt(area)
+    set shift = "$&shift"
+    alter @n.xdut.{$device}.nsg13_lv_pmos[delvto] = $shift
+    tran 4p 5.7n
+    meas tran average avg i(vout) from=3.3n to=5.7n
+    let base = $base
+    let total = $variance+(average-base)^2
+    set variance = "$&total"
+    alter @n.xdut.{$device}.nsg13_lv_pmos[delvto] = 0
   end
   foreach device xr0
     let width = @n.xdut.{$device}.nr1[w]
@@ -252,7 +277,7 @@ if $shifting gt 0.5
     set width = "$&width"
     set narrower = "$&narrower"
     alter @n.xdut.{$device}.nr1[w] = $narrower
-    tran 2p 5.7n
+    tran 4p 5.7n
     meas tran average avg i(vout) from=3.3n to=5.7n
     let base = $base
     let total = $variance+(average-base)^2

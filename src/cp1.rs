@@ -12,39 +12,53 @@ fn nanometres(micrometres: f64) -> i64 {
     (micrometres * 1000.0 / GRID_NM as f64).round() as i64 * GRID_NM
 }
 
-/// CP1: UP and DN copies of an rppd reference switched at cpout, and an ungated trim that sinks more from cpout as vint falls.
+/// CP1: UP and DN copies of an rppd reference, each steered between cpout and a dump, and an ungated trim that sinks more from cpout as vint falls.
 pub fn cp1(spec: &Spec) -> Result<Cell> {
     let intent = &spec.cp1;
     let nmos = |width_um: f64, length_um: f64, fingers: u32| -> Result<Device> { Ok(Device::Mos(Mos::lv_nmos(nanometres(width_um), nanometres(length_um), fingers)?)) };
     let pmos = |width_um: f64, length_um: f64, fingers: u32| -> Result<Device> { Ok(Device::Mos(Mos::lv_pmos(nanometres(width_um), nanometres(length_um), fingers)?)) };
     let rppd = |width_um: f64, length_um: f64| -> Result<Device> { Ok(Device::Res(Rppd::new(nanometres(width_um), nanometres(length_um))?)) };
-    let shortest_um = limits::LV_L_MIN_NM as f64 / 1000.0;
+    let shortest = |width_um: f64, is_pmos: bool| -> Result<Device> {
+        let (length_um, fingers) = (limits::LV_L_MIN_NM as f64 / 1000.0, (width_um / 10.0).ceil() as u32);
+        if is_pmos { pmos(width_um, length_um, fingers) } else { nmos(width_um, length_um, fingers) }
+    };
     let mut cell = Cell::new("cp1", &PORTS);
 
-    // Set the reference and copy it into a PMOS diode
+    // Set the reference
     let copy = nmos(intent.reference_width_um, intent.source_length_um, intent.reference_fingers)?;
     let ratio = intent.source_width_um / intent.reference_width_um;
     cell.add("XR0", rppd(intent.reference_resistor_width_um, intent.reference_resistor_length_um)?, &["vdd", "vbn", "vss"])?;
     cell.add("XMR", copy, &["vbn", "vbn", "vss", "vss"])?;
-    cell.add("XMP", copy, &["vbp", "vbn", "vss", "vss"])?;
-    cell.add("XPR", pmos(intent.up_source_width_um / ratio, intent.up_source_length_um, (intent.up_source_fingers as f64 / ratio).ceil() as u32)?, &["vbp", "vbp", "vdd", "vdd"])?;
+
+    // Turn a copy round into the PMOS bias through replicas of both switches
+    // The replicas carry an eighth of the current in an eighth of the width, so the copy and the PMOS diode see about the drains of the output sources.
+    cell.add("XMP", copy, &["pn", "vbn", "vss", "vss"])?;
+    cell.add("XRN", shortest(intent.replica_nmos_width_um, false)?, &["vbp", "vdd", "pn", "vss"])?;
+    cell.add("XRP", shortest(intent.replica_pmos_width_um, true)?, &["vbp", "vss", "pr", "vdd"])?;
+    cell.add("XPR", pmos(intent.up_source_width_um / ratio, intent.up_source_length_um, (intent.up_source_fingers as f64 / ratio).ceil() as u32)?, &["pr", "vbp", "vdd", "vdd"])?;
 
     // Hold both bias lines against the kick of the source drains
-    // Each switch edge moves a source drain by about half of vdd, and through its gate overlap that would move the bias line for a nanosecond, so the charge of a pulse would depend on its width.
     cell.add("XCN", nmos(intent.bias_cap_width_um, intent.bias_cap_length_um, intent.bias_cap_fingers)?, &["vss", "vbn", "vss", "vss"])?;
     cell.add("XCP", pmos(intent.bias_cap_width_um, intent.bias_cap_length_um, intent.bias_cap_fingers)?, &["vdd", "vbp", "vdd", "vdd"])?;
 
-    // Switch DN onto cpout through a pass gate held on
+    // Steer DN between cpout and vdd
+    // A pass gate held on drives the switch and an inverter drives the dump, so both edges see one stage. The dump holds xd near its level in a pulse, so a pulse's charge grows by I for each ps.
     cell.add("XMD", nmos(intent.source_width_um, intent.source_length_um, intent.source_fingers)?, &["xd", "vbn", "vss", "vss"])?;
-    cell.add("XSD", nmos(intent.dn_switch_width_um, shortest_um, 1)?, &["cpout", "dng", "xd", "vss"])?;
-    cell.add("XTN", nmos(intent.pass_width_um, shortest_um, 1)?, &["dng", "vdd", "dn", "vss"])?;
-    cell.add("XTP", pmos(intent.pass_width_um, shortest_um, 1)?, &["dng", "vss", "dn", "vdd"])?;
+    cell.add("XSD", shortest(intent.dn_switch_width_um, false)?, &["cpout", "dng", "xd", "vss"])?;
+    cell.add("XTN", shortest(intent.dn_pass_width_um, false)?, &["dng", "vdd", "dn", "vss"])?;
+    cell.add("XTP", shortest(intent.dn_pass_width_um, true)?, &["dng", "vss", "dn", "vdd"])?;
+    cell.add("XJP", shortest(intent.dn_inverter_pmos_width_um, true)?, &["dnb", "dn", "vdd", "vdd"])?;
+    cell.add("XJN", shortest(intent.dn_inverter_nmos_width_um, false)?, &["dnb", "dn", "vss", "vss"])?;
+    cell.add("XDD", shortest(intent.dn_dump_width_um, false)?, &["vdd", "dnb", "xd", "vss"])?;
 
-    // Switch UP onto cpout through one inverter
+    // Steer UP between cpout and vss
     cell.add("XPU", pmos(intent.up_source_width_um, intent.up_source_length_um, intent.up_source_fingers)?, &["xu", "vbp", "vdd", "vdd"])?;
-    cell.add("XSU", pmos(intent.up_switch_width_um, shortest_um, 1)?, &["cpout", "upb", "xu", "vdd"])?;
-    cell.add("XIP", pmos(intent.driver_pmos_width_um, shortest_um, 1)?, &["upb", "up", "vdd", "vdd"])?;
-    cell.add("XIN", nmos(intent.driver_nmos_width_um, shortest_um, 1)?, &["upb", "up", "vss", "vss"])?;
+    cell.add("XSU", shortest(intent.up_switch_width_um, true)?, &["cpout", "upb", "xu", "vdd"])?;
+    cell.add("XIP", shortest(intent.up_inverter_pmos_width_um, true)?, &["upb", "up", "vdd", "vdd"])?;
+    cell.add("XIN", shortest(intent.up_inverter_nmos_width_um, false)?, &["upb", "up", "vss", "vss"])?;
+    cell.add("XUN", shortest(intent.up_pass_width_um, false)?, &["upd", "vdd", "up", "vss"])?;
+    cell.add("XUP", shortest(intent.up_pass_width_um, true)?, &["upd", "vss", "up", "vdd"])?;
+    cell.add("XDU", shortest(intent.up_dump_width_um, true)?, &["vss", "upd", "xu", "vdd"])?;
 
     // Balance the trim against a standing source on the divider tap
     let trim = pmos(intent.trim_width_um, intent.trim_length_um, intent.trim_fingers)?;
@@ -77,7 +91,7 @@ mod tests {
     fn holds_only_lv_devices_and_rppd() {
         let cell = cp1(&spec()).unwrap();
         assert_eq!(cell.ports, PORTS);
-        assert_eq!(cell.instances.len(), 20);
+        assert_eq!(cell.instances.len(), 28);
         for instance in &cell.instances {
             match instance.device {
                 Device::Mos(mos) => assert!(matches!(mos.kind(), MosKind::LvNmos | MosKind::LvPmos), "{}", instance.name),

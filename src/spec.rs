@@ -112,9 +112,16 @@ struct RawCp1 {
     up_source_length_um: Spanned<f64>,
     up_source_fingers: Spanned<i64>,
     up_switch_width_um: Spanned<f64>,
-    driver_pmos_width_um: Spanned<f64>,
-    driver_nmos_width_um: Spanned<f64>,
-    pass_width_um: Spanned<f64>,
+    up_inverter_pmos_width_um: Spanned<f64>,
+    up_inverter_nmos_width_um: Spanned<f64>,
+    up_pass_width_um: Spanned<f64>,
+    up_dump_width_um: Spanned<f64>,
+    dn_pass_width_um: Spanned<f64>,
+    dn_inverter_pmos_width_um: Spanned<f64>,
+    dn_inverter_nmos_width_um: Spanned<f64>,
+    dn_dump_width_um: Spanned<f64>,
+    replica_pmos_width_um: Spanned<f64>,
+    replica_nmos_width_um: Spanned<f64>,
     bias_cap_width_um: Spanned<f64>,
     bias_cap_length_um: Spanned<f64>,
     bias_cap_fingers: Spanned<i64>,
@@ -229,9 +236,16 @@ pub struct Cp1Intent {
     pub up_source_length_um: f64,
     pub up_source_fingers: u32,
     pub up_switch_width_um: f64,
-    pub driver_pmos_width_um: f64,
-    pub driver_nmos_width_um: f64,
-    pub pass_width_um: f64,
+    pub up_inverter_pmos_width_um: f64,
+    pub up_inverter_nmos_width_um: f64,
+    pub up_pass_width_um: f64,
+    pub up_dump_width_um: f64,
+    pub dn_pass_width_um: f64,
+    pub dn_inverter_pmos_width_um: f64,
+    pub dn_inverter_nmos_width_um: f64,
+    pub dn_dump_width_um: f64,
+    pub replica_pmos_width_um: f64,
+    pub replica_nmos_width_um: f64,
     pub bias_cap_width_um: f64,
     pub bias_cap_length_um: f64,
     pub bias_cap_fingers: u32,
@@ -404,10 +418,17 @@ pub fn parse(path: &Path, text: &str) -> Result<Spec> {
             up_source_width_um: reader.range("cp1.up_source_width_um", &raw.cp1.up_source_width_um, 0.15, 1000.0, "um")?,
             up_source_length_um: reader.range("cp1.up_source_length_um", &raw.cp1.up_source_length_um, 0.13, 10.0, "um")?,
             up_source_fingers: reader.count("cp1.up_source_fingers", &raw.cp1.up_source_fingers, 1, 100)?,
-            up_switch_width_um: reader.range("cp1.up_switch_width_um", &raw.cp1.up_switch_width_um, 0.15, 10.0, "um")?,
-            driver_pmos_width_um: reader.range("cp1.driver_pmos_width_um", &raw.cp1.driver_pmos_width_um, 0.15, 10.0, "um")?,
-            driver_nmos_width_um: reader.range("cp1.driver_nmos_width_um", &raw.cp1.driver_nmos_width_um, 0.15, 10.0, "um")?,
-            pass_width_um: reader.range("cp1.pass_width_um", &raw.cp1.pass_width_um, 0.15, 10.0, "um")?,
+            up_switch_width_um: reader.range("cp1.up_switch_width_um", &raw.cp1.up_switch_width_um, 0.15, 50.0, "um")?,
+            up_inverter_pmos_width_um: reader.range("cp1.up_inverter_pmos_width_um", &raw.cp1.up_inverter_pmos_width_um, 0.15, 10.0, "um")?,
+            up_inverter_nmos_width_um: reader.range("cp1.up_inverter_nmos_width_um", &raw.cp1.up_inverter_nmos_width_um, 0.15, 10.0, "um")?,
+            up_pass_width_um: reader.range("cp1.up_pass_width_um", &raw.cp1.up_pass_width_um, 0.15, 10.0, "um")?,
+            up_dump_width_um: reader.range("cp1.up_dump_width_um", &raw.cp1.up_dump_width_um, 0.15, 50.0, "um")?,
+            dn_pass_width_um: reader.range("cp1.dn_pass_width_um", &raw.cp1.dn_pass_width_um, 0.15, 10.0, "um")?,
+            dn_inverter_pmos_width_um: reader.range("cp1.dn_inverter_pmos_width_um", &raw.cp1.dn_inverter_pmos_width_um, 0.15, 10.0, "um")?,
+            dn_inverter_nmos_width_um: reader.range("cp1.dn_inverter_nmos_width_um", &raw.cp1.dn_inverter_nmos_width_um, 0.15, 10.0, "um")?,
+            dn_dump_width_um: reader.range("cp1.dn_dump_width_um", &raw.cp1.dn_dump_width_um, 0.15, 10.0, "um")?,
+            replica_pmos_width_um: reader.range("cp1.replica_pmos_width_um", &raw.cp1.replica_pmos_width_um, 0.15, 10.0, "um")?,
+            replica_nmos_width_um: reader.range("cp1.replica_nmos_width_um", &raw.cp1.replica_nmos_width_um, 0.15, 10.0, "um")?,
             bias_cap_width_um: reader.range("cp1.bias_cap_width_um", &raw.cp1.bias_cap_width_um, 0.15, 1000.0, "um")?,
             bias_cap_length_um: reader.range("cp1.bias_cap_length_um", &raw.cp1.bias_cap_length_um, 0.13, 10.0, "um")?,
             bias_cap_fingers: reader.count("cp1.bias_cap_fingers", &raw.cp1.bias_cap_fingers, 1, 100)?,
@@ -583,12 +604,12 @@ mod tests {
     fn cp1_keys_hold_their_ranges() {
         let text = default_text();
         let spec = parse(Path::new("specs/fd.toml"), &text).unwrap();
-        assert_eq!((spec.cp1.source_fingers, spec.cp1.trim_fingers, spec.cp1.dn_switch_width_um), (16, 4, 3.0));
+        assert_eq!((spec.cp1.source_fingers, spec.cp1.trim_fingers, spec.cp1.dn_switch_width_um), (16, 4, 5.0));
         let table = text.lines().position(|line| line == "[cp1]").unwrap();
         let line = text.lines().skip(table).position(|line| line.starts_with("dn_switch_width_um")).unwrap() + table + 1;
-        let error = error_of(&text.replace("dn_switch_width_um = 3", "dn_switch_width_um = 10.005"));
+        let error = error_of(&text.replace("dn_switch_width_um = 5", "dn_switch_width_um = 10.005"));
         assert!(error.contains(&format!("specs/fd.toml:{line}:")) && error.contains("cp1.dn_switch_width_um"), "{error}");
-        assert!(parse(Path::new("x"), &text.replace("dn_switch_width_um = 3", "dn_switch_width_um = 10")).is_ok());
+        assert!(parse(Path::new("x"), &text.replace("dn_switch_width_um = 5", "dn_switch_width_um = 10")).is_ok());
         assert!(error_of(&text.replace("trim_sink_length_um = 4", "trim_sink_length_um = 0.125")).contains("cp1.trim_sink_length_um"));
         assert!(parse(Path::new("x"), &text.replace("trim_sink_length_um = 4", "trim_sink_length_um = 0.13")).is_ok());
         assert!(error_of(&text.replace("divider_width_um = 2", "divider_width_um = 0.495")).contains("cp1.divider_width_um"));
