@@ -164,6 +164,42 @@ let k_mismatch_pct = (k_up_ua_per_ps-k_dn_ua_per_ps)/k_pdcp_ua_per_ps*100
 let k_ideal_ua_per_ps = ($iup + $idn)/2/800
 print k_up_ua_per_ps k_dn_ua_per_ps k_mismatch_pct k_pdcp_ua_per_ps k_ideal_ua_per_ps
 
+* time each side alone on its fourth pulse, from the input's half height to half of its current step at cpout
+let half_supply = $supply/2
+set half_supply = "$&half_supply"
+let rising = $idle + $iup*0.5e-6
+let falling = $idle - $idn*0.5e-6
+set rising = "$&rising"
+set falling = "$&falling"
+alterparam dn_high = 0
+reset
+tran 1p 3.3n
+meas tran input_on when v(up)=$half_supply rise=4
+meas tran input_off when v(up)=$half_supply fall=4
+meas tran output_on when i(vout)=$rising rise=1 td=2.5n
+meas tran output_off when i(vout)=$rising fall=1 td=$&input_off
+let up_on_ps = (output_on-input_on)*1e12
+let up_off_ps = (output_off-input_off)*1e12
+set up_on = "$&up_on_ps"
+set up_off = "$&up_off_ps"
+alterparam dn_high = $supply
+alterparam up_high = 0
+reset
+tran 1p 3.3n
+meas tran input_on when v(dn)=$half_supply rise=4
+meas tran input_off when v(dn)=$half_supply fall=4
+meas tran output_on when i(vout)=$falling fall=1 td=2.5n
+meas tran output_off when i(vout)=$falling rise=1 td=$&input_off
+let dn_on_ps = (output_on-input_on)*1e12
+let dn_off_ps = (output_off-input_off)*1e12
+let up_on_ps = $up_on
+let up_off_ps = $up_off
+let skew_on_ps = up_on_ps-dn_on_ps
+let skew_off_ps = up_off_ps-dn_off_ps
+print up_on_ps dn_on_ps skew_on_ps up_off_ps dn_off_ps skew_off_ps
+alterparam up_high = $supply
+reset
+
 * take the largest voltage across two terminals of any lv device over the three runs in lock
 let lv_span_v = $span_balance
 if $span_low gt lv_span_v
