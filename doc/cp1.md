@@ -1,12 +1,16 @@
 # Charge pump CP1
 
-The `cp1` cell drives the discriminator output `cpout` from the PFD's `up` and `dn` pulses and carries the trim that the offset loop steers. It is built from 18 sg13_lv MOSFETs and 3 rppd resistors and runs from `vdd`. It needs no bias port.
+The `cp1` cell drives the discriminator output `cpout` from the PFD's `up` and `dn` pulses and carries the trim that the offset loop steers. It is built from 25 sg13_lv MOSFETs and 3 rppd resistors and runs from `vdd`. It needs no bias port.
 
-An rppd from `vdd` into a diode-connected NMOS sets a reference of about 80 uA. An NMOS source of eight times its width and the same length copies it to the DN current, and an equal NMOS copy feeds a diode-connected PMOS whose source of eight times its width gives the UP current. Both currents are switched where they reach `cpout`: the PMOS source through a PMOS switch and the NMOS source through an NMOS switch, both of minimum length. The UP switch is driven by one inverter (`upb`), and the DN switch by a pass gate that is held on, so each input passes a single stage. A chain of inverters does not fit, because one sg13_lv inverter stage at a fanout of one takes 26 ps at tt, and a 40 ps pulse does not reach full swing through two of them at `ss_hot_low`. Each bias line is held by a MOS capacitor of 160 um2, because every switch edge moves a source drain by about half of `vdd`, and through the source's gate overlap that kick would move the bias line for about a nanosecond and make the charge of a pulse depend on its width.
+An rppd from `vdd` into a diode-connected NMOS (`XMR`) sets a reference of about 80 uA. The DN source `XMD` copies it eight times over. An equal NMOS copy (`XMP`) feeds a diode-connected PMOS (`XPR`), and the UP source `XPU` copies that eight times over. Each copy would see a different drain voltage from its diode, and in weak inversion that alone moved the UP current by 10 to 20 % against DN. Replica switches of about an eighth of the output switches' width (`XRN`, `XRP`) therefore sit in the bias path, so that `XMP` and `XPR` work near the drain voltages of `XMD` and `XPU`. The static UP and DN currents then agree within 3.5 % at every corner. A MOS capacitor of 160 um2 holds each bias line (`vbn`, `vbp`), because the source drains couple into them through the sources' gate overlap.
 
-The trim flows all the time (design review, R9), because a trim that flows only during DN pulses is scaled by `t_rst` / T. A PMOS on `vint` feeds an NMOS mirror that sinks from `cpout`, so the sink grows as `vint` falls. An equal PMOS whose gate sits on a divider tap at 0.33 `vdd` sources a standing current into `cpout`. The two balance near `vint` = 0.36 to 0.42 V, and across the integrator's output range (0.1 V to `vdd` - 0.1 V) the average current out of `cpout` moves by at least 64 uA either way of that point. The two PMOS devices share their size and their source at `vdd`, so their mismatch enters once and a change of vdd or process moves both.
+Both currents are switched where they reach `cpout`, and each is steered rather than stopped. The UP source feeds `cpout` through the PMOS switch `XSU` while `up` is high, and otherwise a PMOS dump `XDU` to `vss`. The DN source draws from `cpout` through the NMOS switch `XSD` while `dn` is high, and otherwise from `vdd` through an NMOS dump `XDD`. The dumps keep each source drain near its level in a pulse (at tt `xu` moves by 70 mV, and `xd` by 0.26 V, mostly in the short gap after DN turns off), so the charge of a pulse grows by close to one source current for each ps of extra width. Without them the drains swung by about 0.5 V every pulse and did not settle within 40 to 90 ps, and the gain per ps of lead exceeded I / 800 ps by 15 to 50 %, by a different amount on each side.
 
-The reference follows `vdd` and the rppd corner, so the pulsed currents spread from 462 uA at `ss_hot_low` to 879 uA at `ff_cold_high`. The trim's own currents follow the same process and supply, so its reach spreads too, and it is smallest at `ss_hot_low`. In every run in lock, no sg13_lv device sees more than `vdd` across two terminals (`lv_over_vdd_mv` is 0).
+Each input passes one stage to each gate. On the UP side an inverter (`XIP`, `XIN`) drives the switch and a pass gate held on (`XUN`, `XUP`) drives the dump, and on the DN side a pass gate (`XTN`, `XTP`) drives the switch and an inverter (`XJP`, `XJN`) drives the dump. One sg13_lv inverter stage at a fanout of one takes 26 ps at tt, so a chain of two or three stages does not pass a 40 ps pulse at `ss_hot_low`. With one stage, a 40 ps pulse at `ss_hot_low` takes `upb` to -0.13 V and `dng` to 1.01 V (of 1.08 V), while the dump gates reach only part of their swing. The inverter and the pass gate are sized so that both switches turn on within 2 ps of each other at tt.
+
+The trim flows all the time (design review, R9), because a trim that flows only during DN pulses is scaled by `t_rst` / T. A PMOS on `vint` feeds an NMOS mirror that sinks from `cpout`, so the sink grows as `vint` falls. An equal PMOS whose gate sits on a divider tap at 0.33 `vdd` sources a standing current into `cpout`. The two balance near `vint` = 0.29 to 0.40 V, and across the integrator's output range (0.1 V to `vdd` - 0.1 V) the average current out of `cpout` moves by at least 52 uA either way of that point. The two PMOS devices share their size and their source at `vdd`, so their mismatch enters once and a change of vdd or process moves both.
+
+The reference follows `vdd` and the rppd corner, so the pulsed currents spread from 454 uA at `ss_hot_low` to 862 uA at `ff_cold_high`. The trim's own currents follow the same process and supply, so its reach spreads too, and it is smallest at `ss_hot_low`. Both sources run all the time, so the cell draws about 1.8 mA from `vdd` at tt.
 
 | port | direction | meaning |
 |---|---|---|
@@ -16,30 +20,34 @@ The reference follows `vdd` and the rppd corner, so the pulsed currents spread f
 | `cpout` | out | pump output, loaded by R1 to VCM and C1 in `fd_pdcp` |
 | `vdd`, `vss` | supply | |
 
-The `up` input loads the PFD with the inverter (2 um PMOS and 3 um NMOS), and `dn` with the pass gate (2 um each) and, through it, the 3 um DN switch.
+The `up` input loads the PFD with the inverter (2 um PMOS and 4 um NMOS) and, through its pass gate (2 um each), the 12 um gate of the UP dump. The `dn` input loads it with the inverter (2 um PMOS and 1 um NMOS) and, through its pass gate (6 um each), the 5 um gate of the DN switch. The PFD's reset delay will grow when CP1 and CP2 are attached.
 
 ## Sizes
 
-The sizes are read from the `[cp1]` table of the spec. The reference copies take the length of the sources, and the switches and drivers take the shortest length.
+The sizes are read from the `[cp1]` table of the spec. The reference copies take the length of the DN source, the PMOS diode takes the length of the UP source, and switches, dumps, replicas and drivers take the shortest length. Devices wider than 10 um are split into fingers of at most 10 um.
 
 | devices | size |
 |---|---|
 | reference rppd `XR0` | 1 um by 38.2 um |
-| reference diode `XMR`, NMOS copy `XMP` | 16 um in 2 fingers, 0.5 um long |
-| DN source `XMD` | 128 um in 16 fingers, 0.5 um long |
+| reference diode `XMR`, NMOS copy `XMP` | 16 um in 2 fingers, 1 um long |
+| DN source `XMD` | 128 um in 16 fingers, 1 um long |
 | PMOS diode `XPR` | 30 um in 3 fingers, 0.5 um long |
 | UP source `XPU` | 240 um in 24 fingers, 0.5 um long |
-| DN switch `XSD`, UP switch `XSU` | 3 um and 6 um, 0.13 um long |
-| UP inverter `XIP`, `XIN` | 2 um PMOS and 3 um NMOS |
-| DN pass gate `XTN`, `XTP` | 2 um each |
+| replica switches `XRN`, `XRP` | 0.8 um NMOS and 1.5 um PMOS |
 | bias capacitors `XCN`, `XCP` | 40 um in 4 fingers, 4 um long |
+| UP switch `XSU`, UP dump `XDU` | 12 um PMOS each, 2 fingers |
+| UP inverter `XIP`, `XIN` | 2 um PMOS and 4 um NMOS |
+| UP pass gate `XUN`, `XUP` | 2 um each |
+| DN switch `XSD`, DN dump `XDD` | 5 um NMOS each |
+| DN pass gate `XTN`, `XTP` | 6 um each |
+| DN inverter `XJP`, `XJN` | 2 um PMOS and 1 um NMOS |
 | trim and standing PMOS `XPT`, `XPB` | 28 um in 4 fingers, 2 um long |
 | trim sink mirror `XNT`, `XNK` | 16 um in 2 fingers, 4 um long |
 | divider rppd `XR1`, `XR2` | 2 um wide, 51.5 um and 25 um long |
 
 ## Testbench
 
-`benches/cp1.sp` drives `up` and `dn` with ideal pulses of `t_rst` at half height every 800 ps and holds `cpout` at 0.6 V with an ideal source, so the average current out of the cell is read directly. It takes `t_rst` from the corner's supply and temperature (40 ps at `ff_cold_high`, 60 ps at tt, 90 ps at `ss_hot_low`, 75 ps at `sf_cold_split` and 55 ps at `fs_hot_split`). It first measures each source with its switch held on, less the trim's current, then sweeps `vint` with both switches off, and runs both pulses in lock at each end of the `vint` range and at the balance point, averaging over three whole cycles after three settle. At the balance point it then lengthens the UP pulse by 10 ps, and separately the DN pulse, and averages the same three cycles. Averaging cycles 8 to 13 instead changes the gains by less than 0.2 %.
+`benches/cp1.sp` drives `up` and `dn` with ideal pulses of `t_rst` at half height every 800 ps and holds `cpout` at 0.6 V with an ideal source, so the average current out of the cell is read directly. It takes `t_rst` from the corner's supply and temperature (40 ps at `ff_cold_high`, 60 ps at tt, 90 ps at `ss_hot_low`, 75 ps at `sf_cold_split` and 55 ps at `fs_hot_split`). It first measures each source with its switch held on, less the trim's current, then sweeps `vint` with both switches off, and runs both pulses in lock at each end of the `vint` range and at the balance point, averaging over three whole cycles after three settle. At the balance point it then lengthens the UP pulse by 10 ps, and separately the DN pulse, and averages the same three cycles. Averaging cycles 8 to 13 instead changes the gains by less than 0.2 %, and a time step of 2 ps instead of 4 ps by less than 0.05 %. Last, it runs UP alone and DN alone and times the fourth pulse.
 
 | figure | meaning |
 |---|---|
@@ -57,9 +65,11 @@ The sizes are read from the `[cp1]` table of the spec. The reference copies take
 | `k_mismatch_pct` | `k_up_ua_per_ps` less `k_dn_ua_per_ps`, in percent of their mean |
 | `k_pdcp_ua_per_ps` | mean of the two, the phase detector gain (ideally I_cp / 800 ps) |
 | `k_ideal_ua_per_ps` | mean of `iup_ua` and `idn_ua` over 800 ps |
-| `lv_span_v`, `lv_over_vdd_mv` | largest voltage across two terminals of any sg13_lv device over the three runs in lock, and its excess over `vdd` |
+| `up_on_ps`, `dn_on_ps`, `up_off_ps`, `dn_off_ps` | delay from the input's half height to half of that side's current step at `cpout`, at switch-on and switch-off |
+| `skew_on_ps`, `skew_off_ps` | UP delay less DN delay, at switch-on and switch-off |
+| `lv_span_v`, `lv_over_vdd_mv` | largest voltage across two terminals of any sg13_lv device over the runs in lock at both ends of the `vint` range and at the balance point, and its excess over `vdd` |
 
-The imbalance is estimated from the kit's local variation, one device at a time. Each device is shifted by one sigma of its threshold (`delvto_mm`), its mobility (`factuo_mm`) and its length (`dl_mm`), each rppd by one sigma of its sheet resistance (`smm_rsh`), and the squared changes of the average current are summed. The pulsed parts are shifted in the transient in lock and the trim in the operating point. A Monte Carlo of 40 samples with seed 7 on the kit's mismatch models, run at the balance point, gives 3.21 uA at 3 sigma at tt against the bench's 3.77 uA, 4.06 uA at `ff_cold_high` against 4.46 uA, and 3.08 uA at `ss_hot_low` against 3.72 uA. The test `imbalance_matches_a_monte_carlo` repeats the comparison at tt.
+The imbalance is estimated from the kit's local variation, one device at a time. Each mirror device is shifted by one sigma of its threshold (`delvto_mm`), its mobility (`factuo_mm`) and its length (`dl_mm`), each rppd by one sigma of its sheet resistance (`smm_rsh`), and the squared changes of the average current are summed. Switches, dumps, drivers, replicas and bias capacitors are shifted in their threshold alone, to keep the run under 30 CPU-s. The pulsed parts are shifted in the transient in lock and the trim in the operating point. A Monte Carlo of 40 samples with seed 7 on the kit's mismatch models, run at the balance point at tt, gives 4.46 uA at 3 sigma against the bench's 3.46 uA, so the estimate reads about a quarter low. The test `imbalance_matches_a_monte_carlo` repeats the comparison.
 
 The mismatch runs address the devices by their schematic names. An extracted netlist renumbers its devices, so there the bench must run with the parameter `shifts` set to 0. It then skips the shifts, prints `imbalance_3sigma_ua` as 0 and leaves that term out of `trim_need_ua`, and the imbalance must come from mismatch samples instead, where each sample's own imbalance moves its balance point and its reach. A run at tt with the devices renumbered and `shifts` at 0 gives the same reach (`renumbered_devices_run_without_shifts`).
 
@@ -67,18 +77,20 @@ The testbench uses a new probe line, `* levsize: lv_span_now INSTANCE CELL`, whi
 
 ## Results on the schematic
 
-The figures below come from `ngspice -b` on `build/fd/benches/cp1.sp`, rendered by `make views`, with the corner's include from `build/fd/spice` and `build/fd/spice/cp1.sp`, one run a corner. The cell is not drawn yet, so signoff has not run the bench on an extracted netlist.
+The figures below come from `ngspice -b` on `build/fd/benches/cp1.sp`, rendered by `make views` from commit 51b18fc ("Time both cp1 switches in the bench and hold the proof to the pulsed gain"), with the corner's include from `build/fd/spice` and `build/fd/spice/cp1.sp`, one run a corner, two runs at a time. `cargo test --release --test proof_cp1` runs the same bench at every corner and gives the same figures. The cell is not drawn yet, so signoff has not run the bench on an extracted netlist.
 
-| corner | `t_rst` (ps) | `iup_ua` | `idn_ua` | `k_up_ua_per_ps` | `k_dn_ua_per_ps` | `k_mismatch_pct` | `k_ideal_ua_per_ps` | `trim_reach_ua` | `trim_need_ua` | `trim_reach_ratio` | `lv_over_vdd_mv` | CPU-s |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 60 | 631.8 | 589.7 | 0.937 | 0.975 | -4.0 | 0.763 | 111.2 | 16.55 | 6.72 | 179 | 43.3 |
-| ss_hot_low | 90 | 381.7 | 411.8 | 0.524 | 0.593 | -12.3 | 0.496 | 55.6 | 13.76 | 4.04 | 185 | 44.7 |
-| ff_cold_high | 40 | 947.0 | 796.8 | 1.630 | 1.436 | 12.6 | 1.090 | 174.5 | 20.07 | 8.69 | 155 | 41.2 |
-| sf_cold_split | 75 | 497.1 | 431.9 | 0.755 | 0.667 | 12.4 | 0.581 | 107.0 | 15.75 | 6.79 | 186 | 43.4 |
-| fs_hot_split | 55 | 748.1 | 737.3 | 1.079 | 1.193 | -10.0 | 0.928 | 85.0 | 16.94 | 5.02 | 172 | 39.7 |
+| corner | `t_rst` (ps) | `iup_ua` | `idn_ua` | `k_up_ua_per_ps` | `k_dn_ua_per_ps` | `k_mismatch_pct` | `k_ideal_ua_per_ps` | `skew_on_ps` | `skew_off_ps` | `trim_need_ua` | `trim_reach_ua` | `trim_reach_ratio` | `lv_over_vdd_mv` | CPU-s |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 60 | 629.3 | 625.6 | 0.795 | 0.804 | -1.07 | 0.784 | -1.7 | 15.8 | 14.60 | 113.2 | 7.75 | 146 | 28.0 |
+| ss_hot_low | 90 | 454.4 | 462.3 | 0.568 | 0.597 | -5.01 | 0.573 | -0.8 | 28.8 | 13.44 | 52.4 | 3.90 | 150 | 28.1 |
+| ff_cold_high | 40 | 861.5 | 835.2 | 1.101 | 1.042 | 5.55 | 1.060 | -1.6 | 10.0 | 16.66 | 183.8 | 11.04 | 131 | 28.1 |
+| sf_cold_split | 75 | 479.2 | 484.5 | 0.601 | 0.623 | -3.57 | 0.602 | 1.8 | 16.3 | 14.14 | 114.0 | 8.06 | 149 | 28.3 |
+| fs_hot_split | 55 | 774.9 | 749.6 | 0.979 | 0.930 | 5.04 | 0.953 | -4.0 | 16.7 | 15.15 | 76.7 | 5.06 | 151 | 24.4 |
 
-`trim_sense` is 1 at every corner. This cell misses three aims. The gains differ by up to 12.6 %, because UP and DN each gain 15 to 50 % over `k_ideal_ua_per_ps` by different amounts. The gate of the UP switch swings from -0.17 V to 1.38 V at tt, so an lv device sees up to 186 mV more than `vdd`. The bench takes about 43 CPU-s a corner.
+`trim_sense` is 1 and `balance_error_ua` is within 0.03 uA at every corner. The phase detector gain `k_pdcp_ua_per_ps` lies within 2 % of `k_ideal_ua_per_ps` at every corner.
 
-Note that the trim's slope sets the offset loop's crossover at R1 times `trim_gm_us` times the integrator's 237.7 Hz, which is 70 Hz at `ss_hot_low` and 165 Hz at `ff_cold_high`. A crossover of a few hertz would need a slope near 10 uS, which cannot reach twice the need over a `vint` range of about 1 V.
+The cell misses three aims. The UP and DN gains differ by up to 5.5 % (aim 5 %) at `ff_cold_high` and `fs_hot_split`, where about 3 points come from the static currents. The UP current stops 10 to 29 ps later than the DN current after the inputs fall (`skew_off_ps`), because the UP switch's gate rises slowly through its inverter's 2 um PMOS and its source drain follows the gate until the dump takes over. The extra UP charge shifts the balance point, which the trim's reach already includes. The outputs of both inverters overshoot the rails by up to 151 mV, while the bench's 10 ps input edges feed through their gate-to-drain capacitance, so an lv device sees more than `vdd` (`lv_over_vdd_mv`). With 40 ps edges the overshoot is still about 90 mV. The proof test accepts up to 160 mV and 6 %, so that it catches a worse result.
 
-The ungated trim also adds noise to `cpout` at every instant. A `.noise` run of the cell at tt at the balance point, with both switches off, `cpout` loaded by R1 and C1 and R1 itself taken as noiseless, gives 7.8 nV/rtHz at 1 MHz and 39 nV/rtHz at 10 kHz, against 4.1 nV/rtHz from R1. The channel noise of the trim PMOS and of the sink mirror makes most of it (2.4 to 3.2 nV/rtHz each), then their flicker noise and the divider. Source degeneration of the trim PMOS would lower it, but it also lowers the reach: in one trial with 3.1 kOhm in each source, the reach at `ss_hot_low` fell to 34 uA. The noise of the pulsed sources is not part of this run.
+Note that the trim's slope sets the offset loop's crossover at R1 times `trim_gm_us` times the integrator's 237.7 Hz, which is 77 Hz at `ss_hot_low` and 167 Hz at `ff_cold_high`. A crossover of a few hertz would need a slope near 10 uS, which cannot reach twice the need over a `vint` range of about 1 V.
+
+The ungated trim also adds noise to `cpout` at every instant. A `.noise` run of the previous revision of the cell, whose trim is the same, at tt at the balance point, with both switches off, `cpout` loaded by R1 and C1 and R1 itself taken as noiseless, gives 7.8 nV/rtHz at 1 MHz and 39 nV/rtHz at 10 kHz, against 4.1 nV/rtHz from R1. The channel noise of the trim PMOS and of the sink mirror makes most of it (2.4 to 3.2 nV/rtHz each), then their flicker noise and the divider. Source degeneration of the trim PMOS would lower it, but it also lowers the reach: in one trial with 3.1 kOhm in each source, the reach at `ss_hot_low` fell to 34 uA. The noise of the pulsed sources is not part of this run.
