@@ -1,11 +1,11 @@
-* cp1 testbench: UP and DN currents, and the reach of the offset trim against what it must cancel
-.param up_low=0 up_high=0 dn_low=0 dn_high=0 vtrim=0.6 t_rst=60p shifts=1
+* cp1 testbench: UP and DN currents, pulsed gain, and the reach of the offset trim against what it must cancel
+.param up_low=0 up_high=0 dn_low=0 dn_high=0 vtrim=0.6 t_rst=60p up_extra=0 dn_extra=0 shifts=1
 
 * drive the pump with ideal pulses of t_rst at half height and hold cpout at VCM, so its average current is read directly
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-Vup up 0 pulse({up_low} {up_high} 100p 10p 10p {t_rst-10p} 800p)
-Vdn dn 0 pulse({dn_low} {dn_high} 100p 10p 10p {t_rst-10p} 800p)
+Vup up 0 pulse({up_low} {up_high} 100p 10p 10p {t_rst-10p+up_extra} 800p)
+Vdn dn 0 pulse({dn_low} {dn_high} 100p 10p 10p {t_rst-10p+dn_extra} 800p)
 Vtrim vint 0 {vtrim}
 Vout cpout 0 0.6
 Xdut up dn vint cpout vdd vss cp1
@@ -78,7 +78,7 @@ alterparam dn_high = $supply
 alterparam t_rst = $width
 alterparam vtrim = $low
 reset
-tran 2p 5.7n
+tran 4p 5.7n
 meas tran average avg i(vout) from=3.3n to=5.7n
 let trim_low_ua = average*1e6
 set trimlow = "$&trim_low_ua"
@@ -87,7 +87,7 @@ print trim_low_ua
 set span_low = "$&lv_span_now"
 alterparam vtrim = $high
 reset
-tran 2p 5.7n
+tran 4p 5.7n
 meas tran average avg i(vout) from=3.3n to=5.7n
 let trim_high_ua = average*1e6
 set trimhigh = "$&trim_high_ua"
@@ -133,7 +133,7 @@ reset
 op
 let idle = i(vout)
 set idle = "$&idle"
-tran 2p 5.7n
+tran 4p 5.7n
 meas tran average avg i(vout) from=3.3n to=5.7n
 let balance_error_ua = average*1e6
 meas tran drawn avg i(vdd) from=3.3n to=5.7n
@@ -141,9 +141,67 @@ let supply_ua = -drawn*1e6
 print balance_error_ua supply_ua
 set base = "$&average"
 * levsize: lv_span_now xdut cp1
+set span_balance = "$&lv_span_now"
+
+* lengthen UP and then DN by 10 ps, averaged over the same three cycles, and take the change per ps of lead
+alterparam up_extra = 10p
+reset
+tran 4p 5.7n
+meas tran average avg i(vout) from=3.3n to=5.7n
+let k_up_ua_per_ps = (average-$base)*1e6/10
+set k_up = "$&k_up_ua_per_ps"
+alterparam up_extra = 0
+alterparam dn_extra = 10p
+reset
+tran 4p 5.7n
+meas tran average avg i(vout) from=3.3n to=5.7n
+let k_dn_ua_per_ps = (0-average+$base)*1e6/10
+alterparam dn_extra = 0
+reset
+let k_up_ua_per_ps = $k_up
+let k_pdcp_ua_per_ps = (k_up_ua_per_ps+k_dn_ua_per_ps)/2
+let k_mismatch_pct = (k_up_ua_per_ps-k_dn_ua_per_ps)/k_pdcp_ua_per_ps*100
+let k_ideal_ua_per_ps = ($iup + $idn)/2/800
+print k_up_ua_per_ps k_dn_ua_per_ps k_mismatch_pct k_pdcp_ua_per_ps k_ideal_ua_per_ps
+
+* time each side alone on its fourth pulse, from the input's half height to half of its current step at cpout
+let half_supply = $supply/2
+set half_supply = "$&half_supply"
+let rising = $idle + $iup*0.5e-6
+let falling = $idle - $idn*0.5e-6
+set rising = "$&rising"
+set falling = "$&falling"
+alterparam dn_high = 0
+reset
+tran 1p 3.3n
+meas tran input_on when v(up)=$half_supply rise=4
+meas tran input_off when v(up)=$half_supply fall=4
+meas tran output_on when i(vout)=$rising rise=1 td=2.5n
+meas tran output_off when i(vout)=$rising fall=1 td=$&input_off
+let up_on_ps = (output_on-input_on)*1e12
+let up_off_ps = (output_off-input_off)*1e12
+set up_on = "$&up_on_ps"
+set up_off = "$&up_off_ps"
+alterparam dn_high = $supply
+alterparam up_high = 0
+reset
+tran 1p 3.3n
+meas tran input_on when v(dn)=$half_supply rise=4
+meas tran input_off when v(dn)=$half_supply fall=4
+meas tran output_on when i(vout)=$falling fall=1 td=2.5n
+meas tran output_off when i(vout)=$falling rise=1 td=$&input_off
+let dn_on_ps = (output_on-input_on)*1e12
+let dn_off_ps = (output_off-input_off)*1e12
+let up_on_ps = $up_on
+let up_off_ps = $up_off
+let skew_on_ps = up_on_ps-dn_on_ps
+let skew_off_ps = up_off_ps-dn_off_ps
+print up_on_ps dn_on_ps skew_on_ps up_off_ps dn_off_ps skew_off_ps
+alterparam up_high = $supply
+reset
 
 * take the largest voltage across two terminals of any lv device over the three runs in lock
-let lv_span_v = lv_span_now
+let lv_span_v = $span_balance
 if $span_low gt lv_span_v
   let lv_span_v = $span_low
 end
@@ -154,13 +212,14 @@ let lv_over_vdd_mv = (lv_span_v-$supply)*1000
 print lv_span_v lv_over_vdd_mv
 
 * shift each device by one sigma of the kit's local variation and add up the squared changes of the average
-* The lv MOS take delvto_mm (3.9 and 2.2 mV um), factuo_mm (0.5 and 0.33 % um) and dl_mm (2 nm); the width's
-* 4 nm is left out, because the narrowest device here is several micrometres wide. rppd takes smm_rsh (1.5 % um).
+* The mirror devices take delvto_mm (3.9 and 2.2 mV um), factuo_mm (0.5 and 0.33 % um) and dl_mm (2 nm), and rppd
+* takes smm_rsh (1.5 % um). Switches, drivers, dumps, replicas and bias capacitors take delvto_mm alone, which moves
+* their drop and timing most, to keep the run short. The width's 4 nm is left out.
 * The pulsed parts are run in the transient, and the trim, which carries no pulse, in the operating point.
 * An extracted netlist renumbers its devices, so it runs with shifts = 0 and takes its imbalance from mismatch samples.
 set variance = 0
 if $shifting gt 0.5
-  foreach device xmr xmd xsd xmu xsu
+  foreach device xmr xmp xmd
     let length = @n.xdut.{$device}.nsg13_lv_nmos[l]
     let area = @n.xdut.{$device}.nsg13_lv_nmos[w]*length*1e12
     let shift = 0.0039/sqrt(area)
@@ -171,28 +230,28 @@ if $shifting gt 0.5
     set longer = "$&longer"
     set length = "$&length"
     alter @n.xdut.{$device}.nsg13_lv_nmos[delvto] = $shift
-    tran 2p 5.7n
+    tran 4p 5.7n
     meas tran average avg i(vout) from=3.3n to=5.7n
     let base = $base
     let total = $variance+(average-base)^2
     set variance = "$&total"
     alter @n.xdut.{$device}.nsg13_lv_nmos[delvto] = 0
     alter @n.xdut.{$device}.nsg13_lv_nmos[factuo] = $factor
-    tran 2p 5.7n
+    tran 4p 5.7n
     meas tran average avg i(vout) from=3.3n to=5.7n
     let base = $base
     let total = $variance+(average-base)^2
     set variance = "$&total"
     alter @n.xdut.{$device}.nsg13_lv_nmos[factuo] = 1
     alter @n.xdut.{$device}.nsg13_lv_nmos[l] = $longer
-    tran 2p 5.7n
+    tran 4p 5.7n
     meas tran average avg i(vout) from=3.3n to=5.7n
     let base = $base
     let total = $variance+(average-base)^2
     set variance = "$&total"
     alter @n.xdut.{$device}.nsg13_lv_nmos[l] = $length
   end
-  foreach device xpd xpo
+  foreach device xpr xpu
     let length = @n.xdut.{$device}.nsg13_lv_pmos[l]
     let area = @n.xdut.{$device}.nsg13_lv_pmos[w]*length*1e12
     let shift = 0.0022/sqrt(area)
@@ -203,26 +262,50 @@ if $shifting gt 0.5
     set longer = "$&longer"
     set length = "$&length"
     alter @n.xdut.{$device}.nsg13_lv_pmos[delvto] = $shift
-    tran 2p 5.7n
+    tran 4p 5.7n
     meas tran average avg i(vout) from=3.3n to=5.7n
     let base = $base
     let total = $variance+(average-base)^2
     set variance = "$&total"
     alter @n.xdut.{$device}.nsg13_lv_pmos[delvto] = 0
     alter @n.xdut.{$device}.nsg13_lv_pmos[factuo] = $factor
-    tran 2p 5.7n
+    tran 4p 5.7n
     meas tran average avg i(vout) from=3.3n to=5.7n
     let base = $base
     let total = $variance+(average-base)^2
     set variance = "$&total"
     alter @n.xdut.{$device}.nsg13_lv_pmos[factuo] = 1
     alter @n.xdut.{$device}.nsg13_lv_pmos[l] = $longer
-    tran 2p 5.7n
+    tran 4p 5.7n
     meas tran average avg i(vout) from=3.3n to=5.7n
     let base = $base
     let total = $variance+(average-base)^2
     set variance = "$&total"
     alter @n.xdut.{$device}.nsg13_lv_pmos[l] = $length
+  end
+  foreach device xrn xcn xsd xtn xjn xdd xin xun
+    let area = @n.xdut.{$device}.nsg13_lv_nmos[w]*@n.xdut.{$device}.nsg13_lv_nmos[l]*1e12
+    let shift = 0.0039/sqrt(area)
+    set shift = "$&shift"
+    alter @n.xdut.{$device}.nsg13_lv_nmos[delvto] = $shift
+    tran 4p 5.7n
+    meas tran average avg i(vout) from=3.3n to=5.7n
+    let base = $base
+    let total = $variance+(average-base)^2
+    set variance = "$&total"
+    alter @n.xdut.{$device}.nsg13_lv_nmos[delvto] = 0
+  end
+  foreach device xrp xcp xsu xtp xjp xdu xip xup
+    let area = @n.xdut.{$device}.nsg13_lv_pmos[w]*@n.xdut.{$device}.nsg13_lv_pmos[l]*1e12
+    let shift = 0.0022/sqrt(area)
+    set shift = "$&shift"
+    alter @n.xdut.{$device}.nsg13_lv_pmos[delvto] = $shift
+    tran 4p 5.7n
+    meas tran average avg i(vout) from=3.3n to=5.7n
+    let base = $base
+    let total = $variance+(average-base)^2
+    set variance = "$&total"
+    alter @n.xdut.{$device}.nsg13_lv_pmos[delvto] = 0
   end
   foreach device xr0
     let width = @n.xdut.{$device}.nr1[w]
@@ -230,7 +313,7 @@ if $shifting gt 0.5
     set width = "$&width"
     set narrower = "$&narrower"
     alter @n.xdut.{$device}.nr1[w] = $narrower
-    tran 2p 5.7n
+    tran 4p 5.7n
     meas tran average avg i(vout) from=3.3n to=5.7n
     let base = $base
     let total = $variance+(average-base)^2
