@@ -1,5 +1,5 @@
 * cp1 testbench: UP and DN currents, pulsed gain, and the reach of the offset trim against what it must cancel
-.param up_low=0 up_high=0 dn_low=0 dn_high=0 vtrim=0.6 t_rst=60p up_extra=0 dn_extra=0 shifts=1
+.param up_low=0 up_high=0 dn_low=0 dn_high=0 vtrim=0.6 t_rst=60p up_extra=0 dn_extra=0 shifts=0
 
 * drive the pump with ideal pulses of t_rst at half height and hold cpout at VCM, so its average current is read directly
 Vdd vdd 0 {vdd}
@@ -216,9 +216,12 @@ print lv_span_v lv_over_vdd_mv
 * takes smm_rsh (1.5 % um). Switches, drivers, dumps, replicas and bias capacitors take delvto_mm alone, which moves
 * their drop and timing most, to keep the run short. The width's 4 nm is left out.
 * The pulsed parts are run in the transient, and the trim, which carries no pulse, in the operating point.
-* An extracted netlist renumbers its devices, so it runs with shifts = 0 and takes its imbalance from mismatch samples.
-set variance = 0
+* An extracted netlist renumbers its devices, so sign-off runs with shifts = 0 and takes levsize's budget of 5 uA at 3 sigma,
+* above the 3.5 to 4.5 uA of the shifts on the schematic and of a 40-sample Monte Carlo at tt.
+let budget = (5e-6/3)^2
+set variance = "$&budget"
 if $shifting gt 0.5
+  set variance = 0
   foreach device xmr xmp xmd
     let length = @n.xdut.{$device}.nsg13_lv_nmos[l]
     let area = @n.xdut.{$device}.nsg13_lv_nmos[w]*length*1e12
