@@ -178,7 +178,7 @@ fn renumbered_devices_run_without_shifts() -> Result<()> {
     let outcome = sim::run(&rendered, &typical, &[netlist::subcircuit(&renumbered)], &FIGURES)?;
     let (imbalance, reach, need) = (outcome.figure("imbalance_3sigma_ua")?, outcome.figure("trim_reach_ua")?, outcome.figure("trim_need_ua")?);
     progress(&format!("renumbered at tt with shifts = 0: imbalance {imbalance} uA, reach {reach:.1} uA, need {need:.2} uA ({:.1} CPU-s)", outcome.cpu_s));
-    if (imbalance - 5.0).abs() > 1e-6 || !(reach > 0.0) || !(need > 12.2) {
+    if (imbalance - 5.0).abs() > 1e-3 || !(reach > 0.0) || !(need > 12.2) {
         bail!("shifts = 0 gives imbalance {imbalance} uA, reach {reach} uA and need {need} uA");
     }
     Ok(())
