@@ -13,6 +13,9 @@ pub const VCE_MARKER: &str = "* levsize: vce_now";
 /// The line that levsize replaces with the gate probes of every sg13_hv device under one instance.
 pub const HV_GATE_MARKER: &str = "* levsize: hv_gate_now";
 
+/// The line that levsize replaces with the probes of the largest voltage across any two terminals of every sg13_lv device.
+pub const LV_MARKER: &str = "* levsize: lv_over_now";
+
 /// Largest |V_GS| or |V_GD| that the SG13G2 Process Specification (sections 2.4 and 2.5) rates an sg13_hv gate for.
 pub const HV_GATE_MAX_V: f64 = 3.3;
 
@@ -80,6 +83,22 @@ pub fn hv_nodes(design: &Design, cell: &str, instance: &str, nets: &[String]) ->
     Ok(found.into_iter().map(|device| HvNodes { drain: device.nodes[0].clone(), gate: device.nodes[1].clone(), source: device.nodes[2].clone(), path: device.path }).collect())
 }
 
+/// The distinct node pairs across which some sg13_lv device below an instance holds a voltage, in a stable order.
+pub fn lv_pairs(design: &Design, cell: &str, instance: &str, nets: &[String]) -> Result<Vec<(String, String)>> {
+    let lv = |device: &Device| matches!(device, Device::Mos(mos) if matches!(mos.kind(), MosKind::LvNmos | MosKind::LvPmos));
+    let mut pairs = std::collections::BTreeSet::new();
+    for device in device_nodes(design, cell, instance, nets, &lv)? {
+        for (index, first) in device.nodes.iter().enumerate() {
+            for second in &device.nodes[index + 1..] {
+                if first != second {
+                    pairs.insert(if first < second { (first.clone(), second.clone()) } else { (second.clone(), first.clone()) });
+                }
+            }
+        }
+    }
+    Ok(pairs.into_iter().collect())
+}
+
 /// A node's voltage in ngspice's control language, where ground has no vector.
 fn voltage(node: &str) -> String {
     if node == "0" {
@@ -116,20 +135,37 @@ pub fn hv_gate_lines(devices: &[HvNodes]) -> Result<String> {
     Ok(text)
 }
 
+/// Control lines that leave the largest voltage across any of the listed node pairs over the current plot in `lv_over_now`.
+pub fn lv_lines(pairs: &[(String, String)]) -> Result<String> {
+    if pairs.is_empty() {
+        bail!("no sg13_lv device to probe");
+    }
+    let mut text = format!("* largest voltage across {} node pairs of sg13_lv devices, written by levsize\nlet lv_over_now = 0\n", pairs.len());
+    for (first, second) in pairs {
+        text.push_str(&format!("let lv_over_next = vecmax(abs({}-{}))\n", voltage(first), voltage(second)));
+        text.push_str("if lv_over_next > lv_over_now\n  let lv_over_now = lv_over_next\nend\n");
+    }
+    Ok(text)
+}
+
+#[derive(Debug, Clone, Copy)]
+enum Probe {
+    Vce,
+    HvGate,
+    Lv,
+}
+
 /// Replace every probe marker of a template, such as `* levsize: vce_now xdut vcdl`, with its probes.
 ///
 /// The marker names the bench's instance and its cell; the instance line of the template gives the nets.
 pub fn render(template: &str, design: &Design) -> Result<String> {
     let mut out = String::new();
     for (index, line) in template.lines().enumerate() {
-        let (rest, hv) = match (line.strip_prefix(VCE_MARKER), line.strip_prefix(HV_GATE_MARKER)) {
-            (Some(rest), _) => (rest, false),
-            (None, Some(rest)) => (rest, true),
-            (None, None) => {
-                out.push_str(line);
-                out.push('\n');
-                continue;
-            }
+        let markers = [(VCE_MARKER, Probe::Vce), (HV_GATE_MARKER, Probe::HvGate), (LV_MARKER, Probe::Lv)];
+        let Some((rest, probe)) = markers.iter().find_map(|(marker, probe)| line.strip_prefix(marker).map(|rest| (rest, *probe))) else {
+            out.push_str(line);
+            out.push('\n');
+            continue;
         };
         let words: Vec<&str> = rest.split_whitespace().collect();
         let [instance, cell] = words[..] else { bail!("line {}: '{line}' must name an instance and its cell", index + 1) };
@@ -142,10 +178,11 @@ pub fn render(template: &str, design: &Design) -> Result<String> {
             bail!("line {}: {instance} is placed as '{placed}', not as a {cell}", index + 1);
         }
         let nets: Vec<String> = words[1..words.len() - 1].iter().map(|net| net.to_string()).collect();
-        let lines = if hv {
-            hv_gate_lines(&hv_nodes(design, cell, &instance.to_lowercase(), &nets).with_context(|| format!("line {}", index + 1))?)
-        } else {
-            vce_lines(&npn_nodes(design, cell, &instance.to_lowercase(), &nets).with_context(|| format!("line {}", index + 1))?)
+        let instance = instance.to_lowercase();
+        let lines = match probe {
+            Probe::HvGate => hv_gate_lines(&hv_nodes(design, cell, &instance, &nets).with_context(|| format!("line {}", index + 1))?),
+            Probe::Vce => vce_lines(&npn_nodes(design, cell, &instance, &nets).with_context(|| format!("line {}", index + 1))?),
+            Probe::Lv => lv_lines(&lv_pairs(design, cell, &instance, &nets).with_context(|| format!("line {}", index + 1))?),
         };
         out.push_str(&lines.with_context(|| format!("line {}", index + 1))?);
     }
@@ -239,6 +276,31 @@ mod tests {
         assert!(render(&template, &only_npn).unwrap_err().to_string().contains("line 4"));
         assert!(render(&template.replace("hv_gate_now xdut line", "hv_gate_now xdut"), &design()).is_err());
         assert!(render(&template.replace("hv_gate_now xdut line", "hv_gate_now xother line"), &design()).is_err());
+    }
+
+    #[test]
+    fn lv_marker_probes_every_terminal_pair_of_lv_devices_only() {
+        let pairs = lv_pairs(&design(), "line", "xdut", &["a", "b", "c", "d", "vcc", "0"].map(String::from)).unwrap();
+        let flat: Vec<(&str, &str)> = pairs.iter().map(|(first, second)| (first.as_str(), second.as_str())).collect();
+        assert_eq!(flat, [("0", "a"), ("0", "xdut.midp"), ("0", "xdut.xa.tail"), ("0", "xdut.xb.tail"), ("a", "xdut.xa.tail"), ("xdut.midp", "xdut.xb.tail")]);
+        let text = render(&TEMPLATE.replace("vce_now xdut line\nprint vce_now", "lv_over_now xdut line\nprint lv_over_now"), &design()).unwrap();
+        assert!(!text.contains(LV_MARKER));
+        assert!(text.contains("* largest voltage across 6 node pairs of sg13_lv devices"), "{text}");
+        assert!(text.contains("let lv_over_next = vecmax(abs(0-v(a)))"), "{text}");
+        assert!(text.contains("let lv_over_next = vecmax(abs(v(xdut.midp)-v(xdut.xb.tail)))"), "{text}");
+        assert_eq!(text.matches("if lv_over_next > lv_over_now").count(), 6);
+        assert!(!text.contains("v(vcc)"), "an hv device was probed: {text}");
+    }
+
+    #[test]
+    fn lv_marker_without_lv_devices_fails() {
+        let mut no_lv = design();
+        for cell in &mut no_lv.cells {
+            cell.instances.retain(|instance| !matches!(instance.device, Device::Mos(mos) if mos.kind() == MosKind::LvNmos));
+        }
+        let template = TEMPLATE.replace("vce_now xdut line", "lv_over_now xdut line");
+        assert!(render(&template, &no_lv).unwrap_err().to_string().contains("line 4"));
+        assert!(render(&template.replace("lv_over_now xdut line", "lv_over_now xdut"), &design()).is_err());
     }
 
     #[test]

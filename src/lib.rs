@@ -3,6 +3,7 @@
 pub mod bench;
 pub mod circuit;
 pub mod corners;
+pub mod cp2;
 pub mod design;
 pub mod devices;
 pub mod equations;

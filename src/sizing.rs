@@ -709,7 +709,7 @@ pub fn size(spec: &Spec, corners: &[Corner]) -> Result<Design> {
     Ok(Design {
         spec: spec.path.display().to_string(),
         corners: corners.iter().map(|corner| corner.name.clone()).collect(),
-        cells: vec![stage, bias(&sizing)?, shifter, codes, bank, delay_stage, mixer, shift, whole, pfd(spec).context("building pfd")?],
+        cells: vec![stage, bias(&sizing)?, shifter, codes, bank, delay_stage, mixer, shift, whole, pfd(spec).context("building pfd")?, crate::cp2::cp2(&spec.cp2).context("building cp2")?],
         predictions,
     })
 }
@@ -769,7 +769,7 @@ mod tests {
     fn line_cells_follow_the_contract() {
         let design = size(&spec(), &all_corners()).unwrap();
         let names: Vec<&str> = design.cells.iter().map(|cell| cell.name.as_str()).collect();
-        assert_eq!(names, ["cml_stage", "bias", "level_shift", "code_shift", "cap_bank", "vcdl_stage", "vcdl_mix", "vctrl_shift", "vcdl", "pfd"]);
+        assert_eq!(names, ["cml_stage", "bias", "level_shift", "code_shift", "cap_bank", "vcdl_stage", "vcdl_mix", "vctrl_shift", "vcdl", "pfd", "cp2"]);
 
         // Every placed cell is defined earlier
         for (index, cell) in design.cells.iter().enumerate() {

@@ -13,6 +13,7 @@ struct Raw {
     cml: RawCml,
     vcdl: RawVcdl,
     pfd: RawPfd,
+    cp2: RawCp2,
     charge_pump: RawChargePump,
     integrator: RawIntegrator,
 }
@@ -94,6 +95,57 @@ struct RawPfd {
     reset_pmos_width_um: Spanned<f64>,
     reset_nmos_width_um: Spanned<f64>,
     sync_width_um: Spanned<f64>,
+}
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct RawCp2 {
+    reference_width_um: Spanned<f64>,
+    reference_length_um: Spanned<f64>,
+    reference_bends: Spanned<i64>,
+    reference_fingers: Spanned<i64>,
+    source_length_um: Spanned<f64>,
+    pmos_finger_um: Spanned<f64>,
+    nmos_finger_um: Spanned<f64>,
+    up_fingers: Spanned<i64>,
+    dn_fixed_fingers: Spanned<i64>,
+    dn_trim_fingers: Spanned<i64>,
+    replica_divider: Spanned<i64>,
+    pass_fingers: Spanned<i64>,
+    up_pass_nmos_um: Spanned<f64>,
+    up_pass_pmos_um: Spanned<f64>,
+    dn_pass_nmos_um: Spanned<f64>,
+    dn_pass_pmos_um: Spanned<f64>,
+    servo_length_um: Spanned<f64>,
+    servo_nmos_um: Spanned<f64>,
+    servo_pmos_um: Spanned<f64>,
+    servo_fold_um: Spanned<f64>,
+    servo_mirror_um: Spanned<f64>,
+    servo_tail_um: Spanned<f64>,
+    trim_cap_width_um: Spanned<f64>,
+    trim_cap_length_um: Spanned<f64>,
+    dump_cap_width_um: Spanned<f64>,
+    dump_cap_length_um: Spanned<f64>,
+    dn_cap_width_um: Spanned<f64>,
+    dn_cap_length_um: Spanned<f64>,
+    gate_pmos_um: Spanned<f64>,
+    gate_nmos_um: Spanned<f64>,
+    split_pmos_um: Spanned<f64>,
+    split_nmos_um: Spanned<f64>,
+    buffer_pmos_um: Spanned<f64>,
+    buffer_nmos_um: Spanned<f64>,
+    driver_pmos_um: Spanned<f64>,
+    driver_nmos_um: Spanned<f64>,
+    final_pmos_um: Spanned<f64>,
+    final_on_nmos_um: Spanned<f64>,
+    final_off_nmos_um: Spanned<f64>,
+    latch_pmos_um: Spanned<f64>,
+    latch_nmos_um: Spanned<f64>,
+    preset_width_um: Spanned<f64>,
+    preset_length_um: Spanned<f64>,
+    preset_bends: Spanned<i64>,
+    preset_pmos_um: Spanned<f64>,
+    preset_nmos_um: Spanned<f64>,
 }
 
 #[derive(Debug, Deserialize)]
@@ -181,6 +233,57 @@ pub struct PfdIntent {
     pub sync_width_um: f64,
 }
 
+/// Sizes of the DLL's charge pump, every device sg13_lv (see doc/cp2.md).
+#[derive(Debug, Clone, PartialEq)]
+pub struct Cp2Intent {
+    pub reference_width_um: f64,
+    pub reference_length_um: f64,
+    pub reference_bends: u32,
+    pub reference_fingers: u32,
+    pub source_length_um: f64,
+    pub pmos_finger_um: f64,
+    pub nmos_finger_um: f64,
+    pub up_fingers: u32,
+    pub dn_fixed_fingers: u32,
+    pub dn_trim_fingers: u32,
+    pub replica_divider: u32,
+    pub pass_fingers: u32,
+    pub up_pass_nmos_um: f64,
+    pub up_pass_pmos_um: f64,
+    pub dn_pass_nmos_um: f64,
+    pub dn_pass_pmos_um: f64,
+    pub servo_length_um: f64,
+    pub servo_nmos_um: f64,
+    pub servo_pmos_um: f64,
+    pub servo_fold_um: f64,
+    pub servo_mirror_um: f64,
+    pub servo_tail_um: f64,
+    pub trim_cap_width_um: f64,
+    pub trim_cap_length_um: f64,
+    pub dump_cap_width_um: f64,
+    pub dump_cap_length_um: f64,
+    pub dn_cap_width_um: f64,
+    pub dn_cap_length_um: f64,
+    pub gate_pmos_um: f64,
+    pub gate_nmos_um: f64,
+    pub split_pmos_um: f64,
+    pub split_nmos_um: f64,
+    pub buffer_pmos_um: f64,
+    pub buffer_nmos_um: f64,
+    pub driver_pmos_um: f64,
+    pub driver_nmos_um: f64,
+    pub final_pmos_um: f64,
+    pub final_on_nmos_um: f64,
+    pub final_off_nmos_um: f64,
+    pub latch_pmos_um: f64,
+    pub latch_nmos_um: f64,
+    pub preset_width_um: f64,
+    pub preset_length_um: f64,
+    pub preset_bends: u32,
+    pub preset_pmos_um: f64,
+    pub preset_nmos_um: f64,
+}
+
 /// The whole design intent, checked for range.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Spec {
@@ -191,6 +294,7 @@ pub struct Spec {
     pub cml: CmlIntent,
     pub vcdl: VcdlIntent,
     pub pfd: PfdIntent,
+    pub cp2: Cp2Intent,
     pub cp1_ua: f64,
     pub integrator_r_mohm: f64,
     pub integrator_c_pf: f64,
@@ -323,6 +427,54 @@ pub fn parse(path: &Path, text: &str) -> Result<Spec> {
             reset_nmos_width_um: reader.range("pfd.reset_nmos_width_um", &raw.pfd.reset_nmos_width_um, 0.15, 10.0, "um")?,
             sync_width_um: reader.range("pfd.sync_width_um", &raw.pfd.sync_width_um, 0.15, 10.0, "um")?,
         },
+        cp2: Cp2Intent {
+            reference_width_um: reader.range("cp2.reference_width_um", &raw.cp2.reference_width_um, 0.5, 10.0, "um")?,
+            reference_length_um: reader.range("cp2.reference_length_um", &raw.cp2.reference_length_um, 0.5, 1000.0, "um")?,
+            reference_bends: reader.count("cp2.reference_bends", &raw.cp2.reference_bends, 0, 100)?,
+            reference_fingers: reader.count("cp2.reference_fingers", &raw.cp2.reference_fingers, 1, 100)?,
+            source_length_um: reader.range("cp2.source_length_um", &raw.cp2.source_length_um, 0.13, 10.0, "um")?,
+            pmos_finger_um: reader.range("cp2.pmos_finger_um", &raw.cp2.pmos_finger_um, 0.15, 10.0, "um")?,
+            nmos_finger_um: reader.range("cp2.nmos_finger_um", &raw.cp2.nmos_finger_um, 0.15, 10.0, "um")?,
+            up_fingers: reader.count("cp2.up_fingers", &raw.cp2.up_fingers, 1, 100)?,
+            dn_fixed_fingers: reader.count("cp2.dn_fixed_fingers", &raw.cp2.dn_fixed_fingers, 1, 100)?,
+            dn_trim_fingers: reader.count("cp2.dn_trim_fingers", &raw.cp2.dn_trim_fingers, 1, 100)?,
+            replica_divider: reader.count("cp2.replica_divider", &raw.cp2.replica_divider, 1, 16)?,
+            pass_fingers: reader.count("cp2.pass_fingers", &raw.cp2.pass_fingers, 1, 100)?,
+            up_pass_nmos_um: reader.range("cp2.up_pass_nmos_um", &raw.cp2.up_pass_nmos_um, 0.15, 100.0, "um")?,
+            up_pass_pmos_um: reader.range("cp2.up_pass_pmos_um", &raw.cp2.up_pass_pmos_um, 0.15, 100.0, "um")?,
+            dn_pass_nmos_um: reader.range("cp2.dn_pass_nmos_um", &raw.cp2.dn_pass_nmos_um, 0.15, 100.0, "um")?,
+            dn_pass_pmos_um: reader.range("cp2.dn_pass_pmos_um", &raw.cp2.dn_pass_pmos_um, 0.15, 100.0, "um")?,
+            servo_length_um: reader.range("cp2.servo_length_um", &raw.cp2.servo_length_um, 0.13, 10.0, "um")?,
+            servo_nmos_um: reader.range("cp2.servo_nmos_um", &raw.cp2.servo_nmos_um, 0.15, 10.0, "um")?,
+            servo_pmos_um: reader.range("cp2.servo_pmos_um", &raw.cp2.servo_pmos_um, 0.15, 10.0, "um")?,
+            servo_fold_um: reader.range("cp2.servo_fold_um", &raw.cp2.servo_fold_um, 0.15, 10.0, "um")?,
+            servo_mirror_um: reader.range("cp2.servo_mirror_um", &raw.cp2.servo_mirror_um, 0.15, 10.0, "um")?,
+            servo_tail_um: reader.range("cp2.servo_tail_um", &raw.cp2.servo_tail_um, 0.15, 10.0, "um")?,
+            trim_cap_width_um: reader.range("cp2.trim_cap_width_um", &raw.cp2.trim_cap_width_um, 0.15, 10.0, "um")?,
+            trim_cap_length_um: reader.range("cp2.trim_cap_length_um", &raw.cp2.trim_cap_length_um, 0.13, 10.0, "um")?,
+            dump_cap_width_um: reader.range("cp2.dump_cap_width_um", &raw.cp2.dump_cap_width_um, 0.15, 10.0, "um")?,
+            dump_cap_length_um: reader.range("cp2.dump_cap_length_um", &raw.cp2.dump_cap_length_um, 0.13, 10.0, "um")?,
+            dn_cap_width_um: reader.range("cp2.dn_cap_width_um", &raw.cp2.dn_cap_width_um, 0.15, 10.0, "um")?,
+            dn_cap_length_um: reader.range("cp2.dn_cap_length_um", &raw.cp2.dn_cap_length_um, 0.13, 10.0, "um")?,
+            gate_pmos_um: reader.range("cp2.gate_pmos_um", &raw.cp2.gate_pmos_um, 0.15, 10.0, "um")?,
+            gate_nmos_um: reader.range("cp2.gate_nmos_um", &raw.cp2.gate_nmos_um, 0.15, 10.0, "um")?,
+            split_pmos_um: reader.range("cp2.split_pmos_um", &raw.cp2.split_pmos_um, 0.15, 10.0, "um")?,
+            split_nmos_um: reader.range("cp2.split_nmos_um", &raw.cp2.split_nmos_um, 0.15, 10.0, "um")?,
+            buffer_pmos_um: reader.range("cp2.buffer_pmos_um", &raw.cp2.buffer_pmos_um, 0.15, 10.0, "um")?,
+            buffer_nmos_um: reader.range("cp2.buffer_nmos_um", &raw.cp2.buffer_nmos_um, 0.15, 10.0, "um")?,
+            driver_pmos_um: reader.range("cp2.driver_pmos_um", &raw.cp2.driver_pmos_um, 0.15, 50.0, "um")?,
+            driver_nmos_um: reader.range("cp2.driver_nmos_um", &raw.cp2.driver_nmos_um, 0.15, 50.0, "um")?,
+            final_pmos_um: reader.range("cp2.final_pmos_um", &raw.cp2.final_pmos_um, 0.15, 50.0, "um")?,
+            final_on_nmos_um: reader.range("cp2.final_on_nmos_um", &raw.cp2.final_on_nmos_um, 0.15, 50.0, "um")?,
+            final_off_nmos_um: reader.range("cp2.final_off_nmos_um", &raw.cp2.final_off_nmos_um, 0.15, 50.0, "um")?,
+            latch_pmos_um: reader.range("cp2.latch_pmos_um", &raw.cp2.latch_pmos_um, 0.15, 10.0, "um")?,
+            latch_nmos_um: reader.range("cp2.latch_nmos_um", &raw.cp2.latch_nmos_um, 0.15, 10.0, "um")?,
+            preset_width_um: reader.range("cp2.preset_width_um", &raw.cp2.preset_width_um, 0.5, 10.0, "um")?,
+            preset_length_um: reader.range("cp2.preset_length_um", &raw.cp2.preset_length_um, 0.5, 1000.0, "um")?,
+            preset_bends: reader.count("cp2.preset_bends", &raw.cp2.preset_bends, 0, 100)?,
+            preset_pmos_um: reader.range("cp2.preset_pmos_um", &raw.cp2.preset_pmos_um, 0.15, 10.0, "um")?,
+            preset_nmos_um: reader.range("cp2.preset_nmos_um", &raw.cp2.preset_nmos_um, 0.15, 10.0, "um")?,
+        },
         cp1_ua: reader.range("charge_pump.cp1_ua", &raw.charge_pump.cp1_ua, 1.0, 5000.0, "uA")?,
         integrator_r_mohm: reader.range("integrator.r_mohm", &raw.integrator.r_mohm, 0.01, 100.0, "MOhm")?,
         integrator_c_pf: reader.range("integrator.c_pf", &raw.integrator.c_pf, 0.1, 500.0, "pF")?,
@@ -336,6 +488,21 @@ pub fn parse(path: &Path, text: &str) -> Result<Spec> {
             spec.vcdl.window_bottom_v,
             spec.vcdl.window_top_below_vdd_v
         ));
+    }
+    for (key, value, fingers) in [
+        ("up_fingers", &raw.cp2.up_fingers, spec.cp2.up_fingers),
+        ("dn_fixed_fingers", &raw.cp2.dn_fixed_fingers, spec.cp2.dn_fixed_fingers),
+        ("dn_trim_fingers", &raw.cp2.dn_trim_fingers, spec.cp2.dn_trim_fingers),
+        ("pass_fingers", &raw.cp2.pass_fingers, spec.cp2.pass_fingers),
+    ] {
+        if fingers % spec.cp2.replica_divider != 0 {
+            return Err(anyhow!(
+                "{}:{}: key cp2.{key}: {fingers} fingers do not split into cp2.replica_divider = {} equal replica parts",
+                path.display(),
+                line_of(text, value.span().start),
+                spec.cp2.replica_divider
+            ));
+        }
     }
     if spec.lock_low_ghz >= spec.frequency_ghz || spec.lock_high_ghz <= spec.frequency_ghz {
         return Err(anyhow!(
@@ -467,6 +634,33 @@ mod tests {
         assert!(error_of(&text.replace("sync_width_um = 0.5", "")).contains("sync_width_um"));
         assert!(error_of(&text.replace("sync_width_um = 0.5", "sync_width_um = half")).starts_with("specs/fd.toml:"));
         assert!(error_of(&text.replace("[pfd]", "[pfd]\nreset_length_um = 0.13")).contains("reset_length_um"));
+    }
+
+    #[test]
+    fn cp2_keys_hold_their_ranges() {
+        let text = default_text();
+        let spec = parse(Path::new("specs/fd.toml"), &text).unwrap();
+        assert_eq!((spec.cp2.up_fingers, spec.cp2.replica_divider, spec.cp2.reference_length_um), (16, 4, 134.0));
+        let line = text.lines().position(|line| line.starts_with("servo_length_um")).unwrap() + 1;
+        let error = error_of(&text.replace("servo_length_um = 2", "servo_length_um = 0.125"));
+        assert!(error.contains(&format!("specs/fd.toml:{line}:")) && error.contains("cp2.servo_length_um"), "{error}");
+        assert!(parse(Path::new("x"), &text.replace("servo_length_um = 2", "servo_length_um = 0.13")).is_ok());
+        assert!(error_of(&text.replace("final_pmos_um = 13", "final_pmos_um = 50.005")).contains("cp2.final_pmos_um"));
+        assert!(error_of(&text.replace("latch_nmos_um = 0.25", "latch_nmos_um = 0.2502")).contains("grid"));
+        assert!(error_of(&text.replace("replica_divider = 4", "replica_divider = 0")).contains("cp2.replica_divider"));
+        assert!(error_of(&text.replace("dn_cap_width_um = 1.5", "")).contains("dn_cap_width_um"));
+        assert!(error_of(&text.replace("up_fingers = 16", "up_fingers = sixteen")).starts_with("specs/fd.toml:"));
+        assert!(error_of(&text.replace("[cp2]", "[cp2]\nup_ua = 200")).contains("up_ua"));
+    }
+
+    #[test]
+    fn cp2_replica_must_split_every_source() {
+        let text = default_text();
+        let line = text.lines().position(|line| line.starts_with("dn_trim_fingers")).unwrap() + 1;
+        let error = error_of(&text.replace("dn_trim_fingers = 4", "dn_trim_fingers = 6"));
+        assert!(error.contains(&format!("specs/fd.toml:{line}:")) && error.contains("cp2.dn_trim_fingers") && error.contains("replica"), "{error}");
+        assert!(error_of(&text.replace("replica_divider = 4", "replica_divider = 3")).contains("cp2.up_fingers"));
+        assert!(parse(Path::new("x"), &text.replace("replica_divider = 4", "replica_divider = 2")).is_ok());
     }
 
     #[test]
