@@ -59,7 +59,7 @@ I_DN is taken as the difference of the sweep with both inputs high and a sweep w
 
 ## Results on the schematic
 
-The figures below come from `ngspice -b` on `build/fd/benches/cp2.sp` with `build/fd/spice/cp2.sp` of the commit "Add the cp2 cell, its spec table, bench and lv probe marker", after `make views`, one run a corner under the corner's models. The cell is not drawn yet, so `signoff` has not run the bench on an extracted netlist. Each run solves 358 equations. A separate deck with its own netlist of the same sizes (an ideal 20 fF capacitor on `nd` in place of the MOS capacitor) gave the same sense and size of skew at every corner and a mismatch within 0.3 %.
+The figures below come from `ngspice -b` on `build/fd/benches/cp2.sp` with `build/fd/spice/cp2.sp` of the commit "Add the cp2 cell, its spec table, bench and lv probe marker", after `make views`, one run a corner under the corner's models. The cell is not drawn yet, so `signoff` has not run the bench on an extracted netlist. Each run solves 358 equations. A separate deck with its own netlist of the same sizes (an ideal 20 fF capacitor on `nd` in place of the MOS capacitor, 170 ps pulses) gave every skew within 0.3 ps of the table and of the same sign, except the rising skew at `sf_cold_split` (-1.7 ps there), and a mismatch within 0.3 %.
 
 | corner | `mismatch_pct` | `iup_ua` | `idn_ua` | `skew_rise_ps` | `skew_fall_ps` | `lock_error_ps` | `pulse_min_ps` | `lv_over_vdd_v` | CPU-s |
 |---|---|---|---|---|---|---|---|---|---|
