@@ -623,7 +623,7 @@ pub fn pfd_reset_path(spec: &Spec) -> ResetPath {
         output_reset_um: intent.output_reset_width_um,
         reset_pmos_um: intent.reset_pmos_width_um,
         reset_nmos_um: intent.reset_nmos_width_um,
-        sync_um: intent.sync_width_um,
+        buffer_um: intent.buffer_width_um,
         load_um: PFD_LOAD_UM,
     }
 }
@@ -668,8 +668,9 @@ pub fn pfd(spec: &Spec) -> Result<Cell> {
     cell.add("XPR2", lv(p, intent.reset_pmos_width_um)?, &["rst", "db", "rm", "vdd"])?;
     cell.add("XNR1", lv(n, intent.reset_nmos_width_um)?, &["rst", "ub", "vss", "vss"])?;
     cell.add("XNR2", lv(n, intent.reset_nmos_width_um)?, &["rst", "db", "vss", "vss"])?;
-    inverter(&mut cell, "B1", "rst", "rstb", lv(p, 2.0 * sync)?, lv(n, sync)?)?;
-    inverter(&mut cell, "B2", "rstb", "rst2", lv(p, 4.0 * sync)?, lv(n, 2.0 * sync)?)?;
+    let buffer = intent.buffer_width_um;
+    inverter(&mut cell, "B1", "rst", "rstb", lv(p, 2.0 * buffer)?, lv(n, buffer)?)?;
+    inverter(&mut cell, "B2", "rstb", "rst2", lv(p, 4.0 * buffer)?, lv(n, 2.0 * buffer)?)?;
 
     // Pass en through latches open on ref low, high and low, so ens rises one gate after a falling edge of ref
     inverter(&mut cell, "I1", "ref", "refb", lv(p, 2.0 * sync)?, lv(n, sync)?)?;

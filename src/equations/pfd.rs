@@ -15,7 +15,7 @@ pub struct ResetPath {
     pub output_reset_um: f64,
     pub reset_pmos_um: f64,
     pub reset_nmos_um: f64,
-    pub sync_um: f64,
+    pub buffer_um: f64,
     /// Gate width that loads each of UP and DN, one reference inverter in the bench
     pub load_um: f64,
 }
@@ -43,7 +43,7 @@ pub fn t_rst(kit: &KitCorner, path: &ResetPath) -> Result<Figure> {
     let (tau, parasitic) = unit_delays(kit)?;
 
     // Time the reset gate's two series PMOS into the output gates and the buffer that clears the arms
-    let rst_gates = 2.0 * (path.output_pmos_um + path.output_reset_um) + 3.0 * path.sync_um;
+    let rst_gates = 2.0 * (path.output_pmos_um + path.output_reset_um) + 3.0 * path.buffer_um;
     let rst_drains = path.reset_pmos_um + 2.0 * path.reset_nmos_um;
     let reset = stage(tau, parasitic, 2.0 * REFERENCE_PMOS_UM / path.reset_pmos_um, rst_gates, rst_drains);
 
@@ -75,7 +75,7 @@ mod tests {
             output_reset_um: 1.0,
             reset_pmos_um: 4.0,
             reset_nmos_um: 0.5,
-            sync_um: 0.5,
+            buffer_um: 0.5,
             load_um: 1.5,
         }
     }

@@ -24,6 +24,15 @@ const TRACK_PITCH: Nm = 600;
 const CHANNEL_GAP: Nm = 300;
 const PASSES: usize = 40;
 
+/// Widest row that one tier holds; a longer cell without resistors is split over tiers stacked one above the other.
+const TIER_WIDTH: Nm = 30_000;
+
+/// Space from a tier's supply rail to the substrate rail of the tier above, which keeps its well clear of that tie.
+const TIER_GAP: Nm = 1_200;
+
+/// Balance of the split: no row of a tier may grow past this share of its even part, in percent.
+const TIER_SLACK: Nm = 120;
+
 /// Where the rail nets that have tracks drop to their rails, left of both rows.
 const DROP_X: Nm = -(SLOT_GAP + PAD / 2);
 
@@ -287,8 +296,8 @@ fn pad_centre(strip: &Rect) -> Nm {
     strip.y0 + snap_down((PAD / 2).min(strip.height() / 2))
 }
 
-/// Span of each net's track from the risers' places, and the rail drops where a rail net has risers.
-fn spans(plan: &Plan, order: &Order) -> Vec<Option<(Nm, Nm)>> {
+/// Span of each net's track from the risers' places, the columns of the nets that other tiers share and the rail drops where a rail net has risers.
+fn spans(plan: &Plan, order: &Order, columns: &[(usize, Nm)]) -> Vec<Option<(Nm, Nm)>> {
     let mut found: Vec<Option<(Nm, Nm)>> = vec![None; plan.nets.len()];
     let reach = |found: &mut Vec<Option<(Nm, Nm)>>, net: usize, x: Nm| {
         let span = found[net].get_or_insert((x, x));
@@ -306,6 +315,11 @@ fn spans(plan: &Plan, order: &Order) -> Vec<Option<(Nm, Nm)>> {
     }
     for (net, join) in &plan.joins {
         if let Join::Track(x) = join {
+            reach(&mut found, *net, *x);
+        }
+    }
+    for (net, x) in columns {
+        if found[*net].is_some() {
             reach(&mut found, *net, *x);
         }
     }
@@ -401,21 +415,21 @@ fn assign_tracks(spans: &[Option<(Nm, Nm)>]) -> Vec<Option<usize>> {
 }
 
 /// Tracks needed first, then the length of wire.
-fn cost(plan: &Plan, order: &Order) -> (usize, Nm) {
-    let spans = spans(plan, order);
+fn cost(plan: &Plan, order: &Order, columns: &[(usize, Nm)]) -> (usize, Nm) {
+    let spans = spans(plan, order, columns);
     let tracks = assign_tracks(&spans).into_iter().flatten().max().map_or(0, |last| last + 1);
     (tracks, spans.iter().flatten().map(|(low, high)| high - low).sum())
 }
 
-/// Improve the netlist order by mirrors, swaps and moves within each row until none helps.
-fn arrange(plan: &Plan) -> Order {
+/// Improve the netlist order of the given devices by mirrors, swaps and moves within each row until none helps.
+fn arrange(plan: &Plan, members: &[usize], columns: &[(usize, Nm)]) -> Order {
     let mut order: Order = [Vec::new(), Vec::new()];
-    for (index, slot) in plan.slots.iter().enumerate() {
-        order[row_index(slot.row)].push((index, false));
+    for index in members {
+        order[row_index(plan.slots[*index].row)].push((*index, false));
     }
-    let mut best = cost(plan, &order);
+    let mut best = cost(plan, &order, columns);
     let mut keep = |trial: Order, order: &mut Order| {
-        let found = cost(plan, &trial);
+        let found = cost(plan, &trial, columns);
         if found < best {
             best = found;
             *order = trial;
@@ -454,6 +468,136 @@ fn arrange(plan: &Plan) -> Order {
     order
 }
 
+/// Width of each row of devices in an order.
+fn row_widths(plan: &Plan, order: &Order) -> [Nm; 2] {
+    [0, 1].map(|row| order[row].iter().map(|(index, _)| plan.slots[*index].width() + SLOT_GAP).sum::<Nm>())
+}
+
+/// The devices of each tier in order, bottom tier first, and the Metal4 column left of the rows for each net that more than one tier uses.
+struct Tiers {
+    orders: Vec<Order>,
+    columns: Vec<(usize, Nm)>,
+}
+
+/// Nets that cross between tiers, counted once for each tier past the first that a net reaches.
+fn crossings(plan: &Plan, tier_of: &[usize], count: usize) -> usize {
+    let mut reached = vec![vec![false; count]; plan.nets.len()];
+    for (slot, tier) in plan.slots.iter().zip(tier_of) {
+        for riser in &slot.risers {
+            reached[riser.net][*tier] = true;
+        }
+    }
+    reached.iter().map(|tiers| tiers.iter().filter(|reached| **reached).count().saturating_sub(1)).sum()
+}
+
+/// Arrange the devices in one row pair, or, when that is wider than a tier and there are no resistors, cut it into tiers,
+/// move devices between tiers while that leaves fewer nets crossing, and arrange each tier with a column for every net that crosses.
+fn tiers(plan: &Plan) -> Tiers {
+    let all: Vec<usize> = (0..plan.slots.len()).collect();
+    let whole = arrange(plan, &all, &[]);
+    let widths = row_widths(plan, &whole);
+    let width = widths[0].max(widths[1]);
+    let count = if plan.resistors.is_empty() { ((width + TIER_WIDTH - 1) / TIER_WIDTH).max(1) as usize } else { 1 };
+    if count == 1 {
+        return Tiers { orders: vec![whole], columns: Vec::new() };
+    }
+
+    // Cut each row of the whole arrangement into even parts
+    let mut tier_of = vec![0; plan.slots.len()];
+    for (row, length) in whole.iter().zip(widths) {
+        let mut start = 0;
+        for (index, _) in row {
+            let slot_width = plan.slots[*index].width() + SLOT_GAP;
+            tier_of[*index] = (((start + slot_width / 2) * count as Nm) / length.max(1)).min(count as Nm - 1) as usize;
+            start += slot_width;
+        }
+    }
+
+    // Move single devices, then swap pairs of a row, while fewer nets cross and every row stays within its share
+    let limit = widths.map(|length| length * TIER_SLACK / (100 * count as Nm));
+    let fits = |tier_of: &[usize]| {
+        (0..count).all(|tier| {
+            [Row::Nmos, Row::Pmos].iter().all(|row| {
+                let used: Nm = plan.slots.iter().zip(tier_of).filter(|(slot, placed)| slot.row == *row && **placed == tier).map(|(slot, _)| slot.width() + SLOT_GAP).sum();
+                used <= limit[row_index(*row)]
+            })
+        })
+    };
+    let mut best = crossings(plan, &tier_of, count);
+    for _ in 0..PASSES {
+        let mut improved = false;
+        for index in 0..tier_of.len() {
+            for tier in 0..count {
+                let mut trial = tier_of.clone();
+                trial[index] = tier;
+                let found = crossings(plan, &trial, count);
+                if found < best && fits(&trial) {
+                    (best, tier_of, improved) = (found, trial, true);
+                }
+            }
+        }
+        for first in 0..tier_of.len() {
+            for second in first + 1..tier_of.len() {
+                if tier_of[first] == tier_of[second] || plan.slots[first].row != plan.slots[second].row {
+                    continue;
+                }
+                let mut trial = tier_of.clone();
+                trial.swap(first, second);
+                let found = crossings(plan, &trial, count);
+                if found < best && fits(&trial) {
+                    (best, tier_of, improved) = (found, trial, true);
+                }
+            }
+        }
+        if !improved {
+            break;
+        }
+    }
+
+    // Give each crossing net a column left of the rail drops, then arrange each tier
+    let mut reached = vec![std::collections::BTreeSet::new(); plan.nets.len()];
+    for (slot, tier) in plan.slots.iter().zip(&tier_of) {
+        for riser in &slot.risers {
+            reached[riser.net].insert(*tier);
+        }
+    }
+    let crossing = (0..plan.nets.len()).filter(|net| reached[*net].len() > 1);
+    let columns: Vec<(usize, Nm)> = crossing.enumerate().map(|(place, net)| (net, DROP_X - (place as Nm + 1) * TRACK_PITCH)).collect();
+    let orders: Vec<Order> = (0..count).map(|tier| arrange(plan, &(0..tier_of.len()).filter(|index| tier_of[*index] == tier).collect::<Vec<usize>>(), &columns)).collect();
+    Tiers { orders, columns }
+}
+
+/// Renumber the tracks so that those whose nets rise mostly from the NMOS row lie nearest it, which shortens the risers.
+fn stack(plan: &Plan, order: &Order, tracks: Vec<Option<usize>>) -> Vec<Option<usize>> {
+    let count = tracks.iter().flatten().max().map_or(0, |last| last + 1);
+    let mut lean = vec![0_i64; plan.nets.len()];
+    for (row, side) in order.iter().zip([-1, 1]) {
+        for (index, _) in row {
+            for riser in &plan.slots[*index].risers {
+                lean[riser.net] += side;
+            }
+        }
+    }
+    for (rail, side) in plan.rails.iter().zip([-1, 1]) {
+        if let Some(net) = rail {
+            lean[*net] += side;
+        }
+    }
+    let mut score = vec![0_i64; count];
+    for (net, track) in tracks.iter().enumerate() {
+        if let Some(track) = track {
+            score[*track] += lean[net];
+        }
+    }
+    let mut ranked: Vec<usize> = (0..count).collect();
+    ranked.sort_by_key(|track| (score[*track], *track));
+    let mut place = vec![0; count];
+    for (at, track) in ranked.into_iter().enumerate() {
+        place[track] = at;
+    }
+    tracks.into_iter().map(|track| track.map(|track| place[track])).collect()
+}
+
 /// Via pads at one point from Metal1 up to `top`, the lone pads between stretched away from the channel for their area.
 fn via_stack(canvas: &mut Canvas, x: Nm, y: Nm, top: u8, away: Nm) -> Result<()> {
     canvas.metal(1, Rect::centred(x, y, PAD, PAD)?)?;
@@ -487,22 +631,28 @@ pub fn draw(cell: &Cell, views: &Views) -> Result<Canvas> {
     Ok(layout(cell, views)?.0)
 }
 
-/// The drawn cell and the instance of each placed device, in the order placed.
-fn layout<'a>(cell: &'a Cell, views: &'a Views) -> Result<(Canvas, Vec<&'a Instance>)> {
-    let plan = plan(cell, views)?;
-    let order = arrange(&plan);
-    let spans = spans(&plan, &order);
-    let tracks = assign_tracks(&spans);
+/// A tier as drawn: the height of each net's track, its rails and its wells.
+struct Drawn {
+    tracks: Vec<Option<Nm>>,
+    floor: Nm,
+    tie_y: Nm,
+    supply_y: Nm,
+    wells: Vec<Rect>,
+}
+
+/// Draw one tier with its substrate rail centred at `floor`: both rows, their risers and rail strips, the tracks and the rail drops.
+fn draw_tier<'a>(plan: &Plan<'a>, order: &Order, columns: &[(usize, Nm)], floor: Nm, canvas: &mut Canvas, instances: &mut Vec<&'a Instance>, spots: &mut BTreeMap<String, (u8, Rect)>) -> Result<Drawn> {
+    let spans = spans(plan, order, columns);
+    let tracks = stack(plan, order, assign_tracks(&spans));
     let count = tracks.iter().flatten().max().map_or(1, |last| last + 1) as Nm;
-    let mut canvas = Canvas::new(&cell.name);
 
     // Stack the rows and the channel from the bottom
-    let of_row = |row: Row| plan.slots.iter().filter(move |slot| slot.row == row);
+    let of_row = |row: Row| order[row_index(row)].iter().map(|(index, _)| &plan.slots[*index]);
     let n_reach = of_row(Row::Nmos).map(|slot| slot.reach).max().unwrap_or_default();
     let n_depth = of_row(Row::Nmos).map(|slot| slot.depth).max().unwrap_or_default();
     let p_depth = of_row(Row::Pmos).map(|slot| slot.depth).max().unwrap_or_default();
     let p_reach = of_row(Row::Pmos).map(|slot| slot.reach).max().unwrap_or_default();
-    let n_edge = snap_up(RAIL + GAP + n_reach);
+    let n_edge = floor - RAIL / 2 + snap_up(RAIL + GAP + n_reach);
     let first_track = n_edge + n_depth + CHANNEL_GAP + PAD / 2;
     let track_y = |net: usize| -> Result<Nm> { Ok(first_track + tracks[net].ok_or_else(|| anyhow!("{} has no track", plan.nets[net]))? as Nm * TRACK_PITCH) };
     let p_edge = first_track + (count - 1) * TRACK_PITCH + PAD / 2 + CHANNEL_GAP + p_depth;
@@ -511,21 +661,20 @@ fn layout<'a>(cell: &'a Cell, views: &'a Views) -> Result<(Canvas, Vec<&'a Insta
 
     // Place each row and run its risers to the channel and its rail strips to the rail
     let mut wells: Vec<Rect> = Vec::new();
-    let mut instances = Vec::new();
     for (row_order, row) in order.iter().zip([Row::Nmos, Row::Pmos]) {
-        let (edge, rail_y) = if row == Row::Nmos { (n_edge, RAIL / 2) } else { (p_edge, supply_y) };
+        let (edge, rail_y) = if row == Row::Nmos { (n_edge, floor) } else { (p_edge, supply_y) };
         let mut start = 0;
         for (index, mirror) in row_order {
             let slot = &plan.slots[*index];
             let at = slot.transform(start, *mirror, edge)?;
-            let placed = mos::place(&mut canvas, slot.view, at, slot.passing, slot.pad_x)?;
+            let placed = mos::place(canvas, slot.view, at, slot.passing, slot.pad_x)?;
             instances.push(slot.instance);
             for riser in &slot.risers {
                 let (x, y) = match riser.strip {
                     Some(strip) => at.apply(strip.centre_x(), pad_centre(&strip)),
                     None => (placed.pad.centre_x(), placed.pad.centre_y()),
                 };
-                rise(&mut canvas, row, x, y, track_y(riser.net)?)?;
+                rise(canvas, row, x, y, track_y(riser.net)?)?;
             }
             for strip in &slot.rails {
                 let strip = strip.transformed(&at);
@@ -539,25 +688,59 @@ fn layout<'a>(cell: &'a Cell, views: &'a Views) -> Result<(Canvas, Vec<&'a Insta
     }
 
     // Lay the tracks and drop the rail nets that have risers to their rails
-    let mut spots: BTreeMap<&str, (u8, Rect)> = BTreeMap::new();
     for (net, span) in spans.iter().enumerate() {
         let Some((low, high)) = span else { continue };
         let y = track_y(net)?;
         let track = Rect::new(*low, y - PAD / 2, *high, y + PAD / 2)?;
         canvas.metal(3, track)?;
-        spots.insert(&plan.nets[net], (3, track));
+        spots.insert(plan.nets[net].clone(), (3, track));
     }
     for (rail, row) in plan.rails.iter().zip([Row::Nmos, Row::Pmos]) {
         let Some(net) = rail else { continue };
         if spans[*net].is_some() {
-            let rail_y = if row == Row::Nmos { RAIL / 2 } else { supply_y };
-            rise(&mut canvas, row, DROP_X, rail_y, track_y(*net)?)?;
+            let rail_y = if row == Row::Nmos { floor } else { supply_y };
+            rise(canvas, row, DROP_X, rail_y, track_y(*net)?)?;
+        }
+    }
+    let tracks = (0..plan.nets.len()).map(|net| tracks[net].map(|_| track_y(net)).transpose()).collect::<Result<Vec<_>>>()?;
+    Ok(Drawn { tracks, floor, tie_y, supply_y, wells })
+}
+
+/// The drawn cell and the instance of each placed device, in the order placed.
+fn layout<'a>(cell: &'a Cell, views: &'a Views) -> Result<(Canvas, Vec<&'a Instance>)> {
+    let plan = plan(cell, views)?;
+    let tiers = tiers(&plan);
+    let mut canvas = Canvas::new(&cell.name);
+    let mut instances = Vec::new();
+    let mut spots: BTreeMap<String, (u8, Rect)> = BTreeMap::new();
+
+    // Draw the tiers from the bottom, each on a substrate rail of its own
+    let mut drawn: Vec<Drawn> = Vec::new();
+    let mut floor = RAIL / 2;
+    for order in &tiers.orders {
+        let tier = draw_tier(&plan, order, &tiers.columns, floor, &mut canvas, &mut instances, &mut spots)?;
+        floor = tier.supply_y + RAIL + TIER_GAP;
+        drawn.push(tier);
+    }
+    let track_y = |net: usize| -> Result<Nm> { drawn[0].tracks[net].ok_or_else(|| anyhow!("{} has no track", plan.nets[net])) };
+    let supply_y = drawn[0].supply_y;
+
+    // Join the tracks of each net that crosses between tiers with a Metal4 column
+    for (net, x) in &tiers.columns {
+        let heights: Vec<Nm> = drawn.iter().filter_map(|tier| tier.tracks[*net]).collect();
+        let (low, high) = (heights.iter().min().copied().unwrap_or_default(), heights.iter().max().copied().unwrap_or_default());
+        if heights.len() < 2 {
+            bail!("{} was given a column but reaches {} tier(s)", plan.nets[*net], heights.len());
+        }
+        canvas.metal(4, Rect::new(x - PAD / 2, low - PAD / 2, x + PAD / 2, high + PAD / 2)?)?;
+        for y in heights {
+            canvas.rect(rules::via_above(3)?, Rect::centred(*x, y, rules::VIA_SIZE, rules::VIA_SIZE)?);
         }
     }
 
     // Lay the resistors in lanes under the band's channel and raise their heads to it
     if !plan.resistors.is_empty() {
-        let rows_width = [Row::Nmos, Row::Pmos].map(|row| of_row(row).map(|slot| slot.width() + SLOT_GAP).sum::<Nm>() - SLOT_GAP).into_iter().max().unwrap_or_default();
+        let rows_width = [Row::Nmos, Row::Pmos].map(|row| plan.slots.iter().filter(|slot| slot.row == row).map(|slot| slot.width() + SLOT_GAP).sum::<Nm>() - SLOT_GAP).into_iter().max().unwrap_or_default();
         let lying = pack(&plan.resistors, rows_width);
         let band = band_spans(&plan, &lying);
         let band_tracks = assign_tracks(&band);
@@ -585,7 +768,7 @@ fn layout<'a>(cell: &'a Cell, views: &'a Views) -> Result<(Canvas, Vec<&'a Insta
             let y = band_y(net)?;
             let track = Rect::new(*low, y - PAD / 2, *high, y + PAD / 2)?;
             canvas.metal(3, track)?;
-            spots.entry(&plan.nets[net]).or_insert((3, track));
+            spots.entry(plan.nets[net].clone()).or_insert((3, track));
         }
 
         // Join each net of the band to its rail or its main track
@@ -605,23 +788,38 @@ fn layout<'a>(cell: &'a Cell, views: &'a Views) -> Result<(Canvas, Vec<&'a Insta
         }
     }
 
-    // Draw the rails across the cell, the substrate tie under the NMOS rail and the well with its tie under the PMOS rail
+    // Draw the rails of every tier across the cell, the substrate tie under each NMOS rail and the well with its tie under each PMOS rail
     let outline = canvas.bbox(views)?;
-    let (left, right) = (outline.x0 - TIE_INSET, outline.x1 + TIE_INSET);
-    if let Some(net) = plan.rails[0] {
-        let rail = Rect::new(left, 0, right, RAIL)?;
-        canvas.metal(1, rail)?;
-        mos::tie(&mut canvas, Rect::new(left + TIE_INSET, RAIL / 2 - TIE / 2, right - TIE_INSET, RAIL / 2 + TIE / 2)?, true)?;
-        spots.insert(&plan.nets[net], (1, rail));
+    let straps = if drawn.len() > 1 { 2 } else { 0 };
+    let (left, right) = (outline.x0 - TIE_INSET, outline.x1 + TIE_INSET + straps * TRACK_PITCH);
+    for tier in &drawn {
+        if let Some(net) = plan.rails[0] {
+            let rail = Rect::new(left, tier.floor - RAIL / 2, right, tier.floor + RAIL / 2)?;
+            canvas.metal(1, rail)?;
+            mos::tie(&mut canvas, Rect::new(left + TIE_INSET, tier.floor - TIE / 2, right - TIE_INSET, tier.floor + TIE / 2)?, true)?;
+            spots.insert(plan.nets[net].clone(), (1, rail));
+        }
+        if let Some(net) = plan.rails[1] {
+            let span = tier.wells.iter().copied().reduce(|a, b| a.union(&b)).ok_or_else(|| anyhow!("a tier holds no PMOS"))?;
+            let tie = Rect::new(span.x0 + rules::NWELL_OVER_TIE, tier.tie_y, span.x1 - rules::NWELL_OVER_TIE, tier.tie_y + TIE)?;
+            mos::tie(&mut canvas, tie, false)?;
+            canvas.rect(rules::NWELL, span.union(&tie.grown(rules::NWELL_OVER_TIE)?));
+            let rail = Rect::new(left, tier.supply_y - RAIL / 2, right, tier.supply_y + RAIL / 2)?;
+            canvas.metal(1, rail)?;
+            spots.insert(plan.nets[net].clone(), (1, rail));
+        }
     }
-    if let Some(net) = plan.rails[1] {
-        let span = wells.iter().copied().reduce(|a, b| a.union(&b)).ok_or_else(|| anyhow!("no PMOS"))?;
-        let tie = Rect::new(span.x0 + rules::NWELL_OVER_TIE, tie_y, span.x1 - rules::NWELL_OVER_TIE, tie_y + TIE)?;
-        mos::tie(&mut canvas, tie, false)?;
-        canvas.rect(rules::NWELL, span.union(&tie.grown(rules::NWELL_OVER_TIE)?));
-        let rail = Rect::new(left, supply_y - RAIL / 2, right, supply_y + RAIL / 2)?;
-        canvas.metal(1, rail)?;
-        spots.insert(&plan.nets[net], (1, rail));
+
+    // Join the rails of one net in every tier with a Metal2 strap past the right end of the rows
+    for (place, (rail, row)) in plan.rails.iter().zip([Row::Nmos, Row::Pmos]).enumerate().take(straps as usize) {
+        let Some(net) = rail else { continue };
+        let x = outline.x1 + TIE_INSET + PAD / 2 + place as Nm * TRACK_PITCH;
+        let heights: Vec<Nm> = drawn.iter().map(|tier| if row == Row::Nmos { tier.floor } else { tier.supply_y }).collect();
+        let strap = Rect::new(x - PAD / 2, heights[0] - PAD / 2, x + PAD / 2, heights[heights.len() - 1] + PAD / 2)?;
+        canvas.metal(2, strap)?;
+        for y in heights {
+            canvas.rect(rules::via_above(1)?, Rect::centred(x, y, rules::VIA_SIZE, rules::VIA_SIZE)?);
+        }
     }
 
     // Label every port on its rail or its track
@@ -1037,8 +1235,8 @@ mod tests {
         for (index, slot) in plan.slots.iter().enumerate() {
             start[row_index(slot.row)].push((index, false));
         }
-        let before = cost(&plan, &start);
-        let after = cost(&plan, &arrange(&plan));
+        let before = cost(&plan, &start, &[]);
+        let after = cost(&plan, &arrange(&plan, &(0..plan.slots.len()).collect::<Vec<usize>>(), &[]), &[]);
         println!("netlist order needs {before:?}, arranged {after:?}");
         assert!(after <= before);
     }
