@@ -649,6 +649,9 @@ pub fn pfd(spec: &Spec) -> Result<Cell> {
         cell.add(&format!("XN{tag}3"), lv(n, intent.eval_nmos_width_um)?, &[&flop_mid, &arm, &flop_low, "vss"])?;
         cell.add(&format!("XN{tag}4"), lv(n, intent.eval_nmos_width_um)?, &[&flop_low, "ens", "vss", "vss"])?;
 
+        // Keep the flop node high from the output while it floats, because the wiring couples clock edges into it
+        cell.add(&format!("XP{tag}6"), lv(p, intent.keeper_width_um)?, &[&flop, out, "vdd", "vdd"])?;
+
         // Gate the output with rst, so the pulse ends one gate after the reset rises
         cell.add(&format!("XP{tag}4"), lv(p, intent.output_pmos_width_um)?, &[&nor_mid, "rst", "vdd", "vdd"])?;
         cell.add(&format!("XP{tag}5"), lv(p, intent.output_pmos_width_um)?, &[out, &flop, &nor_mid, "vdd"])?;

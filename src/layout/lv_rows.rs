@@ -24,11 +24,14 @@ const TRACK_PITCH: Nm = 600;
 const CHANNEL_GAP: Nm = 300;
 const PASSES: usize = 40;
 
-/// Widest row that one tier holds; a longer cell without resistors is split over tiers stacked one above the other.
-const TIER_WIDTH: Nm = 30_000;
+/// Widest row that one tier holds; a wider cell without resistors is split over tiers stacked one above the other.
+const TIER_WIDTH: Nm = 40_000;
 
 /// Space from a tier's supply rail to the substrate rail of the tier above, which keeps its well clear of that tie.
 const TIER_GAP: Nm = 1_200;
+
+/// Pitch of the columns that join tiers, wide because they run the height of the cell side by side.
+const COLUMN_PITCH: Nm = 3 * TRACK_PITCH;
 
 /// Balance of the split: no row of a tier may grow past this share of its even part, in percent.
 const TIER_SLACK: Nm = 120;
@@ -562,7 +565,7 @@ fn tiers(plan: &Plan) -> Tiers {
         }
     }
     let crossing = (0..plan.nets.len()).filter(|net| reached[*net].len() > 1);
-    let columns: Vec<(usize, Nm)> = crossing.enumerate().map(|(place, net)| (net, DROP_X - (place as Nm + 1) * TRACK_PITCH)).collect();
+    let columns: Vec<(usize, Nm)> = crossing.enumerate().map(|(place, net)| (net, DROP_X - (place as Nm + 1) * COLUMN_PITCH)).collect();
     let orders: Vec<Order> = (0..count).map(|tier| arrange(plan, &(0..tier_of.len()).filter(|index| tier_of[*index] == tier).collect::<Vec<usize>>(), &columns)).collect();
     Tiers { orders, columns }
 }
