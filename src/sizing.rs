@@ -628,7 +628,7 @@ pub fn pfd_reset_path(spec: &Spec) -> ResetPath {
     }
 }
 
-/// The tri-state PFD: a dynamic resettable flop for each input, a reset gate and NOR outputs, and a release path that
+/// The tri-state PFD: a dynamic resettable flop for each input with a keeper on its node, a reset gate and NOR outputs, and a release path that
 /// passes `en` through three latches on `ref` and lets the flops evaluate from the falling edge of `ref`.
 pub fn pfd(spec: &Spec) -> Result<Cell> {
     let intent = &spec.pfd;
@@ -995,7 +995,7 @@ mod tests {
         let design = size(&spec(), &all_corners()).unwrap();
         let cell = design.cell("pfd").unwrap();
         assert_eq!(cell.ports, ["ref", "fb", "en", "up", "dn", "vdd", "vss"]);
-        assert_eq!(cell.instances.len(), 71);
+        assert_eq!(cell.instances.len(), 73);
         for instance in &cell.instances {
             let Device::Mos(mos) = instance.device else { panic!("{} is no MOSFET", instance.name) };
             assert!(matches!(mos.kind(), MosKind::LvNmos | MosKind::LvPmos), "{}", instance.name);
@@ -1007,6 +1007,8 @@ mod tests {
         assert_eq!(cell.instance("XND2").unwrap().nets, ["db", "fb", "db1", "vss"]);
         assert_eq!(cell.instance("XPLC1b").unwrap().nets, ["ens", "ref", "xlc1p", "vdd"]);
         assert_eq!(cell.instance("XND9").unwrap().nets, ["dg", "ref", "vss", "vss"]);
+        assert_eq!(cell.instance("XPU6").unwrap().nets, ["ub", "up", "vdd", "vdd"]);
+        assert_eq!(cell.instance("XPD6").unwrap().nets, ["db", "dn", "vdd", "vdd"]);
         for corner in ["tt", "ss_hot_low"] {
             let predicted = design.predicted(corner)["pfd.t_rst_ps"];
             println!("pfd t_rst predicted at {corner}: {predicted:.1} ps");

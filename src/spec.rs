@@ -556,16 +556,16 @@ mod tests {
     fn pfd_keys_hold_their_ranges() {
         let text = default_text();
         let spec = parse(Path::new("specs/fd.toml"), &text).unwrap();
-        assert_eq!((spec.pfd.reset_pmos_width_um, spec.pfd.sync_width_um), (4.0, 0.5));
+        assert_eq!((spec.pfd.reset_pmos_width_um, spec.pfd.sync_width_um, spec.pfd.buffer_width_um), (6.0, 1.0, 1.0));
         let line = text.lines().position(|line| line.starts_with("reset_pmos_width_um")).unwrap() + 1;
-        let error = error_of(&text.replace("reset_pmos_width_um = 4", "reset_pmos_width_um = 10.005"));
+        let error = error_of(&text.replace("reset_pmos_width_um = 6", "reset_pmos_width_um = 10.005"));
         assert!(error.contains(&format!("specs/fd.toml:{line}:")) && error.contains("pfd.reset_pmos_width_um"), "{error}");
-        assert!(parse(Path::new("x"), &text.replace("reset_pmos_width_um = 4", "reset_pmos_width_um = 10")).is_ok());
+        assert!(parse(Path::new("x"), &text.replace("reset_pmos_width_um = 6", "reset_pmos_width_um = 10")).is_ok());
         assert!(error_of(&text.replace("output_nmos_width_um = 0.5", "output_nmos_width_um = 0.145")).contains("pfd.output_nmos_width_um"));
         assert!(parse(Path::new("x"), &text.replace("output_nmos_width_um = 0.5", "output_nmos_width_um = 0.15")).is_ok());
-        assert!(error_of(&text.replace("sync_width_um = 0.5", "sync_width_um = 0.5002")).contains("grid"));
-        assert!(error_of(&text.replace("sync_width_um = 0.5", "")).contains("sync_width_um"));
-        assert!(error_of(&text.replace("sync_width_um = 0.5", "sync_width_um = half")).starts_with("specs/fd.toml:"));
+        assert!(error_of(&text.replace("sync_width_um = 1", "sync_width_um = 1.0002")).contains("grid"));
+        assert!(error_of(&text.replace("sync_width_um = 1\n", "")).contains("sync_width_um"));
+        assert!(error_of(&text.replace("sync_width_um = 1", "sync_width_um = half")).starts_with("specs/fd.toml:"));
         assert!(error_of(&text.replace("[pfd]", "[pfd]\nreset_length_um = 0.13")).contains("reset_length_um"));
     }
 

@@ -1040,6 +1040,31 @@ mod tests {
         let canvas = check(&cell, &views);
         let outline = canvas.bbox(&views).unwrap();
         println!("pfd is {} x {} nm", outline.width(), outline.height());
+
+        // Check that the flops and the latches take a tier each, joined by columns
+        let plan = plan(&cell, &views).unwrap();
+        let tiers = tiers(&plan);
+        let columns: Vec<&str> = tiers.columns.iter().map(|(net, _)| plan.nets[*net].as_str()).collect();
+        println!("pfd in {} tiers, columns {columns:?}", tiers.orders.len());
+        assert_eq!(tiers.orders.len(), 2);
+        assert!(!columns.is_empty() && columns.len() < 5, "{columns:?}");
+        assert_eq!(canvas.shapes.iter().filter(|(layer, _)| *layer == rules::PSD).count(), 2);
+    }
+
+    #[test]
+    fn cell_with_resistors_stays_in_one_tier() {
+        let mut cell = loaded();
+        for index in 0..40 {
+            cell.add(&format!("XPW{index}"), lv(MosKind::LvPmos, 1_000, 130, 1), &["out", "vin", "vdd", "vdd"]).unwrap();
+        }
+        let views = mock::views(&[&cell]);
+        let plan = plan(&cell, &views).unwrap();
+        let tiers = tiers(&plan);
+        let width = row_widths(&plan, &tiers.orders[0]).into_iter().max().unwrap();
+        println!("loaded and widened: {} tier(s), {width} nm", tiers.orders.len());
+        assert!(width > TIER_WIDTH);
+        assert_eq!(tiers.orders.len(), 1);
+        assert!(tiers.columns.is_empty());
     }
 
     #[test]
