@@ -1,6 +1,6 @@
 # Phase-frequency detector
 
-The `pfd` cell is the tri-state phase-frequency detector that drives CP1 and CP2. It is built from 71 sg13_lv devices at the shortest length and runs from `vdd`. Each input clocks a dynamic resettable flop, UP on the rising edge of `ref` and DN on the rising edge of `fb`, the delayed clock. UP is asserted while the reference edge leads. When both flops have fired, a reset gate raises `rst`. The outputs are NORs of their flop nodes and `rst`, so each pulse ends one gate after `rst` rises. A buffered copy of `rst` (`rst2`) clears the flops, which keeps the load on `rst` to the two output gates and the buffer.
+The `pfd` cell is the tri-state phase-frequency detector that drives CP1 and CP2. It is built from 73 sg13_lv devices at the shortest length and runs from `vdd`. Each input clocks a dynamic resettable flop, UP on the rising edge of `ref` and DN on the rising edge of `fb`, the delayed clock. A weak PMOS gated by each output holds its flop node high while the node floats, because the wiring couples clock edges into it. UP is asserted while the reference edge leads. When both flops have fired, a reset gate raises `rst`. The outputs are NORs of their flop nodes and `rst`, so each pulse ends one gate after `rst` rises. A buffered copy of `rst` (`rst2`) clears the flops, which keeps the load on `rst` to the two output gates and the buffer.
 
 | port | direction | meaning |
 |---|---|---|
@@ -23,26 +23,35 @@ The widths are read from the `[pfd]` table of the spec. Every length is 0.13 um.
 | devices | width (um) |
 |---|---|
 | arming PMOS pair, gated by the clock and `rst2` | 2 |
-| arm reset NMOS on `rst2` | 0.5 |
-| evaluating PMOS, and the NMOS stack of clock, arm and `ens` | 3 |
-| output NOR, series PMOS pair | 2 |
-| output NOR, NMOS on the flop node and on `rst` | 0.5 and 1 |
-| reset gate, series PMOS pair and its NMOS | 4 and 0.5 |
+| arm reset NMOS on `rst2` | 1 |
+| evaluating PMOS | 3 |
+| evaluating NMOS stack of clock, arm and `ens` | 4 |
+| flop node keeper PMOS, gated by the output | 0.3 |
+| output NOR, series PMOS pair | 3 |
+| output NOR, NMOS on the flop node and on `rst` | 0.5 and 2 |
+| reset gate, series PMOS pair and its NMOS | 6 and 1 |
+| `rst` buffers (`buffer_width_um`, PMOS twice the NMOS, second stage twice the first) | 1 and 2 |
 | arm emptying stacks while held | 1 |
-| last latch's PMOS (sets the release) | 3 |
-| other latches, `rst` buffers and `ref` inverters | 0.5 to 2 (`sync_width_um` and its multiples) |
+| last latch's PMOS (sets the release) | 5 |
+| other latches and `ref` inverters (`sync_width_um` and its multiples) | 1 to 4 |
 | latch keepers | 0.3 |
+
+## Layout
+
+The cell is drawn by the generic row layout of `src/layout/lv_rows.rs`. A row pair wider than 40 um is cut into tiers stacked one above the other, and devices are moved between tiers while fewer nets cross, so the pfd is drawn in two tiers of 36 um (36.3 um by 37.7 um): the flops, the reset gate and the output NORs in the lower tier, and the latches in the upper one. The nets that cross (`ref` and `ens`) run in Metal4 columns left of the rows, 1.8 um apart, and the rails of both tiers are joined by Metal2 straps at the right end. In each channel, the tracks whose nets rise mostly from the NMOS row lie nearest it.
+
+The single row pair of the previous layout was 58 um wide and put 10 to 30 fF of wiring on most nets, enough to stop the lock run. In two tiers the wiring is still 5 to 17 fF per net (`rst` 17 fF, `ub` 14.5 fF, `db` 11.5 fF), which is why the widths above are larger than on the schematic alone.
 
 ## Results
 
-The figures below come from `benches/pfd.sp`, each output loaded by one inverter of 1 um and 0.5 um, run by `ngspice -b` on the schematic of commit dfe0450 with a 1 ps step (the bench now steps at 5 ps, which moved `t_rst_ps` at tt by 0.2 ps).
+The figures below come from `benches/pfd.sp`, each output loaded by one inverter of 1 um and 0.5 um with a 5 ps step, run by `signoff sim signoff/fd.toml pfd` on commit 965e77e. The extracted cell (Magic, coupling capacitance kept) and the schematic are both listed.
 
-| corner | `t_rst_ps` | UP peak (V) | `first_sense_errors` of 12 | CPU-s |
-|---|---|---|---|---|
-| tt | 47.0 | 0.88 | 0 | 76 |
-| ss_hot_low | 74.2 | 0.79 | 0 | 73 |
-| ff_cold_high | 33.6 | 0.97 | 0 | 70 |
-| sf_cold_split | 60.5 | 0.84 | 0 | 73 |
-| fs_hot_split | 40.5 | 0.91 | 0 | 68 |
+| corner | `t_rst_ps` extracted (UP, DN) | peak extracted (UP, DN, V) | `first_sense_errors` extracted | `t_rst_ps` schematic | `first_sense_errors` schematic | CPU-s extracted |
+|---|---|---|---|---|---|---|
+| tt | 67.5 (43.5, 67.5) | 0.79, 0.94 | 0 | 51.0 | 0 | 13.5 |
+| ss_hot_low | 103.9 (73.9, 103.9) | 0.73, 0.84 | 0 | 77.3 | 0 | 13.3 |
+| ff_cold_high | 44.0 (29.2, 44.0) | 0.87, 1.03 | 0 | 36.0 | 0 | 12.0 |
+| sf_cold_split | 91.5 (62.4, 91.5) | 0.77, 0.91 | 0 | 65.3 | 0 | 12.8 |
+| fs_hot_split | 53.7 (33.8, 53.7) | 0.80, 0.95 | 0 | 43.7 | 0 | 13.4 |
 
-The cell is drawn by the generic row layout of `src/layout/lv_rows.rs` and passes DRC, LVS and extraction in `signoff run`. On the extracted cell it misses. `signoff sim signoff/fd.toml pfd --corner tt` on commit dfe0450 gave a DN pulse of 777 ps and an UP peak of 0.63 V in lock, and the sense runs lost a pulse. The row layout runs every net along one channel of Metal3 tracks across the 58 um cell, and the extraction gives 2 to 6 fF of coupling between nets such as `ref` and `refb`, `ua` and `ub`, or `ens` and `refc`, which upsets the dynamic arm and flop nodes. With every coupling capacitor of that netlist moved to ground the lock run works, but `t_rst` is 54 ps for UP and 81 ps for DN at tt. Doubling the track pitch made it worse (104 ps), because most of the coupling is between the vertical wires of neighbouring devices. The detector needs a compact layout of its own, or keepers on its dynamic nodes and wider devices, before its rows can hold; the bench's rows stand as stretch rows until then.
+On the extracted cell the first-sense count holds at every corner, and `pfd_first_sense` is a plain row. The reset width misses at tt (67.5 ps against 60) and at ss_hot_low and sf_cold_split (against 90), so `pfd_reset_typical` and `pfd_reset` stay stretch rows. The cause is skew, not a slow reset: on the schematic UP and DN are within 4 ps of each other, but on the extracted cell the UP flop node carries 3 fF more wiring than the DN node and fires 15 to 20 ps later, so in lock DN is wider by that skew. A wider reset gate and output pulldown (8 um and 3 um) bring DN to 44 ps at tt, but then UP falls to a runt of 0.65 V that the sense runs lose. The rows need a layout that gives both flops the same wiring, for example placing the two flops as mirror images.
