@@ -623,12 +623,12 @@ pub fn pfd_reset_path(spec: &Spec) -> ResetPath {
         output_reset_um: intent.output_reset_width_um,
         reset_pmos_um: intent.reset_pmos_width_um,
         reset_nmos_um: intent.reset_nmos_width_um,
-        sync_um: intent.sync_width_um,
+        buffer_um: intent.buffer_width_um,
         load_um: PFD_LOAD_UM,
     }
 }
 
-/// The tri-state PFD: a dynamic resettable flop for each input, a reset gate and NOR outputs, and a release path that
+/// The tri-state PFD: a dynamic resettable flop for each input with a keeper on its node, a reset gate and NOR outputs, and a release path that
 /// passes `en` through three latches on `ref` and lets the flops evaluate from the falling edge of `ref`.
 pub fn pfd(spec: &Spec) -> Result<Cell> {
     let intent = &spec.pfd;
@@ -649,6 +649,9 @@ pub fn pfd(spec: &Spec) -> Result<Cell> {
         cell.add(&format!("XN{tag}3"), lv(n, intent.eval_nmos_width_um)?, &[&flop_mid, &arm, &flop_low, "vss"])?;
         cell.add(&format!("XN{tag}4"), lv(n, intent.eval_nmos_width_um)?, &[&flop_low, "ens", "vss", "vss"])?;
 
+        // Keep the flop node high from the output while it floats, because the wiring couples clock edges into it
+        cell.add(&format!("XP{tag}6"), lv(p, intent.keeper_width_um)?, &[&flop, out, "vdd", "vdd"])?;
+
         // Gate the output with rst, so the pulse ends one gate after the reset rises
         cell.add(&format!("XP{tag}4"), lv(p, intent.output_pmos_width_um)?, &[&nor_mid, "rst", "vdd", "vdd"])?;
         cell.add(&format!("XP{tag}5"), lv(p, intent.output_pmos_width_um)?, &[out, &flop, &nor_mid, "vdd"])?;
@@ -668,8 +671,9 @@ pub fn pfd(spec: &Spec) -> Result<Cell> {
     cell.add("XPR2", lv(p, intent.reset_pmos_width_um)?, &["rst", "db", "rm", "vdd"])?;
     cell.add("XNR1", lv(n, intent.reset_nmos_width_um)?, &["rst", "ub", "vss", "vss"])?;
     cell.add("XNR2", lv(n, intent.reset_nmos_width_um)?, &["rst", "db", "vss", "vss"])?;
-    inverter(&mut cell, "B1", "rst", "rstb", lv(p, 2.0 * sync)?, lv(n, sync)?)?;
-    inverter(&mut cell, "B2", "rstb", "rst2", lv(p, 4.0 * sync)?, lv(n, 2.0 * sync)?)?;
+    let buffer = intent.buffer_width_um;
+    inverter(&mut cell, "B1", "rst", "rstb", lv(p, 2.0 * buffer)?, lv(n, buffer)?)?;
+    inverter(&mut cell, "B2", "rstb", "rst2", lv(p, 4.0 * buffer)?, lv(n, 2.0 * buffer)?)?;
 
     // Pass en through latches open on ref low, high and low, so ens rises one gate after a falling edge of ref
     inverter(&mut cell, "I1", "ref", "refb", lv(p, 2.0 * sync)?, lv(n, sync)?)?;
@@ -991,7 +995,7 @@ mod tests {
         let design = size(&spec(), &all_corners()).unwrap();
         let cell = design.cell("pfd").unwrap();
         assert_eq!(cell.ports, ["ref", "fb", "en", "up", "dn", "vdd", "vss"]);
-        assert_eq!(cell.instances.len(), 71);
+        assert_eq!(cell.instances.len(), 73);
         for instance in &cell.instances {
             let Device::Mos(mos) = instance.device else { panic!("{} is no MOSFET", instance.name) };
             assert!(matches!(mos.kind(), MosKind::LvNmos | MosKind::LvPmos), "{}", instance.name);
@@ -1003,6 +1007,8 @@ mod tests {
         assert_eq!(cell.instance("XND2").unwrap().nets, ["db", "fb", "db1", "vss"]);
         assert_eq!(cell.instance("XPLC1b").unwrap().nets, ["ens", "ref", "xlc1p", "vdd"]);
         assert_eq!(cell.instance("XND9").unwrap().nets, ["dg", "ref", "vss", "vss"]);
+        assert_eq!(cell.instance("XPU6").unwrap().nets, ["ub", "up", "vdd", "vdd"]);
+        assert_eq!(cell.instance("XPD6").unwrap().nets, ["db", "dn", "vdd", "vdd"]);
         for corner in ["tt", "ss_hot_low"] {
             let predicted = design.predicted(corner)["pfd.t_rst_ps"];
             println!("pfd t_rst predicted at {corner}: {predicted:.1} ps");
