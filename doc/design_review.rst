@@ -250,7 +250,7 @@ The settling rule first set for B7 held every delay within 0.5 ps of the held st
 Changes after the second review
 -------------------------------
 
-The fixes of B1 and B7 changed the plan's partition and its ``vcdl`` bench. Both changes are entered here as findings in the form of the tables above, each against the requirements and the plan. No limit was eased.
+The fixes of B1 and B7 changed the plan's partition and its ``vcdl`` bench (D1, D2), and later work on the line, the detector and the pumps found three faults of the plan (D3 to D5). Each is entered here as a finding in the form of the tables above, against the requirements and the plan. No limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -276,6 +276,16 @@ The fixes of B1 and B7 changed the plan's partition and its ``vcdl`` bench. Both
      - serious
      - None yet. The DLL is not built. Either ``vctrl_shift`` is made faster (more current through less rppd, which the trial above shows moves the pole to about 0.4 a cycle) or levsize's prediction of ``a`` and of the acquisition carries the pole, and the acquisition window of the ``dll`` bench is set from it.
      - The ``dll`` bench's acquisition error over 16 cycles before ``track`` rises (not built yet).
+   * - D4
+     - R3 holds ``t_rst`` to 60 ps at typical so that CP2's mismatch leaves little static error, but the pumps must follow pulses that short. The drawn ``pfd`` gives pulses of 44 to 104 ps on its extracted cell that peak at 0.73 to 0.94 V, and the schematic ``cp2``, whose UP and DN drivers are matched chains of a NAND and three inverters, follows no pulse shorter than 57 ps (ff_cold_high) to 129 ps (``ss_hot_low``). In lock CP2 would then deliver no charge, and the DLL would have a dead zone around its lock point. ``cp1``, driven through a single stage, follows 40 ps pulses on its schematic.
+     - serious
+     - None yet. Either ``t_rst`` is set above the pumps' shortest pulse at every corner, which CP2's mismatch of 0.2 to 0.3 % allows (0.3 % of 150 ps is 0.45 ps of static error, against the 1.8 ps that R3 budgets at 2 %), or CP2's drivers are cut to one stage as in ``cp1`` with the skew held some other way. The first reopens R3's bound on ``t_rst``, so it must be entered again before it is used.
+     - The bench of ``pfd`` with ``cp2`` for ``cp2.static_error_ps`` (not built yet).
+   * - D5
+     - The two flops of the drawn ``pfd`` fire 15 to 20 ps apart on its extracted cell (the UP flop node carries about 14.5 fF of wiring, the DN node 11.5 fF), so DN is that much wider in lock. The DLL locks where CP2's charges balance, so such a skew moves the lock point by about as much, three to four times row 1's 5 ps.
+     - serious
+     - None yet. The two flops must be drawn as mirror images with equal wiring, which the generic row layout does not do, and the ``pfd`` bench should print the difference of the UP and DN widths in lock.
+     - Stretch rows ``pfd_reset_typical`` and ``pfd_reset`` print the wider pulse; the skew itself is not printed yet.
 
 The one-cycle write was tried four ways on the schematic ``code_shift``, with bit 3 loaded as above and all four bits written at once. The hv devices at ``ss_hot_low`` drive only 24 uA/um (NMOS at ``vdd``), 166 uA/um (NMOS at the rail) and 71 uA/um (PMOS at the rail), so every stage of the taper takes about 0.4 ns there.
 

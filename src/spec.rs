@@ -805,10 +805,10 @@ mod tests {
     fn cp1_fingers_stay_within_the_model() {
         let text = default_text();
         let line = text.lines().position(|line| line.starts_with("trim_width_um")).unwrap() + 1;
-        let error = error_of(&text.replace("trim_fingers = 4", "trim_fingers = 2"));
+        let error = error_of(&text.replace("\ntrim_fingers = 4", "\ntrim_fingers = 2"));
         assert!(error.contains(&format!("specs/fd.toml:{line}:")) && error.contains("cp1.trim_width_um") && error.contains("finger"), "{error}");
-        assert!(parse(Path::new("x"), &text.replace("trim_width_um = 28", "trim_width_um = 20").replace("trim_fingers = 4", "trim_fingers = 2")).is_ok());
-        assert!(error_of(&text.replace("trim_width_um = 28", "trim_width_um = 20.01").replace("trim_fingers = 4", "trim_fingers = 2")).contains("cp1.trim_width_um"));
+        assert!(parse(Path::new("x"), &text.replace("trim_width_um = 28", "trim_width_um = 20").replace("\ntrim_fingers = 4", "\ntrim_fingers = 2")).is_ok());
+        assert!(error_of(&text.replace("trim_width_um = 28", "trim_width_um = 20.01").replace("\ntrim_fingers = 4", "\ntrim_fingers = 2")).contains("cp1.trim_width_um"));
         assert!(error_of(&text.replace("trim_sink_fingers = 2", "trim_sink_fingers = 1")).contains("cp1.trim_sink_width_um"));
         assert!(error_of(&text.replace("source_fingers = 16", "source_fingers = 12")).contains("cp1.source_width_um"));
     }

@@ -29,7 +29,7 @@ use std::collections::BTreeMap;
 use std::path::Path;
 
 /// Cells that have a floorplan, and so a layout.
-pub const DRAWN: [&str; 11] = ["bias", "cml_stage", "level_shift", "code_shift", "cap_bank", "vcdl_stage", "vcdl_mix", "vctrl_shift", "vcdl", "pfd", "cp1"];
+pub const DRAWN: [&str; 12] = ["bias", "cml_stage", "level_shift", "code_shift", "cap_bank", "vcdl_stage", "vcdl_mix", "vctrl_shift", "vcdl", "pfd", "cp1", "cp2"];
 
 /// Drawn cells by name, for the cells that place them.
 type Drawn = BTreeMap<String, Canvas>;
@@ -50,7 +50,7 @@ fn floorplan(cell: &Cell, views: &Views, drawn: &Drawn) -> Result<Canvas> {
         "vcdl_mix" => vcdl_mix::draw(cell, views, drawn),
         "vctrl_shift" => vctrl_shift::draw(cell, views),
         "vcdl" => vcdl::draw(cell, views, drawn),
-        "pfd" | "cp1" => lv_rows::draw(cell, views),
+        "pfd" | "cp1" | "cp2" => lv_rows::draw(cell, views),
         _ => bail!("no floorplan for this cell yet"),
     }
 }

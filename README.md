@@ -64,10 +64,11 @@ Every cell below is a subcircuit of its own in `build/fd/spice` and, where it is
 | `vcdl_stage` | vcc | drawn |
 | `vcdl_mix`, `vctrl_shift` | vcc, both | drawn |
 | `vcdl` | both | drawn |
-| `pfd` | vdd | drawn, clean in DRC and LVS; its extracted cell misses `t_rst` and the first-sense count, printed by stretch rows |
-| `cp1` | vdd | drawn, clean in DRC and LVS; its bench runs on the schematic only, in `tests/proof_cp1.rs` |
+| `pfd` | vdd | drawn; on the extracted cell the first pulse after a release always has the right sense, but `t_rst` misses and prints by stretch rows |
+| `cp1` | vdd | drawn; on the extracted cell its trim reaches its need at every corner, but its UP and DN gains differ by up to 12.8 % and its drivers overshoot `vdd`, printed by stretch rows |
+| `cp2` | vdd | drawn; its bench runs on the schematic only, because the extracted cell misses its switching figures (`signoff/pending`) |
 
-`pfd` and `cp1` are drawn by one generic floorplan for small cells (`src/layout/lv_rows.rs`): an NMOS row, a PMOS row in one NWell, a band of rppd below them, and a channel of Metal3 tracks for the nets. Both stay in `signoff/pending` until their figures hold on the extracted cells. The rest of the discriminator (`cml_rx`, `cml2cmos`, `cp2`, `integ`, `fd_pdcp`, `fd`) is not built yet and stands in `signoff/pending`.
+`pfd`, `cp1` and `cp2` are drawn by one generic floorplan for small cells (`src/layout/lv_rows.rs`): an NMOS row, a PMOS row in one NWell, a band of rppd below them, and a channel of Metal3 tracks for the nets, cut into tiers when a cell without resistors grows wider than 40 um. All three stay in `signoff/pending` until their figures hold on the extracted cells. The rest of the discriminator (`cml_rx`, `cml2cmos`, `integ`, `fd_pdcp`, `fd`) is not built yet and stands in `signoff/pending`.
 
 ## Testbenches
 
@@ -81,7 +82,8 @@ Every run solves with KLU (`[spice] options` in `signoff/fd.toml`, and the corne
 | `review_four_stages` | `cml_stage` | four single stages at growing load, second-review case S1 |
 | `vcdl` | `vcdl` | delay at every code with `vctrl` at both window ends, Kv inside both ends at codes 0, 8 and 15, each code in a run of its own, and the largest V_CE and hv gate voltage (`hv_gate_max_v`) through those runs and one more that steps the code 0, 15, 0, 7, 8 while the line runs; the switch gates are driven 0.7 V below `vcc`, where `code_shift` holds them |
 | `pfd` | `pfd` | UP and DN width in lock (`t_rst_ps`) and, with the delayed clock at 0.6, 0.9, 1.1 and 1.4 periods, the count of releases of `en` at three phases whose first pulse has the wrong sense (`first_sense_errors`), a lost pulse counting as wrong; its rows print only, because the extracted cell misses them |
-| `cp1` | `cp1` | UP and DN currents with the switches held on, the trim's reach either way from its balance point against the need (the DLL residual, CP1's imbalance at 3 sigma by device shifts, and 7.2 uA of OTA offset), the trim's sense and the largest lv device voltage; run on the schematic by `tests/proof_cp1.rs`, not in `signoff/fd.toml` yet, because its device shifts need the schematic's names |
+| `cp1` | `cp1` | UP and DN currents with the switches held on, the average current that 10 ps more of UP or of DN adds (`k_up_ua_per_ps`, `k_dn_ua_per_ps`, `k_mismatch_pct`), the trim's reach either way from its balance point against its need (the DLL residual, CP1's imbalance at 3 sigma, and 7.2 uA of OTA offset), the trim's sense and the largest lv device voltage. In sign-off the imbalance is levsize's budget of 5 uA, because the extracted devices are renumbered; `tests/proof_cp1.rs` runs the bench on the schematic with each device shifted by one sigma |
+| `cp2` | `cp2` | UP and DN currents across the `vctrl` window, their mismatch, the switching skew, the charge error of joint pulses, the shortest pulse that the pump follows and the largest lv device voltage; run on the schematic only |
 | `code_write` | `code_shift` | power-up with `vcc` first and with `vdd` first, then every bit written up and down into the load of 18 switch gates and the extracted g-net wiring: write times, the rail's drop below `vcc`, the largest hv gate voltage and how far an lv device sees past `vdd` |
 
 The `vcdl` bench runs each code alone, because the line needs 6 to more than 10 cycles to settle after a code change (design review, D2). `benches/vcdl_stepped.sp` keeps the stepped alternative as a study: `scripts/vcdl_stepping build/signoff/fd/spec/vcdl/tt` runs it beside a sign-off run of the bench at that corner and prints the widest gap between the two (`levsize measure vcdl STUDY_LOG --against BENCH_LOG`), failing when it is over 0.5 ps.
@@ -128,5 +130,7 @@ The plan's 600 CPU-s for the line covered `code_shift` inside `vcdl`. The shifte
 | `doc/vcdl_plan.md` | the delay line: its cells, tuning, range, power and headroom |
 | `doc/pfd.md` | the phase-frequency detector, its release on the falling edge of `ref`, its sizes, its figures on the schematic and why its extracted cell misses |
 | `doc/cp1.md` | CP1 and its offset trim, its sizes and its figures on the schematic |
+| `doc/cp2.md` | CP2, its replica servo and preset, its sizes and its figures on the schematic |
+| `doc/pump_datasheet.md` | the `pfd` and `cp1` figures of each corner on the extracted cells, generated by `scripts/pump_datasheet.py` from a sign-off run |
 | `doc/vcdl_datasheet.md` | the line's delay against code and `vctrl` at tt and both extreme corners, generated by `scripts/vcdl_datasheet.py` |
 | `signoff/pending` | every row, cell, bench, fault and command that is not built or not met yet |
