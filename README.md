@@ -65,7 +65,7 @@ Every cell below is a subcircuit of its own in `build/fd/spice` and, where it is
 | `vcdl_mix`, `vctrl_shift` | vcc, both | drawn |
 | `vcdl` | both | drawn |
 | `pfd` | vdd | drawn; on the extracted cell the first pulse after a release always has the right sense, but `t_rst` misses and prints by stretch rows |
-| `cp1` | vdd | drawn; on the extracted cell its trim reaches its need at every corner, but its UP and DN gains differ by up to 12.8 % and its drivers overshoot `vdd`, printed by stretch rows |
+| `cp1` | vdd | drawn; on the extracted cell its trim reaches its need at every corner, but its UP and DN gains differ by up to 14.0 % and its drivers overshoot `vdd` by up to 250 mV, printed by stretch rows |
 | `cp2` | vdd | drawn; its bench runs on the schematic only, because the extracted cell misses its switching figures (`signoff/pending`) |
 
 `pfd`, `cp1` and `cp2` are drawn by one generic floorplan for small cells (`src/layout/lv_rows.rs`): an NMOS row, a PMOS row in one NWell, a band of rppd below them, and a channel of Metal3 tracks for the nets, cut into tiers when a cell without resistors grows wider than 40 um. All three stay in `signoff/pending` until their figures hold on the extracted cells. The rest of the discriminator (`cml_rx`, `cml2cmos`, `integ`, `fd_pdcp`, `fd`) is not built yet and stands in `signoff/pending`.
@@ -90,24 +90,24 @@ The `vcdl` bench runs each code alone, because the line needs 6 to more than 10 
 
 ## CI time
 
-CI must end within 60 minutes on a machine of 2 cores. The figures below come from one `taskset -c 0,1 bash .ci/run` on a clean clone of commit 43bc5cc with an empty HOME, on 2026-12-20, which passed in 833 s (13.9 minutes) with the verdict `SIGNOFF OPEN`, while builds and simulations of other work ran on the machine's other six cores. signoff counts the cores of its affinity, so it ran two simulations at a time. The budgets are those of the plan's section "CI and budgets".
+CI must end within 60 minutes on a machine of 2 cores. The figures below come from one `taskset -c 0,1 bash .ci/run` on a clean clone of commit a768c21 with an empty HOME, on 2026-12-20, which passed in 900 s (15.0 minutes) with the verdict `SIGNOFF OPEN`, with nothing else running on the machine. signoff counts the cores of its affinity, so it ran two simulations at a time. The budgets are those of the plan's section "CI and budgets".
 
 | step | budget | measured (wall) |
 |---|---|---|
-| set-up, levsize build (with the crates fetched into the empty HOME), cargo test, size, emit | 5 min | 365 s (build 105, cargo test 247, size 10, emit 3) |
-| DRC, LVS, extraction and LEF of the nine cells | 3 min | 165 s (these checks run side by side with the benches) |
-| the `spec` check, all benches | the bench budgets below | 466 s |
-| whole `.ci/run` | 60 min | 833 s |
+| set-up, levsize build (with the crates fetched into the empty HOME), cargo test, size, emit | 5 min | 446 s (build 88, cargo test 346, size 8, emit 4); over its budget since the proof tests of `cp1` (141 s) came in |
+| DRC, LVS, extraction and LEF of the twelve cells | 3 min | 126 s (these checks run side by side with the benches) |
+| the `spec` check, all benches | the bench budgets below | 453 s |
+| whole `.ci/run` | 60 min | 900 s |
 
 Each bench prints its CPU time (`cpu_s`) and the equation count of the netlist it ran. The budgets are CPU-s summed over the five corners, on the extracted netlists with KLU.
 
 | bench | cell | equations | tt | ss_hot_low | ff_cold_high | sf_cold_split | fs_hot_split | sum (CPU-s) | budget (CPU-s) |
 |---|---|---|---|---|---|---|---|---|---|
-| `vcdl` | `vcdl`, extracted | 1,525 | 142.0 | 151.9 | 156.8 | 163.3 | 114.5 | 728.6 | 600 |
-| `code_write` | `code_shift`, extracted | 867 | 31.8 | 28.2 | 23.0 | 23.6 | 21.9 | 128.5 | none; see below |
-| `pfd` | `pfd`, extracted | 280 | 16.0 | 15.6 | 16.4 | 13.0 | 13.3 | 74.2 | 300 with `cp1` and `cp2` |
-| `cp1` | `cp1`, schematic, in cargo test | 71 | 9.1 | 9.0 | 9.7 | 7.8 | 7.5 | 43.1 | |
-| `cp2` | | not built | | | | | | | |
+| `vcdl` | `vcdl`, extracted | 1,525 | 105.6 | 107.7 | 126.7 | 131.3 | 111.1 | 582.4 | 600 |
+| `code_write` | `code_shift`, extracted | 867 | 26.9 | 25.1 | 29.7 | 27.1 | 25.3 | 134.1 | none; see below |
+| `pfd` | `pfd`, extracted | 286 | 13.7 | 15.4 | 14.6 | 14.6 | 14.5 | 72.7 | 300 with `cp1` and `cp2` |
+| `cp1` | `cp1`, extracted | 27 | 14.1 | 14.5 | 14.1 | 14.2 | 12.9 | 69.7 | (with `pfd` and `cp2`) |
+| `cp2` | `cp2`, schematic, not in CI (the helper's standalone runs of its commit 90d03b4) | 358 | 31 | 28 | 28 | 32 | 34 | 153 | (with `pfd` and `cp1`) |
 | `integ` | | not built | | | | | | | 50 |
 | `offset` | | not built | | | | | | | 700 |
 | `op` | | not built | | | | | | | 150 |
@@ -116,7 +116,7 @@ Each bench prints its CPU time (`cpu_s`) and the equation count of the netlist i
 | `pn` | | not built | | | | | | | 250 |
 | the three faults | | not built | | | | | | | 800 |
 
-The plan's 600 CPU-s for the line covered `code_shift` inside `vcdl`. The shifter now sits at the top level with a bench of its own (design review, D1), so the line and its code path take 857.1 CPU-s together in this run, and the table must be planned again from the first whole-block measurement. The `vcdl` bench runs each code and `vctrl` point alone, 38 runs that settle 3 to 10 cycles by code from a balanced start, and one more run that steps the code while the line runs. The last CI runs before this change took 1,397 s (commit d9002c2) and 1,689 s (commit f377c18), with the `vcdl` bench at 2,079 and 2,414 CPU-s on 3,439 equations. Two later runs passed as well. At commit c9ba4df, with other simulations on the machine's other six cores, `.ci/run` took 650 s and the `vcdl` bench 114.8, 115.6, 157.8, 155.0 and 145.0 CPU-s (688 in all). At commit 7577a7c, with nothing else running, it took 708 s and the bench 122.6, 127.2, 159.9, 148.8 and 144.4 CPU-s (703 in all), with `code_write` at 148.6. At commit 9a2cabc it took 664 s and the bench 644.5 CPU-s. Every tail is now drawn in two fingers (1,525 equations, 1,707 before). Side by side on idle cores, the bench's tt and `ss_hot_low` decks ran 9 to 11 % faster than with four-finger tails, but the same tt deck took 110 CPU-s in one run and 171 in another on this host, as the machine's load changed. The `vcdl` bench met its budget of 600 CPU-s in one CI run of five, and that budget stays open.
+The plan's 600 CPU-s for the line covered `code_shift` inside `vcdl`. The shifter now sits at the top level with a bench of its own (design review, D1), so the line and its code path take 716.5 CPU-s together in this run, and the table must be planned again from the first whole-block measurement. The `vcdl` bench runs each code and `vctrl` point alone, 38 runs that settle 3 to 10 cycles by code from a balanced start, and one more run that steps the code while the line runs. The last CI runs before this change took 1,397 s (commit d9002c2) and 1,689 s (commit f377c18), with the `vcdl` bench at 2,079 and 2,414 CPU-s on 3,439 equations. Two later runs passed as well. At commit c9ba4df, with other simulations on the machine's other six cores, `.ci/run` took 650 s and the `vcdl` bench 114.8, 115.6, 157.8, 155.0 and 145.0 CPU-s (688 in all). At commit 7577a7c, with nothing else running, it took 708 s and the bench 122.6, 127.2, 159.9, 148.8 and 144.4 CPU-s (703 in all), with `code_write` at 148.6. At commit 9a2cabc it took 664 s and the bench 644.5 CPU-s. Every tail is now drawn in two fingers (1,525 equations, 1,707 before). Side by side on idle cores, the bench's tt and `ss_hot_low` decks ran 9 to 11 % faster than with four-finger tails, but the same tt deck took 110 CPU-s in one run and 171 in another on this host, as the machine's load changed. At commit 43bc5cc, with builds and simulations of other work on the machine's other six cores, `.ci/run` took 833 s and the bench 728.6 CPU-s. The `vcdl` bench met its budget of 600 CPU-s in two CI runs of six, the last of them above, and that budget stays open.
 
 ## Design intent
 
