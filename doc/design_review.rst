@@ -239,7 +239,7 @@ The signed-off delay line was run at corners that the lock does not list and thr
      - The ``vcdl`` bench alone cost 785 to 2,400 CPU-s a corner on the extracted line, and ``.ci/run`` took 84 minutes on 2 cores against the limit of 60, before any bench of the whole block.
      - fatal
      - Every simulation solves with KLU, the ``vcdl`` bench starts balanced and settles for fewer cycles, and every bench prints its CPU time and equation count. The banks hold one switch of one finger and one square cap_cmim a bit, and every tail is drawn in two fingers of 10 um in place of four of 5 um, because the extraction writes each finger as an instance of its own with seven internal nodes of the PSP model. The extracted line has 1,525 equations (3,439 before, 1,707 with four-finger tails), and ``code_shift`` left the line (D1). Stepping every code, or every ``vctrl`` point, inside one transient was tried and dropped (D2).
-     - ``taskset -c 0,1 bash .ci/run`` on a clean clone of commit d71d643 with an empty HOME passed in 659 s. The ``vcdl`` bench took 103.8, 109.5, 124.5, 123.3 and 119.4 CPU-s at tt, ``ss_hot_low``, ``ff_cold_high``, ``sf_cold_split`` and ``fs_hot_split``, 580.5 in all against the plan's 600 (2,079 before), with every row of the line met. Two later CI runs of the same bench took 688 (commit c9ba4df) and 703 CPU-s (commit 7577a7c), so the budget is met in one run of three, and this part stays open. The sign-off run of commit 5db5205, which settled 6 and 10 cycles a code, had taken 746. With two-finger tails (commit 43bc5cc) the same deck ran side by side with the four-finger one on idle cores of this host at 152.1 against 170.6 CPU-s at tt and 160.3 against 175.4 at ``ss_hot_low``, 9 to 11 % less. The CI run of that commit took 833 s while three helpers' builds and simulations shared the machine, and the bench took 142.0, 151.9, 156.8, 163.3 and 114.5 CPU-s (728.6 in all). The CI run of commit a768c21, with nothing else on the machine, took 900 s and the bench 105.6, 107.7, 126.7, 131.3 and 111.1 CPU-s (582.4 in all). The same tt deck took 110 CPU-s in one run and 171 in another on this host, so CPU-s here follow the machine's load more than the deck, and the budget stays open. The table must still be planned again from the first whole-block measurement. The README's table holds the CI runs.
+     - ``taskset -c 0,1 bash .ci/run`` on a clean clone of commit d71d643 with an empty HOME passed in 659 s. The ``vcdl`` bench took 103.8, 109.5, 124.5, 123.3 and 119.4 CPU-s at tt, ``ss_hot_low``, ``ff_cold_high``, ``sf_cold_split`` and ``fs_hot_split``, 580.5 in all against the plan's 600 (2,079 before), with every row of the line met. Two later CI runs of the same bench took 688 (commit c9ba4df) and 703 CPU-s (commit 7577a7c), so the budget is met in one run of three, and this part stays open. The sign-off run of commit 5db5205, which settled 6 and 10 cycles a code, had taken 746. With two-finger tails (commit 43bc5cc) the same deck ran side by side with the four-finger one on idle cores of this host at 152.1 against 170.6 CPU-s at tt and 160.3 against 175.4 at ``ss_hot_low``, 9 to 11 % less. The CI run of that commit took 833 s while three helpers' builds and simulations shared the machine, and the bench took 142.0, 151.9, 156.8, 163.3 and 114.5 CPU-s (728.6 in all). The CI runs of commits a768c21 and 7d51e86, with nothing else on the machine, took 900 and 864 s and the bench 582.4 and 558.9 CPU-s (104.0, 106.6, 126.7, 121.3 and 100.4 at tt, ``ss_hot_low``, ``ff_cold_high``, ``sf_cold_split`` and ``fs_hot_split`` in the second). The same tt deck took 110 CPU-s in one run and 171 in another on this host, so CPU-s here follow the machine's load more than the deck. With two-finger tails the budget is met in both CI runs that had the machine to themselves. The table must still be planned again from the first whole-block measurement. The README's table holds the CI runs.
 
 The settling of the bench was measured again on the extracted line of commit 5db5205, whose banks hold one cap_cmim a bit, at every corner. Each code and ``vctrl`` point ran 14 cycles from the balanced start and printed the delay measured after 3 to 12 settling cycles (a local edit of the bench, not committed). A delay counts as settled from the first cycle after which it stays within 0.5 ps of its 12-cycle figure. ``ss_hot_low`` needs the most cycles at every code: 3 at codes 0 to 2, 4 at 3 to 5, 5 at 6 to 8, 6 at 9 to 12, 7 at 13 and 14, and 10 at code 15. The other corners need 3 to 6. The bench now settles each code for the cycles of ``ss_hot_low``, in place of 6 and 10.
 
@@ -270,7 +270,7 @@ The fixes of B1 and B7 changed the plan's partition and its ``vcdl`` bench (D1, 
      - The ``vcdl`` bench was to step every code inside one transient for each ``vctrl`` point, three cycles a code after ten settling cycles. After a code change the line needs 6 to more than 10 cycles to come within 0.5 ps of a run of that code alone, because the drains of switches that turn off keep the charge that the switch injects and have no DC path but the switch. With three cycles a code, the stepped delays lay up to 18.7 ps (tt), 7.0 ps (``ff_cold_high``) and 414 ps (``ss_hot_low``, where code 8 at the bottom of the window missed a crossing of the output) from the runs of each code alone.
      - serious
      - The ``vcdl`` bench keeps a run of its own for each code and ``vctrl`` point, from the balanced start of B7, measures one rising and one falling edge after the settling cycles (two cycles in place of three), and adds one run that steps the code 0, 15, 0, 7, 8 while the line runs, for the V_CE and hv gate probes alone. The stepped deck stays as a study (``benches/vcdl_stepped.sp``, run by ``scripts/vcdl_stepping`` beside a bench run).
-     - The ``vcdl`` bench's rows on the extracted line, at 580.5 to 728.6 CPU-s over the five corners in six CI runs, against the plan's 600 (B7).
+     - The ``vcdl`` bench's rows on the extracted line, at 558.9 to 728.6 CPU-s over the five corners in seven CI runs, against the plan's 600 (B7).
    * - D3
      - The plan treats the DLL as a first-order loop that removes a fraction ``a`` of the error each cycle. The line's delay follows a step of ``vctrl`` with about 0.57 of the error left after each cycle (tt, code 10, 0.3 to 0.85 V, from the run above), because ``vctrl_shift`` drives the steering gates through its followers and 30 um of rppd. With that second pole, ``a`` = 0.35 gives complex closed-loop poles of magnitude 0.85 a cycle, where a first-order loop leaves 0.65, so acquisition rings and takes longer than the plan's 60 cycles.
      - serious

@@ -90,23 +90,23 @@ The `vcdl` bench runs each code alone, because the line needs 6 to more than 10 
 
 ## CI time
 
-CI must end within 60 minutes on a machine of 2 cores. The figures below come from one `taskset -c 0,1 bash .ci/run` on a clean clone of commit a768c21 with an empty HOME, on 2026-12-20, which passed in 900 s (15.0 minutes) with the verdict `SIGNOFF OPEN`, with nothing else running on the machine. signoff counts the cores of its affinity, so it ran two simulations at a time. The budgets are those of the plan's section "CI and budgets".
+CI must end within 60 minutes on a machine of 2 cores. The figures below come from one `taskset -c 0,1 bash .ci/run` on a clean clone of commit 7d51e86 with an empty HOME, on 2026-12-20, which passed in 864 s (14.4 minutes) with the verdict `SIGNOFF OPEN`, with nothing else running on the machine. signoff counts the cores of its affinity, so it ran two simulations at a time. The budgets are those of the plan's section "CI and budgets".
 
 | step | budget | measured (wall) |
 |---|---|---|
-| set-up, levsize build (with the crates fetched into the empty HOME), cargo test, size, emit | 5 min | 446 s (build 88, cargo test 346, size 8, emit 4); over its budget since the proof tests of `cp1` (141 s) came in |
-| DRC, LVS, extraction and LEF of the twelve cells | 3 min | 126 s (these checks run side by side with the benches) |
-| the `spec` check, all benches | the bench budgets below | 453 s |
-| whole `.ci/run` | 60 min | 900 s |
+| set-up, levsize build (with the crates fetched into the empty HOME), cargo test, size, emit | 5 min | 432 s (build 85, cargo test 337, size 6, emit 4); over its budget since the proof tests of `cp1` (141 s) came in |
+| DRC, LVS, extraction and LEF of the twelve cells | 3 min | 128 s (these checks run side by side with the benches) |
+| the `spec` check, all benches | the bench budgets below | 431 s |
+| whole `.ci/run` | 60 min | 864 s |
 
 Each bench prints its CPU time (`cpu_s`) and the equation count of the netlist it ran. The budgets are CPU-s summed over the five corners, on the extracted netlists with KLU.
 
 | bench | cell | equations | tt | ss_hot_low | ff_cold_high | sf_cold_split | fs_hot_split | sum (CPU-s) | budget (CPU-s) |
 |---|---|---|---|---|---|---|---|---|---|
-| `vcdl` | `vcdl`, extracted | 1,525 | 105.6 | 107.7 | 126.7 | 131.3 | 111.1 | 582.4 | 600 |
-| `code_write` | `code_shift`, extracted | 867 | 26.9 | 25.1 | 29.7 | 27.1 | 25.3 | 134.1 | none; see below |
-| `pfd` | `pfd`, extracted | 286 | 13.7 | 15.4 | 14.6 | 14.6 | 14.5 | 72.7 | 300 with `cp1` and `cp2` |
-| `cp1` | `cp1`, extracted | 27 | 14.1 | 14.5 | 14.1 | 14.2 | 12.9 | 69.7 | (with `pfd` and `cp2`) |
+| `vcdl` | `vcdl`, extracted | 1,525 | 104.0 | 106.6 | 126.7 | 121.3 | 100.4 | 558.9 | 600 |
+| `code_write` | `code_shift`, extracted | 867 | 22.6 | 24.5 | 22.3 | 26.0 | 24.8 | 120.2 | none; see below |
+| `pfd` | `pfd`, extracted | 286 | 13.4 | 14.9 | 14.6 | 13.4 | 14.8 | 71.1 | 300 with `cp1` and `cp2` |
+| `cp1` | `cp1`, extracted | 27 | 13.6 | 14.0 | 12.7 | 14.5 | 16.2 | 71.0 | (with `pfd` and `cp2`) |
 | `cp2` | `cp2`, schematic, not in CI (the helper's standalone runs of its commit 90d03b4) | 358 | 31 | 28 | 28 | 32 | 34 | 153 | (with `pfd` and `cp1`) |
 | `integ` | | not built | | | | | | | 50 |
 | `offset` | | not built | | | | | | | 700 |
@@ -116,7 +116,7 @@ Each bench prints its CPU time (`cpu_s`) and the equation count of the netlist i
 | `pn` | | not built | | | | | | | 250 |
 | the three faults | | not built | | | | | | | 800 |
 
-The plan's 600 CPU-s for the line covered `code_shift` inside `vcdl`. The shifter now sits at the top level with a bench of its own (design review, D1), so the line and its code path take 716.5 CPU-s together in this run, and the table must be planned again from the first whole-block measurement. The `vcdl` bench runs each code and `vctrl` point alone, 38 runs that settle 3 to 10 cycles by code from a balanced start, and one more run that steps the code while the line runs. The last CI runs before this change took 1,397 s (commit d9002c2) and 1,689 s (commit f377c18), with the `vcdl` bench at 2,079 and 2,414 CPU-s on 3,439 equations. Two later runs passed as well. At commit c9ba4df, with other simulations on the machine's other six cores, `.ci/run` took 650 s and the `vcdl` bench 114.8, 115.6, 157.8, 155.0 and 145.0 CPU-s (688 in all). At commit 7577a7c, with nothing else running, it took 708 s and the bench 122.6, 127.2, 159.9, 148.8 and 144.4 CPU-s (703 in all), with `code_write` at 148.6. At commit 9a2cabc it took 664 s and the bench 644.5 CPU-s. Every tail is now drawn in two fingers (1,525 equations, 1,707 before). Side by side on idle cores, the bench's tt and `ss_hot_low` decks ran 9 to 11 % faster than with four-finger tails, but the same tt deck took 110 CPU-s in one run and 171 in another on this host, as the machine's load changed. At commit 43bc5cc, with builds and simulations of other work on the machine's other six cores, `.ci/run` took 833 s and the bench 728.6 CPU-s. The `vcdl` bench met its budget of 600 CPU-s in two CI runs of six, the last of them above, and that budget stays open.
+The plan's 600 CPU-s for the line covered `code_shift` inside `vcdl`. The shifter now sits at the top level with a bench of its own (design review, D1), so the line and its code path take 679.1 CPU-s together in this run, and the table must be planned again from the first whole-block measurement. The `vcdl` bench runs each code and `vctrl` point alone, 38 runs that settle 3 to 10 cycles by code from a balanced start, and one more run that steps the code while the line runs. The last CI runs before this change took 1,397 s (commit d9002c2) and 1,689 s (commit f377c18), with the `vcdl` bench at 2,079 and 2,414 CPU-s on 3,439 equations. Two later runs passed as well. At commit c9ba4df, with other simulations on the machine's other six cores, `.ci/run` took 650 s and the `vcdl` bench 114.8, 115.6, 157.8, 155.0 and 145.0 CPU-s (688 in all). At commit 7577a7c, with nothing else running, it took 708 s and the bench 122.6, 127.2, 159.9, 148.8 and 144.4 CPU-s (703 in all), with `code_write` at 148.6. At commit 9a2cabc it took 664 s and the bench 644.5 CPU-s. Every tail is now drawn in two fingers (1,525 equations, 1,707 before). Side by side on idle cores, the bench's tt and `ss_hot_low` decks ran 9 to 11 % faster than with four-finger tails, but the same tt deck took 110 CPU-s in one run and 171 in another on this host, as the machine's load changed. At commit 43bc5cc, with builds and simulations of other work on the machine's other six cores, `.ci/run` took 833 s and the bench 728.6 CPU-s, and at commit a768c21, with nothing else running, 900 s and 582.4 CPU-s. With two-finger tails the `vcdl` bench met its budget of 600 CPU-s in both CI runs that had the machine to themselves (582.4 and 558.9 CPU-s) and missed it in the one that shared it. With four-finger tails it met it in one run of four, and the run of 7577a7c missed it with nothing else running.
 
 ## Design intent
 
