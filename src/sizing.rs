@@ -726,8 +726,8 @@ pub fn pfd_predictions(spec: &Spec, corners: &[Corner], table: &KitTable) -> Res
 const CP2_MISMATCH_BOUND: f64 = 0.02;
 const CP2_SKEW_BOUND_S: f64 = 1.5e-12;
 
-/// CP1's own UP and DN imbalance at 3 sigma, taken above the 3.7 to 4.5 uA that the cp1 bench's device shifts give on
-/// the schematic at every corner.
+/// CP1's own UP and DN imbalance at 3 sigma, taken above the 3.5 uA of the cp1 bench's device shifts and the 4.5 uA of a
+/// 40-sample Monte Carlo at tt on the schematic.
 pub const CP1_IMBALANCE_3SIGMA_A: f64 = 5e-6;
 
 /// CP1's gain at its nominal current, and the average current its trim must reach, the same at every corner.

@@ -59,9 +59,9 @@ fn sense_follows_the_lead() -> Result<()> {
 }
 
 /// Compare the predicted t_rst at tt with the bench's lock run on the schematic.
-/// Listed miss: the gate-delay model gives 34 ps against 62 ps in ngspice, so the test fails and is ignored until the model is fixed.
+/// Listed miss: the gate-delay model gives 23 ps against 51 ps in ngspice, so the test fails and is ignored until the model is fixed.
 #[test]
-#[ignore = "listed miss: the t_rst model reads 45 % low at tt"]
+#[ignore = "listed miss: the t_rst model reads 55 % low at tt"]
 fn reset_delay_at_tt() -> Result<()> {
     let (corner, cells, predicted) = typical()?;
     let bench = std::fs::read_to_string(root("benches/pfd.sp"))?;
