@@ -28,6 +28,13 @@ pub struct Cell {
     pub subcells: Vec<Subcell>,
 }
 
+/// Add a static inverter of one PMOS and one NMOS, named XP and XN with the tag, between vdd and vss.
+pub fn inverter(cell: &mut Cell, tag: &str, input: &str, output: &str, pmos: Device, nmos: Device) -> Result<()> {
+    cell.add(&format!("XP{tag}"), pmos, &[output, input, "vdd", "vdd"])?;
+    cell.add(&format!("XN{tag}"), nmos, &[output, input, "vss", "vss"])?;
+    Ok(())
+}
+
 impl Cell {
     pub fn new(name: &str, ports: &[&str]) -> Self {
         Self { name: name.to_string(), ports: ports.iter().map(|port| port.to_string()).collect(), instances: Vec::new(), subcells: Vec::new() }

@@ -1,16 +1,12 @@
 // Charge pump CP1
 
 use crate::circuit::Cell;
-use crate::devices::{limits, Device, Mos, Rppd, GRID_NM};
+use crate::devices::{limits, nanometres, Device, Mos, Rppd};
 use crate::spec::Spec;
 use anyhow::Result;
 
 /// Ports of the cell, in the order of its subcircuit.
 pub const PORTS: [&str; 6] = ["up", "dn", "vint", "cpout", "vdd", "vss"];
-
-fn nanometres(micrometres: f64) -> i64 {
-    (micrometres * 1000.0 / GRID_NM as f64).round() as i64 * GRID_NM
-}
 
 /// CP1: UP and DN copies of an rppd reference, each steered between cpout and a dump, and an ungated trim that sinks more from cpout as vint falls.
 pub fn cp1(spec: &Spec) -> Result<Cell> {

@@ -1,16 +1,12 @@
 // The DLL's charge pump
 
-use crate::circuit::Cell;
-use crate::devices::{limits, Device, Mos, MosKind, Rppd, GRID_NM};
+use crate::circuit::{inverter, Cell};
+use crate::devices::{limits, nanometres, Device, Mos, MosKind, Rppd};
 use crate::spec::Cp2Intent;
 use anyhow::{bail, Context, Result};
 
 /// Ports of the cell, in order.
 pub const PORTS: [&str; 6] = ["up", "dn", "en", "vctrl", "vdd", "vss"];
-
-fn nanometres(micrometres: f64) -> i64 {
-    (micrometres * 1000.0 / GRID_NM as f64).round() as i64 * GRID_NM
-}
 
 fn lv(kind: MosKind, width_um: f64, length_um: f64, fingers: u32) -> Result<Device> {
     Ok(Device::Mos(Mos::new(kind, nanometres(width_um), nanometres(length_um), fingers)?))
@@ -127,8 +123,7 @@ pub fn cp2(intent: &Cp2Intent) -> Result<Cell> {
                 let to = if index + 1 == stages.len() { node(end) } else { node(&format!("{branch}{}", index + 2)) };
                 let count = ((nanometres(*pmos_um) + limits::LV_W_MAX_NM - 1) / limits::LV_W_MAX_NM) as u32;
                 let label = format!("{}{}{side}", branch.to_uppercase(), index + 2);
-                cell.add(&format!("XP{label}"), lv(p, *pmos_um, 0.13, count)?, &[&to, &from, "vdd", "vdd"])?;
-                cell.add(&format!("XN{label}"), lv(n, *nmos_um, 0.13, count)?, &[&to, &from, "vss", "vss"])?;
+                inverter(&mut cell, &label, &from, &to, lv(p, *pmos_um, 0.13, count)?, lv(n, *nmos_um, 0.13, count)?)?;
             }
         }
         cell.add(&format!("XLPA{side}"), short(p, intent.latch_pmos_um)?, &[&node("b2"), &node("a2"), "vdd", "vdd"])?;

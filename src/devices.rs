@@ -5,6 +5,11 @@ use std::fmt;
 /// Layout grid of SG13G2 in nanometres (techParams `grid`).
 pub const GRID_NM: i64 = 5;
 
+/// A length in micrometres as nanometres on the 5 nm grid.
+pub fn nanometres(micrometres: f64) -> i64 {
+    (micrometres * 1000.0 / GRID_NM as f64).round() as i64 * GRID_NM
+}
+
 /// Legal geometry of the SG13_dev PCells, in nanometres unless named otherwise.
 ///
 /// Each value is the techParams key of the PCell library (sg13g2_pycell_lib) given beside it.

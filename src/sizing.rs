@@ -1,9 +1,9 @@
 // Sizing of the discriminator's cells
 
-use crate::circuit::Cell;
+use crate::circuit::{inverter, Cell};
 use crate::corners::Corner;
 use crate::design::{Design, Prediction};
-use crate::devices::{limits, Cmim, Device, Mos, MosKind, Npn13G2, Rppd, GRID_NM};
+use crate::devices::{limits, nanometres, Cmim, Device, Mos, MosKind, Npn13G2, Rppd, GRID_NM};
 use crate::equations::cml::{self, Follower, Reference, Stage};
 use crate::equations::pfd::{self, ResetPath};
 use crate::equations::pump;
@@ -53,10 +53,6 @@ impl CmlSizing {
     pub fn follower(&self) -> Follower {
         Follower { npn: self.stage.pair, sink: self.stage.tail, degeneration: self.stage.degeneration }
     }
-}
-
-fn nanometres(micrometres: f64) -> i64 {
-    (micrometres * 1000.0 / GRID_NM as f64).round() as i64 * GRID_NM
 }
 
 /// The shortest rppd of this width whose figure reaches the target, for a figure that grows with length.
@@ -688,13 +684,6 @@ pub fn pfd(spec: &Spec) -> Result<Cell> {
     inverter(&mut cell, "H", "ens", "hold", lv(p, 2.0 * sync)?, lv(n, sync)?)?;
     cell.check_wiring()?;
     Ok(cell)
-}
-
-/// A static inverter of one PMOS and one NMOS.
-fn inverter(cell: &mut Cell, tag: &str, input: &str, output: &str, pmos: Device, nmos: Device) -> Result<()> {
-    cell.add(&format!("XP{tag}"), pmos, &[output, input, "vdd", "vdd"])?;
-    cell.add(&format!("XN{tag}"), nmos, &[output, input, "vss", "vss"])?;
-    Ok(())
 }
 
 /// An inverter that drives its output only while `open_high` is high and `open_low` is low.

@@ -815,7 +815,9 @@ fn layout<'a>(cell: &'a Cell, views: &'a Views) -> Result<(Canvas, Vec<&'a Insta
 
     // Join the rails of one net in every tier with a Metal2 strap past the right end of the rows
     for (place, (rail, row)) in plan.rails.iter().zip([Row::Nmos, Row::Pmos]).enumerate().take(straps as usize) {
-        let Some(net) = rail else { continue };
+        if rail.is_none() {
+            continue;
+        }
         let x = outline.x1 + TIE_INSET + PAD / 2 + place as Nm * TRACK_PITCH;
         let heights: Vec<Nm> = drawn.iter().map(|tier| if row == Row::Nmos { tier.floor } else { tier.supply_y }).collect();
         let strap = Rect::new(x - PAD / 2, heights[0] - PAD / 2, x + PAD / 2, heights[heights.len() - 1] + PAD / 2)?;

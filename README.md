@@ -107,7 +107,7 @@ Each bench prints its CPU time (`cpu_s`) and the equation count of the netlist i
 | `code_write` | `code_shift`, extracted | 867 | 22.6 | 24.5 | 22.3 | 26.0 | 24.8 | 120.2 | none; see below |
 | `pfd` | `pfd`, extracted | 286 | 13.4 | 14.9 | 14.6 | 13.4 | 14.8 | 71.1 | 300 with `cp1` and `cp2` |
 | `cp1` | `cp1`, extracted | 27 | 13.6 | 14.0 | 12.7 | 14.5 | 16.2 | 71.0 | (with `pfd` and `cp2`) |
-| `cp2` | `cp2`, schematic, not in CI (the helper's standalone runs of its commit 90d03b4) | 358 | 31 | 28 | 28 | 32 | 34 | 153 | (with `pfd` and `cp1`) |
+| `cp2` | `cp2`, schematic, not in CI (standalone ngspice runs of commit 90d03b4) | 358 | 31 | 28 | 28 | 32 | 34 | 153 | (with `pfd` and `cp1`) |
 | `integ` | | not built | | | | | | | 50 |
 | `offset` | | not built | | | | | | | 700 |
 | `op` | | not built | | | | | | | 150 |
