@@ -81,6 +81,7 @@ Every run solves with KLU (`[spice] options` in `signoff/fd.toml`, and the corne
 | `cml_stage` | `cml_stage` | swing, delay of one stage at 1.25 GHz, tail current and follower V_CE |
 | `review_four_stages` | `cml_stage` | four single stages at growing load, second-review case S1 |
 | `vcdl` | `vcdl` | delay at every code with `vctrl` at both window ends, Kv inside both ends at codes 0, 8 and 15, each code in a run of its own, and the largest V_CE and hv gate voltage (`hv_gate_max_v`) through those runs and one more that steps the code 0, 15, 0, 7, 8 while the line runs; the switch gates are driven 0.7 V below `vcc`, where `code_shift` holds them |
+| `vcdl_powerup` | `vcdl`, `code_shift` | from zero supplies (`vcc` over 2 ns, then `vdd` over the next 2 ns) with the extracted `code_shift` on the switch gates, a `cml_stage` on a 1.25 GHz CML clock driving the line and `vctrl` at `vdd`/2: once with code 0 and code 15 written at 12 ns, once with bit 3 applied as `vdd` rises; the largest V_CE and hv gate voltage of the line and the code path, and the level of the mixer's off switch drains just before they are turned on |
 | `pfd` | `pfd` | UP and DN width in lock (`t_rst_ps`) and, with the delayed clock at 0.6, 0.9, 1.1 and 1.4 periods, the count of releases of `en` at three phases whose first pulse has the wrong sense (`first_sense_errors`), a lost pulse counting as wrong; its rows print only, because the extracted cell misses them |
 | `cp1` | `cp1` | UP and DN currents with the switches held on, the average current that 10 ps more of UP or of DN adds (`k_up_ua_per_ps`, `k_dn_ua_per_ps`, `k_mismatch_pct`), the trim's reach either way from its balance point against its need (the DLL residual, CP1's imbalance at 3 sigma, and 7.2 uA of OTA offset), the trim's sense and the largest lv device voltage. In sign-off the imbalance is levsize's budget of 5 uA, because the extracted devices are renumbered; `tests/proof_cp1.rs` runs the bench on the schematic with each device shifted by one sigma |
 | `cp2` | `cp2` | UP and DN currents across the `vctrl` window, their mismatch, the switching skew, the charge error of joint pulses, the shortest pulse that the pump follows and the largest lv device voltage; run on the schematic only |
