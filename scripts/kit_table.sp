@@ -49,6 +49,10 @@ XSa sa 0 0 0 sg13_hv_nmos w=1u l=0.6u ng=1
 Vsb sb 0 dc 0 ac 1
 XSb sb 0 0 0 sg13_hv_nmos w=8u l=0.6u ng=1
 
+* drive the diode-connected clamp that sits on every switch drain, at 0 V
+Vsc sc 0 dc 0 ac 1
+XSc sc sc 0 0 sg13_hv_nmos w=0.3u l=0.45u ng=1
+
 * chain sg13_lv inverters of 1 um PMOS and 0.5 um NMOS at vdd, the last two at fan-outs of 1 and 4
 .subckt lvinv a y vdd
 XP y a vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
@@ -88,7 +92,8 @@ let cmim_7u_f = -imag(i(vka))/omega
 let cmim_14u_f = -imag(i(vkb))/omega
 let hv_cdd_1u_f = -imag(i(vsa))/omega
 let hv_cdd_8u_f = -imag(i(vsb))/omega
-print npn_cbb_f npn_cbc_f npn_ccc_f cmim_7u_f cmim_14u_f hv_cdd_1u_f hv_cdd_8u_f
+let hv_clamp_f = -imag(i(vsc))/omega
+print npn_cbb_f npn_cbc_f npn_ccc_f cmim_7u_f cmim_14u_f hv_cdd_1u_f hv_cdd_8u_f hv_clamp_f
 
 * time the fan-out-of-1 and fan-out-of-4 stages, rising and falling edges averaged
 tran 1p 1n

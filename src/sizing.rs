@@ -412,6 +412,10 @@ pub fn cap_bank(sizing: &VcdlSizing) -> Result<Cell> {
     for bit in 0..vcdl::BIT_WEIGHTS.len() {
         cell.add(&format!("XM{bit}"), Device::Mos(bank.switch(bit)?), &[&format!("s{bit}"), &format!("g{bit}"), "vss", "vss"])?;
     }
+    for bit in 0..vcdl::BIT_WEIGHTS.len() {
+        let drain = format!("s{bit}");
+        cell.add(&format!("XD{bit}"), Device::Mos(bank.clamp()?), &[&drain, &drain, "vss", "vss"])?;
+    }
     cell.check_wiring()?;
     Ok(cell)
 }

@@ -176,7 +176,6 @@ fn cml_stage_at_ss_hot_low() {
 fn kit_table() {
     let deck = read("scripts/kit_table.sp").unwrap();
     let corners = corners::kit_corners(&corners::load(&root("signoff/fd.limits.toml")).unwrap()).unwrap();
-    let committed = KitTable::committed().unwrap();
     let mut fresh = Vec::new();
     for corner in &corners {
         progress(&format!("kit table: running ngspice at {}", corner.name));
@@ -200,6 +199,9 @@ fn kit_table() {
         progress("kit table: src/equations/kit_table.toml written");
         return;
     }
+
+    // Read the committed table only now, so that a table with a new figure can be written
+    let committed = KitTable::committed().unwrap();
     for kit in &fresh.corners {
         let corner = corners.iter().find(|corner| corner.name == kit.corner).unwrap();
         let old = committed.corner(corner).unwrap();

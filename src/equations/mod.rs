@@ -13,7 +13,7 @@ use std::fmt;
 pub const KIT_TABLE: &str = include_str!("kit_table.toml");
 
 /// The figures that `scripts/kit_table.sp` prints, in its order.
-pub const KIT_FIGURES: [&str; 17] = [
+pub const KIT_FIGURES: [&str; 18] = [
     "rppd_4u_ohm",
     "rppd_8u_ohm",
     "npn_vbe_100u_v",
@@ -29,6 +29,7 @@ pub const KIT_FIGURES: [&str; 17] = [
     "cmim_14u_f",
     "hv_cdd_1u_f",
     "hv_cdd_8u_f",
+    "hv_clamp_f",
     "lv_fo1_s",
     "lv_fo4_s",
 ];

@@ -25,7 +25,13 @@ const SWITCH_TABLE_NARROW_NM: f64 = 1_000.0;
 const SWITCH_TABLE_WIDE_NM: f64 = 8_000.0;
 pub const SWITCH_TABLE_LENGTH_NM: i64 = 600;
 
-/// One cap_bank: a fixed cap, and for each bit one square cap behind a single-finger hv NMOS switch.
+/// The clamp on every switch drain: a diode-connected hv NMOS of the kit's least width and length.
+/// It conducts only once a drain rises to about its threshold, so an off bit keeps its small capacitance while
+/// a drain that vcc lifts through its cap at power-up is pulled back before the bit is first turned on.
+pub const CLAMP_WIDTH_NM: i64 = 300;
+pub const CLAMP_LENGTH_NM: i64 = 450;
+
+/// One cap_bank: a fixed cap, and for each bit one square cap behind a single-finger hv NMOS switch with a clamp on its drain.
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Bank {
     pub fixed: Cmim,
@@ -39,6 +45,11 @@ impl Bank {
     pub fn switch(&self, bit: usize) -> Result<Mos> {
         let weight = *BIT_WEIGHTS.get(bit).ok_or_else(|| anyhow!("the bank has no bit {bit}"))?;
         Ok(Mos::hv_nmos(self.switch_width_nm * weight as i64, self.switch_length_nm, 1)?)
+    }
+
+    /// The clamp on each bit's drain.
+    pub fn clamp(&self) -> Result<Mos> {
+        Ok(Mos::hv_nmos(CLAMP_WIDTH_NM, CLAMP_LENGTH_NM, 1)?)
     }
 }
 
@@ -130,7 +141,7 @@ pub fn switch_capacitance(kit: &KitCorner, switch: &Mos) -> Result<f64> {
     Ok(narrow + (switch.width_nm() as f64 - SWITCH_TABLE_NARROW_NM) * slope)
 }
 
-/// Capacitance of one bank at a code: the fixed cap, the caps of the on bits, and those of the off bits in series with their switch's drain.
+/// Capacitance of one bank at a code: the fixed cap, the caps of the on bits, and those of the off bits in series with their switch's drain and clamp.
 pub fn bank_capacitance(kit: &KitCorner, bank: &Bank, code: u32) -> Result<Figure> {
     if code >= measure::CODES {
         bail!("code {code} lies past the last code {}", measure::CODES - 1);
@@ -142,7 +153,7 @@ pub fn bank_capacitance(kit: &KitCorner, bank: &Bank, code: u32) -> Result<Figur
         if code >> bit & 1 == 1 {
             on += cap;
         } else {
-            let drain = switch_capacitance(kit, &bank.switch(bit)?)?;
+            let drain = switch_capacitance(kit, &bank.switch(bit)?)? + cml::positive(kit, "hv_clamp_f")?;
             off += cap * drain / (cap + drain);
         }
     }
