@@ -522,6 +522,16 @@ pub fn line_from_design(design: &Design, spec: &Spec) -> Result<Line> {
             bail!("cap_bank XM{bit} is not {} times XM0 in one finger", vcdl::BIT_WEIGHTS[bit]);
         }
     }
+
+    // Check that every drain carries the clamp that the equations count
+    for bit in 0..bits.len() {
+        let name = format!("XD{bit}");
+        let instance = bank.instance(&name).ok_or_else(|| anyhow!("cap_bank holds no clamp {name}"))?;
+        let drain = format!("s{bit}");
+        if instance.device != Device::Mos(bank_read.clamp()?) || instance.nets[..2] != [drain.clone(), drain] {
+            bail!("cap_bank {name} is not the diode-connected clamp of bit {bit}");
+        }
+    }
     Ok(Line {
         stage: cml_sizing.stage,
         reference: cml_sizing.reference,
@@ -831,8 +841,12 @@ mod tests {
         let placed: Vec<&str> = vcdl.subcells.iter().map(|subcell| subcell.name.as_str()).collect();
         assert_eq!(placed, ["XS1", "XS2", "XS3", "XS4", "XSH", "XMIX", "XBUF"]);
         let bank = design.cell("cap_bank").unwrap();
-        assert_eq!(bank.instances.len(), 9);
+        assert_eq!(bank.instances.len(), 13);
         assert!(bank.instance("XCF").is_some() && bank.instance("XC3").is_some() && bank.instance("XM3").is_some() && bank.instance("XC3H").is_none());
+        for bit in 0..4 {
+            let clamp = bank.instance(&format!("XD{bit}")).unwrap();
+            assert_eq!(clamp.nets, [format!("s{bit}"), format!("s{bit}"), "vss".to_string(), "vss".to_string()]);
+        }
         assert_eq!(design.cell("vcdl_mix").unwrap().ports[6..8], ["sctrl".to_string(), "sref".to_string()]);
     }
 
@@ -974,6 +988,17 @@ mod tests {
         bank.instances.iter_mut().find(|instance| instance.name == "XM2").unwrap().device = Device::Mos(Mos::hv_nmos(4_000, 600, 2).unwrap());
         let error = line_from_design(&design, &intent).unwrap_err().to_string();
         assert!(error.contains("XM2"), "{error}");
+
+        // Check that a clamp moved off its own drain or a bank without one fails
+        let mut design = size(&intent, &all_corners()).unwrap();
+        let bank = design.cells.iter_mut().find(|cell| cell.name == "cap_bank").unwrap();
+        bank.instances.iter_mut().find(|instance| instance.name == "XD1").unwrap().nets[1] = "g1".into();
+        let error = line_from_design(&design, &intent).unwrap_err().to_string();
+        assert!(error.contains("XD1"), "{error}");
+        let bank = design.cells.iter_mut().find(|cell| cell.name == "cap_bank").unwrap();
+        bank.instances.retain(|instance| instance.name != "XD1");
+        let error = line_from_design(&design, &intent).unwrap_err().to_string();
+        assert!(error.contains("no clamp XD1"), "{error}");
     }
 
     #[test]

@@ -519,6 +519,28 @@ mod tests {
     }
 
     #[test]
+    fn clamp_adds_to_every_off_drain() {
+        let kit = kit("tt");
+        let bank = line().bank;
+
+        // Work out bit 0 alone off (code 14) from the table's figures: its cap in series with the 1 um drain and the clamp
+        let cap = cml::cmim_capacitance(&kit, &bank.bits[0]).unwrap();
+        let drain = kit.value("hv_cdd_1u_f") + kit.value("hv_clamp_f");
+        let expected = cap * drain / (cap + drain);
+        let found = bank_capacitance(&kit, &bank, 14).unwrap().get("off bits through their switches").unwrap();
+        println!("bit 0 off: {found:e} F against {expected:e} F worked out");
+        assert!((found / expected - 1.0).abs() < 1e-9);
+        assert!(bank.clamp().unwrap().width_nm() == CLAMP_WIDTH_NM && bank.clamp().unwrap().length_nm() == CLAMP_LENGTH_NM);
+
+        // Check that a table without the clamp, or with a garbled one, fails
+        let mut missing = kit.clone();
+        missing.values.retain(|(name, _)| name != "hv_clamp_f");
+        assert!(bank_capacitance(&missing, &bank, 0).is_err());
+        assert!(bank_capacitance(&with(&kit, "hv_clamp_f", -1e-16), &bank, 0).is_err());
+        assert!(bank_capacitance(&kit, &bank, 15).is_ok());
+    }
+
+    #[test]
     fn off_bits_count_less_than_on_bits() {
         let kit = kit("tt");
         let empty = bank_capacitance(&kit, &line().bank, 0).unwrap();
