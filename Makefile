@@ -21,7 +21,7 @@ size: levsize
 	@start=$$(date +%s); $(LEVSIZE) size fd --spec $(SPEC) --corners all -o $(BUILD); echo "== size took $$(( $$(date +%s) - $$start )) s"
 
 views: size
-	@start=$$(date +%s); $(LEVSIZE) emit spice $(BUILD) && $(LEVSIZE) emit gds $(BUILD) && $(LEVSIZE) emit lef $(BUILD); echo "== emit spice, gds and lef took $$(( $$(date +%s) - $$start )) s"
+	@start=$$(date +%s); $(LEVSIZE) emit spice $(BUILD); $(LEVSIZE) emit gds $(BUILD); $(LEVSIZE) emit lef $(BUILD); echo "== emit spice, gds and lef took $$(( $$(date +%s) - $$start )) s"
 
 unit: levsize
 	@start=$$(date +%s); cargo test --release --locked; echo "== cargo test took $$(( $$(date +%s) - $$start )) s"
