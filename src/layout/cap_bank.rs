@@ -15,7 +15,6 @@ const RAIL: Nm = 1_000;
 const TIE: Nm = 700;
 const TIE_INSET: Nm = 300;
 const GAP: Nm = 400;
-const BIT_GAP: Nm = 1_000;
 const TAB: Nm = 400;
 const GATE_STUB: Nm = 600;
 const PLATE_GAP: Nm = 600;
@@ -24,11 +23,12 @@ const OUT_SPACE: Nm = 400;
 const LEG: Nm = 1_000;
 const LEG_CLEARANCE: Nm = 1_000;
 
-/// One bit of the bank: its switch and the cap on the switch's drain.
+/// One bit of the bank: its switch, the cap on the switch's drain and the clamp from that drain to ground.
 #[derive(Debug)]
 pub struct Bit<'a> {
     pub switch: &'a Instance,
     pub cap: &'a Instance,
+    pub clamp: &'a Instance,
 }
 
 /// The bits, smallest cap first, the shared top-plate net and the cap fixed to ground, if any.
@@ -48,13 +48,19 @@ fn cap_area(instance: &Instance) -> i64 {
 
 /// Find the bits and the fixed cap from the nets.
 pub fn bank(cell: &Cell) -> Result<Bank<'_>> {
-    let switches: Vec<&Instance> = cell.instances.iter().filter(|instance| matches!(instance.device, Device::Mos(_))).collect();
+    let transistors: Vec<&Instance> = cell.instances.iter().filter(|instance| matches!(instance.device, Device::Mos(_))).collect();
     let caps: Vec<&Instance> = cell.instances.iter().filter(|instance| matches!(instance.device, Device::Cap(_))).collect();
-    if switches.len() + caps.len() != cell.instances.len() {
-        bail!("a cap bank holds cap_cmim and MOS switches only");
+    if transistors.len() + caps.len() != cell.instances.len() {
+        bail!("a cap bank holds cap_cmim, MOS switches and clamps only");
+    }
+
+    // Tell the clamps, gated by their own drain, from the switches, gated from a port
+    let (clamps, switches): (Vec<&Instance>, Vec<&Instance>) = transistors.into_iter().partition(|mos| mos.nets[1] == mos.nets[0]);
+    if let Some(stray) = switches.iter().find(|switch| !cell.ports.contains(&switch.nets[1])) {
+        bail!("{} has its gate on {}, which is neither its drain nor a port", stray.name, stray.nets[1]);
     }
     let ground = switches.first().map(|switch| switch.nets[2].clone()).ok_or_else(|| anyhow!("a cap bank needs switches"))?;
-    if let Some(stray) = switches.iter().find(|switch| switch.nets[2] != ground) {
+    if let Some(stray) = switches.iter().chain(&clamps).find(|mos| mos.nets[2] != ground) {
         bail!("{} has its source on {}, not on {ground}", stray.name, stray.nets[2]);
     }
 
@@ -68,18 +74,28 @@ pub fn bank(cell: &Cell) -> Result<Bank<'_>> {
         bail!("{} is not on {top}", stray.name);
     }
 
-    // Pair each switch with the one cap on its drain
+    // Pair each switch with the one cap and the one clamp on its drain
     let mut found = Vec::new();
     for switch in switches {
         let on_drain: Vec<&Instance> = switched.iter().copied().filter(|cap| cap.nets[1] == switch.nets[0]).collect();
-        match on_drain[..] {
-            [cap] => found.push(Bit { switch, cap }),
+        let cap = match on_drain[..] {
+            [cap] => cap,
             [] => bail!("{} switches no cap", switch.name),
             _ => bail!("{} switches {} caps, not one", switch.name, on_drain.len()),
-        }
+        };
+        let clamped: Vec<&Instance> = clamps.iter().copied().filter(|clamp| clamp.nets[0] == switch.nets[0]).collect();
+        let clamp = match clamped[..] {
+            [clamp] => clamp,
+            [] => bail!("{} has no clamp on its drain {}", switch.name, switch.nets[0]),
+            _ => bail!("{} has {} clamps on its drain {}, not one", switch.name, clamped.len(), switch.nets[0]),
+        };
+        found.push(Bit { switch, cap, clamp });
     }
     if found.len() != switched.len() {
         bail!("some caps of {} sit on no switch", cell.name);
+    }
+    if let Some(stray) = clamps.iter().find(|clamp| !found.iter().any(|bit| bit.clamp.name == clamp.name)) {
+        bail!("{} clamps {}, which is the drain of no switch", stray.name, stray.nets[0]);
     }
     found.sort_by_key(|bit| cap_area(bit.cap));
     Ok(Bank { bits: found, top, fixed: fixed.first().copied() })
@@ -90,29 +106,55 @@ fn view<'a>(views: &'a Views, instance: &Instance) -> Result<&'a DeviceView> {
     views.get(&name).ok_or_else(|| anyhow!("{}: no PCell view {name}", instance.name))
 }
 
-/// Lay the switches on their side in a row over the vss rail, each bit's cap above its switch and the fixed cap
-/// at the end of the same row, all centred on one TopMetal1 band that runs to the out landing.
+/// Turn a MOSFET a quarter with its outline's left edge at `left`, so that its width runs along the row,
+/// source down, drain up and gate pad at the right end.
+fn lay(canvas: &mut Canvas, body: &DeviceView, left: Nm, y: Nm) -> Result<mos::Placed> {
+    let gate = body.span("g")?;
+    let at = Transform::new(snap_down(left + body.bbox.y1), y, false)?.turned(1);
+    let placed = mos::place(canvas, body, at, "s", gate.centre_x())?;
+    if placed.sources.iter().chain(&placed.drains).any(|strip| strip.width() < strip.height()) || placed.drains[0].y0 < placed.sources[0].y1 {
+        bail!("{}: the turned device does not lie with its source below its drain", body.name);
+    }
+    Ok(placed)
+}
+
+/// Lay the switches on their side in a row over the vss rail, each with its clamp abutting it on the left, each bit's cap
+/// above its switch and the fixed cap at the end of the same row, all centred on one TopMetal1 band that runs to the out landing.
 pub fn draw(cell: &Cell, views: &Views) -> Result<Canvas> {
     let Bank { bits, top, fixed } = bank(cell)?;
     let mut canvas = Canvas::new(&cell.name);
     let mut spots: BTreeMap<String, (u8, Rect)> = BTreeMap::new();
     let metal1 = rules::metal(1)?;
 
-    // Turn each switch a quarter so that its width runs along the row, source down, drain up and gate pad at the right end
+    // Lay each clamp and its switch in the row, drains in line
+    // The devices abut without a gap, because their ThickGateOx then merges into one region and needs no TGO.e space.
     let mut x = 0;
     let mut switches = Vec::new();
+    let mut clamps = Vec::new();
     for bit in &bits {
-        let switch = view(views, bit.switch)?;
-        let gate = switch.span("g")?;
-        let at = Transform::new(snap_down(x + switch.bbox.y1), snap_up(RAIL + GAP - switch.bbox.x0), false)?.turned(1);
-        let placed = mos::place(&mut canvas, switch, at, "s", gate.centre_x())?;
-        if placed.sources.iter().chain(&placed.drains).any(|strip| strip.width() < strip.height()) || placed.drains[0].y0 < placed.sources[0].y1 {
-            bail!("{}: the turned switch does not lie with its source below its drain", switch.name);
+        let (switch, clamp) = (view(views, bit.switch)?, view(views, bit.clamp)?);
+        let row_y = snap_up(RAIL + GAP - switch.bbox.x0);
+        let clamp_y = row_y + switch.span("d")?.x0 - clamp.span("d")?.x0;
+        if clamp_y + clamp.bbox.x0 < RAIL + GAP {
+            bail!("{}: the clamp reaches within {GAP} nm of the vss rail", bit.clamp.name);
         }
-        x = placed.outline.x1 + BIT_GAP;
-        switches.push(placed);
+        let placed_clamp = lay(&mut canvas, clamp, x, clamp_y)?;
+        let placed_switch = lay(&mut canvas, switch, placed_clamp.outline.x1, row_y)?;
+        x = placed_switch.outline.x1;
+
+        // Tie the clamp's gate pad and drain to the switch's drain
+        let [clamp_drain] = placed_clamp.drains[..] else { bail!("{}: a clamp must have exactly one drain strip", bit.clamp.name) };
+        let switch_drain = placed_switch.drains.iter().copied().min_by_key(|strip| strip.y0).ok_or_else(|| anyhow!("{}: the switch has no drain", bit.switch.name))?;
+        if (switch_drain.y0, switch_drain.y1) != (clamp_drain.y0, clamp_drain.y1) {
+            bail!("{}: the clamp's drain is not in line with the drain of {}", bit.clamp.name, bit.switch.name);
+        }
+        canvas.metal(1, Rect::new(clamp_drain.x0, clamp_drain.y0, switch_drain.x0 + rules::METAL1_WIDTH, clamp_drain.y1)?)?;
+        let pad = placed_clamp.pad;
+        canvas.metal(1, Rect::new(pad.x0, pad.y0, pad.x1, clamp_drain.y1)?)?;
+        switches.push(placed_switch);
+        clamps.push(placed_clamp);
     }
-    let switch_top = switches.iter().map(|placed| placed.outline.y1).max().unwrap_or(RAIL);
+    let switch_top = switches.iter().chain(&clamps).map(|placed| placed.outline.y1).max().unwrap_or(RAIL);
 
     // Centre every cap on one line above the switches
     let fixed_view = fixed.map(|instance| view(views, instance)).transpose()?;
@@ -177,7 +219,7 @@ pub fn draw(cell: &Cell, views: &Views) -> Result<Canvas> {
     let ground = Rect::new(left_edge, 0, right_edge, RAIL)?;
     canvas.metal(1, ground)?;
     mos::tie(&mut canvas, Rect::new(left_edge + TIE_INSET, RAIL / 2 - TIE / 2, right_edge - TIE_INSET, RAIL / 2 + TIE / 2)?, true)?;
-    for placed in &switches {
+    for placed in switches.iter().chain(&clamps) {
         for source in &placed.sources {
             canvas.rect(metal1, Rect::new(source.x0, RAIL / 2, source.x1, source.y1)?);
         }
@@ -220,7 +262,14 @@ mod tests {
             let switch = Device::Mos(Mos::hv_nmos(1_000 << bit, 600, 1).unwrap());
             cell.add(&format!("XM{bit}"), switch, &[&node, &format!("g{bit}"), "vss", "vss"]).unwrap();
         }
+        for bit in 0..4 {
+            add_clamp(&mut cell, &format!("XD{bit}"), &format!("s{bit}"));
+        }
         cell
+    }
+
+    fn add_clamp(cell: &mut Cell, name: &str, drain: &str) {
+        cell.add(name, Device::Mos(Mos::hv_nmos(300, 450, 1).unwrap()), &[drain, drain, "vss", "vss"]).unwrap();
     }
 
     fn mims(canvas: &Canvas, views: &Views) -> Vec<Rect> {
@@ -238,9 +287,9 @@ mod tests {
         let found = bank(&cell).unwrap();
         assert_eq!(found.top, "out");
         assert_eq!(found.fixed.unwrap().name, "XCF");
-        let bits: Vec<(&str, &str)> = found.bits.iter().map(|bit| (bit.switch.name.as_str(), bit.cap.name.as_str())).collect();
+        let bits: Vec<(&str, &str, &str)> = found.bits.iter().map(|bit| (bit.switch.name.as_str(), bit.cap.name.as_str(), bit.clamp.name.as_str())).collect();
         println!("bits: {bits:?}");
-        assert_eq!(bits, [("XM0", "XC0"), ("XM1", "XC1"), ("XM2", "XC2"), ("XM3", "XC3")]);
+        assert_eq!(bits, [("XM0", "XC0", "XD0"), ("XM1", "XC1", "XD1"), ("XM2", "XC2", "XD2"), ("XM3", "XC3", "XD3")]);
         assert!(bank(&bank_cell(false)).unwrap().fixed.is_none());
     }
 
@@ -261,6 +310,37 @@ mod tests {
         let mut cell = bank_cell(true);
         cell.add("XCG", Device::Cap(Cmim::new(5_500, 5_500).unwrap()), &["out", "vss"]).unwrap();
         assert!(bank(&cell).unwrap_err().to_string().contains("one fixed cap"));
+    }
+
+    #[test]
+    fn stray_clamps_fail() {
+        let failure = |cell: &Cell| {
+            let error = bank(cell).unwrap_err().to_string();
+            println!("{error}");
+            error
+        };
+
+        // Check a clamp on no bit, two on one bit and a bit or a bank without one
+        let mut cell = bank_cell(false);
+        add_clamp(&mut cell, "XD9", "s9");
+        assert!(failure(&cell).contains("XD9 clamps s9, which is the drain of no switch"));
+        let mut cell = bank_cell(false);
+        add_clamp(&mut cell, "XD9", "s2");
+        assert!(failure(&cell).contains("XM2 has 2 clamps on its drain s2"));
+        let mut cell = bank_cell(true);
+        cell.instances.retain(|instance| instance.name != "XD1");
+        assert!(failure(&cell).contains("XM1 has no clamp on its drain s1"));
+        let mut cell = bank_cell(true);
+        cell.instances.retain(|instance| !instance.name.starts_with("XD"));
+        assert!(failure(&cell).contains("has no clamp"));
+
+        // Check a clamp off the ground and a switch gated from inside the cell
+        let mut cell = bank_cell(false);
+        cell.instances.iter_mut().find(|instance| instance.name == "XD3").unwrap().nets[2] = "s0".into();
+        assert!(failure(&cell).contains("XD3 has its source on s0"));
+        let mut cell = bank_cell(false);
+        cell.instances.iter_mut().find(|instance| instance.name == "XM0").unwrap().nets[1] = "s1".into();
+        assert!(failure(&cell).contains("XM0 has its gate on s1, which is neither its drain nor a port"));
     }
 
     #[test]
@@ -329,12 +409,66 @@ mod tests {
         }
     }
 
+    /// Whether two shapes are joined through Metal1, the devices' own strips included.
+    fn joined(canvas: &Canvas, views: &Views, from: Rect, to: Rect) -> bool {
+        let metal1 = rules::metal(1).unwrap();
+        let mut shapes: Vec<Rect> = canvas.shapes.iter().filter(|(layer, _)| *layer == metal1).map(|(_, rect)| *rect).collect();
+        for placed in &canvas.placed {
+            let strips = views[&placed.device].terminals.iter().filter(|terminal| terminal.layer == metal1);
+            shapes.extend(strips.map(|terminal| terminal.rect.transformed(&placed.transform)));
+        }
+        let mut reached: Vec<Rect> = shapes.iter().copied().filter(|shape| shape.overlaps(&from)).collect();
+        let mut index = 0;
+        while index < reached.len() {
+            let next: Vec<Rect> = shapes.iter().copied().filter(|shape| shape.overlaps(&reached[index]) && !reached.contains(shape)).collect();
+            reached.extend(next);
+            index += 1;
+        }
+        reached.iter().any(|shape| shape.overlaps(&to))
+    }
+
+    #[test]
+    fn each_clamp_stands_beside_its_own_switch() {
+        let cell = bank_cell(true);
+        let views = mock::views(&[&cell]);
+        let canvas = draw(&cell, &views).unwrap();
+        let rail = canvas.labels.iter().find(|label| label.text == "vss").unwrap().rect;
+        let clamp_name = device_name(&cell.instance("XD0").unwrap().device);
+        let clamps: Vec<&Transform> = canvas.placed.iter().filter(|placed| placed.device == clamp_name).map(|placed| &placed.transform).collect();
+        assert_eq!(clamps.len(), 4);
+        let terminal = |device: &str, name: &str, at: &Transform| views[device].span(name).unwrap().transformed(at);
+
+        for bit in 0..4 {
+            let switch_name = device_name(&cell.instance(&format!("XM{bit}")).unwrap().device);
+            let switch_at = &canvas.placed.iter().find(|placed| placed.device == switch_name).unwrap().transform;
+            let switch = views[&switch_name].bbox.transformed(switch_at);
+
+            // Check that one clamp abuts the switch on its left, in the same row over the rail
+            let beside: Vec<&&Transform> = clamps.iter().filter(|at| views[&clamp_name].bbox.transformed(at).x1 == switch.x0).collect();
+            assert_eq!(beside.len(), 1, "XM{bit} has {} clamps beside it", beside.len());
+            let clamp_at = *beside[0];
+            let clamp = views[&clamp_name].bbox.transformed(clamp_at);
+            println!("bit {bit}: clamp {clamp:?}, switch {switch:?}");
+            assert!(clamp.y0 < switch.y1 && switch.y0 < clamp.y1 && clamp.y0 >= rail.y1, "XD{bit} is out of the row");
+
+            // Check that its drain and gate go to the switch's drain and its source to the rail
+            let (clamp_drain, switch_drain) = (terminal(&clamp_name, "d", clamp_at), terminal(&switch_name, "d", switch_at));
+            assert!(joined(&canvas, &views, clamp_drain, switch_drain), "XD{bit} is not on the drain of XM{bit}");
+            let contact = canvas.shapes.iter().find(|(layer, rect)| *layer == rules::CONT && clamp.contains(rect)).unwrap().1;
+            assert!(joined(&canvas, &views, contact, clamp_drain), "the gate of XD{bit} is not on its drain");
+            assert!(joined(&canvas, &views, terminal(&clamp_name, "s", clamp_at), rail), "XD{bit} has no source on the rail");
+            assert!(!joined(&canvas, &views, clamp_drain, rail), "XD{bit} shorts its drain to the rail");
+            let stub = canvas.labels.iter().find(|label| label.text == format!("g{bit}")).unwrap().rect;
+            assert!(!joined(&canvas, &views, clamp_drain, stub), "XD{bit} shorts its drain to g{bit}");
+        }
+    }
+
     #[test]
     fn a_plate_that_misses_its_drain_fails() {
         // Switches far shorter than their caps leave the last cap beyond its drain
         let mut cell = bank_cell(true);
         for name in ["XM2", "XM3"] {
-            cell.instances.iter_mut().find(|instance| instance.name == name).unwrap().device = Device::Mos(Mos::hv_nmos(1_000, 600, 1).unwrap());
+            cell.instances.iter_mut().find(|instance| instance.name == name).unwrap().device = Device::Mos(Mos::hv_nmos(300, 600, 1).unwrap());
         }
         let views = mock::views(&[&cell]);
         let error = draw(&cell, &views).unwrap_err().to_string();

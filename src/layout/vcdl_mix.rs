@@ -365,8 +365,10 @@ pub(crate) mod tests {
         cell.add("XCF", Device::Cap(Cmim::new(4_135, 4_135).unwrap()), &["out", "vss"]).unwrap();
         for (bit, side) in [1_620, 2_315, 3_290, 4_675].into_iter().enumerate() {
             cell.add(&format!("XC{bit}"), Device::Cap(Cmim::new(side, side).unwrap()), &["out", &format!("s{bit}")]).unwrap();
-            let switch = Device::Mos(Mos::hv_nmos(1_000 << bit, 600, 1).unwrap());
-            cell.add(&format!("XM{bit}"), switch, &[&format!("s{bit}"), &format!("g{bit}"), "vss", "vss"]).unwrap();
+            let (switch, clamp) = (Device::Mos(Mos::hv_nmos(1_000 << bit, 600, 1).unwrap()), Device::Mos(Mos::hv_nmos(300, 450, 1).unwrap()));
+            let drain = format!("s{bit}");
+            cell.add(&format!("XM{bit}"), switch, &[&drain, &format!("g{bit}"), "vss", "vss"]).unwrap();
+            cell.add(&format!("XD{bit}"), clamp, &[&drain, &drain, "vss", "vss"]).unwrap();
         }
         cell
     }
