@@ -41,10 +41,11 @@ Cloadn outn 0 10f
 set vce_worst = 0
 set hv_gate_worst = 0
 foreach early 0 1
-  * run 6 ns past the write, or 6 ns past the end of the vdd ramp with bit 3 applied early
+  * run 4 ns past the write, or 5 ns past the end of the vdd ramp with bit 3 applied early
+  * code_shift takes up to 2.1 ns to write a bit at ss_hot_low (code_write bench).
   alterparam early = $early
   reset
-  let tstop = 18n-8n*$early
+  let tstop = 16n-7n*$early
   tran 1p $&tstop 0 10p
 
   * show the level of the mixer's off drains just before they are turned on

@@ -36,15 +36,17 @@ At tt one cell gives about 80 ps with its banks at code 0 and 125 ps at code 15.
 
 Each bank is a fixed cap_cmim and one square cap_cmim a bit, each bit behind its own single-finger hv NMOS switch. Bit 0 is sized for the code step. Bit k is the square on the 5 nm grid whose capacitance, by the kit's area and perimeter model, is nearest to 2^k times that of bit 0. One square has less edge than the units it replaces, so it is drawn a little larger than their area alone would give. A bit's switch is 2^k times `switch_width_um` wide at L = 0.6 um, the rated length for an hv gate that can see `vcc`. The kit table holds the drain capacitance of off single-finger switches of 1 um and 8 um at that length, and the sizing interpolates in width between them.
 
-| bit | cap_cmim side | switch W / L |
-|---|---|---|
-| fixed | 4.730 um | none |
-| 0 | 1.545 um | 1 um / 0.6 um |
-| 1 | 2.205 um | 2 um / 0.6 um |
-| 2 | 3.140 um | 4 um / 0.6 um |
-| 3 | 4.465 um | 8 um / 0.6 um |
+Every switch drain also carries a clamp, a diode-connected hv NMOS of 0.3 um by 0.45 um to vss. An off drain has no other DC path than its off switch, so while `vcc` ramps up it rises with its stage output through the bit's cap and keeps that charge for far longer than a power-up takes. When that bit is first turned on, its switch pulls the drain to vss and the cap pulls the output down with it. The restoring stage after the mixer carries no bank of its own, so its collectors stay near `vcc` while its emitters follow the mixer's outputs down, and its V_CE rises past the 1.5 V of row 5. The clamp holds every drain within about one threshold of vss after the ramp. It does not conduct under the swing that an off drain sees while the line runs (about 0.15 V), so an off bit keeps its small capacitance. The kit table measures the clamp's capacitance (about 0.5 fF), and the sizing adds it to every off drain.
 
-The switches lie on their side in one row over the vss rail, with each bit's cap above its switch's drain and the fixed cap at the end of the row. One TopMetal1 band along the caps' centre line joins the top plates to the `out` landing.
+| bit | cap_cmim side | switch W / L | clamp W / L |
+|---|---|---|---|
+| fixed | 4.625 um | none | none |
+| 0 | 1.550 um | 1 um / 0.6 um | 0.3 um / 0.45 um |
+| 1 | 2.215 um | 2 um / 0.6 um | 0.3 um / 0.45 um |
+| 2 | 3.150 um | 4 um / 0.6 um | 0.3 um / 0.45 um |
+| 3 | 4.480 um | 8 um / 0.6 um | 0.3 um / 0.45 um |
+
+The switches lie on their side in one row over the vss rail, each with its clamp abutting it on the left, and each bit's cap above its switch's drain. The fixed cap stands at the end of the row. A Metal1 strip joins each clamp's drain and gate to its switch's drain, and the clamp's source drops to the rail beside the switch's. One TopMetal1 band along the caps' centre line joins the top plates to the `out` landing.
 
 The switch gates are driven from a rail 0.56 to 0.80 V below `vcc`, which raises the on-resistance of each switch and hides part of its cap from the output. This was checked on the schematic line with the `vcdl` bench cut to codes 0 and 15 and the gates driven at `vcc` and at `vcc` - 0.8 V. Code 0 did not move, and code 15 came out shorter by 21 ps at `ss_hot_low`, 16 ps at `fs_hot_split`, 7 ps at tt and 2 ps at `ff_cold_high`. The loss is largest at the slow corners, where the long side of the reach has the most margin, so `switch_width_um` stays at 1 um, because a wider switch would add drain capacitance to every off bit and lengthen code 0.
 
