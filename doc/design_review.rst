@@ -238,7 +238,7 @@ The signed-off delay line was run at corners that the lock does not list and thr
    * - B7
      - The ``vcdl`` bench alone cost 785 to 2,400 CPU-s a corner on the extracted line, and ``.ci/run`` took 84 minutes on 2 cores against the limit of 60, before any bench of the whole block.
      - fatal
-     - Every simulation solves with KLU, the ``vcdl`` bench starts balanced and settles for fewer cycles, and every bench prints its CPU time and equation count. The banks hold one switch of one finger and one square cap_cmim a bit, and every tail is drawn in two fingers of 10 um in place of four of 5 um, because the extraction writes each finger as an instance of its own with seven internal nodes of the PSP model. The extracted line has 1,525 equations (3,439 before, 1,707 with four-finger tails), and ``code_shift`` left the line (D1). Stepping every code, or every ``vctrl`` point, inside one transient was tried and dropped (D2).
+     - Every simulation solves with KLU, the ``vcdl`` bench starts balanced and settles for fewer cycles, and every bench prints its CPU time and equation count. The banks hold one switch of one finger and one square cap_cmim a bit, and every tail is drawn in two fingers of 10 um in place of four of 5 um, because the extraction writes each finger as an instance of its own with seven internal nodes of the PSP model. The extracted line came to 1,525 equations (3,439 before, 1,707 with four-finger tails), and it has 2,029 with the clamps of D6. ``code_shift`` left the line (D1). Stepping every code, or every ``vctrl`` point, inside one transient was tried and dropped (D2).
      - ``taskset -c 0,1 bash .ci/run`` on a clean clone of commit d71d643 with an empty HOME passed in 659 s. The ``vcdl`` bench took 103.8, 109.5, 124.5, 123.3 and 119.4 CPU-s at tt, ``ss_hot_low``, ``ff_cold_high``, ``sf_cold_split`` and ``fs_hot_split``, 580.5 in all against the plan's 600 (2,079 before), with every row of the line met. Two later CI runs of the same bench took 688 (commit c9ba4df) and 703 CPU-s (commit 7577a7c), so the budget is met in one run of three, and this part stays open. The sign-off run of commit 5db5205, which settled 6 and 10 cycles a code, had taken 746. With two-finger tails (commit 43bc5cc) the same deck ran side by side with the four-finger one on idle cores of this host at 152.1 against 170.6 CPU-s at tt and 160.3 against 175.4 at ``ss_hot_low``, 9 to 11 % less. The CI run of that commit took 833 s while three helpers' builds and simulations shared the machine, and the bench took 142.0, 151.9, 156.8, 163.3 and 114.5 CPU-s (728.6 in all). The CI runs of commits a768c21 and 7d51e86, with nothing else on the machine, took 900 and 864 s and the bench 582.4 and 558.9 CPU-s (104.0, 106.6, 126.7, 121.3 and 100.4 at tt, ``ss_hot_low``, ``ff_cold_high``, ``sf_cold_split`` and ``fs_hot_split`` in the second). The same tt deck took 110 CPU-s in one run and 171 in another on this host, so CPU-s here follow the machine's load more than the deck. With two-finger tails the budget is met in both CI runs that had the machine to themselves. The table must still be planned again from the first whole-block measurement. The README's table holds the CI runs.
 
 The settling of the bench was measured again on the extracted line of commit 5db5205, whose banks hold one cap_cmim a bit, at every corner. Each code and ``vctrl`` point ran 14 cycles from the balanced start and printed the delay measured after 3 to 12 settling cycles (a local edit of the bench, not committed). A delay counts as settled from the first cycle after which it stays within 0.5 ps of its 12-cycle figure. ``ss_hot_low`` needs the most cycles at every code: 3 at codes 0 to 2, 4 at 3 to 5, 5 at 6 to 8, 6 at 9 to 12, 7 at 13 and 14, and 10 at code 15. The other corners need 3 to 6. The bench now settles each code for the cycles of ``ss_hot_low``, in place of 6 and 10.
@@ -250,7 +250,7 @@ The settling rule first set for B7 held every delay within 0.5 ps of the held st
 Changes after the second review
 -------------------------------
 
-The fixes of B1 and B7 changed the plan's partition and its ``vcdl`` bench (D1, D2), and later work on the line, the detector and the pumps found three faults of the plan (D3 to D5). Each is entered here as a finding in the form of the tables above, against the requirements and the plan. No limit was eased.
+The fixes of B1 and B7 changed the plan's partition and its ``vcdl`` bench (D1, D2), and later work on the line, the detector and the pumps found four faults of the plan (D3 to D6). Each is entered here as a finding in the form of the tables above, against the requirements and the plan. No limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -286,6 +286,11 @@ The fixes of B1 and B7 changed the plan's partition and its ``vcdl`` bench (D1, 
      - serious
      - None yet. The two flops must be drawn as mirror images with equal wiring, which the generic row layout does not do, and the ``pfd`` bench should print the difference of the UP and DN widths in lock.
      - Stretch rows ``pfd_reset_typical`` and ``pfd_reset`` print the wider pulse; the skew itself is not printed yet.
+   * - D6
+     - A bit off through the supply ramp keeps its switch drain near ``vcc``, so turning it on pulls the mixer outputs down and ``XBUF`` reaches 2.11 V V_CE.
+     - fatal
+     - Diode-connected hv NMOS clamp on every switch drain.
+     - Row ``vce_vcdl_powerup``.
 
 The one-cycle write was tried four ways on the schematic ``code_shift``, with bit 3 loaded as above and all four bits written at once. The hv devices at ``ss_hot_low`` drive only 24 uA/um (NMOS at ``vdd``), 166 uA/um (NMOS at the rail) and 71 uA/um (PMOS at the rail), so every stage of the taper takes about 0.4 ns there.
 

@@ -52,22 +52,18 @@ The switch gates are driven from a rail 0.56 to 0.80 V below `vcc`, which raises
 
 The equations carry 10 fF of wiring on each cell output, from the extracted line with these banks (8.8 to 18.4 fF a node). With the 18 fF of the earlier line, whose banks held 15 units each, the extracted line ran about 10 % faster than predicted, and the reach at `ff_cold_high` with `vdd` at 1.08 V came out at -11 ps.
 
-The extracted `vcdl` line has 1,525 circuit equations in its bench, against 3,439 with 15 equal units a bank and a finger a unit in each switch, and 1,707 with tails of four fingers. Every tail is two fingers of 10 um, the widest finger that the kit draws, because the extraction writes each finger as an instance of its own. The figures below come from `taskset -c 0,1 bash .ci/run` on a clean clone of commit 43bc5cc, and every row of the line is met at every corner. Other simulations shared the machine during that run, which raises the CPU-s.
+The extracted `vcdl` line has 2,029 circuit equations in its bench. Every tail is two fingers of 10 um, the widest finger that the kit draws, and every switch and clamp is one finger, because the extraction writes each finger as an instance of its own with seven internal nodes of the PSP model. The 72 clamps add 504 of those equations, and the `vcdl` deck at tt, run alone on one core of the same host, took 461.2 CPU-s with them against 318.7 CPU-s without them (1.45 times). The figures below come from `taskset -c 0,1 bash .ci/run` on a clean clone of commit 6dd31c7 with an empty HOME, and every row of the line is met at every corner. That host ran the `pfd`, `cp1` and `code_write` benches 3.1 to 4.0 times slower in CPU-s than the host of the CI run of commit 7d51e86.
 
 | corner | reach margin (ps) | code step over range | Kv ratio | largest hv gate (V) | largest V_CE (V) | CPU-s |
 |---|---|---|---|---|---|---|
-| tt | 173.2 | 0.256 | 1.689 | 2.63 | 1.08 | 142.0 |
-| ss_hot_low | 49.4 | 0.229 | 1.714 | 2.30 | 0.97 | 151.9 |
-| ff_cold_high | 49.4 | 0.270 | 1.528 | 2.96 | 1.25 | 156.8 |
-| sf_cold_split | 141.8 | 0.326 | 2.175 | 2.96 | 1.14 | 163.3 |
-| fs_hot_split | 157.4 | 0.204 | 2.028 | 2.30 | 0.98 | 114.5 |
-| worst, this line | 49.4 | 0.326 | 2.175 | 2.96 | 1.25 | 728.6 in all |
-| worst, tails of four fingers (commit d71d643) | 49.5 | 0.334 | 2.275 | 2.96 | 1.25 | 580.5 in all |
-| worst, line of 3,439 equations | 74.2 | 0.427 | 2.470 | 3.65 | 1.08 | 2,079 in all |
+| tt | 166.5 | 0.272 | 1.570 | 2.63 | 1.09 | 619.7 |
+| ss_hot_low | 43.8 | 0.251 | 1.682 | 2.30 | 0.97 | 653.4 |
+| ff_cold_high | 44.0 | 0.282 | 1.689 | 2.95 | 1.25 | 759.8 |
+| sf_cold_split | 135.9 | 0.345 | 1.887 | 2.96 | 1.14 | 750.1 |
+| fs_hot_split | 150.9 | 0.224 | 1.878 | 2.30 | 0.98 | 655.8 |
+| worst | 43.8 | 0.345 | 1.887 | 2.96 | 1.25 | 3,438.8 in all |
 
-Other CI runs of the bench took 644.5 to 703 CPU-s in all with four-finger tails. The CPU time of one deck follows the load of this host, by up to 55 % between runs, so the README's budget table gives each run.
-
-The largest V_CE rose from 1.08 to 1.25 V, at `ff_cold_high`. The bench prints one figure over all its runs, so the run does not show whether the code change or one code's run sets it. It stays under the 1.5 V of row 5.
+The largest V_CE of this bench, 1.25 V at `ff_cold_high`, is that of the line in steady running and through the code steps of its last run, which the bench drives from ideal gate sources.
 
 ## Power
 
@@ -80,6 +76,8 @@ The mixer stacks an rppd load, an npn13G2 pair, the hv NMOS steering pair with i
 ## V_CE
 
 The mixer's npn13G2 see at most about 1.07 V of V_CE (ff_cold_high, in the exploration runs). No emitter follower is used inside the line.
+
+The `vcdl_powerup` testbench powers the line up from zero supplies with the extracted `code_shift` on its gates, and then turns on bits that were off through the ramp. In the CI run of commit 6dd31c7 its largest V_CE was 1.08 V at tt, 0.93 V at `ss_hot_low`, 1.15 V at `ff_cold_high`, 1.24 V at `sf_cold_split` and 0.90 V at `fs_hot_split`, with the mixer's clamped drains at 0.04 to 0.98 V just before they were turned on.
 
 ## Code path
 
