@@ -64,7 +64,7 @@ Every cell below is a subcircuit of its own in `build/fd/spice` and, where it is
 | `vcdl_stage` | vcc | drawn |
 | `vcdl_mix`, `vctrl_shift` | vcc, both | drawn |
 | `vcdl` | both | drawn |
-| `pfd` | vdd | drawn; on the extracted cell the first pulse after a release always has the right sense, but `t_rst` misses and prints by stretch rows |
+| `pfd` | vdd | drawn; on the extracted cell the first pulse after a release always has the right sense, but `t_rst` misses and prints by stretch rows. The sense holds near lock only: at the slow corners a reset and re-arm take about one period, so an edge that follows too soon is lost, away from lock the wider pulse can be the wrong one, and at ss_hot_low only every second cycle fires in lock |
 | `cp1` | vdd | drawn; on the extracted cell its trim reaches its need at every corner, but its UP and DN gains differ by up to 14.0 % and its drivers overshoot `vdd` by up to 250 mV, printed by stretch rows |
 | `cp2` | vdd | drawn; its bench runs on the schematic only, because the extracted cell misses its switching figures (`signoff/pending`) |
 

@@ -20,7 +20,7 @@ The reference follows `vdd` and the rppd corner, so the pulsed currents spread f
 | `cpout` | out | pump output, loaded by R1 to VCM and C1 in `fd_pdcp` |
 | `vdd`, `vss` | supply | |
 
-The `up` input loads the PFD with the inverter (2 um PMOS and 4 um NMOS) and, through its pass gate (2 um each), the 12 um gate of the UP dump. The `dn` input loads it with the inverter (2 um PMOS and 1 um NMOS) and, through its pass gate (6 um each), the 5 um gate of the DN switch. The PFD's reset delay will grow when CP1 and CP2 are attached.
+The `up` input loads the PFD with the inverter (2 um PMOS and 4 um NMOS) and, through its pass gate (2 um each), the 12 um gate of the UP dump. The `dn` input loads it with the inverter (2 um PMOS and 1 um NMOS) and, through its pass gate (6 um each), the 5 um gate of the DN switch. With CP1 and CP2 both attached, the drawn PFD's pulses do not reach `vdd`/2 near lock, so CP1's charge a cycle does not change there. The detector and CP1 have a dead zone around lock, and their gain at lock is zero.
 
 ## Sizes
 
@@ -87,7 +87,7 @@ The figures below come from `ngspice -b` on `build/fd/benches/cp1.sp`, rendered 
 | sf_cold_split | 75 | 479.2 | 484.5 | 0.601 | 0.623 | -3.57 | 0.602 | 1.8 | 16.3 | 14.14 | 114.0 | 8.06 | 149 | 28.3 |
 | fs_hot_split | 55 | 774.9 | 749.6 | 0.979 | 0.930 | 5.04 | 0.953 | -4.0 | 16.7 | 15.15 | 76.7 | 5.06 | 151 | 24.4 |
 
-`trim_sense` is 1 and `balance_error_ua` is within 0.03 uA at every corner. The phase detector gain `k_pdcp_ua_per_ps` lies within 2 % of `k_ideal_ua_per_ps` at every corner.
+`trim_sense` is 1 and `balance_error_ua` is within 0.03 uA at every corner. The phase detector gain `k_pdcp_ua_per_ps` lies within 2 % of `k_ideal_ua_per_ps` at every corner, with ideal pulses of `t_rst` on `up` and `dn`.
 
 The cell misses three aims. The UP and DN gains differ by up to 5.5 % (aim 5 %) at `ff_cold_high` and `fs_hot_split`, where about 3 points come from the static currents. The UP current stops 10 to 29 ps later than the DN current after the inputs fall (`skew_off_ps`), because the UP switch's gate rises slowly through its inverter's 2 um PMOS and its source drain follows the gate until the dump takes over. The extra UP charge shifts the balance point, which the trim's reach already includes. The outputs of both inverters overshoot the rails by up to 151 mV, while the bench's 10 ps input edges feed through their gate-to-drain capacitance, so an lv device sees more than `vdd` (`lv_over_vdd_mv`). With 40 ps edges the overshoot is still about 90 mV. Two proof tests hold these to 1 mV and 5 % and stand ignored as listed misses (`lv_devices_stay_within_vdd`, `pulsed_gains_agree`). On the extracted cell, in the CI run of commit a768c21, the gains differ by up to 14.0 % (`ff_cold_high`) and the overshoot reaches 250 mV, which the stretch rows `cp1_gain_match` and `cp1_lv_overshoot` print, while the trim reaches 2.94 to 10.1 times its need (row `cp1_trim_reach`).
 

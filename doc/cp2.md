@@ -2,11 +2,11 @@
 
 The `cp2` cell charges the DLL's control node `vctrl`. It holds 89 sg13_lv devices and three rppd resistors and runs from `vdd`. An UP source of about 200 uA pushes current towards `vctrl` and a DN source pulls the same current from it. Each source is steered by a pair of pass gates, each gate an NMOS beside a PMOS. While its pulse runs, a source is steered to `vctrl`, and otherwise to a dump node `vx`. Both sources flow all the time, so their drain nodes (`pu` and `nd`) stay put and no charge is shared with `vctrl` when a pass gate opens.
 
-The UP source mirrors a reference current, which an rppd from `vdd` sets in an NMOS diode. The DN source is the same reference plus a trim of a quarter of its fingers, whose gate `vt` is set by a servo. A replica of one quarter of each source, with pass gates that stay on, is joined at `vx`. The servo compares `vx` with `vctrl` and moves the trim until the two are equal, so the replica's UP and DN currents meet exactly at the voltage of `vctrl`. The main sources then see the same drain voltages as the replica and carry the same currents. The servo's input stage is an NMOS pair beside a PMOS pair, because neither pair alone covers a window from 0.3 V to `vdd` - 0.35 V at 1.08 V. Both pairs are folded into one NMOS mirror whose output is the trim gate, so the stage has no offset from the share of current that each pair carries. MOS capacitors hold `vt` and `vx`.
+The UP source mirrors a reference current, which an rppd from `vdd` sets in an NMOS diode. The DN source is the same reference plus a trim of a quarter of its fingers, whose gate `vt` is set by a servo. A replica of one quarter of each source, with pass gates that stay on, is joined at `vx`. The servo compares `vx` with `vctrl` and moves the trim to make the two equal, so that the replica's UP and DN currents meet at the voltage of `vctrl`. The servo is not stable at every corner. At sf_cold_split it oscillates with both inputs idle, on the schematic and on the drawn cell, and `vx` swings about `vctrl`. At tt it rings for hundreds of ns after a step of `vctrl`. The bench reads the currents in a DC sweep with `vctrl` held, where these dynamics do not show. The main sources then see the same drain voltages as the replica and carry the same currents. The servo's input stage is an NMOS pair beside a PMOS pair, because neither pair alone covers a window from 0.3 V to `vdd` - 0.35 V at 1.08 V. Both pairs are folded into one NMOS mirror whose output is the trim gate, so the stage has no offset from the share of current that each pair carries. MOS capacitors hold `vt` and `vx`.
 
 Each pulse input passes a NAND with `en`, a split into both senses (an inverter beside a pass gate), and three inverters on each sense. A weak latch after the first inverter keeps the two senses aligned. The in-phase sense drives the NMOS of the pass gate to `vctrl` and the PMOS of the gate to `vx`, and the inverted sense drives the other two. The UP and DN drivers and pass gates are the same circuit, so the two pumps switch together. A MOS capacitor on `nd` matches its node to `pu`, whose source device is twice as wide.
 
-While `en` is low the NAND gates steer both sources to `vx`, and a pass gate holds `vctrl` at the tap of an rppd divider at `vdd`/2. The servo keeps running, so it is settled when `en` rises.
+While `en` is low the NAND gates steer both sources to `vx`, and a pass gate holds `vctrl` at the tap of an rppd divider at `vdd`/2. The servo keeps running while `en` is low, but at the corners where it rings or oscillates it is not settled when `en` rises.
 
 | port | direction | meaning |
 |---|---|---|

@@ -1,6 +1,6 @@
 # Phase-frequency detector
 
-The `pfd` cell is the tri-state phase-frequency detector that drives CP1 and CP2. It is built from 73 sg13_lv devices at the shortest length and runs from `vdd`. Each input clocks a dynamic resettable flop, UP on the rising edge of `ref` and DN on the rising edge of `fb`, the delayed clock. A weak PMOS gated by each output holds its flop node high while the node floats, because the wiring couples clock edges into it. UP is asserted while the reference edge leads. When both flops have fired, a reset gate raises `rst`. The outputs are NORs of their flop nodes and `rst`, so each pulse ends one gate after `rst` rises. A buffered copy of `rst` (`rst2`) clears the flops, which keeps the load on `rst` to the two output gates and the buffer.
+The `pfd` cell is the tri-state phase-frequency detector that drives CP1 and CP2. It is built from 73 sg13_lv devices at the shortest length and runs from `vdd`. Each input clocks a dynamic resettable flop, UP on the rising edge of `ref` and DN on the rising edge of `fb`, the delayed clock. A weak PMOS gated by each output holds its flop node high while the node floats, because the wiring couples clock edges into it. UP is asserted while the reference edge leads. On the drawn cell that sense holds near lock only. At the slow corners a reset and re-arm take about one period, so an edge that follows too soon is lost, away from lock the wider pulse can be the wrong one, and at ss_hot_low only every second cycle fires in lock. With CP1 and CP2 attached, the pulses do not reach `vdd`/2 near lock, so the detector has a dead zone there. When both flops have fired, a reset gate raises `rst`. The outputs are NORs of their flop nodes and `rst`, so each pulse ends one gate after `rst` rises. A buffered copy of `rst` (`rst2`) clears the flops, which keeps the load on `rst` to the two output gates and the buffer.
 
 | port | direction | meaning |
 |---|---|---|
@@ -55,3 +55,5 @@ The figures below come from `benches/pfd.sp`, each output loaded by one inverter
 | fs_hot_split | 53.7 (33.8, 53.7) | 0.80, 0.95 | 0 | 43.7 | 0 | 13.4 |
 
 On the extracted cell the first-sense count holds at every corner, and `pfd_first_sense` is a plain row. The reset width misses at tt (67.5 ps against 60) and at ss_hot_low and sf_cold_split (against 90), so `pfd_reset_typical` and `pfd_reset` stay stretch rows. The cause is skew, not a slow reset: on the schematic UP and DN are within 4 ps of each other, but on the extracted cell the UP flop node carries 3 fF more wiring than the DN node and fires 15 to 20 ps later, so in lock DN is wider by that skew. A wider reset gate and output pulldown (8 um and 3 um) bring DN to 44 ps at tt, but then UP falls to a runt of 0.65 V that the sense runs lose. The rows need a layout that gives both flops the same wiring, for example placing the two flops as mirror images.
+
+The bench times one cycle in exact lock and the first pulse after each release, and these stay right. It does not hold the delayed clock at a fixed lead in steady state. Held that way with the bench's own ideal clocks, the extracted cell loses edges at the slow corners. After the later edge `rst` and `rst2` rise, the arms empty, the flop nodes recover, `rst` and `rst2` fall, and each arm recharges only while its own clock is low. At the slow corners that round takes about one input period, so the next edge meets an empty arm. Away from lock the wider output is then the wrong one on the extracted cell at tt and sf_cold_split, and on the schematic at ss_hot_low. At ss_hot_low the `t_rst_ps` of 103.9 ps above is the width of the one cycle in two that fires in lock. With the extracted `cp1` and `cp2` on its outputs, as at the top level, CP1's charge a cycle does not change over a band of leads around lock. No row of the bench holds these cases.
