@@ -250,7 +250,7 @@ The settling rule first set for B7 held every delay within 0.5 ps of the held st
 Changes after the second review
 -------------------------------
 
-The fixes of B1 and B7 changed the plan's partition and its ``vcdl`` bench (D1, D2), and later work on the line, the detector and the pumps found four faults of the plan (D3 to D6). Each is entered here as a finding in the form of the tables above, against the requirements and the plan. No limit was eased.
+The fixes of B1 and B7 changed the plan's partition and its ``vcdl`` bench (D1, D2), and later work on the line, the detector and the pumps found five faults of the plan (D3 to D7). Each is entered here as a finding in the form of the tables above, against the requirements and the plan. No limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -291,6 +291,11 @@ The fixes of B1 and B7 changed the plan's partition and its ``vcdl`` bench (D1, 
      - fatal
      - Diode-connected hv NMOS clamp on every switch drain.
      - Row ``vce_vcdl_powerup``.
+   * - D7
+     - Away from its own bench the drawn ``pfd`` loses edges at the slow corners and gives no pulse near lock with both pumps attached, and the servo of ``cp2`` oscillates at ``sf_cold_split``.
+     - serious
+     - None yet.
+     - The ``dll`` bench (not built).
 
 The one-cycle write was tried four ways on the schematic ``code_shift``, with bit 3 loaded as above and all four bits written at once. The hv devices at ``ss_hot_low`` drive only 24 uA/um (NMOS at ``vdd``), 166 uA/um (NMOS at the rail) and 71 uA/um (PMOS at the rail), so every stage of the taper takes about 0.4 ns there.
 
