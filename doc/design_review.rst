@@ -292,7 +292,7 @@ The fixes of B1 and B7 changed the plan's partition and its ``vcdl`` bench (D1, 
      - Diode-connected hv NMOS clamp on every switch drain.
      - Row ``vce_vcdl_powerup``.
    * - D7
-     - Away from its own bench the drawn ``pfd`` loses edges at the slow corners and gives no pulse near lock with both pumps attached, and the servo of ``cp2`` oscillates at ``sf_cold_split``.
+     - Away from its own bench the drawn ``pfd`` loses edges at the slow corners and gives no pulse near lock with both pumps attached, and ``cp2``'s servo oscillates at ``sf_cold_split``.
      - serious
      - None yet.
      - The ``dll`` bench (not built).

@@ -91,24 +91,24 @@ The `vcdl` bench runs each code alone, because the line needs 6 to more than 10 
 
 ## CI time
 
-CI must end within 60 minutes on a machine of 2 cores. The figures below come from one `taskset -c 0,1 bash .ci/run` on a clean clone of commit 6dd31c7 with an empty HOME, on 2026-12-21, which passed in 3,956 s (65.9 minutes) with the verdict `SIGNOFF OPEN`. That misses the 60-minute limit. The host ran the `pfd`, `cp1` and `code_write` benches 3.1 to 4.0 times slower in CPU-s than the host of the CI run of commit 7d51e86 (864 s), whose figures this table held before, and three ngspice runs of the VCDL datasheet shared its other cores for the first half hour. signoff counts the cores of its affinity, so it ran two simulations at a time. The budgets are those of the plan's section "CI and budgets".
+CI must end within 60 minutes on a machine of 2 cores. The figures below come from one `taskset -c 0,1 bash .ci/run` on a clean clone of commit 1533736 with an empty HOME, on 2026-12-21, which passed in 3,016 s (50.3 minutes) with the verdict `SIGNOFF OPEN`. A CI run of commit 822d850 shared the host on cores 2 and 3 for its first 44 minutes and took 2,629 s, with the `vcdl` bench at 1,772.8 CPU-s. The host ran the `pfd`, `cp1` and `code_write` benches 1.7 to 2.2 times slower in CPU-s than the host of the CI run of commit 7d51e86 (864 s), whose figures this table held before. An earlier run on the same host, of commit 6dd31c7 with three ngspice runs of the VCDL datasheet beside it, took 3,956 s, which is over the 60-minute limit. signoff counts the cores of its affinity, so it ran two simulations at a time. The budgets are those of the plan's section "CI and budgets".
 
 | step | budget | measured (wall) |
 |---|---|---|
-| set-up, levsize build (with the crates fetched into the empty HOME), cargo test, size, emit | 5 min | 1,447 s (build 237, cargo test 1,179, size 21, emit 10); over its budget, as it was at 432 s in the run of 7d51e86 |
-| DRC, LVS, extraction and LEF of the twelve cells | 3 min | DRC 54 s, LVS and extraction 718 s, side by side with the benches; over its budget |
-| the `spec` check, all benches | the bench budgets below | 2,506 s |
-| whole `.ci/run` | 60 min | 3,956 s; over the limit |
+| set-up, levsize build (with the crates fetched into the empty HOME), cargo test, size, emit | 5 min | 1,295 s (build 233, cargo test 1,032, size 20, emit 10); over its budget, as it was at 432 s in the run of 7d51e86 |
+| DRC, LVS, extraction and LEF of the twelve cells | 3 min | DRC 51 s, LVS and extraction 547 s, side by side with the benches; over its budget |
+| the `spec` check, all benches | the bench budgets below | 1,719 s |
+| whole `.ci/run` | 60 min | 3,016 s |
 
 Each bench prints its CPU time (`cpu_s`) and the equation count of the netlist it ran. The budgets are CPU-s summed over the five corners, on the extracted netlists with KLU.
 
 | bench | cell | equations | tt | ss_hot_low | ff_cold_high | sf_cold_split | fs_hot_split | sum (CPU-s) | budget (CPU-s) |
 |---|---|---|---|---|---|---|---|---|---|
-| `vcdl` | `vcdl`, extracted | 2,029 | 619.7 | 653.4 | 759.8 | 750.1 | 655.8 | 3,438.8 | 600 |
-| `vcdl_powerup` | `vcdl` and `code_shift`, extracted | 2,858 | 85.9 | 75.1 | 108.5 | 103.8 | 78.1 | 451.3 | none; see below |
-| `code_write` | `code_shift`, extracted | 867 | 100.5 | 94.4 | 95.4 | 91.5 | 96.0 | 477.8 | none; see below |
-| `pfd` | `pfd`, extracted | 286 | 48.9 | 48.1 | 47.3 | 48.6 | 49.5 | 242.5 | 300 with `cp1` and `cp2` |
-| `cp1` | `cp1`, extracted | 27 | 41.4 | 43.9 | 42.2 | 45.7 | 49.1 | 222.2 | (with `pfd` and `cp2`) |
+| `vcdl` | `vcdl`, extracted | 2,029 | 483.5 | 518.6 | 573.6 | 611.5 | 374.4 | 2,561.6 | 600 |
+| `vcdl_powerup` | `vcdl` and `code_shift`, extracted | 2,858 | 52.7 | 40.5 | 54.4 | 54.0 | 45.3 | 246.9 | none; see below |
+| `code_write` | `code_shift`, extracted | 867 | 56.9 | 50.0 | 46.8 | 49.2 | 43.4 | 246.2 | none; see below |
+| `pfd` | `pfd`, extracted | 286 | 27.7 | 24.2 | 22.2 | 24.6 | 23.5 | 122.2 | 300 with `cp1` and `cp2` |
+| `cp1` | `cp1`, extracted | 27 | 25.5 | 39.3 | 24.0 | 40.4 | 29.1 | 158.3 | (with `pfd` and `cp2`) |
 | `cp2` | `cp2`, schematic, not in CI (standalone ngspice runs of commit 90d03b4) | 358 | 31 | 28 | 28 | 32 | 34 | 153 | (with `pfd` and `cp1`) |
 | `integ` | | not built | | | | | | | 50 |
 | `offset` | | not built | | | | | | | 700 |
@@ -118,7 +118,7 @@ Each bench prints its CPU time (`cpu_s`) and the equation count of the netlist i
 | `pn` | | not built | | | | | | | 250 |
 | the three faults | | not built | | | | | | | 800 |
 
-The plan's 600 CPU-s for the line covered `code_shift` inside `vcdl`. The shifter now sits at the top level with a bench of its own (design review, D1), and `vcdl_powerup` runs the line with it from zero supplies (D6), so the table must be planned again from the first whole-block measurement. In this run the `vcdl` bench is far over its budget. The clamps of D6 account for a factor of 1.45 (the tt deck alone on one core of the same host, 461.2 against 318.7 CPU-s without them), and the host for the rest. In the run of 7d51e86 the line and its code path took 679.1 CPU-s together. The `vcdl` bench runs each code and `vctrl` point alone, 38 runs that settle 3 to 10 cycles by code from a balanced start, and one more run that steps the code while the line runs. The last CI runs before this change took 1,397 s (commit d9002c2) and 1,689 s (commit f377c18), with the `vcdl` bench at 2,079 and 2,414 CPU-s on 3,439 equations. Two later runs passed as well. At commit c9ba4df, with other simulations on the machine's other six cores, `.ci/run` took 650 s and the `vcdl` bench 114.8, 115.6, 157.8, 155.0 and 145.0 CPU-s (688 in all). At commit 7577a7c, with nothing else running, it took 708 s and the bench 122.6, 127.2, 159.9, 148.8 and 144.4 CPU-s (703 in all), with `code_write` at 148.6. At commit 9a2cabc it took 664 s and the bench 644.5 CPU-s. Every tail is now drawn in two fingers (1,525 equations, 1,707 before, and 2,029 with the clamps of D6). Side by side on idle cores, the bench's tt and `ss_hot_low` decks ran 9 to 11 % faster than with four-finger tails, but the same tt deck took 110 CPU-s in one run and 171 in another on this host, as the machine's load changed. At commit 43bc5cc, with builds and simulations of other work on the machine's other six cores, `.ci/run` took 833 s and the bench 728.6 CPU-s, and at commit a768c21, with nothing else running, 900 s and 582.4 CPU-s. With two-finger tails the `vcdl` bench met its budget of 600 CPU-s in both CI runs that had the machine to themselves (582.4 and 558.9 CPU-s) and missed it in the one that shared it. With four-finger tails it met it in one run of four, and the run of 7577a7c missed it with nothing else running.
+The plan's 600 CPU-s for the line covered `code_shift` inside `vcdl`. The shifter now sits at the top level with a bench of its own (design review, D1), and `vcdl_powerup` runs the line with it from zero supplies (D6), so the table must be planned again from the first whole-block measurement. In this run the `vcdl` bench is far over its budget. The clamps of D6 account for a factor of 1.45 (the tt deck alone on one core of the same host, 461.2 against 318.7 CPU-s without them, and 2,561.6 against 1,772.8 CPU-s in the two CI runs above), and the host for the rest. In the run of 7d51e86 the line and its code path took 679.1 CPU-s together. The `vcdl` bench runs each code and `vctrl` point alone, 38 runs that settle 3 to 10 cycles by code from a balanced start, and one more run that steps the code while the line runs. The last CI runs before this change took 1,397 s (commit d9002c2) and 1,689 s (commit f377c18), with the `vcdl` bench at 2,079 and 2,414 CPU-s on 3,439 equations. Two later runs passed as well. At commit c9ba4df, with other simulations on the machine's other six cores, `.ci/run` took 650 s and the `vcdl` bench 114.8, 115.6, 157.8, 155.0 and 145.0 CPU-s (688 in all). At commit 7577a7c, with nothing else running, it took 708 s and the bench 122.6, 127.2, 159.9, 148.8 and 144.4 CPU-s (703 in all), with `code_write` at 148.6. At commit 9a2cabc it took 664 s and the bench 644.5 CPU-s. Every tail is now drawn in two fingers (1,525 equations, 1,707 before, and 2,029 with the clamps of D6). Side by side on idle cores, the bench's tt and `ss_hot_low` decks ran 9 to 11 % faster than with four-finger tails, but the same tt deck took 110 CPU-s in one run and 171 in another on this host, as the machine's load changed. At commit 43bc5cc, with builds and simulations of other work on the machine's other six cores, `.ci/run` took 833 s and the bench 728.6 CPU-s, and at commit a768c21, with nothing else running, 900 s and 582.4 CPU-s. With two-finger tails the `vcdl` bench met its budget of 600 CPU-s in both CI runs that had the machine to themselves (582.4 and 558.9 CPU-s) and missed it in the one that shared it. With four-finger tails it met it in one run of four, and the run of 7577a7c missed it with nothing else running.
 
 ## Design intent
 
