@@ -36,7 +36,7 @@ At tt one cell gives about 80 ps with its banks at code 0 and 125 ps at code 15.
 
 Each bank is a fixed cap_cmim and one square cap_cmim a bit, each bit behind its own single-finger hv NMOS switch. Bit 0 is sized for the code step. Bit k is the square on the 5 nm grid whose capacitance, by the kit's area and perimeter model, is nearest to 2^k times that of bit 0. One square has less edge than the units it replaces, so it is drawn a little larger than their area alone would give. A bit's switch is 2^k times `switch_width_um` wide at L = 0.6 um, the rated length for an hv gate that can see `vcc`. The kit table holds the drain capacitance of off single-finger switches of 1 um and 8 um at that length, and the sizing interpolates in width between them.
 
-Every switch drain also carries a clamp, a diode-connected hv NMOS of 0.3 um by 0.45 um to vss. An off drain has no other DC path than its off switch, so while `vcc` ramps up it rises with its stage output through the bit's cap and keeps that charge for far longer than a power-up takes. When that bit is first turned on, its switch pulls the drain to vss and the cap pulls the output down with it. The restoring stage after the mixer carries no bank of its own, so its collectors stay near `vcc` while its emitters follow the mixer's outputs down, and its V_CE rises past the 1.5 V of row 5. The clamp holds every drain within about one threshold of vss after the ramp. It does not conduct under the swing that an off drain sees while the line runs (about 0.15 V), so an off bit keeps its small capacitance. The kit table measures the clamp's capacitance (about 0.5 fF), and the sizing adds it to every off drain.
+Every switch drain also carries a clamp, a diode-connected hv NMOS of 0.3 um by 0.45 um to vss. An off drain has no other DC path than its off switch, so while `vcc` ramps up it rises with its stage output through the bit's cap and keeps that charge for far longer than a power-up takes. When that bit is first turned on, its switch pulls the drain to vss and the cap pulls the output down with it. The restoring stage after the mixer carries no bank of its own, so its collectors stay near `vcc` while its emitters follow the mixer's outputs down, and its V_CE rises past the 1.5 V of row 5. The clamp holds every drain within about one threshold of vss after the ramp. It does not conduct under the swing that an off drain sees while the line runs, which is the share of the stage's 0.38 V swing that passes the bit's cap, so an off bit keeps its small capacitance. The kit table measures the clamp's capacitance (about 0.5 fF), and the sizing adds it to every off drain.
 
 | bit | cap_cmim side | switch W / L | clamp W / L |
 |---|---|---|---|
